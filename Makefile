@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIG := signoff/howlatch.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt_1p20V_27C
+CORNERS := tt_1p20V_27C ss_1p08V_105C ff_1p32V_m40C sf_1p08V_m40C fs_1p32V_105C
+BLOCKS := sense_amp_block sense_timer_block bitcell_block column_block control_block
+
+.PHONY: setup generated main test check signoff blocks
+
+setup:
+	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH"; exit 1; }
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# generated netlists and stimuli, typed out by their committed scripts
+generated:
+	$(PYTHON) cells/array.py
+	$(PYTHON) -m howlatch.stimulus
+
+# the main job: the slice writes and reads the checkerboard at one corner
+main: setup
+	signoff sim $(CONFIG) checkerboard --corner $(CORNER)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; the pending list is printed whatever the verdict
+signoff: setup
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+# block benches, one corner at a time, outside CI
+blocks: setup
+	@for bench in $(BLOCKS); do for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done

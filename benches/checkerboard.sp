@@ -1,0 +1,21 @@
+howlatch checkerboard and its inverse on rows 0, 5, 10 and 15, both settings
+.include ../cells/howlatch.spice
+.include checkerboard.inc
+
+vdd vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
+xslice clk en we row0 row1 row2 row3 col0 col1 din robust dout vdd 0 howlatch
+
+* dout load, a kit flip-flop input
+xhigh high vdrive 0 sg13g2_tiehi
+xlow low vdrive 0 sg13g2_tielo
+xcapture q qn low dout high vdrive 0 sg13g2_dfrbp_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save dout
+run
+wrdata dout.txt v(dout)
+.endc
+.end

@@ -1,0 +1,44 @@
+.subckt sense_amp sae saeb inp inn dout vdd vss mm_input=1 mm_load=1 mm_second=1
+
+* first stage
+xtail tail sae vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_input} $ long, to limit the static current of the high side
+xinp di inp tail vss sg13_lv_nmos w=4u l=0.75u mm_ok={mm_input} $ input pair, 3.5 mV share of offset
+xinn dib inn tail vss sg13_lv_nmos w=4u l=0.75u mm_ok={mm_input} $ input pair, 3.5 mV share of offset
+xprep di sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets di within the precharge phase
+xpren dib sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets dib within the precharge phase
+
+* load latch
+xlatchnp di dib tail vss sg13_lv_nmos w=1u l=0.8u mm_ok={mm_load} $ W/L a quarter of the input pair, keeps its offset share small
+xlatchnn dib di tail vss sg13_lv_nmos w=1u l=0.8u mm_ok={mm_load} $ W/L a quarter of the input pair, keeps its offset share small
+xlatchpp di dib vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, L at the matched-pair minimum
+xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, L at the matched-pair minimum
+xcdi di vss cparasitic c=1f
+xcdib dib vss cparasitic c=1f
+xctail tail vss cparasitic c=1f
+
+* second stage
+xtail2 top saeb vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ sets the second-stage regeneration speed
+xsetp sp sn top vdd sg13_lv_pmos w=1u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xsetn sn sp top vdd sg13_lv_pmos w=1u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xholdp sp sn vss vss sg13_lv_nmos w=0.5u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xholdn sn sp vss vss sg13_lv_nmos w=0.5u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xresetp sp di vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ resets the second stage while di and dib are high
+xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ resets the second stage while di and dib are high
+xcsp sp vss cparasitic c=1f
+xcsn sn vss cparasitic c=1f
+
+* output latch
+xsetq q sn vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ minimum logic NOR
+xfeedq q qb vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ minimum logic NOR
+xstackq mid_q sn vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the NMOS width
+xpullq q qb mid_q vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the NMOS width
+xsetqb qb sp vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ minimum logic NOR
+xfeedqb qb q vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ minimum logic NOR
+xstackqb mid_qb sp vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the NMOS width
+xpullqb qb q mid_qb vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the NMOS width
+
+* output driver
+xdoutn dout qb vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ drives a flip-flop D input and wire
+xdoutp dout qb vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ drives a flip-flop D input and wire
+
+.ends sense_amp

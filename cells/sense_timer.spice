@@ -1,0 +1,70 @@
+.subckt sense_timer_stage in out vdd vss mm_timer=1
+xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_timer} $ delay stage, minimum logic inverter
+xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_timer} $ delay stage, balanced edges
+xn2 out mid vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_timer} $ delay stage, minimum logic inverter
+xp2 out mid vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_timer} $ delay stage, balanced edges
+.ends sense_timer_stage
+
+.subckt sense_timer_inverter a y vdd vss mm_timer=1
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_timer} $ minimum logic inverter
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_timer} $ balanced edges
+.ends sense_timer_inverter
+
+.subckt sense_timer_nand2 a b y vdd vss mm_timer=1
+xna y a mid vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_timer} $ two in series, doubled
+xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_timer} $ two in series, doubled
+xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_timer} $ balanced edges
+xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_timer} $ balanced edges
+.ends sense_timer_nand2
+
+.subckt sense_timer_nand3 a b c y vdd vss mm_timer=1 wn=1.5u wp=1u
+xna y a mid1 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three in series, tripled
+xnb mid1 b mid2 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three in series, tripled
+xnc mid2 c vss vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three in series, tripled
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ balanced edges
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ balanced edges
+xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ balanced edges
+.ends sense_timer_nand3
+
+.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1
+
+* fast section
+xfast1 sense_go fast1 vdd vss sense_timer_stage mm_timer={mm_timer}
+xfast2 fast1 fast2 vdd vss sense_timer_stage mm_timer={mm_timer}
+xfast3 fast2 fast3 vdd vss sense_timer_stage mm_timer={mm_timer}
+xfast4 fast3 fast_tap vdd vss sense_timer_stage mm_timer={mm_timer}
+
+* robust section
+* Its input is gated by robust, so the section stays idle in the fast setting.
+* The chain runs inverted and its tap is active low.
+xrobustn robust robust_n vdd vss sense_timer_inverter mm_timer={mm_timer}
+xgate fast_tap robust robust0 vdd vss sense_timer_nand2 mm_timer={mm_timer}
+xrobust1 robust0 robust1 vdd vss sense_timer_stage mm_timer={mm_timer}
+xrobust2 robust1 robust2 vdd vss sense_timer_stage mm_timer={mm_timer}
+xrobust3 robust2 robust3 vdd vss sense_timer_stage mm_timer={mm_timer}
+xrobust4 robust3 robust_tap_n vdd vss sense_timer_stage mm_timer={mm_timer}
+
+* tap select
+xselect fast_tap robust_n fast_select_n vdd vss sense_timer_nand2 mm_timer={mm_timer}
+xfire fast_select_n robust_tap_n fire vdd vss sense_timer_nand2 mm_timer={mm_timer}
+
+* skew and pulse end
+xskew1 fire skew1 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew2 skew1 skew2 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew3 skew2 skew3 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew4 skew3 skew4 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew5 skew4 skew_tap vdd vss sense_timer_stage mm_timer={mm_timer}
+xend1 skew_tap end1 vdd vss sense_timer_stage mm_timer={mm_timer}
+xend2 end1 end_tap vdd vss sense_timer_stage mm_timer={mm_timer}
+xendn end_tap end_n vdd vss sense_timer_inverter mm_timer={mm_timer}
+
+* outputs
+* saeb comes straight from its gate and sae through one more inverter, so saeb rises before sae falls.
+xsaen sense_go fire end_n sae_n vdd vss sense_timer_nand3 mm_timer={mm_timer}
+xsaedn sae sae_n vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_timer} $ sense amplifier tail and precharge gates with wire
+xsaedp sae sae_n vdd vdd sg13_lv_pmos w=4u l=0.13u mm_ok={mm_timer} $ sense amplifier tail and precharge gates with wire
+xsaeb sense_go skew_tap end_n saeb vdd vss sense_timer_nand3 mm_timer={mm_timer} wn=4.5u wp=3u
+xcsae sae vss cparasitic c=5f
+xcsaeb saeb vss cparasitic c=5f
+
+.ends sense_timer

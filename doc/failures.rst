@@ -1,0 +1,50 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. All were found on the
+schematic.
+
+First stage of the sense amplifier did not regenerate
+   With the plan's sizes (input pair 4u/0.75u, NMOS latch 1u/0.8u, PMOS
+   latch 4u/0.5u on one tail) both first-stage nodes fell together to about
+   0.4 V and stayed there, so the second stage decided on its own offset.
+   The data lines sit near vdd, so the input devices have about 0.75 V of
+   overdrive and enter deep triode as the nodes fall. They then load the
+   nodes with about 1 mS, more than the gain of the cross-coupled pairs.
+
+Sense enable came too late
+   The first timer had eight stages before the fast tap, 1.05 ns at
+   ss_1p08V_105C, where one stage takes 93 ps. The sections were cut to four
+   stages, and the taps are placed from the measured bitline split.
+
+Write enable never rose
+   The two series PMOS of the wen gate had source and drain swapped, so
+   their shared node was never tied to vdd. The pair was rewired.
+
+A longer delay device gave a shorter delay
+   In the end-of-access delays of control, a 16 um long NMOS placed below
+   the switching device took the node's charge at once through its own
+   channel capacitance, and the delay fell to 77 ps. The long device was
+   moved between the output and the switch.
+
+Row decoder too slow
+   wlen to wordline took 310 ps at ss_1p08V_105C with symmetric NAND3 and
+   NAND2 gates. The NMOS stacks were widened to 2u and 1.6u and the PMOS
+   that act only at turn-off were shrunk, giving 241 ps.
+
+Bitlines kicked above vdd
+   The 1.2u precharge PMOS coupled the rising pre_n onto the bitlines, 42 mV
+   above vdd at fs_1p32V_105C. The pull-ups were cut to 0.8u and the
+   equalizer to 0.4u, which leaves about 30 mV and a data-line restore of
+   0.9 ns at ss.
+
+Output latch started from the wrong state
+   The read bench set dout by an initial condition, but dout is driven by an
+   inverter from the output latch, whose own state won at the operating
+   point. The initial condition is now put on the latch nodes q and qb.
+
+Slow transient runs
+   With the transient step at 5 ps, ngspice limits its largest internal step
+   to that value, and a 53 ns read took 3.6 minutes. The benches now give a
+   step of 50 ps (100 ps for the checkerboard), and the step control still
+   resolves every edge.

@@ -1,0 +1,141 @@
+import argparse
+import math
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+from howlatch.ngspice import Ngspice, SimulationError
+from howlatch.waves import MeasureError, crossing, value_at
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30):
+    """The input at which the decision flips, closed on the decision itself.
+
+    trial(vin) returns (decision, first) for a differential input vin in volts, where decision is True
+    when the output reads 1 and first is the first-stage differential at the second-stage clock. first is
+    used only to choose the next trial input; the bracket is closed on decisions alone, so an offset of
+    the second stage is measured even where the first stage balances at zero.
+    """
+    results = {}
+
+    def run(vin):
+        if len(results) >= most_trials:
+            raise SearchError(f"no bracket of {resolution * 1e3:g} mV after {most_trials} trials")
+        decision, first = trial(vin)
+        if not isinstance(decision, bool) or not math.isfinite(first):
+            raise SearchError(f"trial at {vin * 1e3:g} mV gave no clean decision ({decision!r}, {first!r})")
+        results[vin] = (decision, first)
+        return decision, first
+
+    def bracket():
+        low = max((v for v, (d, _) in results.items() if not d), default=None)
+        high = min((v for v, (d, _) in results.items() if d), default=None)
+        return low, high
+
+    def zero_of_first(points):
+        (x0, f0), (x1, f1) = points
+        if f1 == f0 or (f1 - f0) / (x1 - x0) <= 0:
+            return None
+        return x0 - f0 * (x1 - x0) / (f1 - f0)
+
+    # bracket the flip, aiming by the first-stage differential
+    order = []
+    decision, _ = run(0.0)
+    order.append(0.0)
+    direction = -1.0 if decision else 1.0
+    edge, distance = 0.0, step
+    while None in bracket():
+        target = edge + direction * distance
+        if len(order) >= 2:
+            guess = zero_of_first([(v, results[v][1]) for v in order[-2:]])
+            if guess is not None and (guess - edge) * direction > 0:
+                target = edge + direction * min((guess - edge) * direction + 0.5 * step, distance)
+        if abs(target) > limit:
+            raise SearchError(f"no flip within {limit * 1e3:g} mV")
+        run(target)
+        order.append(target)
+        edge, distance = target, 2 * distance
+
+    # trials astride the first-stage zero, each pair followed by one bisection
+    low, high = bracket()
+    while high - low > resolution:
+        guess = zero_of_first([(low, results[low][1]), (high, results[high][1])])
+        if guess is not None and low + resolution < guess < high - resolution:
+            for vin in (guess - 0.45 * resolution, guess + 0.45 * resolution):
+                low, high = bracket()
+                if low < vin < high:
+                    run(vin)
+            low, high = bracket()
+            if high - low <= resolution:
+                break
+        run(0.5 * (low + high))
+        low, high = bracket()
+    return 0.5 * (low + high), len(results)
+
+
+class Fixture:
+    """The offset fixture of one bench, loaded once in a shared ngspice, one transient a trial."""
+
+    def __init__(self, bench, folder, header, netlist):
+        deck = Path(folder) / f"{bench}.deck.sp"
+        fixture = (ROOT / "benches" / f"{bench}.cir").read_text()
+        # a command bench gets only the project's cells, so the kit's drivers are read from the kit
+        cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        deck.write_text(f"* {bench} offset search\n.include {header}\n.include {netlist}\n.include {cells}\n{fixture}\n.end\n")
+        self.spice = Ngspice(Path(folder) / f"{bench}.ngspice.log")
+        self.spice.load(deck)
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.common = self.vdd - 0.05
+        self.stop = self.spice.value("stop_time")
+        self.prefix = "xdut.xsa." if bench == "offset" else "xdut."
+        self.spice.command(f"save time v(saeb) v(dout) v({self.prefix}di) v({self.prefix}dib) v({self.prefix}sp) v({self.prefix}sn)")
+
+    def trial(self, vin):
+        self.spice.command(f"alter vinp dc={self.common + vin / 2:.9f}")
+        self.spice.command(f"alter vinn dc={self.common - vin / 2:.9f}")
+        self.spice.command("destroy all")
+        self.spice.command(f"tran 10p {self.stop:g}")
+        time = self.spice.vector("time")
+        half = self.vdd / 2
+        saeb = crossing(time, self.spice.vector("saeb"), half, rising=False)
+        first = value_at(time, self.spice.vector(f"{self.prefix}dib"), saeb) - value_at(time, self.spice.vector(f"{self.prefix}di"), saeb)
+        fired = max(self.spice.vector(f"{self.prefix}sp").max(), self.spice.vector(f"{self.prefix}sn").max())
+        if fired < half:
+            raise MeasureError(f"the second stage did not fire at {vin * 1e3:g} mV")
+        dout = self.spice.vector("dout")[-1]
+        if abs(dout - half) < 0.3 * self.vdd:
+            raise MeasureError(f"dout ends at {dout:.3f} V at {vin * 1e3:g} mV, not at a rail")
+        return bool(dout > half), first
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Input-referred offset of one mismatch sample.")
+    parser.add_argument("--bench", required=True, choices=["offset", "offset_second"])
+    options = parser.parse_args(argv)
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        print(f"offset: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 2
+    started = clock.process_time()
+    try:
+        fixture = Fixture(options.bench, folder, header, netlist)
+        offset, trials = find_offset(fixture.trial)
+    except (SimulationError, MeasureError, SearchError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"trials = {trials}")
+    print(f"cpu_s = {clock.process_time() - started:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from howlatch import stimulus
+from howlatch.waves import MeasureError, crossing, value_at
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing; the simulation wrote no waveforms")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if len(header) != len(names) + 1:
+        raise MeasureError(f"{path.name} has the columns {header}, not time and {names}")
+    try:
+        rows = numpy.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path.name} holds a line that is not numbers: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header) or rows.shape[0] < 2:
+        raise MeasureError(f"{path.name} has ragged or too few rows")
+    return {name: rows[:, column] for column, name in enumerate(["time", *names])}
+
+
+def read_errors(time, dout, schedule, vdd):
+    """Errors by setting: a read is wrong when dout, sampled at the end of its cycle, is not the expected value."""
+    errors = {0: 0, 1: 0}
+    for _, moment, robust, expected in schedule:
+        value = value_at(time, dout, moment)
+        wrong = abs(value - vdd / 2) < 0.3 * vdd or int(value > vdd / 2) != expected
+        errors[robust] += wrong
+    return {"errors_fast": errors[0], "errors_robust": errors[1], "errors": errors[0] + errors[1]}
+
+
+def read_figures(table, cycles, vdd):
+    """Access time, split at sense enable and energy of each read, the worst of each setting."""
+    half = vdd / 2
+    worst = {}
+    for index, moment, robust, expected in stimulus.reads(cycles):
+        edge = crossing(table["time"], table["clk"], half, rising=True, after=stimulus.rising_edge(index) - 0.5e-9)
+        valid = crossing(table["time"], table["dout"], half, rising=bool(expected), after=edge)
+        if valid > moment:
+            raise MeasureError(f"dout of read {index} turned after its cycle ended")
+        sense = crossing(table["time"], table["sae"], half, rising=True, after=edge)
+        sign = 1.0 if expected else -1.0
+        split = sign * (value_at(table["time"], table["dl"], sense) - value_at(table["time"], table["dlb"], sense))
+        window = (table["time"] >= edge) & (table["time"] <= edge + stimulus.PERIOD)
+        charge = -numpy.trapezoid(table["supply"][window], table["time"][window])
+        setting = "robust" if robust else "fast"
+        figures = {f"access_{setting}_ns": (valid - edge) * 1e9, f"split_{setting}_mv": split * 1e3,
+                   f"energy_{setting}_pj": charge * vdd * 1e12}
+        for name, value in figures.items():
+            pick = min if name.startswith("split") else max
+            worst[name] = pick(worst.get(name, value), value)
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the checkerboard and read benches, from their waveforms.")
+    parser.add_argument("bench", choices=["checkerboard", "read"])
+    options = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        if options.bench == "checkerboard":
+            table = read_table(folder / "dout.txt", ["dout"])
+            cycles = stimulus.checkerboard_cycles()
+            figures = read_errors(table["time"], table["dout"], stimulus.reads(cycles), vdd)
+        else:
+            names = ["clk", "dout", "sae", "saeb", "dl", "dlb", "di", "dib", "supply"]
+            table = read_table(folder / "read.txt", names)
+            cycles = stimulus.read_cycles()
+            figures = read_figures(table, cycles, vdd)
+            figures |= read_errors(table["time"], table["dout"], stimulus.reads(cycles), vdd)
+    except (KeyError, MeasureError) as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+import numpy
+import pytest
+
+from howlatch import stimulus
+from howlatch.post import read_errors, read_figures, read_table
+from howlatch.waves import MeasureError
+
+VDD = 1.2
+
+
+def step_wave(time, edges, start):
+    """A rail-to-rail wave that starts at start and toggles at each edge with a 50 ps ramp."""
+    wave = numpy.full_like(time, VDD * start)
+    value = start
+    for edge in edges:
+        value = 1 - value
+        ramp = numpy.clip((time - edge) / 50e-12, 0, 1)
+        wave = numpy.where(time >= edge, VDD * ((1 - value) + (2 * value - 1) * ramp), wave)
+    return wave
+
+
+def read_bench_table(access, split, current, cycles):
+    stop = stimulus.rising_edge(len(cycles) - 1) + stimulus.PERIOD
+    time = numpy.linspace(0, stop, 200001)
+    rises = [stimulus.rising_edge(index) for index in range(len(cycles))]
+    clk_edges = sorted(rises + [rise + stimulus.PERIOD / 2 for rise in rises])
+    clk = step_wave(time, [edge - 25e-12 for edge in clk_edges], 0)
+    dout = step_wave(time, [rise + delay - 25e-12 for rise, delay in zip(rises, access)], 1 - cycles[0].value)
+    sae = step_wave(time, sorted([rise + 0.8e-9 - 25e-12 for rise in rises] + [rise + 2e-9 for rise in rises]), 0)
+    dl = numpy.full_like(time, VDD)
+    dlb = numpy.full_like(time, VDD)
+    for rise, cycle, amount in zip(rises, cycles, split):
+        inside = (time > rise + 0.4e-9) & (time < rise + 1.5e-9)
+        low = VDD - amount * (time - rise - 0.4e-9) / 0.4e-9
+        if cycle.value:
+            dlb = numpy.where(inside, low, dlb)
+        else:
+            dl = numpy.where(inside, low, dl)
+    supply = numpy.zeros_like(time)
+    for rise, amount in zip(rises, current):
+        supply = numpy.where((time > rise + 0.1e-9) & (time < rise + 1.1e-9), -amount, supply)
+    zero = numpy.zeros_like(time)
+    return {"time": time, "clk": clk, "dout": dout, "sae": sae, "saeb": zero, "dl": dl, "dlb": dlb, "di": zero, "dib": zero, "supply": supply}
+
+
+def test_read_figures_have_the_known_values_and_pick_the_worst_of_each_setting():
+    cycles = stimulus.read_cycles()
+    settings = [cycle.robust for cycle in cycles]
+    assert settings == [0, 0, 1, 1]
+    access = [1.0e-9, 1.4e-9, 2.2e-9, 1.8e-9]
+    split = [0.090, 0.070, 0.150, 0.170]
+    current = [500e-6, 400e-6, 300e-6, 600e-6]
+    figures = read_figures(read_bench_table(access, split, current, cycles), cycles, VDD)
+    assert figures["access_fast_ns"] == pytest.approx(1.4, abs=0.01)
+    assert figures["access_robust_ns"] == pytest.approx(2.2, abs=0.01)
+    assert figures["split_fast_mv"] == pytest.approx(70, abs=1)
+    assert figures["split_robust_mv"] == pytest.approx(150, abs=1)
+    assert figures["energy_fast_pj"] == pytest.approx(0.6, rel=0.01)
+    assert figures["energy_robust_pj"] == pytest.approx(0.72, rel=0.01)
+
+
+def test_a_split_of_the_wrong_sign_reads_negative():
+    cycles = stimulus.read_cycles()
+    table = read_bench_table([1e-9] * 4, [0.1] * 4, [1e-4] * 4, cycles)
+    table["dl"], table["dlb"] = table["dlb"], table["dl"]
+    assert read_figures(table, cycles, VDD)["split_fast_mv"] < -50
+
+
+def test_a_dout_that_never_turns_fails():
+    cycles = stimulus.read_cycles()
+    table = read_bench_table([1e-9] * 4, [0.1] * 4, [1e-4] * 4, cycles)
+    table["dout"] = numpy.full_like(table["time"], VDD * (1 - cycles[0].value))
+    with pytest.raises(MeasureError):
+        read_figures(table, cycles, VDD)
+
+
+def test_checkerboard_counts_each_wrong_read_in_its_setting():
+    cycles = stimulus.checkerboard_cycles()
+    schedule = stimulus.reads(cycles)
+    time = numpy.linspace(0, stimulus.rising_edge(len(cycles)), 100001)
+    expected = numpy.zeros_like(time)
+    for _, moment, _, value in schedule:
+        expected = numpy.where(time >= moment - 1e-9, VDD * value, expected)
+    assert read_errors(time, expected, schedule, VDD) == {"errors_fast": 0, "errors_robust": 0, "errors": 0}
+
+    fast = next(moment for _, moment, robust, _ in schedule if robust == 0)
+    robust = [moment for _, moment, robust, _ in schedule if robust == 1][:2]
+    damaged = expected.copy()
+    for moment in [fast, *robust]:
+        near = numpy.abs(time - moment) < 0.5e-9
+        damaged[near] = VDD - damaged[near]
+    assert read_errors(time, damaged, schedule, VDD) == {"errors_fast": 1, "errors_robust": 2, "errors": 3}
+
+
+def test_checkerboard_counts_a_dout_between_the_rails_as_an_error():
+    cycles = stimulus.checkerboard_cycles()
+    schedule = stimulus.reads(cycles)
+    time = numpy.linspace(0, stimulus.rising_edge(len(cycles)), 1001)
+    assert read_errors(time, numpy.full_like(time, VDD / 2), schedule, VDD)["errors"] == len(schedule)
+
+
+def test_checkerboard_reads_alternate_and_cover_every_address_in_both_settings():
+    cycles = stimulus.checkerboard_cycles()
+    assert len(cycles) == 96
+    stimulus.check_alternation(cycles)
+    reads = [(cycle.row, cycle.column, cycle.robust, cycle.value) for cycle in cycles if not cycle.write]
+    assert len(reads) == 64
+    assert {(row, column, robust) for row, column, robust, _ in reads} == {
+        (row, column, robust) for row in stimulus.CHECKER_ROWS for column in range(4) for robust in (0, 1)}
+
+
+def test_a_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_table(tmp_path / "none.txt", ["dout"])
+    (tmp_path / "bad.txt").write_text("time v(dout)\n0 1.2\n1e-9 oops\n")
+    with pytest.raises(MeasureError, match="not numbers"):
+        read_table(tmp_path / "bad.txt", ["dout"])
+    (tmp_path / "short.txt").write_text("time v(dout)\n0 1.2 3\n1e-9 1.2\n")
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "short.txt", ["dout"])
+    (tmp_path / "wrong.txt").write_text("time v(a) v(b)\n0 1 2\n1 1 2\n")
+    with pytest.raises(MeasureError, match="columns"):
+        read_table(tmp_path / "wrong.txt", ["dout"])
