@@ -1,4 +1,4 @@
-.csparam stop_time=4e-9
+.csparam stop_time=5e-9
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

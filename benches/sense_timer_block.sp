@@ -25,7 +25,7 @@ xflop q q_n sense_go dout vdd vdd 0 sg13g2_dfrbp_1
 .tran 5p 10n
 
 .control
-save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.fast1) v(xtimer.fast_tap) v(xtimer.robust1) v(dout)
+save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.skew1) v(xtimer.skew4) v(xtimer.robust1) v(dout)
 run
 let half = v(vdd)[0]/2
 
@@ -35,8 +35,8 @@ meas tran sae_rise_fast when v(sae)=$&half rise=1
 meas tran sae_fall_fast when v(sae)=$&half fall=1
 meas tran saeb_fall_fast when v(saeb)=$&half fall=1
 meas tran saeb_rise_fast when v(saeb)=$&half rise=1
-meas tran stage_start when v(xtimer.fast1)=$&half rise=1
-meas tran stage_end when v(xtimer.fast_tap)=$&half rise=1
+meas tran stage_start when v(xtimer.skew1)=$&half rise=1
+meas tran stage_end when v(xtimer.skew4)=$&half rise=1
 meas tran idle_max max v(xtimer.robust1) from=0.5n to=5n
 meas tran idle_min min v(xtimer.robust1) from=0.5n to=5n
 

@@ -1,29 +1,29 @@
 .subckt sense_amp sae saeb inp inn dout vdd vss mm_input=1 mm_load=1 mm_second=1
 
 * first stage
-xtail tail sae vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_input} $ long, to limit the static current of the high side
-xinp di inp tail vss sg13_lv_nmos w=4u l=0.75u mm_ok={mm_input} $ input pair, 3.5 mV share of offset
-xinn dib inn tail vss sg13_lv_nmos w=4u l=0.75u mm_ok={mm_input} $ input pair, 3.5 mV share of offset
+xtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ strong, holds the tail near ground so the input pair does not bridge di and dib
+xinp di inp tail vss sg13_lv_nmos w=1.5u l=2u mm_ok={mm_input} $ input pair, 3 um2 for the 3.5 mV share, long so that its triode load lets the latch gain
+xinn dib inn tail vss sg13_lv_nmos w=1.5u l=2u mm_ok={mm_input} $ input pair, 3 um2 for the 3.5 mV share, long so that its triode load lets the latch gain
 xprep di sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets di within the precharge phase
 xpren dib sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets dib within the precharge phase
 
 * load latch
-xlatchnp di dib tail vss sg13_lv_nmos w=1u l=0.8u mm_ok={mm_load} $ W/L a quarter of the input pair, keeps its offset share small
-xlatchnn dib di tail vss sg13_lv_nmos w=1u l=0.8u mm_ok={mm_load} $ W/L a quarter of the input pair, keeps its offset share small
-xlatchpp di dib vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, L at the matched-pair minimum
-xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, L at the matched-pair minimum
+xlatchnp di dib tail vss sg13_lv_nmos w=1u l=1u mm_ok={mm_load} $ latch pair beside the input pair, weak so that its mismatch does not outweigh the input
+xlatchnn dib di tail vss sg13_lv_nmos w=1u l=1u mm_ok={mm_load} $ latch pair beside the input pair, weak so that its mismatch does not outweigh the input
+xlatchpp di dib vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
+xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
 xcdi di vss cparasitic c=1f
 xcdib dib vss cparasitic c=1f
 xctail tail vss cparasitic c=1f
 
 * second stage
 xtail2 top saeb vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ sets the second-stage regeneration speed
-xsetp sp sn top vdd sg13_lv_pmos w=1u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
-xsetn sn sp top vdd sg13_lv_pmos w=1u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
-xholdp sp sn vss vss sg13_lv_nmos w=0.5u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
-xholdn sn sp vss vss sg13_lv_nmos w=0.5u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
-xresetp sp di vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ resets the second stage while di and dib are high
-xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ resets the second stage while di and dib are high
+xsetp sp sn top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xsetn sn sp top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xholdp sp sn vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
+xholdn sn sp vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
+xresetp sp di vss vss sg13_lv_nmos w=1u l=0.25u mm_ok={mm_second} $ holds the output low in reset, 0.25 um2 since its gate compares di with dib
+xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.25u mm_ok={mm_second} $ holds the output low in reset, 0.25 um2 since its gate compares di with dib
 xcsp sp vss cparasitic c=1f
 xcsn sn vss cparasitic c=1f
 

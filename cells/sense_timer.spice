@@ -28,24 +28,17 @@ xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ balanced edges
 
 .subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1
 
-* fast section
-xfast1 sense_go fast1 vdd vss sense_timer_stage mm_timer={mm_timer}
-xfast2 fast1 fast2 vdd vss sense_timer_stage mm_timer={mm_timer}
-xfast3 fast2 fast3 vdd vss sense_timer_stage mm_timer={mm_timer}
-xfast4 fast3 fast_tap vdd vss sense_timer_stage mm_timer={mm_timer}
 
 * robust section
 * Its input is gated by robust, so the section stays idle in the fast setting.
 * The chain runs inverted and its tap is active low.
 xrobustn robust robust_n vdd vss sense_timer_inverter mm_timer={mm_timer}
-xgate fast_tap robust robust0 vdd vss sense_timer_nand2 mm_timer={mm_timer}
+xgate sense_go robust robust0 vdd vss sense_timer_nand2 mm_timer={mm_timer}
 xrobust1 robust0 robust1 vdd vss sense_timer_stage mm_timer={mm_timer}
-xrobust2 robust1 robust2 vdd vss sense_timer_stage mm_timer={mm_timer}
-xrobust3 robust2 robust3 vdd vss sense_timer_stage mm_timer={mm_timer}
-xrobust4 robust3 robust_tap_n vdd vss sense_timer_stage mm_timer={mm_timer}
+xrobust2 robust1 robust_tap_n vdd vss sense_timer_stage mm_timer={mm_timer}
 
 * tap select
-xselect fast_tap robust_n fast_select_n vdd vss sense_timer_nand2 mm_timer={mm_timer}
+xselect sense_go robust_n fast_select_n vdd vss sense_timer_nand2 mm_timer={mm_timer}
 xfire fast_select_n robust_tap_n fire vdd vss sense_timer_nand2 mm_timer={mm_timer}
 
 * skew and pulse end
@@ -53,9 +46,22 @@ xskew1 fire skew1 vdd vss sense_timer_stage mm_timer={mm_timer}
 xskew2 skew1 skew2 vdd vss sense_timer_stage mm_timer={mm_timer}
 xskew3 skew2 skew3 vdd vss sense_timer_stage mm_timer={mm_timer}
 xskew4 skew3 skew4 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew5 skew4 skew_tap vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew5 skew4 skew5 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew6 skew5 skew6 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew7 skew6 skew7 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew8 skew7 skew8 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew9 skew8 skew9 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew10 skew9 skew10 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew11 skew10 skew11 vdd vss sense_timer_stage mm_timer={mm_timer}
+xskew12 skew11 skew_tap vdd vss sense_timer_stage mm_timer={mm_timer}
 xend1 skew_tap end1 vdd vss sense_timer_stage mm_timer={mm_timer}
-xend2 end1 end_tap vdd vss sense_timer_stage mm_timer={mm_timer}
+xend2 end1 end2 vdd vss sense_timer_stage mm_timer={mm_timer}
+xend3 end2 end3 vdd vss sense_timer_stage mm_timer={mm_timer}
+xend4 end3 end4 vdd vss sense_timer_stage mm_timer={mm_timer}
+xend5 end4 end5 vdd vss sense_timer_stage mm_timer={mm_timer}
+xend6 end5 end6 vdd vss sense_timer_stage mm_timer={mm_timer}
+xend7 end6 end7 vdd vss sense_timer_stage mm_timer={mm_timer}
+xend8 end7 end_tap vdd vss sense_timer_stage mm_timer={mm_timer}
 xendn end_tap end_n vdd vss sense_timer_inverter mm_timer={mm_timer}
 
 * outputs

@@ -132,3 +132,17 @@ whether that test exists in this release.
      - A row of the project's configuration holds the mean offset of the
        offset bench (exists, on the schematic). The model part is not built
        yet.
+   * - R5
+     - The data lines sit near vdd, so the plan's NMOS input pair has about
+       0.75 V of overdrive. When sae rises both first-stage nodes fall
+       together to 0.4 to 0.5 V within 200 ps, the input devices enter deep
+       triode and load the latch with about 1 mS, and with latch pairs at
+       L = 0.5 um the first stage did not regenerate within the pulse. Found
+       on the schematic, after the review.
+     - blocking
+     - NMOS source followers, biased only while sae is high, move the input
+       pair's gates about one threshold down, to the reference's operating
+       point. The first stage is otherwise the parallel connection of the
+       plan. The followers add their own mismatch to the input share.
+     - The offset and offset_second benches at every corner (exist). The
+       sizing for the offset limit is still open and listed.

@@ -42,6 +42,9 @@ class Ngspice:
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self.lines = []
         self.exited = False
         self.log = open(log_path, "a") if log_path else None
@@ -91,6 +94,16 @@ class Ngspice:
         if not info or not info.contents.real or info.contents.length <= 0:
             raise SimulationError(f"ngspice has no vector {name}")
         return numpy.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
+    def names(self):
+        """Vectors of the current plot."""
+        found = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot())
+        names = []
+        index = 0
+        while found and found[index]:
+            names.append(found[index].decode())
+            index += 1
+        return names
 
     def value(self, expression):
         said = self.command(f"print {expression}")

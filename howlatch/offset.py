@@ -18,10 +18,12 @@ class SearchError(RuntimeError):
 def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30):
     """The input at which the decision flips, closed on the decision itself.
 
-    trial(vin) returns (decision, first) for a differential input vin in volts, where decision is True
-    when the output reads 1 and first is the first-stage differential at the second-stage clock. first is
-    used only to choose the next trial input; the bracket is closed on decisions alone, so an offset of
-    the second stage is measured even where the first stage balances at zero.
+    trial(vin) returns (decision, first) for a differential input vin in volts. decision is True when the
+    output reads 1, False when it reads 0 and None when the amplifier did not resolve within its sense pulse,
+    which happens only close to the flip. first is the first-stage differential at the second-stage clock,
+    used only to choose the next trial input, so an offset of the second stage is measured even where the
+    first stage balances at zero. Returns the flip, the number of trials and the width of the final bracket,
+    which exceeds the resolution only where the unresolved band around the flip is wider.
     """
     results = {}
 
@@ -29,14 +31,14 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
         if len(results) >= most_trials:
             raise SearchError(f"no bracket of {resolution * 1e3:g} mV after {most_trials} trials")
         decision, first = trial(vin)
-        if not isinstance(decision, bool) or not math.isfinite(first):
-            raise SearchError(f"trial at {vin * 1e3:g} mV gave no clean decision ({decision!r}, {first!r})")
+        if decision not in (True, False, None) or not math.isfinite(first):
+            raise SearchError(f"trial at {vin * 1e3:g} mV gave no clean result ({decision!r}, {first!r})")
         results[vin] = (decision, first)
         return decision, first
 
     def bracket():
-        low = max((v for v, (d, _) in results.items() if not d), default=None)
-        high = min((v for v, (d, _) in results.items() if d), default=None)
+        low = max((v for v, (d, _) in results.items() if d is False), default=None)
+        high = min((v for v, (d, _) in results.items() if d is True), default=None)
         return low, high
 
     def zero_of_first(points):
@@ -46,10 +48,10 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
         return x0 - f0 * (x1 - x0) / (f1 - f0)
 
     # bracket the flip, aiming by the first-stage differential
-    order = []
-    decision, _ = run(0.0)
-    order.append(0.0)
-    direction = -1.0 if decision else 1.0
+    order = [0.0]
+    decision, first = run(0.0)
+    reads_one = first > 0 if decision is None else decision
+    direction = -1.0 if reads_one else 1.0
     edge, distance = 0.0, step
     while None in bracket():
         target = edge + direction * distance
@@ -66,8 +68,9 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
     # trials astride the first-stage zero, each pair followed by one bisection
     low, high = bracket()
     while high - low > resolution:
+        unresolved = [v for v, (d, _) in results.items() if d is None and low < v < high]
         guess = zero_of_first([(low, results[low][1]), (high, results[high][1])])
-        if guess is not None and low + resolution < guess < high - resolution:
+        if not unresolved and guess is not None and low + resolution < guess < high - resolution:
             for vin in (guess - 0.45 * resolution, guess + 0.45 * resolution):
                 low, high = bracket()
                 if low < vin < high:
@@ -75,9 +78,20 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
             low, high = bracket()
             if high - low <= resolution:
                 break
-        run(0.5 * (low + high))
+        middle = 0.5 * (low + high)
+        if middle not in results:
+            run(middle)
+        else:
+            # the middle did not resolve, so the band is probed once on each side
+            quarters = [point for point in (0.5 * (low + middle), 0.5 * (middle + high)) if point not in results]
+            if not quarters:
+                break
+            for point in quarters:
+                run(point)
+            if all(results[point][0] is None for point in quarters):
+                break
         low, high = bracket()
-    return 0.5 * (low + high), len(results)
+    return 0.5 * (low + high), len(results), high - low
 
 
 class Fixture:
@@ -91,11 +105,37 @@ class Fixture:
         deck.write_text(f"* {bench} offset search\n.include {header}\n.include {netlist}\n.include {cells}\n{fixture}\n.end\n")
         self.spice = Ngspice(Path(folder) / f"{bench}.ngspice.log")
         self.spice.load(deck)
+        self._warm_start(deck, fixture, header, netlist, cells, bench)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.common = self.vdd - 0.05
         self.stop = self.spice.value("stop_time")
         self.prefix = "xdut.xsa." if bench == "offset" else "xdut."
         self.spice.command(f"save time v(saeb) v(dout) v({self.prefix}di) v({self.prefix}dib) v({self.prefix}sp) v({self.prefix}sn)")
+
+    def _warm_start(self, deck, fixture, header, netlist, cells, bench):
+        """Reload the deck with every node set near its reset state, so each trial's operating point converges at once.
+
+        The kit's OSDI models carry no voltage limiting, so an operating point from zero falls back on gmin
+        stepping, which cost more than the transient itself. The deck is read again with the same seed, and the
+        mismatch draws are compared device by device, so every trial still simulates the same sample.
+        """
+        self.spice.command("op")
+        nodes = {name: self.spice.vector(name)[0] for name in self.spice.names() if name.lower() not in ("v-sweep", "time") and "#" not in name}
+        draws = self._draws()
+        lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(nodes.items())]
+        warm = Path(deck).with_name(f"{bench}.warm.sp")
+        warm.write_text(Path(deck).read_text().replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n"))
+        self.spice.command("remcirc")
+        self.spice.load(warm)
+        if self._draws() != draws:
+            raise SimulationError("the reloaded deck drew other mismatch values than the first")
+
+    def _draws(self):
+        said = self.spice.command("show all : delvto") + self.spice.command("show all : factuo")
+        draws = [line for line in said if line.startswith(("delvto", "factuo"))]
+        if not draws:
+            raise SimulationError("ngspice showed no drawn threshold or current factor")
+        return draws
 
     def trial(self, vin):
         self.spice.command(f"alter vinp dc={self.common + vin / 2:.9f}")
@@ -107,11 +147,9 @@ class Fixture:
         saeb = crossing(time, self.spice.vector("saeb"), half, rising=False)
         first = value_at(time, self.spice.vector(f"{self.prefix}dib"), saeb) - value_at(time, self.spice.vector(f"{self.prefix}di"), saeb)
         fired = max(self.spice.vector(f"{self.prefix}sp").max(), self.spice.vector(f"{self.prefix}sn").max())
-        if fired < half:
-            raise MeasureError(f"the second stage did not fire at {vin * 1e3:g} mV")
         dout = self.spice.vector("dout")[-1]
-        if abs(dout - half) < 0.3 * self.vdd:
-            raise MeasureError(f"dout ends at {dout:.3f} V at {vin * 1e3:g} mV, not at a rail")
+        if fired < half or abs(dout - half) < 0.3 * self.vdd:
+            return None, first
         return bool(dout > half), first
 
 
@@ -127,12 +165,13 @@ def main(argv=None):
     started = clock.process_time()
     try:
         fixture = Fixture(options.bench, folder, header, netlist)
-        offset, trials = find_offset(fixture.trial)
+        offset, trials, window = find_offset(fixture.trial)
     except (SimulationError, MeasureError, SearchError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"trials = {trials}")
+    print(f"window_mv = {window * 1e3:.4f}")
     print(f"cpu_s = {clock.process_time() - started:.2f}")
     return 0
 

@@ -38,26 +38,39 @@ def read_errors(time, dout, schedule, vdd):
 
 
 def read_figures(table, cycles, vdd):
-    """Access time, split at sense enable and energy of each read, the worst of each setting."""
+    """Access time, split at sense enable, energy and high-node drop of each read, the worst of each setting.
+
+    A setting in which dout misses a read gets no access time, so that its row fails instead of passing on
+    the reads that worked.
+    """
     half = vdd / 2
-    worst = {}
+    worst, missed = {}, set()
     for index, moment, robust, expected in stimulus.reads(cycles):
+        setting = "robust" if robust else "fast"
         edge = crossing(table["time"], table["clk"], half, rising=True, after=stimulus.rising_edge(index) - 0.5e-9)
-        valid = crossing(table["time"], table["dout"], half, rising=bool(expected), after=edge)
-        if valid > moment:
-            raise MeasureError(f"dout of read {index} turned after its cycle ended")
         sense = crossing(table["time"], table["sae"], half, rising=True, after=edge)
+        release = crossing(table["time"], table["sae"], half, rising=False, after=sense)
         sign = 1.0 if expected else -1.0
         split = sign * (value_at(table["time"], table["dl"], sense) - value_at(table["time"], table["dlb"], sense))
+        high = max(value_at(table["time"], table["di"], release), value_at(table["time"], table["dib"], release))
         window = (table["time"] >= edge) & (table["time"] <= edge + stimulus.PERIOD)
         charge = -numpy.trapezoid(table["supply"][window], table["time"][window])
-        setting = "robust" if robust else "fast"
-        figures = {f"access_{setting}_ns": (valid - edge) * 1e9, f"split_{setting}_mv": split * 1e3,
-                   f"energy_{setting}_pj": charge * vdd * 1e12}
+        figures = {f"split_{setting}_mv": split * 1e3, f"energy_{setting}_pj": charge * vdd * 1e12,
+                   "high_node_drop_mv": (vdd - high) * 1e3}
+        try:
+            valid = crossing(table["time"], table["dout"], half, rising=bool(expected), after=edge)
+        except MeasureError:
+            valid = None
+        if valid is None or valid > moment:
+            missed.add(setting)
+        else:
+            figures[f"access_{setting}_ns"] = (valid - edge) * 1e9
         for name, value in figures.items():
             pick = min if name.startswith("split") else max
             worst[name] = pick(worst.get(name, value), value)
-    return worst
+    # the robust setting exists to add split, so the smallest extra split it gives is a figure of its own
+    worst["robust_extra_split_mv"] = worst["split_robust_mv"] - worst["split_fast_mv"]
+    return {name: value for name, value in worst.items() if not any(name == f"access_{setting}_ns" for setting in missed)}
 
 
 def main(argv=None):

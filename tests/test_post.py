@@ -40,7 +40,8 @@ def read_bench_table(access, split, current, cycles):
     for rise, amount in zip(rises, current):
         supply = numpy.where((time > rise + 0.1e-9) & (time < rise + 1.1e-9), -amount, supply)
     zero = numpy.zeros_like(time)
-    return {"time": time, "clk": clk, "dout": dout, "sae": sae, "saeb": zero, "dl": dl, "dlb": dlb, "di": zero, "dib": zero, "supply": supply}
+    high = numpy.full_like(time, VDD - 0.1)
+    return {"time": time, "clk": clk, "dout": dout, "sae": sae, "saeb": zero, "dl": dl, "dlb": dlb, "di": zero, "dib": high, "supply": supply}
 
 
 def test_read_figures_have_the_known_values_and_pick_the_worst_of_each_setting():
@@ -57,6 +58,14 @@ def test_read_figures_have_the_known_values_and_pick_the_worst_of_each_setting()
     assert figures["split_robust_mv"] == pytest.approx(150, abs=1)
     assert figures["energy_fast_pj"] == pytest.approx(0.6, rel=0.01)
     assert figures["energy_robust_pj"] == pytest.approx(0.72, rel=0.01)
+    assert figures["high_node_drop_mv"] == pytest.approx(100, abs=1)
+    assert figures["robust_extra_split_mv"] == pytest.approx(80, abs=2)
+
+
+def test_a_robust_setting_at_the_fast_timing_adds_no_split():
+    cycles = stimulus.read_cycles()
+    figures = read_figures(read_bench_table([1e-9] * 4, [0.12, 0.09, 0.09, 0.12], [1e-4] * 4, cycles), cycles, VDD)
+    assert figures["robust_extra_split_mv"] == pytest.approx(0, abs=2)
 
 
 def test_a_split_of_the_wrong_sign_reads_negative():
@@ -66,10 +75,22 @@ def test_a_split_of_the_wrong_sign_reads_negative():
     assert read_figures(table, cycles, VDD)["split_fast_mv"] < -50
 
 
-def test_a_dout_that_never_turns_fails():
+def test_a_setting_with_a_missed_read_gets_no_access_time():
     cycles = stimulus.read_cycles()
     table = read_bench_table([1e-9] * 4, [0.1] * 4, [1e-4] * 4, cycles)
-    table["dout"] = numpy.full_like(table["time"], VDD * (1 - cycles[0].value))
+    start = stimulus.rising_edge(2)
+    # dout stays at the value of read 1 through the robust reads, so both of them miss
+    table["dout"] = numpy.where(table["time"] > start, VDD * cycles[1].value, table["dout"])
+    figures = read_figures(table, cycles, VDD)
+    assert "access_robust_ns" not in figures
+    assert figures["access_fast_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["split_robust_mv"] == pytest.approx(100, abs=1)
+
+
+def test_a_missing_sense_enable_fails():
+    cycles = stimulus.read_cycles()
+    table = read_bench_table([1e-9] * 4, [0.1] * 4, [1e-4] * 4, cycles)
+    table["sae"] = numpy.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         read_figures(table, cycles, VDD)
 
