@@ -11,7 +11,7 @@ setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH"; exit 1; }
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
 # generated netlists and stimuli, typed out by their committed scripts
 generated:

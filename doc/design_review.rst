@@ -140,9 +140,18 @@ whether that test exists in this release.
        L = 0.5 um the first stage did not regenerate within the pulse. Found
        on the schematic, after the review.
      - blocking
-     - NMOS source followers, biased only while sae is high, move the input
-       pair's gates about one threshold down, to the reference's operating
-       point. The first stage is otherwise the parallel connection of the
-       plan. The followers add their own mismatch to the input share.
-     - The offset and offset_second benches at every corner (exist). The
-       sizing for the offset limit is still open and listed.
+     - Not fixed. A stiff tail, a weak long input pair and a weak latch make
+       the slice read at every corner, but the first-stage gain at saeb is
+       about 2. A source-follower level shift reached 5.3 mV, but held its
+       last decision, cost 0.7 pJ and pulled the data lines down, so it was
+       not kept.
+     - offset and offset_second at every corner (exist, listed as missed).
+       The attempts are recorded in runs/.
+   * - R6
+     - With the first stage slow to regenerate, a skew of 0.3 ns leaves the
+       decision to the second stage.
+     - major
+     - The skew is twelve timer stages (0.65 ns at tt, 1.04 ns at ss) and
+       the pulse is eight stages longer. Fast access at ss stays under the
+       3.0 ns limit.
+     - The read bench prints access_fast_ns at ss (exists).

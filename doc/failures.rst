@@ -10,7 +10,23 @@ First stage of the sense amplifier did not regenerate
    0.4 V and stayed there, so the second stage decided on its own offset.
    The data lines sit near vdd, so the input devices have about 0.75 V of
    overdrive and enter deep triode as the nodes fall. They then load the
-   nodes with about 1 mS, more than the gain of the cross-coupled pairs.
+   nodes with about 1 mS, more than the gain of the cross-coupled pairs. A
+   stiff tail, a weak long input pair and a weak latch make the decision
+   follow the input, with a first-stage gain of about 2 at saeb. The offset
+   rows stay open.
+
+Early coupling decided the latch the wrong way
+   With a weak input pair, the sae edge lifted the tail above the input
+   gates for about 50 ps. The input device with the higher gate then pushed
+   more charge back into its drain, and the latch amplified that wrong-sign
+   start. The tail is now a stiff switch that pulls the node down at once.
+
+Level shift held its last decision
+   Source followers in front of the input pair brought the offset to about
+   5 mV, but their outputs floated while sae was low and kept the previous
+   cycle's level, their bias cost about 0.7 pJ a decision, and their gate
+   charge pulled both data lines about 0.2 V down at sae. The followers were
+   removed.
 
 Sense enable came too late
    The first timer had eight stages before the fast tap, 1.05 ns at
@@ -48,3 +64,9 @@ Slow transient runs
    to that value, and a 53 ns read took 3.6 minutes. The benches now give a
    step of 50 ps (100 ps for the checkerboard), and the step control still
    resolves every edge.
+
+Offset search stopped at unresolved trials
+   A slow amplifier does not resolve within its sense pulse when the input
+   lies close to its flip, and the first search treated such a trial as a
+   failure. The search now counts it as undecided and closes on the centre
+   of the undecided band, whose width it prints.

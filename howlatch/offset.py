@@ -105,14 +105,14 @@ class Fixture:
         deck.write_text(f"* {bench} offset search\n.include {header}\n.include {netlist}\n.include {cells}\n{fixture}\n.end\n")
         self.spice = Ngspice(Path(folder) / f"{bench}.ngspice.log")
         self.spice.load(deck)
-        self._warm_start(deck, fixture, header, netlist, cells, bench)
+        self._warm_start(deck, bench)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.common = self.vdd - 0.05
         self.stop = self.spice.value("stop_time")
         self.prefix = "xdut.xsa." if bench == "offset" else "xdut."
         self.spice.command(f"save time v(saeb) v(dout) v({self.prefix}di) v({self.prefix}dib) v({self.prefix}sp) v({self.prefix}sn)")
 
-    def _warm_start(self, deck, fixture, header, netlist, cells, bench):
+    def _warm_start(self, deck, bench):
         """Reload the deck with every node set near its reset state, so each trial's operating point converges at once.
 
         The kit's OSDI models carry no voltage limiting, so an operating point from zero falls back on gmin

@@ -28,12 +28,15 @@ def read_table(path, names):
 
 
 def read_errors(time, dout, schedule, vdd):
-    """Errors by setting: a read is wrong when dout, sampled at the end of its cycle, is not the expected value."""
+    """Errors by setting: a read is wrong when dout, sampled at the end of its cycle, is not the expected
+    value, or when dout did not change in the cycle at all."""
     errors = {0: 0, 1: 0}
-    for _, moment, robust, expected in schedule:
+    for index, moment, robust, expected in schedule:
         value = value_at(time, dout, moment)
-        wrong = abs(value - vdd / 2) < 0.3 * vdd or int(value > vdd / 2) != expected
-        errors[robust] += wrong
+        held = value_at(time, dout, stimulus.rising_edge(index))
+        undecided = abs(value - vdd / 2) < 0.3 * vdd
+        unchanged = (value > vdd / 2) == (held > vdd / 2)
+        errors[robust] += undecided or unchanged or int(value > vdd / 2) != expected
     return {"errors_fast": errors[0], "errors_robust": errors[1], "errors": errors[0] + errors[1]}
 
 

@@ -3,7 +3,7 @@ import pytest
 
 from howlatch import stimulus
 from howlatch.post import read_errors, read_figures, read_table
-from howlatch.waves import MeasureError
+from howlatch.waves import MeasureError, value_at
 
 VDD = 1.2
 
@@ -95,22 +95,41 @@ def test_a_missing_sense_enable_fails():
         read_figures(table, cycles, VDD)
 
 
+def dout_wave(time, schedule, skipped=()):
+    """dout that starts opposite to the first read and turns 1 ns into every read cycle but the skipped ones."""
+    dout = numpy.full_like(time, VDD * (1 - schedule[0][3]))
+    for index, _, _, value in schedule:
+        if index not in skipped:
+            dout = numpy.where(time >= stimulus.rising_edge(index) + 1e-9, VDD * value, dout)
+    return dout
+
+
 def test_checkerboard_counts_each_wrong_read_in_its_setting():
     cycles = stimulus.checkerboard_cycles()
     schedule = stimulus.reads(cycles)
     time = numpy.linspace(0, stimulus.rising_edge(len(cycles)), 100001)
-    expected = numpy.zeros_like(time)
-    for _, moment, _, value in schedule:
-        expected = numpy.where(time >= moment - 1e-9, VDD * value, expected)
+    expected = dout_wave(time, schedule)
     assert read_errors(time, expected, schedule, VDD) == {"errors_fast": 0, "errors_robust": 0, "errors": 0}
 
     fast = next(moment for _, moment, robust, _ in schedule if robust == 0)
     robust = [moment for _, moment, robust, _ in schedule if robust == 1][:2]
     damaged = expected.copy()
+    # the damage ends before the next clock edge, so the following read still starts from the right value
     for moment in [fast, *robust]:
-        near = numpy.abs(time - moment) < 0.5e-9
+        near = (time > moment - 0.5e-9) & (time < moment + 0.1e-9)
         damaged[near] = VDD - damaged[near]
     assert read_errors(time, damaged, schedule, VDD) == {"errors_fast": 1, "errors_robust": 2, "errors": 3}
+
+
+def test_checkerboard_counts_a_read_that_leaves_dout_alone_even_when_it_holds_the_expected_value():
+    cycles = stimulus.checkerboard_cycles()
+    schedule = stimulus.reads(cycles)
+    time = numpy.linspace(0, stimulus.rising_edge(len(cycles)), 100001)
+    # two robust reads in a row that never fire: the second finds dout at the value it expects
+    first, second = next((a, b) for a, b in zip(schedule, schedule[1:]) if a[2] == b[2] == 1)
+    dout = dout_wave(time, schedule, skipped=(first[0], second[0]))
+    assert value_at(time, dout, second[1]) > VDD / 2 if second[3] else value_at(time, dout, second[1]) < VDD / 2
+    assert read_errors(time, dout, schedule, VDD) == {"errors_fast": 0, "errors_robust": 2, "errors": 2}
 
 
 def test_checkerboard_counts_a_dout_between_the_rails_as_an_error():
