@@ -38,3 +38,7 @@ xdut pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
 
 * output load
 xff q qn low dout high vdrive 0 sg13g2_dfrbp_1
+
+* previous read
+* The output latch starts holding a 0, so every trial of a sample follows the same previous read.
+.nodeset v(xdut.xsa.q)=0

@@ -22,3 +22,7 @@ xdut sae saeb dl dlb dout vdd 0 sense_amp mm_input=0 mm_load=0
 * output load
 xhigh high vdrive 0 sg13g2_tiehi
 xff q qn low dout high vdrive 0 sg13g2_dfrbp_1
+
+* previous read
+* The output latch starts holding a 0, so every trial of a sample follows the same previous read.
+.nodeset v(xdut.q)=0

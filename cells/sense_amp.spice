@@ -27,15 +27,23 @@ xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.25u mm_ok={mm_second} $ holds the o
 xcsp sp vss cparasitic c=1f
 xcsn sn vss cparasitic c=1f
 
+* output buffers
+* sp and sn reach the latch through inverters, because a latch gate on sp and sn kicked its flip back
+* into the second stage and moved the flip by 0.8 mV with the data of the previous read.
+xbufsetn sp_n sp vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ strong pull-down, sets the latch before the winner reaches the rail
+xbufsetp sp_n sp vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ weak pull-up, lowers the switching point
+xbufresetn sn_n sn vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ strong pull-down, sets the latch before the winner reaches the rail
+xbufresetp sn_n sn vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ weak pull-up, lowers the switching point
+
 * output latch
-xsetq q sn vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ minimum logic NOR
-xfeedq q qb vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ minimum logic NOR
-xstackq mid_q sn vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the NMOS width
-xpullq q qb mid_q vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the NMOS width
-xsetqb qb sp vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ minimum logic NOR
-xfeedqb qb q vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ minimum logic NOR
-xstackqb mid_qb sp vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the NMOS width
-xpullqb qb q mid_qb vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the NMOS width
+xsetq q sp_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ NAND pull-up, sets q when sp rises
+xholdq q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ NAND pull-up, holds q
+xstackq mid_q sp_n vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the minimum width
+xpullq q qb mid_q vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the minimum width
+xsetqb qb sn_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ NAND pull-up, sets qb when sn rises
+xholdqb qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ NAND pull-up, holds qb
+xstackqb mid_qb sn_n vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the minimum width
+xpullqb qb q mid_qb vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the minimum width
 
 * output driver
 xdoutn dout qb vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ drives a flip-flop D input and wire

@@ -100,7 +100,10 @@ whether that test exists in this release.
        second stage does, so the row could not fail.
      - major
      - The first-stage differential only chooses the next trial input. The
-       bracket is closed on the dout decision itself, to 0.05 mV.
+       bracket is closed on the amplifier's own decision, to 0.05 mV. The
+       decision is the sign of the second-stage differential at the end of
+       the sense pulse, and a trial whose winning node reached the rail
+       without setting dout counts as undecided.
      - A unit test finds a -0.8 mV second-stage offset behind a first stage
        that balances at zero (exists).
    * - R2

@@ -70,3 +70,23 @@ Offset search stopped at unresolved trials
    lies close to its flip, and the first search treated such a trial as a
    failure. The search now counts it as undecided and closes on the centre
    of the undecided band, whose width it prints.
+
+Offset search read a stale output
+   The search read its decision from dout at the end of the transient. The
+   output latch keeps the last decision, and close to the flip the sense
+   pulse ended before the slowly regenerating second stage had set it, so
+   the search found where the latch took the new value in time rather than
+   where the amplifier flipped. On one sample at tt this moved the result by
+   about 0.4 mV toward the held value. The search now reads the sign of the
+   second-stage differential at the rise of saeb and uses dout only as a
+   check.
+
+Output latch moved the flip with the previous read
+   The NOR latch took its gates straight from the second-stage outputs. As
+   the latch flipped, its gate-drain charge kicked back into those nodes
+   while they were still close together, and the flip of one sample at tt
+   lay at -5.12 mV with the latch holding 1 and at -5.91 mV holding 0. The
+   outputs now drive the latch through skewed inverters into a NAND latch,
+   which left 0.1 mV between the two histories. The offset benches start
+   the latch holding 0, so every trial of a sample follows the same
+   previous read.

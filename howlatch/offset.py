@@ -54,6 +54,13 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
     direction = -1.0 if reads_one else 1.0
     edge, distance = 0.0, step
     while None in bracket():
+        # An undecided first trial points only by the first stage, which may balance on the other side of
+        # the flip, so the search turns once a decision shows which side is still missing.
+        low, high = bracket()
+        heading = -1.0 if high is not None else 1.0 if low is not None else direction
+        if heading != direction:
+            direction, distance = heading, step
+            edge = min(results) if direction < 0 else max(results)
         target = edge + direction * distance
         if len(order) >= 2:
             guess = zero_of_first([(v, results[v][1]) for v in order[-2:]])
@@ -115,11 +122,17 @@ class Fixture:
     def _warm_start(self, deck, bench):
         """Reload the deck with every node set near its reset state, so each trial's operating point converges at once.
 
-        The kit's OSDI models carry no voltage limiting, so an operating point from zero falls back on gmin
-        stepping, which cost more than the transient itself. The deck is read again with the same seed, and the
+        The kit's OSDI models carry no voltage limiting, so an operating point from zero needs gmin or
+        source stepping, and gmin stepping cost more than a transient. The deck is read again with the same seed, and the
         mismatch draws are compared device by device, so every trial still simulates the same sample.
         """
-        self.spice.command("op")
+        # gmin stepping took 3 s here and source stepping a tenth of that, so it is tried first
+        self.spice.command("option gminsteps=0")
+        try:
+            self.spice.command("op")
+        except SimulationError:
+            self.spice.command("option gminsteps=10")
+            self.spice.command("op")
         nodes = {name: self.spice.vector(name)[0] for name in self.spice.names() if name.lower() not in ("v-sweep", "time") and "#" not in name}
         draws = self._draws()
         lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(nodes.items())]
@@ -138,19 +151,33 @@ class Fixture:
         return draws
 
     def trial(self, vin):
+        """The decision of the second stage at the end of the sense pulse, and the first-stage differential.
+
+        The output latch keeps the last decision, so a dout that did not move tells nothing by itself. The
+        second-stage differential at the rise of saeb is read instead, and a trial whose winning node reached
+        the rail without setting dout is taken as undecided.
+        """
         self.spice.command(f"alter vinp dc={self.common + vin / 2:.9f}")
         self.spice.command(f"alter vinn dc={self.common - vin / 2:.9f}")
         self.spice.command("destroy all")
-        self.spice.command(f"tran 10p {self.stop:g}")
+        # the step only caps the time step; the truncation-error control still refines the regeneration,
+        # and a 10 ps cap cost a quarter more time for the same decisions
+        self.spice.command(f"tran 50p {self.stop:g}")
         time = self.spice.vector("time")
         half = self.vdd / 2
-        saeb = crossing(time, self.spice.vector("saeb"), half, rising=False)
-        first = value_at(time, self.spice.vector(f"{self.prefix}dib"), saeb) - value_at(time, self.spice.vector(f"{self.prefix}di"), saeb)
-        fired = max(self.spice.vector(f"{self.prefix}sp").max(), self.spice.vector(f"{self.prefix}sn").max())
-        dout = self.spice.vector("dout")[-1]
-        if fired < half or abs(dout - half) < 0.3 * self.vdd:
+        saeb = self.spice.vector("saeb")
+        start = crossing(time, saeb, half, rising=False)
+        end = crossing(time, saeb, half, rising=True, after=start)
+        first = value_at(time, self.spice.vector(f"{self.prefix}dib"), start) - value_at(time, self.spice.vector(f"{self.prefix}di"), start)
+        set_node, reset_node = self.spice.vector(f"{self.prefix}sp"), self.spice.vector(f"{self.prefix}sn")
+        second = value_at(time, set_node, end) - value_at(time, reset_node, end)
+        if abs(second) < 0.1 * self.vdd:
             return None, first
-        return bool(dout > half), first
+        decision = bool(second > 0)
+        winner = set_node if decision else reset_node
+        if winner.max() > 0.9 * self.vdd and (self.spice.vector("dout")[-1] > half) != decision:
+            return None, first
+        return decision, first
 
 
 def main(argv=None):

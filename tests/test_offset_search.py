@@ -44,6 +44,16 @@ def test_a_first_stage_that_points_the_wrong_way_costs_trials_but_not_the_answer
     assert abs(found - 1.5e-3) <= 0.05e-3
 
 
+def test_an_undecided_start_whose_first_stage_points_away_still_brackets():
+    # At 0 mV the trial does not resolve and the first stage reads exactly zero, which sends the search
+    # upward, while the flip lies just below zero.
+    def trial(vin):
+        return (None if abs(vin + 0.05e-3) < 0.1e-3 else vin > -0.05e-3), 3.3 * vin
+
+    found, _, _ = find_offset(trial)
+    assert abs(found + 0.05e-3) <= 0.1e-3
+
+
 def test_no_flip_within_the_limit_fails():
     trial, _ = amplifier(0.5)
     with pytest.raises(SearchError, match="no flip"):

@@ -60,7 +60,7 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 
 | Bench | Holds | Prints |
 |---|---|---|
-| offset | core and sense_timer, mismatch on | offset_mv, found by a search that is closed on the dout decision to 0.05 mV |
+| offset | core and sense_timer, mismatch on | offset_mv, found by a search that is closed to 0.05 mV on the sign of the second-stage differential at the end of the sense pulse, checked against dout |
 | offset_second | sense_amp and sense_timer, mismatch in the second stage only | offset_mv |
 | checkerboard | the whole slice, 96 cycles at 12.5 ns | errors_fast, errors_robust, errors |
 | read | the whole slice, array set by initial conditions | access, split at sense enable and energy in each setting, errors |
