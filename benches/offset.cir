@@ -1,5 +1,10 @@
 .csparam stop_time=5e-9
 
+* A 10 Gohm shunt on every node lets the first operating point converge at sf_1p08V_m40C, where 12 of
+* 50 samples found none without it and 1 Tohm still left 5. It draws 0.1 nA at 1 V, far below the
+* currents that set the offset.
+.option rshunt=1e10
+
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 

@@ -90,3 +90,22 @@ Output latch moved the flip with the previous read
    which left 0.1 mV between the two histories. The offset benches start
    the latch holding 0, so every trial of a sample follows the same
    previous read.
+
+Offset search ran away from the flip
+   Without mismatch the first trial at 0 mV did not resolve, and its
+   first-stage differential was exactly zero, so the search stepped upward
+   and kept stepping while every trial read 1. It reported no flip within
+   100 mV. The search now turns toward the side that has no decision yet,
+   and the nominal sample at tt gave 0.07 mV.
+
+No operating point at the cold corner
+   At sf_1p08V_m40C the first operating point of the offset fixture failed
+   in 12 of 50 samples, with ngspice naming bl0, and each failure first
+   spent about 40 s in a transient operating point. The fixture had tried
+   source stepping before gmin stepping to save about 3 s a sample, but
+   ngspice's default gmin stepping still failed in 8 of those 12 samples,
+   and a 1 Tohm shunt on every node left 5 of them unsolved. The fixture is
+   back on the default, and the offset bench puts a 10 Gohm shunt on every
+   node, with which all 50 samples converged. The shunt draws 0.1 nA at
+   1 V, and the 38 samples that had converged before moved by at most
+   0.3 mV.

@@ -122,17 +122,11 @@ class Fixture:
     def _warm_start(self, deck, bench):
         """Reload the deck with every node set near its reset state, so each trial's operating point converges at once.
 
-        The kit's OSDI models carry no voltage limiting, so an operating point from zero needs gmin or
-        source stepping, and gmin stepping cost more than a transient. The deck is read again with the same seed, and the
+        The kit's OSDI models carry no voltage limiting, so an operating point from zero falls back on gmin
+        stepping, which cost more than the transient itself. The deck is read again with the same seed, and the
         mismatch draws are compared device by device, so every trial still simulates the same sample.
         """
-        # gmin stepping took 3 s here and source stepping a tenth of that, so it is tried first
-        self.spice.command("option gminsteps=0")
-        try:
-            self.spice.command("op")
-        except SimulationError:
-            self.spice.command("option gminsteps=10")
-            self.spice.command("op")
+        self.spice.command("op")
         nodes = {name: self.spice.vector(name)[0] for name in self.spice.names() if name.lower() not in ("v-sweep", "time") and "#" not in name}
         draws = self._draws()
         lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(nodes.items())]
