@@ -109,3 +109,10 @@ No operating point at the cold corner
    node, with which all 50 samples converged. The shunt draws 0.1 nA at
    1 V, and the 38 samples that had converged before moved by at most
    0.3 mV.
+
+A recovered warning voided a sample
+   At ff_1p32V_m40C one offset sample stopped on "singular matrix" during
+   gmin stepping, although ngspice went on to solve the operating point.
+   The driver of the shared library took every line that named a singular
+   matrix as fatal. It now leaves warnings out, since a step that really
+   fails ends in an error line of its own.

@@ -29,6 +29,15 @@ _exit_type = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.
 FATAL = re.compile(r"(?i)\berror\b|timestep too small|singular matrix|cannot recover|no convergence|aborted")
 
 
+def fatal_lines(said):
+    """The lines of ngspice's output that void the command.
+
+    A warning is left out, because ngspice goes on from it: a singular matrix met during gmin stepping is
+    followed by a solved operating point, and a step that really fails ends in an error line of its own.
+    """
+    return [line for line in said if FATAL.search(line) and not line.lstrip().lower().startswith("warning")]
+
+
 class Ngspice:
     """One shared ngspice, loaded with one circuit and driven by commands."""
 
@@ -82,8 +91,9 @@ class Ngspice:
         start = len(self.lines)
         self.library.ngSpice_Command(text.encode())
         said = self.lines[start:]
-        if self.exited or any(FATAL.search(line) for line in said):
-            raise SimulationError(f"ngspice, after '{text}': " + " | ".join(line for line in said if FATAL.search(line))[:2000])
+        fatal = fatal_lines(said)
+        if self.exited or fatal:
+            raise SimulationError(f"ngspice, after '{text}': " + " | ".join(fatal)[:2000])
         return said
 
     def load(self, path):
