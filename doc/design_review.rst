@@ -35,7 +35,9 @@ whether that test exists in this release.
        a read without a dout change counts as an error.
      - The checkerboard bench orders its reads so (exists, and a unit test
        checks the alternation). The planted fault that ties the robust tap
-       to the fast tap is caught by split_robust.
+       to the fast tap is caught by the robust_extra_split row in CI. With
+       the robust tap open, the checkerboard at tt counted all 32 robust
+       reads as errors (runs/robust-tap-open-checkerboard.md).
    * - DR3
      - A row with samples and no corners runs at the typical corner alone.
      - blocking

@@ -34,7 +34,30 @@ clk --+--> control --wlen--> row_decoder --wl[15:0]--> array 16 x 4 (6T)    |
 | dout | output | Read data. It holds the last read value through precharge, idle and write cycles. |
 | vdd, vss | supply | 1.08 to 1.32 V. |
 
-@@RESULTS@@
+## Results
+
+The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 001cb34 on 2026-12-25, recorded in `runs/signoff-schematic.md`. No layout is drawn yet, so every figure comes from the schematic, although the specification's offset rows name the extracted core. The run ended in SIGNOFF OPEN: the slice writes and reads the checkerboard without errors, while the offset and energy rows are missed and stand in `signoff/pending` with the parts not yet built. The model row is not measured, because the model is not built.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Offset sigma, extracted core, untrimmed | at most 7 | 15.475 | mV | fs_1p32V_105C, sigma of 50 samples | 7.8445 | 15.475 | missed on the schematic |
+| Offset sigma, extracted core (stretch) | at most 4 | 15.475 | mV | fs_1p32V_105C, sigma of 50 samples | 7.8445 | 15.475 | missed on the schematic (stretch) |
+| Offset sigma, mismatch in the second-stage pairs only | at most 1 | 7.8038 | mV | fs_1p32V_105C, sigma of 50 samples | 4.4357 | 7.8038 | missed on the schematic |
+| Checkerboard and inverse, bit errors, fast setting | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| Checkerboard and inverse, bit errors, robust setting | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| Write and read back, both settings, typical corner | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| Clock to valid data, fast setting | at most 3 | 2.4476 | ns | ss_1p08V_105C | 2.4476 | 2.4476 | met on the schematic |
+| Clock to valid data, robust setting | at most 6 | 2.6371 | ns | ss_1p08V_105C | 2.6371 | 2.6371 | met on the schematic |
+| Bitline split at sense enable, fast setting | at least 50 | 196.86 | mV | sf_1p08V_m40C | 196.86 | 281.36 | met on the schematic |
+| Bitline split at sense enable, robust setting | at least 100 | 325.15 | mV | sf_1p08V_m40C | 325.15 | 455.44 | met on the schematic |
+| Energy per one-bit read, fast setting | at most 1 | 1.2088 | pJ | tt_1p20V_27C | 1.2088 | 1.2088 | missed on the schematic |
+| Energy per one-bit read, robust setting | at most 1 | 1.2279 | pJ | tt_1p20V_27C | 1.2279 | 1.2279 | missed on the schematic |
+| Robust-setting read at 1.0 V, bit errors (stretch) | at most 0 | 0 | bits | tt_1p20V_27C vdd=1.0 | 0 | 0 | met on the schematic (stretch) |
+| Offset sigma predicted by the model | at most 7 |  | mV |  |  |  | not measured (stretch) |
+| Mean offset, a design limit on systematic offset | at least -3, at most 3 | 2.298 | mV | fs_1p32V_105C, mean of 50 samples | 1.2369 | 2.298 | met on the schematic |
+| Wordline enable rising again after sae in a read, including a 2 us high phase | at most 0 | 0 | edges | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| Write driver and column select off, then wordline, then precharge | at least 1 | 1 |  | tt_1p20V_27C | 1 | 1 | met on the schematic |
+| Split that the robust setting adds over the fast one | at least 50 | 124.28 | mV | ss_1p08V_105C | 124.28 | 177.45 | met on the schematic |
 
 ## Set-up and use
 
@@ -79,9 +102,21 @@ Every signal input of a bench is driven by a kit standard-cell buffer from a PWL
 | `tests/` | Tests of the measurements and of the generated files, and the planted faults in `tests/faults/`. |
 | `signoff/` | The configuration, the locked limits and the list of open items. |
 | `doc/` | The design review and the design failures. |
-| `runs/` | Records of runs made outside CI. |
+| `runs/` | Records of sign-off runs, design attempts and runs made outside CI. |
 
-@@RUNTIME@@
+## Run time
+
+The figures below were measured on the chip machine of this workplace, on the schematic.
+
+| Run | CPU time | How it was measured |
+|---|---|---|
+| offset, one mismatch sample | 29.5 s median, 49.1 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| offset_second, one mismatch sample | 19.4 s median, 34.7 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| checkerboard at tt_1p20V_27C | 460 s | ngspice under /usr/bin/time, on the deck that signoff wrote for commit c1bbfcf, whose slice is unchanged since |
+| read at tt_1p20V_27C | 40 s | ngspice under /usr/bin/time, on the deck that signoff wrote for commit c1bbfcf, whose slice is unchanged since |
+| whole `.ci/run` | 255 min, in 35.1 min of wall time | the CI run of commit 001cb34 |
+
+A mismatch sample takes more than 10 s, so the offset search has to be made faster before the corners are closed. Most of its 15 trials a sample go into the undecided band of about 0.2 mV around the flip, where the second stage does not resolve within the sense pulse and the search probes both sides of the band.
 
 ## Open items
 

@@ -4,7 +4,7 @@ This record shows that the checkerboard catches a robust sense path that never f
 
 ## Run
 
-A copy of the project at the commit that adds the buffered output latch was patched with `tests/faults/robust_tap_open.patch`, which ties the robust input of the tap select to vdd, so sae never fires in the robust setting. The checkerboard was then run on the copy with `signoff sim signoff/howlatch.toml checkerboard --corner tt_1p20V_27C`. The patch is not part of CI. The fault that CI runs is robust_tap_tied_to_fast, which is caught by the robust_extra_split row.
+A copy of the project with the buffered output latch, whose slice is that of commit c1bbfcf, was patched with `tests/faults/robust_tap_open.patch`, which ties the robust input of the tap select to vdd, so sae never fires in the robust setting. The checkerboard was then run on the copy with `signoff sim signoff/howlatch.toml checkerboard --corner tt_1p20V_27C`. The patch is not part of CI. The fault that CI runs is robust_tap_tied_to_fast, which is caught by the robust_extra_split row.
 
 ## Result
 

@@ -26,11 +26,11 @@ NMOS followers, biased only while sae is high, moved the input pair's gates to a
 
 ## Design in this release
 
-Tail 2u/0.13u, input pair 1.5u/2u, NMOS latch 1u/1u, PMOS latch 4u/0.5u, second-stage latch 2u/0.25u (PMOS) and 1u/0.5u (NMOS), reset devices 1u/0.25u, skew of twelve stages.
+Tail 2u/0.13u, input pair 1.5u/2u, NMOS latch 1u/1u, PMOS latch 4u/0.5u, second-stage latch 2u/0.25u (PMOS) and 1u/0.5u (NMOS), reset devices 1u/0.25u, skew of twelve timer stages. The second-stage outputs reach a NAND output latch through skewed inverters.
 
-- Four samples gave an offset sigma of 5.4 mV and an offset_second_stage sigma of 5.8 mV.
+- Over 50 samples at every corner, in the signoff run recorded in runs/signoff-schematic.md, the offset sigma is about 10 mV at tt and reaches 15 mV at fs_1p32V_105C, and the offset_second_stage sigma is about 4.5 mV at tt and reaches 7.8 mV at fs_1p32V_105C. Both rows are missed.
+- The four-sample figures of earlier records (5.4 mV and 5.8 mV) were taken with a search that read the held dout, which biased each sample toward the previous decision, and from too few samples to give a sigma.
 - sense_amp_block gives a first-stage gain at saeb of 1.9 at tt and 2.6 at ss, far below the plan's 50. The second stage still makes most of the decision, so its mismatch reaches the input.
-- The full result at every corner is in the release's signoff run.
 
 ## What is left
 
