@@ -28,7 +28,6 @@ xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ balanced edges
 
 .subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1
 
-
 * robust section
 * Its input is gated by robust, so the section stays idle in the fast setting.
 * The chain runs inverted and its tap is active low.

@@ -71,9 +71,11 @@ def read_figures(table, cycles, vdd):
         for name, value in figures.items():
             pick = min if name.startswith("split") else max
             worst[name] = pick(worst.get(name, value), value)
-    # the robust setting exists to add split, so the smallest extra split it gives is a figure of its own
+    # the robust setting exists to add split, so the gap between the worst splits of the two settings is a figure of its own
     worst["robust_extra_split_mv"] = worst["split_robust_mv"] - worst["split_fast_mv"]
-    return {name: value for name, value in worst.items() if not any(name == f"access_{setting}_ns" for setting in missed)}
+    for setting in missed:
+        worst.pop(f"access_{setting}_ns", None)
+    return worst
 
 
 def main(argv=None):
