@@ -23,7 +23,7 @@ xdrive_clk clk clk_source drive 0 sg13g2_buf_2
 xdrive_en en en_source drive 0 sg13g2_buf_2
 xdrive_we we we_source drive 0 sg13g2_buf_2
 
-xcontrol clk en we sae pre_n wlen wen col_en sense_go vdd 0 control
+xcontrol clk en we sae saeb pre_n wlen wen col_en sense_go vdd 0 control
 
 * sense timer stand-in
 * This sae stays high for the whole access instead of pulsing, which is the harder case for the
@@ -31,10 +31,12 @@ xcontrol clk en we sae pre_n wlen wen col_en sense_go vdd 0 control
 xtimer1 timer1 sense_go drive 0 sg13g2_dlygate4sd3_1
 xtimer2 timer2 timer1 drive 0 sg13g2_dlygate4sd3_1
 xtimer3 sae timer2 drive 0 sg13g2_buf_2
+xtimer4 timer4 sae drive 0 sg13g2_dlygate4sd3_1
+xtimer5 saeb timer4 drive 0 sg13g2_inv_2
 
 * loads
-xload_pre pre_n 0 cparasitic c=51f $ fifteen 2 um PMOS gates at 2.9 fF, 8 fF of wire
-xload_wlen wlen 0 cparasitic c=26f $ eight predecoder NAND inputs at 2.5 fF, 6 fF of wire
+xload_pre pre_n 0 cparasitic c=16f $ fifteen precharge gates of 0.22 to 0.4 um, 8 fF of wire
+xload_wlen wlen 0 cparasitic c=48f $ sixteen wordline driver inputs at 2.6 fF, 6 fF of wire
 xload_col col_en 0 cparasitic c=14f $ four select gates, 4 fF of wire
 xload_wen wen 0 cparasitic c=10f $ two write driver enables, 3 fF of wire
 xload_go sense_go 0 cparasitic c=3f $ wire, the stand-in adds its own input
@@ -42,7 +44,7 @@ xload_go sense_go 0 cparasitic c=3f $ wire, the stand-in adds its own input
 .tran 5p {stop} 0 100p
 
 .control
-save vdd clk sae pre_n wlen wen col_en sense_go vdd#branch
+save vdd clk sae saeb pre_n wlen wen col_en sense_go vdd#branch
 run
 let half = v(vdd)[0]/2
 let low = v(vdd)[0]/10
@@ -77,13 +79,22 @@ echo "pre_n_fall_ps = $&pre_n_fall_ps"
 let end_order_ok = (wen_fall_ps lt wlen_fall_ps) & (col_en_fall_ps lt wlen_fall_ps) & (pre_n_fall_ps - wlen_fall_ps ge 350)
 echo "end_order_ok = $&end_order_ok"
 
-* wordline reopen after sae in both reads
+* column release at saeb in the first read
+meas tran saeb_down0 when v(saeb)=$&half fall=1
+meas tran col_down0 when v(col_en)=$&half fall=1
+let col_release_ps = (col_down0 - saeb_down0)*1e12
+echo "col_release_ps = $&col_release_ps"
+
+* wordline reopen after sae, and column reopen after saeb, in both reads
 meas tran sae_up0 when v(sae)=$&half rise=1
 meas tran sae_up1 when v(sae)=$&half rise=2
+meas tran saeb_down1 when v(saeb)=$&half fall=2
 let wave = v(wlen)
+let column = v(col_en)
 let stamp = time
 let count = length(stamp)
 let wlen_reopen = 0
+let col_en_reopen = 0
 let i = 1
 while i lt count
   if wave[i] gt half
@@ -98,9 +109,22 @@ while i lt count
       end
     end
   end
+  if column[i] gt half
+    if column[i-1] le half
+      if stamp[i] gt saeb_down0
+        if stamp[i] lt clk_up1
+          let col_en_reopen = col_en_reopen + 1
+        end
+      end
+      if stamp[i] gt saeb_down1
+        let col_en_reopen = col_en_reopen + 1
+      end
+    end
+  end
   let i = i + 1
 end
 echo "wlen_reopen = $&wlen_reopen"
+echo "col_en_reopen = $&col_en_reopen"
 
 * idle cycle, from the write's precharge to the next access
 let idle_from = clk_down1 + 3n
