@@ -4,8 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1p20V_27C
 CORNERS := tt_1p20V_27C ss_1p08V_105C ff_1p32V_m40C sf_1p08V_m40C fs_1p32V_105C
 BLOCKS := sense_amp_block sense_timer_block bitcell_block column_block control_block
+CROSSINGS_CONFIG := signoff/crossings/howlatch_crossings.toml
+CROSSINGS := ss_1p08V_m40C ff_1p08V_105C tt_passives_wcs tt_passives_bcs
 
-.PHONY: setup generated main test check signoff blocks
+.PHONY: setup generated main test check signoff blocks crossings read_slow
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -35,3 +37,11 @@ check: test signoff
 # block benches, one corner at a time, outside CI
 blocks: setup
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup
+	@for bench in $(BLOCKS); do for corner in $(CROSSINGS); do signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# the read on a 25 ns clock, whose energy must match the 12.5 ns read
+read_slow: setup
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) read_slow --corner $$corner || exit 1; done

@@ -7,7 +7,7 @@ howlatch checkerboard and its inverse on rows 0, 5, 10 and 15, both settings
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
-xslice clk en we row0 row1 row2 row3 col0 col1 din robust dout vdd 0 howlatch
+xtop clk en we row0 row1 row2 row3 col0 col1 din robust dout vdd 0 howlatch
 
 * dout load, a kit flip-flop input
 xhigh high vdrive 0 sg13g2_tiehi

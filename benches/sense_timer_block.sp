@@ -25,7 +25,7 @@ xflop q q_n sense_go dout vdd vdd 0 sg13g2_dfrbp_1
 .tran 5p 10n
 
 .control
-save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.skew1) v(xtimer.skew4) v(xtimer.robust1) v(dout)
+save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.skew1) v(xtimer.skew_tap) v(xtimer.robust1) v(dout)
 run
 let half = v(vdd)[0]/2
 
@@ -36,7 +36,7 @@ meas tran sae_fall_fast when v(sae)=$&half fall=1
 meas tran saeb_fall_fast when v(saeb)=$&half fall=1
 meas tran saeb_rise_fast when v(saeb)=$&half rise=1
 meas tran stage_start when v(xtimer.skew1)=$&half rise=1
-meas tran stage_end when v(xtimer.skew4)=$&half rise=1
+meas tran stage_end when v(xtimer.skew_tap)=$&half rise=1
 meas tran idle_max max v(xtimer.robust1) from=0.5n to=5n
 meas tran idle_min min v(xtimer.robust1) from=0.5n to=5n
 
@@ -57,7 +57,7 @@ let width = (sae_fall_fast - sae_rise_fast)*1e12
 let width_robust = (sae_fall_robust - sae_rise_robust)*1e12
 let lead = (sae_fall_fast - saeb_rise_fast)*1e12
 let lead_robust = (sae_fall_robust - saeb_rise_robust)*1e12
-let stage = (stage_end - stage_start)*1e12/3
+let stage = (stage_end - stage_start)*1e12
 let idle_swing = (idle_max - idle_min)*1e3
 let active_swing = (active_max - active_min)*1e3
 echo "sae_fast_ps = $&sae_fast"

@@ -5,6 +5,14 @@ xn2 out mid vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_timer} $ delay stage, 
 xp2 out mid vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_timer} $ delay stage, balanced edges
 .ends sense_timer_stage
 
+.subckt sense_timer_slow in out vdd vss mm_timer=1 length=1u
+xrecover slow in vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_timer} $ resets the stage quickly while clk is low
+xswitch tail in vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_timer} $ starts the slow fall
+xresistor slow vdd tail vss sg13_lv_nmos w=0.15u l={length} mm_ok={mm_timer} $ sets the delay with little switched charge, and tracks the NMOS-driven regeneration of the sense amplifier
+xrestoren out slow vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_timer} $ restores a sharp edge, small against the crowbar current of the slow input
+xrestorep out slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_timer} $ restores a sharp edge, small against the crowbar current of the slow input
+.ends sense_timer_slow
+
 .subckt sense_timer_inverter a y vdd vss mm_timer=1
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_timer} $ minimum logic inverter
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_timer} $ balanced edges
@@ -26,7 +34,7 @@ xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ balanced edges
 xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ balanced edges
 .ends sense_timer_nand3
 
-.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1
+.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 skew_length=1u end_length=1u
 
 * robust section
 * Its input is gated by robust, so the section stays idle in the fast setting.
@@ -41,26 +49,13 @@ xselect sense_go robust_n fast_select_n vdd vss sense_timer_nand2 mm_timer={mm_t
 xfire fast_select_n robust_tap_n fire vdd vss sense_timer_nand2 mm_timer={mm_timer}
 
 * skew and pulse end
-xskew1 fire skew1 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew2 skew1 skew2 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew3 skew2 skew3 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew4 skew3 skew4 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew5 skew4 skew5 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew6 skew5 skew6 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew7 skew6 skew7 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew8 skew7 skew8 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew9 skew8 skew9 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew10 skew9 skew10 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew11 skew10 skew11 vdd vss sense_timer_stage mm_timer={mm_timer}
-xskew12 skew11 skew_tap vdd vss sense_timer_stage mm_timer={mm_timer}
-xend1 skew_tap end1 vdd vss sense_timer_stage mm_timer={mm_timer}
-xend2 end1 end2 vdd vss sense_timer_stage mm_timer={mm_timer}
-xend3 end2 end3 vdd vss sense_timer_stage mm_timer={mm_timer}
-xend4 end3 end4 vdd vss sense_timer_stage mm_timer={mm_timer}
-xend5 end4 end5 vdd vss sense_timer_stage mm_timer={mm_timer}
-xend6 end5 end6 vdd vss sense_timer_stage mm_timer={mm_timer}
-xend7 end6 end7 vdd vss sense_timer_stage mm_timer={mm_timer}
-xend8 end7 end_tap vdd vss sense_timer_stage mm_timer={mm_timer}
+* Each stage discharges through a long NMOS whose gate is tied to vdd, which gives the delay for little
+* switched charge. The long device sits between the node and the switch, so that its own channel
+* charge does not short the delay.
+xskew1 fire skew1 vdd vss sense_timer_slow mm_timer={mm_timer} length={skew_length}
+xskew2 skew1 skew_tap vdd vss sense_timer_slow mm_timer={mm_timer} length={skew_length}
+xend1 skew_tap end1 vdd vss sense_timer_slow mm_timer={mm_timer} length={end_length}
+xend2 end1 end_tap vdd vss sense_timer_slow mm_timer={mm_timer} length={end_length}
 xendn end_tap end_n vdd vss sense_timer_inverter mm_timer={mm_timer}
 
 * outputs

@@ -101,22 +101,33 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
     return 0.5 * (low + high), len(results), high - low
 
 
+# time simulated after the end of the sense pulse, in which dout settles
+AFTER_PULSE = 0.3e-9
+
+# mismatch groups that each bench turns on; mm_logic covers control and the sense timer
+MISMATCH = {
+    "offset": {"mm_input": 1, "mm_load": 1, "mm_second": 1, "mm_periphery": 1, "mm_logic": 1},
+    "offset_second": {"mm_input": 0, "mm_load": 0, "mm_second": 1, "mm_periphery": 0, "mm_logic": 0},
+}
+
+
 class Fixture:
     """The offset fixture of one bench, loaded once in a shared ngspice, one transient a trial."""
 
     def __init__(self, bench, folder, header, netlist):
         deck = Path(folder) / f"{bench}.deck.sp"
-        fixture = (ROOT / "benches" / f"{bench}.cir").read_text()
+        fixture = "\n".join((ROOT / "benches" / name).read_text() for name in ("input_network.inc", "offset.cir"))
+        groups = " ".join(f"{name}={value}" for name, value in MISMATCH[bench].items())
         # a command bench gets only the project's cells, so the kit's drivers are read from the kit
         cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-        deck.write_text(f"* {bench} offset search\n.include {header}\n.include {netlist}\n.include {cells}\n{fixture}\n.end\n")
+        deck.write_text(f"* {bench} offset search\n.include {header}\n.include {netlist}\n.include {cells}\n.param {groups}\n{fixture}\n.end\n")
         self.spice = Ngspice(Path(folder) / f"{bench}.ngspice.log")
         self.spice.load(deck)
         self._warm_start(deck, bench)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.common = self.vdd - 0.05
         self.stop = self.spice.value("stop_time")
-        self.prefix = "xdut.xsa." if bench == "offset" else "xdut."
+        self.prefix = "xdut.xsa."
         self.spice.command(f"save time v(saeb) v(dout) v({self.prefix}di) v({self.prefix}dib) v({self.prefix}sp) v({self.prefix}sn)")
 
     def _warm_start(self, deck, bench):
@@ -165,6 +176,8 @@ class Fixture:
         first = value_at(time, self.spice.vector(f"{self.prefix}dib"), start) - value_at(time, self.spice.vector(f"{self.prefix}di"), start)
         set_node, reset_node = self.spice.vector(f"{self.prefix}sp"), self.spice.vector(f"{self.prefix}sn")
         second = value_at(time, set_node, end) - value_at(time, reset_node, end)
+        # The pulse ends at the same time in every trial of a sample, so later trials stop a little after it.
+        self.stop = min(self.stop, end + AFTER_PULSE)
         if abs(second) < 0.1 * self.vdd:
             return None, first
         decision = bool(second > 0)

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_stimulus_includes_are_current(tmp_path):
     stimulus.main(["--folder", str(tmp_path)])
-    for name in ("checkerboard.inc", "read.inc"):
+    for name in ("checkerboard.inc", "read.inc", "read_slow.inc"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), f"rerun make generated: {name} is stale"
 
 

@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from howlatch import stimulus
-from howlatch.post import read_errors, read_figures, read_table
+from howlatch.post import BITLINES, BLOCKS, read_errors, read_figures, read_table
 from howlatch.waves import MeasureError, value_at
 
 VDD = 1.2
@@ -19,14 +19,18 @@ def step_wave(time, edges, start):
     return wave
 
 
-def read_bench_table(access, split, current, cycles):
-    stop = stimulus.rising_edge(len(cycles) - 1) + stimulus.PERIOD
+def read_bench_table(access, split, current, cycles, period=stimulus.PERIOD, wordline_off=(0.2e-9,) * 4, bump=0.0):
+    """Waves of the read bench: sae at 0.8 ns, the wordline off the given time after it, the supply current
+    shared by the blocks in the ratios 1 to 6, and bitline 2 lifted by bump above vdd for 0.1 ns."""
+    stop = stimulus.rising_edge(len(cycles) - 1, period) + period
     time = numpy.linspace(0, stop, 200001)
-    rises = [stimulus.rising_edge(index) for index in range(len(cycles))]
-    clk_edges = sorted(rises + [rise + stimulus.PERIOD / 2 for rise in rises])
+    rises = [stimulus.rising_edge(index, period) for index in range(len(cycles))]
+    clk_edges = sorted(rises + [rise + period / 2 for rise in rises])
     clk = step_wave(time, [edge - 25e-12 for edge in clk_edges], 0)
     dout = step_wave(time, [rise + delay - 25e-12 for rise, delay in zip(rises, access)], 1 - cycles[0].value)
     sae = step_wave(time, sorted([rise + 0.8e-9 - 25e-12 for rise in rises] + [rise + 2e-9 for rise in rises]), 0)
+    wordline_edges = sorted([rise + 0.3e-9 for rise in rises] + [rise + 0.8e-9 + off - 25e-12 for rise, off in zip(rises, wordline_off)])
+    wl = step_wave(time, wordline_edges, 0)
     dl = numpy.full_like(time, VDD)
     dlb = numpy.full_like(time, VDD)
     for rise, cycle, amount in zip(rises, cycles, split):
@@ -41,7 +45,12 @@ def read_bench_table(access, split, current, cycles):
         supply = numpy.where((time > rise + 0.1e-9) & (time < rise + 1.1e-9), -amount, supply)
     zero = numpy.zeros_like(time)
     high = numpy.full_like(time, VDD - 0.1)
-    return {"time": time, "clk": clk, "dout": dout, "sae": sae, "saeb": zero, "dl": dl, "dlb": dlb, "di": zero, "dib": high, "supply": supply}
+    table = {"time": time, "clk": clk, "dout": dout, "sae": sae, "saeb": zero, "dl": dl, "dlb": dlb, "di": zero, "dib": high, "wl": wl}
+    table |= {name: numpy.full_like(time, VDD) for name in BITLINES}
+    table["bl2"] = numpy.where((time > rises[1] + 3e-9) & (time < rises[1] + 3.1e-9), VDD + bump, VDD)
+    for share, block in enumerate(BLOCKS, start=1):
+        table[f"supply_{block}"] = supply * share / 21
+    return table
 
 
 def test_read_figures_have_the_known_values_and_pick_the_worst_of_each_setting():
@@ -51,7 +60,8 @@ def test_read_figures_have_the_known_values_and_pick_the_worst_of_each_setting()
     access = [1.0e-9, 1.4e-9, 2.2e-9, 1.8e-9]
     split = [0.090, 0.070, 0.150, 0.170]
     current = [500e-6, 400e-6, 300e-6, 600e-6]
-    figures = read_figures(read_bench_table(access, split, current, cycles), cycles, VDD)
+    table = read_bench_table(access, split, current, cycles, wordline_off=(0.2e-9, 0.5e-9, 0.3e-9, 0.1e-9), bump=0.03)
+    figures = read_figures(table, cycles, VDD)
     assert figures["access_fast_ns"] == pytest.approx(1.4, abs=0.01)
     assert figures["access_robust_ns"] == pytest.approx(2.2, abs=0.01)
     assert figures["split_fast_mv"] == pytest.approx(70, abs=1)
@@ -60,6 +70,35 @@ def test_read_figures_have_the_known_values_and_pick_the_worst_of_each_setting()
     assert figures["energy_robust_pj"] == pytest.approx(0.72, rel=0.01)
     assert figures["high_node_drop_mv"] == pytest.approx(100, abs=1)
     assert figures["robust_extra_split_mv"] == pytest.approx(80, abs=2)
+    assert figures["wordline_off_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["bitline_over_vdd_mv"] == pytest.approx(30, abs=0.1)
+
+
+def test_energy_shares_add_up_and_keep_each_block_apart():
+    cycles = stimulus.read_cycles()
+    figures = read_figures(read_bench_table([1e-9] * 4, [0.1] * 4, [420e-6] * 4, cycles), cycles, VDD)
+    shares = [figures[f"energy_fast_{block}_pj"] for block in BLOCKS]
+    assert sum(shares) == pytest.approx(figures["energy_fast_pj"], rel=1e-6)
+    # 420 uA for 1 ns at 1.2 V is 0.504 pJ, of which the sense amplifier, last of the six, takes 6/21
+    assert figures["energy_fast_sense_pj"] == pytest.approx(0.144, rel=0.01)
+    assert figures["energy_fast_control_pj"] == pytest.approx(0.024, rel=0.01)
+
+
+def test_read_figures_follow_the_slow_clock():
+    cycles = stimulus.read_cycles()
+    table = read_bench_table([1.2e-9] * 4, [0.1] * 4, [500e-6] * 4, cycles, period=stimulus.SLOW_PERIOD)
+    figures = read_figures(table, cycles, VDD, stimulus.SLOW_PERIOD)
+    assert figures["access_fast_ns"] == pytest.approx(1.2, abs=0.01)
+    assert figures["energy_fast_pj"] == pytest.approx(0.6, rel=0.01)
+    assert read_errors(table["time"], table["dout"], stimulus.reads(cycles, stimulus.SLOW_PERIOD), VDD, stimulus.SLOW_PERIOD)["errors"] == 0
+
+
+def test_a_wordline_that_never_falls_fails():
+    cycles = stimulus.read_cycles()
+    table = read_bench_table([1e-9] * 4, [0.1] * 4, [1e-4] * 4, cycles)
+    table["wl"] = numpy.full_like(table["time"], VDD)
+    with pytest.raises(MeasureError):
+        read_figures(table, cycles, VDD)
 
 
 def test_a_robust_setting_at_the_fast_timing_adds_no_split():
