@@ -116,3 +116,69 @@ A recovered warning voided a sample
    The driver of the shared library took every line that named a singular
    matrix as fatal. It now leaves warnings out, since a step that really
    fails ends in an error line of its own.
+
+Latch share of the tail fell away as di fell
+   Two first stages with a current-limited tail, one set by the tail's own
+   size and one by a mirror switched on with sense_go, kept a first-stage
+   gain at saeb of 1.3 to 3.1 over the corners. The NMOS latch pair shares
+   the tail with the input pair, so its gate drive is di minus the tail,
+   while the input pair's is the data line minus the tail, and the data
+   lines sit only 50 mV below vdd. Once di falls below the data line the
+   latch loses its share of the current and the stage integrates without
+   regenerating. No sizing of the tail fixes this, so the input common
+   mode has to move down (runs/sense-amplifier-offset-attempts.md,
+   attempts 4 and 5).
+
+Long tail with its gate on sae lifted the first stage
+   A 0.5u by 1u to 8u tail with its gate on sae coupled the sae edge into
+   the tail, which rose to 1.4 to 1.75 V and took di and dib above vdd, so
+   the input pair was cut off for most of the skew. A small switch on sae
+   in series with a long device whose gate is on vdd cut the kick on the
+   data lines from 65 mV to 26 mV.
+
+Completion tail erased the first-stage decision
+   A tail switched on by saeb pulled both first-stage nodes to 0.1 to
+   0.4 V while their differential was still 2 to 3 mV, which put the input
+   pair in deep triode and left the decision to the second stage. The
+   second stage must be released by the first stage's own regeneration,
+   not by collapsing both nodes.
+
+Switched bias not settled at sae
+   A tail mirror enabled by sense_go was 74 to 90 % settled when sae rose,
+   because sense_go leads sae by only 184 to 335 ps over the corners. The
+   diode of the mirror was cut to 1u by 0.5u to lower its node
+   capacitance. An earlier enable would need a change to control.
+
+Precharge lifted the bitlines above vdd
+   With the column select released at saeb the read bench showed every
+   bitline 73 mV above vdd at tt, lifted as pre_n rose at the start of the
+   access. The channel charge of the 0.8u precharge pull-ups and the 0.4u
+   equalizer went onto the floating bitlines. The pull-ups were cut to
+   0.4u, the equalizer to 0.22u, and the pre_n pull-up in control to 1.5u,
+   whose slower edge returns more of that charge to vdd. The highest
+   bitline is now 46 mV above vdd at tt and 49 mV at fs_1p32V_105C.
+
+Wordline stayed on long after sae
+   At ss_1p08V_105C the selected wordline fell below 0.35 V 0.44 ns after
+   sae, and the unselected bitlines of its row discharged fully. The stop
+   passed through the read latch in control, wlen, the predecoder gate, the
+   predecode line and the driver. wlen now gates the wordline drivers, the
+   predecoders are static, and a device on sae pulls wlen down ahead of
+   the latch, which gives 0.27 ns at ss.
+
+Sense timer spent half the read energy
+   The read bench, with a supply for each block, showed the timer taking
+   0.50 pJ of 1.23 pJ at tt. Its skew and pulse end were twenty stages of
+   two inverters, all switching twice a read. They are now two starved
+   stages each, whose delay is set by a long NMOS between the node and the
+   switch, and the timer takes 0.25 pJ.
+
+Level shift starved the input pair
+   A reset source-follower level shift of 4 um2 a follower gave an offset
+   sigma of 19 to 27 mV over eight samples. The followers draw their
+   channel charge from the data lines as they turn on at sae, which pulled
+   the lines 0.2 to 0.3 V down, so the input gates reached only about
+   0.35 V and the load latch's mismatch decided. Smaller followers cut the
+   kick but add their own mismatch at the input, and no size met both, so
+   the design was not kept (runs/sense-amplifier-offset-attempts.md,
+   attempt 6).

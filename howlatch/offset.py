@@ -18,44 +18,44 @@ class SearchError(RuntimeError):
 def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30):
     """The input at which the decision flips, closed on the decision itself.
 
-    trial(vin) returns (decision, first) for a differential input vin in volts. decision is True when the
+    trial(vin) returns (decision, aim) for a differential input vin in volts. decision is True when the
     output reads 1, False when it reads 0 and None when the amplifier did not resolve within its sense pulse,
-    which happens only close to the flip. first is the first-stage differential at the second-stage clock,
-    used only to choose the next trial input, so an offset of the second stage is measured even where the
-    first stage balances at zero. Returns the flip, the number of trials and the width of the final bracket,
-    which exceeds the resolution only where the unresolved band around the flip is wider.
+    which happens only close to the flip. aim is a differential inside the amplifier whose sign follows the
+    decision near the flip, used only to choose the next trial input, so the answer stands on the decisions
+    alone even where aim balances elsewhere. Returns the flip, the number of trials and the width of the final
+    bracket, which exceeds the resolution only where the unresolved band around the flip is wider.
     """
     results = {}
 
     def run(vin):
         if len(results) >= most_trials:
             raise SearchError(f"no bracket of {resolution * 1e3:g} mV after {most_trials} trials")
-        decision, first = trial(vin)
-        if decision not in (True, False, None) or not math.isfinite(first):
-            raise SearchError(f"trial at {vin * 1e3:g} mV gave no clean result ({decision!r}, {first!r})")
-        results[vin] = (decision, first)
-        return decision, first
+        decision, aim = trial(vin)
+        if decision not in (True, False, None) or not math.isfinite(aim):
+            raise SearchError(f"trial at {vin * 1e3:g} mV gave no clean result ({decision!r}, {aim!r})")
+        results[vin] = (decision, aim)
+        return decision, aim
 
     def bracket():
         low = max((v for v, (d, _) in results.items() if d is False), default=None)
         high = min((v for v, (d, _) in results.items() if d is True), default=None)
         return low, high
 
-    def zero_of_first(points):
+    def zero_of_aim(points):
         (x0, f0), (x1, f1) = points
         if f1 == f0 or (f1 - f0) / (x1 - x0) <= 0:
             return None
         return x0 - f0 * (x1 - x0) / (f1 - f0)
 
-    # bracket the flip, aiming by the first-stage differential
+    # bracket the flip, aiming by the internal differential
     order = [0.0]
-    decision, first = run(0.0)
-    reads_one = first > 0 if decision is None else decision
+    decision, aim = run(0.0)
+    reads_one = aim > 0 if decision is None else decision
     direction = -1.0 if reads_one else 1.0
     edge, distance = 0.0, step
     while None in bracket():
-        # An undecided first trial points only by the first stage, which may balance on the other side of
-        # the flip, so the search turns once a decision shows which side is still missing.
+        # An undecided first trial points only by its aim, which may balance on the other side of the flip,
+        # so the search turns once a decision shows which side is still missing.
         low, high = bracket()
         heading = -1.0 if high is not None else 1.0 if low is not None else direction
         if heading != direction:
@@ -63,7 +63,7 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
             edge = min(results) if direction < 0 else max(results)
         target = edge + direction * distance
         if len(order) >= 2:
-            guess = zero_of_first([(v, results[v][1]) for v in order[-2:]])
+            guess = zero_of_aim([(v, results[v][1]) for v in order[-2:]])
             if guess is not None and (guess - edge) * direction > 0:
                 target = edge + direction * min((guess - edge) * direction + 0.5 * step, distance)
         if abs(target) > limit:
@@ -72,11 +72,11 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
         order.append(target)
         edge, distance = target, 2 * distance
 
-    # trials astride the first-stage zero, each pair followed by one bisection
+    # trials astride the zero of the aim, each pair followed by one bisection
     low, high = bracket()
     while high - low > resolution:
         unresolved = [v for v, (d, _) in results.items() if d is None and low < v < high]
-        guess = zero_of_first([(low, results[low][1]), (high, results[high][1])])
+        guess = zero_of_aim([(low, results[low][1]), (high, results[high][1])])
         if not unresolved and guess is not None and low + resolution < guess < high - resolution:
             for vin in (guess - 0.45 * resolution, guess + 0.45 * resolution):
                 low, high = bracket()
@@ -128,7 +128,7 @@ class Fixture:
         self.common = self.vdd - 0.05
         self.stop = self.spice.value("stop_time")
         self.prefix = "xdut.xsa."
-        self.spice.command(f"save time v(saeb) v(dout) v({self.prefix}di) v({self.prefix}dib) v({self.prefix}sp) v({self.prefix}sn)")
+        self.spice.command(f"save time v(saeb) v(dout) v({self.prefix}sp) v({self.prefix}sn)")
 
     def _warm_start(self, deck, bench):
         """Reload the deck with every node set near its reset state, so each trial's operating point converges at once.
@@ -156,7 +156,7 @@ class Fixture:
         return draws
 
     def trial(self, vin):
-        """The decision of the second stage at the end of the sense pulse, and the first-stage differential.
+        """The decision of the second stage at the end of the sense pulse, and the aim of the next trial.
 
         The output latch keeps the last decision, so a dout that did not move tells nothing by itself. The
         second-stage differential at the rise of saeb is read instead, and a trial whose winning node reached
@@ -173,18 +173,24 @@ class Fixture:
         saeb = self.spice.vector("saeb")
         start = crossing(time, saeb, half, rising=False)
         end = crossing(time, saeb, half, rising=True, after=start)
-        first = value_at(time, self.spice.vector(f"{self.prefix}dib"), start) - value_at(time, self.spice.vector(f"{self.prefix}di"), start)
         set_node, reset_node = self.spice.vector(f"{self.prefix}sp"), self.spice.vector(f"{self.prefix}sn")
         second = value_at(time, set_node, end) - value_at(time, reset_node, end)
+        # The second-stage differential early in its regeneration, when its common mode reaches a quarter of
+        # vdd, is still nearly linear in the input around the flip, so it aims the next trial well.
+        try:
+            early = crossing(time, (set_node + reset_node) / 2, self.vdd / 4, rising=True, after=start)
+        except MeasureError:
+            early = end
+        aim = value_at(time, set_node, early) - value_at(time, reset_node, early)
         # The pulse ends at the same time in every trial of a sample, so later trials stop a little after it.
         self.stop = min(self.stop, end + AFTER_PULSE)
         if abs(second) < 0.1 * self.vdd:
-            return None, first
+            return None, aim
         decision = bool(second > 0)
         winner = set_node if decision else reset_node
         if winner.max() > 0.9 * self.vdd and (self.spice.vector("dout")[-1] > half) != decision:
-            return None, first
-        return decision, first
+            return None, aim
+        return decision, aim
 
 
 def main(argv=None):

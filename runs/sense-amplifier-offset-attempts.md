@@ -24,6 +24,58 @@ NMOS followers, biased only while sae is high, moved the input pair's gates to a
 - A further sizing (followers 8u/2u, sinks 2u/2u, input pair 16u/0.75u, PMOS latch 4u/0.5u, sixteen skew stages) gave an offset sigma of 5.3 mV over eight samples at tt and 5.2 mV at ss, and offset_second_stage sigmas of 0.53 mV at tt and 0.52 mV at ss.
 - The design was not kept. The followers' outputs float while sae is low and keep the previous decision, so sense_amp_block decided the same way for inputs of either sign. The follower bias current gave 0.69 to 0.79 pJ a decision against a 0.15 pJ share. In the slice the followers' gate charge pulled both data lines about 0.2 V down at sae, and the read of a 1 failed at every corner.
 
+## Attempt 4: a tail current limited by its own size
+
+A switch of 1u/0.13u on sae in series with a tail device of 0.5u/1u whose gate is on vdd (about 56 uA at tt and 58 uA at fs), input pair 4u/0.75u, NMOS latch 4u/0.5u, PMOS latch 2u/0.5u, first-stage precharge 4u/0.13u, a completion tail of 2u/0.13u switched on by saeb, and a second-stage reset pair of 1u/1u. The figures come from the schematic, with the benches of commit 728a539 (data lines driven through 500 ohm and 2 kohm), run in a worktree of this design.
+
+| Figure | tt_1p20V_27C | fs_1p32V_105C | ss_1p08V_105C | sf_1p08V_m40C |
+|---|---|---|---|---|
+| gain_first | 2.20 | 1.29 | 2.04 | 3.09 |
+| +1 and -1 mV reach dout in their cycle | yes | -1 mV no | yes | yes |
+| offset_second sigma, 8 samples | 11.2 mV | 31.8 mV | not run | not run |
+| offset sigma, 8 samples | 9.2 mV | 22.3 mV | not run | not run |
+
+- With a shared tail the NMOS latch pair has more gate drive than the input pair only while di is above the data line, a band of about 50 mV plus the kick, so the common mode falls through the window in which the latch can regenerate before the differential grows.
+- A long tail device with its gate on sae lifted the tail to 1.4 to 1.75 V at the sae edge and cut the input pair off. A small switch on sae in series with a long device on vdd removed that.
+- The completion tail pulled both first-stage nodes to 0.1 to 0.4 V before the 2 mV differential had grown, so the second stage decided alone and offset_second got worse than the first cut's.
+
+## Attempt 5: a tail current source biased by a circuit switched with sense_go
+
+A mirror tail of 2u/0.5u (twice a 1u/0.5u diode fed by a 0.6u/0.5u PMOS), switched on by sense_go and off by a latch once saeb has fallen, in series with a 2u/0.13u switch on sae, input pair 4u/0.75u, NMOS latch 2u/1u, PMOS latch 4u/0.5u, reset pair 2u/0.5u. Same benches and worktree arrangement as attempt 4.
+
+| Figure | tt_1p20V_27C | fs_1p32V_105C | ss_1p08V_105C | sf_1p08V_m40C |
+|---|---|---|---|---|
+| gain_first | 2.03 | 1.27 | 2.00 | 2.84 |
+| +1 and -1 mV reach dout in their cycle | yes | no | yes | yes |
+| offset_second sigma, 8 samples | 4.7 mV | 7.0 mV | not run | not run |
+| offset sigma, 8 samples | 10.1 mV | 13.9 mV | not run | not run |
+| sense amplifier energy per decision | 427 fJ | 500 fJ | 343 fJ | 373 fJ |
+
+- The bias started from sense_go at every corner run, but sense_go leads sae by only 184 to 335 ps, so the bias was 74 to 90 % settled at sae.
+- With the tail current fixed, the tail sits about a Vgs below the data lines, and the latch's share of that current falls off exponentially as di falls below the data line. Solving the first stage with both pairs in weak inversion gives exactly an integrator, whose positive feedback is cancelled by the falling share. Cutting the NMOS latch pair to 0.15 um changed the first-stage differential for 1 mV from 2.03 to 2.24 mV, so the latch added nothing.
+- A DC operating point with an ideal tail of 5 to 40 uA puts the balanced first stage at an input-device drain-source voltage of 25 to 50 mV, so vdd minus |Vtp| lies below the input pair's saturation edge and the PMOS latch cannot take over while the input pair is saturated.
+
+## Attempt 6: a level shift reset while sae is low and biased only while sae is high
+
+NMOS followers of 4u/1u on the data lines, a 1u/1u bias on sae in series with a 2u/0.13u device on saeb, two 4u/0.13u NMOS switches in series (sae, then saeb) from each follower to its input gate, gates pulled to vss while sae is low and again after saeb, input pair 4u/1u on a 4u/0.13u tail switch, NMOS latch 1u/1u, PMOS latch 4u/0.5u, and eighteen skew stages (1.00 ns at tt, 1.60 ns at ss). Same benches and worktree arrangement as attempt 4.
+
+| Figure | tt_1p20V_27C | fs_1p32V_105C | ss_1p08V_105C | sf_1p08V_m40C |
+|---|---|---|---|---|
+| gain_first | 22.1 | 15.5 | 19.0 | 13.9 |
+| +10, -10, +1 and -1 mV reach dout in their cycle | yes | yes | yes | yes |
+| offset_second sigma, 8 samples | 4.9 mV | 3.0 mV | not run | not run |
+| offset sigma, 8 samples | 26.7 mV | 19.0 mV | not run | not run |
+| sense amplifier energy per decision | 538 fJ | 662 fJ | 405 fJ | 448 fJ |
+| data lines at the rise of sae | -198 mV | -246 mV | -140 mV | -159 mV |
+
+- The followers' channel charge is drawn from the data lines when the followers turn on, and pulled them 0.2 to 0.3 V down at the rise of sae. The input gates then reached only about 0.35 V at tt, the input pair barely conducted, and the load latch's mismatch decided, which gave the wide offset.
+- With the NMOS latch at 2u/0.5u the gain reached 60 at tt and 32 at fs, but 5 of 8 offset samples found no flip within 100 mV, because the latch, whose gates start at vdd, decided before the starved input pair acted.
+- Keeping the kick on a 15 fF line under about 50 mV needs a follower of at most about 0.75 um2 at 0.1 V of overdrive, whose own pair sigma is then about 6.4 mV, nearly the whole 7 mV row. The followers' bias and the current held in the first stage for the longer skew cost three to four times the 150 fJ share.
+
+## What attempts 4 to 6 show
+
+With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
+
 ## Design in this release
 
 Tail 2u/0.13u, input pair 1.5u/2u, NMOS latch 1u/1u, PMOS latch 4u/0.5u, second-stage latch 2u/0.25u (PMOS) and 1u/0.5u (NMOS), reset devices 1u/0.25u, skew of twelve timer stages. The second-stage outputs reach a NAND output latch through skewed inverters.
