@@ -7,7 +7,7 @@ BLOCKS := sense_amp_block sense_timer_block bitcell_block column_block control_b
 CROSSINGS_CONFIG := signoff/crossings/howlatch_crossings.toml
 CROSSINGS := ss_1p08V_m40C ff_1p08V_105C tt_passives_wcs tt_passives_bcs
 
-.PHONY: setup generated main test check signoff blocks crossings read_slow
+.PHONY: setup generated main test check signoff blocks crossings read_slow layout picture
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -45,3 +45,15 @@ crossings: setup
 # the read on a 25 ns clock, whose energy must match the 12.5 ns read
 read_slow: setup
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) read_slow --corner $$corner || exit 1; done
+
+# drawn core columns, with the kit's PCells
+KLAYOUT_ENV := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+
+layout: build/gds/core_columns.gds
+
+build/gds/core_columns.gds: layout/core.py
+	mkdir -p build/gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd output=$@
+
+picture: build/gds/core_columns.gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core_columns.png

@@ -37,6 +37,18 @@ xprecharge_data pre_n dl dlb vdd precharge
 xmux col0 col1 col_en bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb vdd 0 column_mux
 xwrite wen din dl dlb vdd 0 write_driver
 
+* wire loads, which the core holds outside its drawn columns
+xwire_bl0 bl0 0 cparasitic c=1f
+xwire_bl1 bl1 0 cparasitic c=1f
+xwire_bl2 bl2 0 cparasitic c=1f
+xwire_bl3 bl3 0 cparasitic c=1f
+xwire_blb0 blb0 0 cparasitic c=1f
+xwire_blb1 blb1 0 cparasitic c=1f
+xwire_blb2 blb2 0 cparasitic c=1f
+xwire_blb3 blb3 0 cparasitic c=1f
+xwire_dl dl 0 cparasitic c=4f
+xwire_dlb dlb 0 cparasitic c=4f
+
 * sense amplifier input pair
 xinput_dl dl 0 cparasitic c=30f
 xinput_dlb dlb 0 cparasitic c=30f

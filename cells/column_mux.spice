@@ -14,8 +14,6 @@ xpass_bl_n bl select dl vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_periphery} $ car
 xpass_bl_p bl select_n dl vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_periphery} $ carries the read split near vdd
 xpass_blb_n blb select dlb vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_periphery} $ carries the write low, sized against the cell pull-up
 xpass_blb_p blb select_n dlb vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_periphery} $ carries the read split near vdd
-xwire_bl bl vss cparasitic c=1f $ bitline from the array edge through precharge to the mux
-xwire_blb blb vss cparasitic c=1f $ bitline from the array edge through precharge to the mux
 .ends column_mux_pass
 
 .subckt column_mux col0 col1 col_en bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb vdd vss mm_periphery=1
@@ -37,8 +35,5 @@ xpass0 select0 select0_n bl0 blb0 dl dlb vdd vss column_mux_pass mm_periphery={m
 xpass1 select1 select1_n bl1 blb1 dl dlb vdd vss column_mux_pass mm_periphery={mm_periphery}
 xpass2 select2 select2_n bl2 blb2 dl dlb vdd vss column_mux_pass mm_periphery={mm_periphery}
 xpass3 select3 select3_n bl3 blb3 dl dlb vdd vss column_mux_pass mm_periphery={mm_periphery}
-
-xwire_dl dl vss cparasitic c=4f $ data line across four column pitches to the sense amplifier
-xwire_dlb dlb vss cparasitic c=4f $ data line across four column pitches to the sense amplifier
 
 .ends column_mux

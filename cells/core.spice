@@ -3,8 +3,8 @@
 .include write_driver.spice
 .include sense_amp.spice
 
-.subckt core pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dout vdd vdd_sense vss
-+ mm_input=1 mm_load=1 mm_second=1 mm_periphery=1
+.subckt core_columns pre_n col0 col1 col_en wen din bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb vdd vss
++ mm_periphery=1
 
 * column precharge
 xpre0 pre_n bl0 blb0 vdd precharge mm_periphery={mm_periphery}
@@ -17,8 +17,31 @@ xpred pre_n dl dlb vdd precharge mm_periphery={mm_periphery}
 xmux col0 col1 col_en bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb vdd vss column_mux mm_periphery={mm_periphery}
 xwd wen din dl dlb vdd vss write_driver mm_periphery={mm_periphery}
 
+.ends core_columns
+
+.subckt core pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dout vdd vdd_sense vss
++ mm_input=1 mm_load=1 mm_second=1 mm_periphery=1
+
+xcolumns pre_n col0 col1 col_en wen din bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb vdd vss core_columns mm_periphery={mm_periphery}
+
 * The sense amplifier has a supply pin of its own, so that a bench can take its share of the read energy.
 xsa sae saeb dl dlb dout vdd_sense vss sense_amp mm_input={mm_input} mm_load={mm_load} mm_second={mm_second}
+
+* Wire loads stay outside core_columns, which is compared with its layout and may hold no ideal element.
+
+* bitline wire from the array edge through precharge to the mux
+xwire_bl0 bl0 vss cparasitic c=1f
+xwire_bl1 bl1 vss cparasitic c=1f
+xwire_bl2 bl2 vss cparasitic c=1f
+xwire_bl3 bl3 vss cparasitic c=1f
+xwire_blb0 blb0 vss cparasitic c=1f
+xwire_blb1 blb1 vss cparasitic c=1f
+xwire_blb2 blb2 vss cparasitic c=1f
+xwire_blb3 blb3 vss cparasitic c=1f
+
+* data line across four column pitches
+xwire_dl dl vss cparasitic c=4f
+xwire_dlb dlb vss cparasitic c=4f
 
 * data line wire, about 40 um of Metal2 from the mux to the sense amplifier
 xcdl dl vss cparasitic c=6f

@@ -1,0 +1,380 @@
+import re
+
+import pya
+
+# Run as: klayout -zz -r layout/core.py -rd output=build/gds/core_columns.gds
+# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, which loads the SG13_dev PCells.
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "metal3.pin": (30, 2), "metal3.text": (30, 25),
+}
+
+# one slot a device, three slots a column
+# A slot is 1.05 um, so that the 0.22 um equalizer, whose PCell widens its contacted ends, keeps 0.21 um of
+# active spacing to its neighbours.
+SLOT = 1050
+PITCH = 3 * SLOT
+COLUMNS = 4
+WIDTH = COLUMNS * PITCH
+CENTER = WIDTH // 2
+
+TRACK = 420
+VIA_HALF = 145
+M2_MIN_LENGTH = 720
+M3_MIN_LENGTH = 720
+
+# column riser positions, mirrored about the column centre
+BL_RISER, BLB_RISER = 1050, 2100
+SELECT_RISER, SELECT_N_RISER = 0, 2625
+DATA_RISER = 1575
+
+# risers at the left edge, which also carry the control ports
+EDGE_NETS = ["vdd", "vss", "pre_n", "col_en", "col0", "col0_n", "col1", "col1_n"]
+EDGE_X = {net: -1400 - 420 * index for index, net in enumerate(EDGE_NETS)}
+TAP_X = (-800, WIDTH + 800)
+
+DL_X = PITCH + DATA_RISER
+DLB_X = WIDTH - DL_X
+# write driver risers, the first stacked on the drain of the wen inverter's NMOS
+WEN_N_X = CENTER + 3 * SLOT - 255
+WEN_X = CENTER + 4 * SLOT
+DIN_N_X = CENTER + 4 * SLOT + SLOT // 2
+DIN_X = CENTER + 5 * SLOT
+
+
+def column_rows():
+    """Rows of the pitch-matched part, each device (gate centre, w, gate, left, right)."""
+    rows = []
+
+    def per_column(template):
+        devices = []
+        for column in range(COLUMNS):
+            upper = "col1" if column & 2 else "col1_n"
+            lower = "col0" if column & 1 else "col0_n"
+            names = {"bl": f"bl{column}", "blb": f"blb{column}", "select": f"select{column}",
+                     "select_n": f"select{column}_n", "upper": upper, "lower": lower,
+                     "stack_top": f"stack_top{column}", "stack_bottom": f"stack_bottom{column}"}
+            for slot, w, gate, left, right in template:
+                x = column * PITCH + PITCH // 2 + (slot - 1) * SLOT
+                devices.append((x, w, names.get(gate, gate), names.get(left, left), names.get(right, right)))
+        return devices
+
+    # precharge
+    rows.append(dict(name="precharge", kind="pmos", devices=per_column([
+        (0, "0.4u", "pre_n", "vdd", "bl"),
+        (1, "0.22u", "pre_n", "bl", "blb"),
+        (2, "0.4u", "pre_n", "blb", "vdd"),
+    ]), sd_tracks=[["vdd"], ["bl", "blb"]], gate_tracks=[["pre_n"]]))
+
+    # pass PMOS and select driver pull-up
+    rows.append(dict(name="pass_p", kind="pmos", devices=per_column([
+        (0, "1u", "select_n", "dl", "bl"),
+        (1, "1.6u", "select_n", "vdd", "select"),
+        (2, "1u", "select_n", "blb", "dlb"),
+    ]), sd_tracks=[["vdd"], ["dl"], ["dlb"], ["bl", "blb"], ["select"]], gate_tracks=[["select_n"]]))
+
+    # pass NMOS and select driver pull-down
+    # The data-line tracks swap places here, so that each has a supply track beside it in one channel
+    # and a bitline track in the other.
+    rows.append(dict(name="pass_n", kind="nmos", devices=per_column([
+        (0, "1u", "select", "dl", "bl"),
+        (1, "0.8u", "select_n", "select", "vss"),
+        (2, "1u", "select", "blb", "dlb"),
+    ]), sd_tracks=[["vss"], ["dlb"], ["dl"], ["bl", "blb"], ["select"]],
+        gate_tracks=[["select"], ["select_n"]]))
+
+    # select NAND pull-ups
+    rows.append(dict(name="select_p", kind="pmos", devices=per_column([
+        (0, "0.5u", "upper", "vdd", "select_n"),
+        (1, "0.5u", "col_en", "select_n", "vdd"),
+        (2, "0.5u", "lower", "vdd", "select_n"),
+    ]), sd_tracks=[["vdd"], ["select_n"]],
+        gate_tracks=[["col_en"], ["col1_n"], ["col1"], ["col0_n"], ["col0"]]))
+
+    # select NAND stack, col_en nearest the output
+    rows.append(dict(name="select_n", kind="nmos", devices=per_column([
+        (0, "1.2u", "lower", "vss", "stack_bottom"),
+        (1, "1.2u", "upper", "stack_bottom", "stack_top"),
+        (2, "1.2u", "col_en", "stack_top", "select_n"),
+    ]), sd_tracks=[["vss"], ["stack_bottom", "stack_top"], ["select_n"]],
+        gate_tracks=[["col_en"], ["col1_n"], ["col1"], ["col0_n"], ["col0"]]))
+
+    return rows
+
+
+def shared_rows():
+    """Write driver, data-line precharge and address complements, mirrored about the centre."""
+
+    def place(slot, w, gate, left, right):
+        return (CENTER + slot * SLOT, w, gate, left, right)
+
+    # write pull-downs and the complements' NMOS
+    pull_down = dict(name="write_n", kind="nmos", devices=[
+        place(-4, "0.3u", "col1", "vss", "col1_n"),
+        place(-3, "0.3u", "col0", "vss", "col0_n"),
+        place(-2, "2u", "din_n", "vss", "sink_dl"),
+        place(-1, "2u", "wen", "sink_dl", "dl"),
+        place(1, "2u", "wen", "dlb", "sink_dlb"),
+        place(2, "2u", "din", "sink_dlb", "vss"),
+        place(3, "0.3u", "wen", "wen_n", "vss"),
+        place(4, "0.6u", "din", "din_n", "vss"),
+    ], sd_tracks=[["vss"], ["dl", "dlb"], ["sink_dl", "sink_dlb"], ["col1_n", "wen_n"], ["col0_n", "din_n"]],
+        gate_tracks=[["col0", "wen"], ["col1", "din_n"], ["din"]], taps=[CENTER])
+
+    # The hold enable is drawn as two halves at mirrored places, so that the hold node stays symmetric.
+    pull_up = dict(name="write_p", kind="pmos", devices=[
+        place(-5, "0.6u", "col1", "vdd", "col1_n"),
+        place(-4, "0.6u", "col0", "vdd", "col0_n"),
+        place(-3, "0.5u", "wen_n", "vdd", "hold_top"),
+        place(-2, "0.5u", "dlb", "hold_top", "dl"),
+        place(-1, "0.4u", "pre_n", "vdd", "dl"),
+        place(0, "0.22u", "pre_n", "dl", "dlb"),
+        place(1, "0.4u", "pre_n", "dlb", "vdd"),
+        place(2, "0.5u", "dl", "dlb", "hold_top"),
+        place(3, "0.5u", "wen_n", "hold_top", "vdd"),
+        place(4, "0.6u", "wen", "wen_n", "vdd"),
+        place(5, "1.2u", "din", "din_n", "vdd"),
+    ], sd_tracks=[["vdd"], ["dl", "dlb"], ["hold_top"], ["col0_n", "wen_n"], ["col1_n", "din_n"]],
+        gate_tracks=[["wen_n"], ["dl"], ["dlb"], ["pre_n"], ["col0", "wen"], ["col1", "din"]])
+
+    return [pull_down, pull_up]
+
+
+def risers():
+    """Vertical Metal3 joints, each (net, x, [(row, channel)], reaches top, reaches bottom)."""
+    joints = []
+    for column in range(COLUMNS):
+        x0 = column * PITCH
+        for net, offset in (("bl", BL_RISER), ("blb", BLB_RISER)):
+            joints.append((f"{net}{column}", x0 + offset,
+                           [("precharge", "sd"), ("pass_p", "sd"), ("pass_n", "sd")], True, False))
+        joints.append((f"select{column}", x0 + SELECT_RISER,
+                       [("pass_p", "sd"), ("pass_n", "sd"), ("pass_n", "gate")], False, False))
+        joints.append((f"select{column}_n", x0 + SELECT_N_RISER,
+                       [("pass_p", "gate"), ("select_p", "sd"), ("select_n", "sd"), ("pass_n", "gate")],
+                       False, False))
+
+    data = [("pass_p", "sd"), ("pass_n", "sd"), ("write_n", "sd"), ("write_p", "sd"), ("write_p", "gate")]
+    joints.append(("dl", DL_X, data, False, True))
+    joints.append(("dlb", DLB_X, data, False, True))
+
+    joints.append(("vdd", EDGE_X["vdd"], [("precharge", "sd"), ("pass_p", "sd"), ("select_p", "sd"),
+                                           ("write_p", "sd")], False, False))
+    joints.append(("vss", EDGE_X["vss"], [("select_n", "sd"), ("pass_n", "sd"), ("write_n", "sd")],
+                   False, False))
+    joints.append(("pre_n", EDGE_X["pre_n"], [("precharge", "gate"), ("write_p", "gate")], False, False))
+    joints.append(("col_en", EDGE_X["col_en"], [("select_p", "gate"), ("select_n", "gate")], False, False))
+    for net in ("col0", "col1"):
+        joints.append((net, EDGE_X[net], [("select_p", "gate"), ("select_n", "gate"), ("write_n", "gate"),
+                                          ("write_p", "gate")], False, False))
+        joints.append((f"{net}_n", EDGE_X[f"{net}_n"], [("select_p", "gate"), ("select_n", "gate"),
+                                                       ("write_n", "sd"), ("write_p", "sd")], False, False))
+
+    joints.append(("wen_n", WEN_N_X, [("write_n", "sd"), ("write_p", "sd"), ("write_p", "gate")], False, False))
+    joints.append(("wen", WEN_X, [("write_n", "gate"), ("write_p", "gate")], False, False))
+    joints.append(("din_n", DIN_N_X, [("write_n", "sd"), ("write_n", "gate"), ("write_p", "sd")], False, False))
+    joints.append(("din", DIN_X, [("write_n", "gate"), ("write_p", "gate")], False, False))
+    return joints
+
+
+PORTS = ["pre_n", "col0", "col1", "col_en", "wen", "din",
+         "bl0", "bl1", "bl2", "bl3", "blb0", "blb1", "blb2", "blb3", "dl", "dlb", "vdd", "vss"]
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.layers = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.devices = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layers[layer]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def pcell(self, name, x, y, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.devices:
+            self.devices[key] = self.layout.create_cell(name, "SG13_dev", params)
+        self.cell.insert(pya.CellInstArray(self.devices[key].cell_index(), pya.Trans(x, y)))
+        return self.devices[key]
+
+    def transistor(self, kind, gate_x, y, w):
+        """Place a single-finger device by its gate centre and return its pins and active extent."""
+        key = (kind, w)
+        if key not in self.devices:
+            device = self.layout.create_cell(kind, "SG13_dev", {"w": w, "l": "0.13u", "ng": "1"})
+            gate = device.bbox_per_layer(self.layers["gatpoly"])
+            strips = sorted({(shape.box.left + shape.box.right) // 2
+                             for shape in device.shapes(self.layers["metal1"]).each()})
+            active = device.bbox_per_layer(self.layers["activ"])
+            self.devices[key] = (device, (gate.left + gate.right) // 2, strips[0], strips[-1], active)
+        device, centre, left, right, active = self.devices[key]
+        origin = gate_x - centre
+        self.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(origin, y)))
+        return origin + left, origin + right, origin + active.left, origin + active.right
+
+    def via1(self, x, y):
+        self.box("via1", x - 95, y - 95, x + 95, y + 95)
+        self.box("metal1", x - 105, y - VIA_HALF, x + 105, y + VIA_HALF)
+
+    def via2(self, x, y):
+        self.box("via2", x - 95, y - 95, x + 95, y + 95)
+
+    def gate_contact(self, x, y):
+        # poly pad and contact below the device, kept 0.18 um of Metal1 away from its source and drain
+        self.box("gatpoly", x - 65, y - 100, x + 65, y - 460)
+        self.box("gatpoly", x - 150, y - 460, x + 150, y - 160)
+        self.box("cont", x - 80, y - 390, x + 80, y - 230)
+        self.box("metal1", x - 80, y - 440, x + 80, y - 180)
+
+
+def micron(text):
+    return round(float(text[:-1]) * 1000)
+
+
+def centred(low, high, length):
+    """Stretch a span to a minimum length about its middle, on the 10 nm grid."""
+    if high - low >= length:
+        return low, high
+    middle = (low + high) // 20 * 10
+    return middle - length // 2, middle + length // 2
+
+
+def draw_columns(layout):
+    cell = layout.create_cell("core_columns")
+    drawing = Drawing(layout, cell)
+    rows = column_rows() + shared_rows()
+    joints = risers()
+
+    # vertical plan, from the top edge down
+    y = 0
+    for row in rows:
+        row["sd_y"] = [y - 600 - TRACK * index for index in range(len(row["sd_tracks"]))]
+        height = max(max(micron(device[1]) for device in row["devices"]), 1000)
+        row["height"] = height
+        row["y"] = row["sd_y"][-1] - 600 - height
+        row["gate_y"] = [row["y"] - 800 - TRACK * index for index in range(len(row["gate_tracks"]))]
+        y = row["gate_y"][-1] - 500
+    top, bottom = 300, y - 300
+    by_name = {row["name"]: row for row in rows}
+
+    # devices, taps and their stubs
+    attachments = {}
+
+    def attach(row, channel, net, x):
+        attachments.setdefault((row["name"], channel, net), []).append(x)
+
+    for row in rows:
+        y0 = row["y"]
+        row["active"] = []
+        for x, w, gate, left, right in row["devices"]:
+            left_x, right_x, active_left, active_right = drawing.transistor(row["kind"], x, y0, w)
+            row["active"] += [active_left, active_right]
+            for pin_x, net in ((left_x, left), (right_x, right)):
+                track_y = row["sd_y"][track_index(row["sd_tracks"], net)]
+                drawing.box("metal1", pin_x - 80, y0 + 100, pin_x + 80, track_y)
+                drawing.via1(pin_x, track_y)
+                attach(row, "sd", net, pin_x)
+            track_y = row["gate_y"][track_index(row["gate_tracks"], gate)]
+            drawing.gate_contact(x, y0)
+            drawing.box("metal1", x - 80, y0 - 300, x + 80, track_y)
+            drawing.via1(x, track_y)
+            attach(row, "gate", gate, x)
+
+        supply = "vdd" if row["kind"] == "pmos" else "vss"
+        for x in list(TAP_X) + row.get("taps", []):
+            if row["kind"] == "pmos":
+                drawing.pcell("ntap1", x - 500, y0, w="1u", l="1u")
+                tap_top = y0 + 970
+            else:
+                drawing.pcell("ptap1", x - 390, y0, w="0.78u", l="0.78u")
+                tap_top = y0 + 690
+            track_y = row["sd_y"][track_index(row["sd_tracks"], supply)]
+            drawing.box("metal1", x - 80, tap_top - 100, x + 80, track_y)
+            drawing.via1(x, track_y)
+            attach(row, "sd", supply, x)
+
+    # Metal3 risers with their vias
+    for net, x, stops, to_top, to_bottom in joints:
+        ys = []
+        for row_name, channel in stops:
+            row = by_name[row_name]
+            tracks = row["sd_tracks"] if channel == "sd" else row["gate_tracks"]
+            track_y = row["sd_y" if channel == "sd" else "gate_y"][track_index(tracks, net)]
+            drawing.via2(x, track_y)
+            attach(row, channel, net, x)
+            ys.append(track_y)
+        y0, y1 = min(ys) - VIA_HALF, max(ys) + VIA_HALF
+        if to_top:
+            y1 = top
+        if to_bottom:
+            y0 = bottom
+        y0, y1 = centred(y0, y1, M3_MIN_LENGTH)
+        drawing.box("metal3", x - 100, y0, x + 100, y1)
+        if net in PORTS:
+            label_y = y1 - 200 if to_top or not to_bottom else y0 + 200
+            drawing.box("metal3.pin", x - 100, label_y - 100, x + 100, label_y + 100)
+            drawing.cell.shapes(drawing.layers["metal3.text"]).insert(pya.Text(net, x, label_y))
+
+    # Metal2 tracks, one segment a net
+    for row in rows:
+        for channel, tracks, ys in (("sd", row["sd_tracks"], row["sd_y"]), ("gate", row["gate_tracks"], row["gate_y"])):
+            for track, track_y in zip(tracks, ys):
+                spans = []
+                nets = [key[2] for key in attachments
+                        if key[:2] == (row["name"], channel) and family(key[2]) in track]
+                if not nets:
+                    raise ValueError(f"track {track} has no pin in {row['name']} {channel}")
+                for net in nets:
+                    xs = attachments[(row["name"], channel, net)]
+                    x0, x1 = min(xs) - VIA_HALF, max(xs) + VIA_HALF
+                    x0, x1 = centred(x0, x1, M2_MIN_LENGTH)
+                    spans.append((x0, x1, net))
+                spans.sort()
+                for (_, end, first), (start, _, second) in zip(spans, spans[1:]):
+                    if start - end < 210:
+                        raise ValueError(f"{first} and {second} share a track in {row['name']} {channel}")
+                for x0, x1, net in spans:
+                    drawing.box("metal2", x0, track_y - 100, x1, track_y + 100)
+
+    # wells and implants
+    # The well reaches 1.25 um past each tap, so that the buried layer that the deck derives from a wide
+    # well covers the tap's own nBuLay and leaves no sliver under 1 um (NBL.a).
+    pmos_rows = [row for row in rows if row["kind"] == "pmos"]
+    groups = [[row for row in pmos_rows if row["name"] in ("precharge", "pass_p")],
+              [row for row in pmos_rows if row["name"] == "select_p"],
+              [row for row in pmos_rows if row["name"] == "write_p"]]
+    for group in groups:
+        top_row, bottom_row = group[0], group[-1]
+        drawing.box("nwell", TAP_X[0] - 1750, top_row["y"] + top_row["height"] + 1250,
+                    TAP_X[1] + 1750, bottom_row["y"] - 1250)
+        for row in group:
+            drawing.box("psd", min(row["active"]) - 180, row["y"] - 180,
+                        max(row["active"]) + 180, row["y"] + row["height"] + 180)
+
+    return cell
+
+
+def family(net):
+    match = re.fullmatch(r"(bl|blb|select|stack_top|stack_bottom)\d(_n)?", net)
+    return match.group(1) + (match.group(2) or "") if match else net
+
+
+def track_index(tracks, net):
+    for index, track in enumerate(tracks):
+        if family(net) in track:
+            return index
+    raise ValueError(f"no track for {net}")
+
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    draw_columns(layout)
+    layout.write(output)
+
+
+main()

@@ -1,0 +1,27 @@
+import os
+
+import pya
+
+# Run as: klayout -zz -r layout/picture.py -rd input=build/gds/core_columns.gds -rd output=doc/core_columns.png
+
+view = pya.LayoutView()
+view.load_layout(input, "sg13g2")
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.max_hier()
+view.zoom_fit()
+
+# Only the drawn layers that carry the design are shown, so that the marker layers of the PCells
+# do not hide the wiring.
+shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (30, 25)}
+layer = view.begin_layers()
+while not layer.at_end():
+    properties = layer.current()
+    if not properties.has_children():
+        properties.visible = (properties.source_layer, properties.source_datatype) in shown
+        view.set_layer_properties(layer, properties)
+    layer.next()
+
+view.save_image_with_options(output, 800, 1200, 0, 0, 0, pya.DBox(), False)

@@ -92,6 +92,32 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 
 Every signal input of a bench is driven by a kit standard-cell buffer from a PWL source, on a driver supply of its own, and dout drives a kit flip-flop input. The checkerboard orders its reads so that every read expects the complement of the value that dout holds, so a read in which dout does not change counts as an error. Inputs move at the edges of their legal window, after the hold time in even cycles and at the setup time in odd ones (1.0 ns each in this release).
 
+## Layout
+
+The precharge, column mux and write driver of the core are drawn as the cell `core_columns` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. `make layout` writes `build/gds/core_columns.gds`, and `make picture` draws `doc/core_columns.png` from it. The sense amplifier is not drawn yet. In `cells/core.spice` the subcircuit `core_columns` holds the same devices, and `core` adds the sense amplifier and the estimated wire loads, which stay outside the drawn cell.
+
+The columns are 3.15 um apart. Each column holds three device slots of 1.05 um in every row, and a 6T cell drawn under the kit's logic rules needs about 2.96 um across its width (two contacted NMOS actives of 0.30 um, two PMOS actives of 0.30 um with 0.21 um between them, 0.31 um from each NMOS active to the well, the well's 0.31 um enclosure of each PMOS active, and half an active space at each side), so such a cell fits the pitch. The bitlines enter at the top edge on Metal3, 1.05 um apart in each column. The cell measures 19.64 um by 42.22 um, of which 12.6 um of width is the four columns and the rest carries the control risers and the well taps at the left.
+
+| Rows, top to bottom | Devices in each column |
+|---|---|
+| precharge | pull-up of bl, equalizer, pull-up of blb |
+| pass_p | PMOS pass gate of bl, select driver pull-up, PMOS pass gate of blb |
+| pass_n | NMOS pass gate of bl, select driver pull-down, NMOS pass gate of blb |
+| select_p | the three pull-ups of the select NAND |
+| select_n | the three-high stack of the select NAND |
+| write_n, write_p | the write driver, the data-line precharge and the column address complements, across all four columns |
+
+Every device is a single finger with its gate contact below it and its source and drain brought up on Metal1. The nets run on Metal2 tracks in the channels between rows and join across rows on Metal3. dl and dlb are mirror images about the middle of the cell, in the write driver and data-line precharge and in their Metal3 risers at the centres of columns 1 and 2. In the mux rows the two data-line tracks change places between the PMOS and NMOS channels, so that each has a supply track beside it once. The hold enable of the write driver is drawn as two halves of 0.5 um, one on each side, to keep the hold node symmetric. LVS merges them back into the schematic's 1 um device.
+
+| Port | Edge and layer |
+|---|---|
+| bl0 to bl3, blb0 to blb3 | top, Metal3 |
+| dl, dlb | bottom, Metal3, mirrored about the middle |
+| vdd, vss, pre_n, col_en, col0, col1 | left, Metal3 risers |
+| wen, din | Metal3 risers beside the write driver |
+
+`layout/core_columns.toml` holds the cell's DRC, LVS and extraction. It lies outside `signoff/` because the core is not drawn whole yet. Its results are in `runs/core-columns-layout.md`.
+
 ## Repository
 
 | Folder | Contents |
@@ -101,7 +127,8 @@ Every signal input of a bench is driven by a kit standard-cell buffer from a PWL
 | `howlatch/` | The offset search, the shared-library driver, the stimulus generator and the bench measurements. |
 | `tests/` | Tests of the measurements and of the generated files, and the planted faults in `tests/faults/`. |
 | `signoff/` | The configuration, the locked limits and the list of open items. |
-| `doc/` | The design review and the design failures. |
+| `layout/` | The KLayout script of the drawn core columns, its picture script and its sign-off configuration. |
+| `doc/` | The design review, the design failures and the picture of the drawn core columns. |
 | `runs/` | Records of sign-off runs, design attempts and runs made outside CI. |
 
 ## Run time
