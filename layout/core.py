@@ -73,16 +73,16 @@ def column_rows():
         (0, "1u", "select_n", "dl", "bl"),
         (1, "1.6u", "select_n", "vdd", "select"),
         (2, "1u", "select_n", "blb", "dlb"),
-    ]), sd_tracks=[["vdd"], ["dl"], ["dlb"], ["bl", "blb"], ["select"]], gate_tracks=[["select_n"]]))
+    ]), sd_tracks=[["vdd"], ["dl"], ["bl", "blb"], ["dlb"], ["select"]], gate_tracks=[["select_n"]]))
 
     # pass NMOS and select driver pull-down
-    # The data-line tracks swap places here, so that each has a supply track beside it in one channel
-    # and a bitline track in the other.
+    # The data-line tracks swap places here, so that each has the supply beside it in one channel and the
+    # select beside it in the other. The bitline tracks between them halve their coupling.
     rows.append(dict(name="pass_n", kind="nmos", devices=per_column([
         (0, "1u", "select", "dl", "bl"),
         (1, "0.8u", "select_n", "select", "vss"),
         (2, "1u", "select", "blb", "dlb"),
-    ]), sd_tracks=[["vss"], ["dlb"], ["dl"], ["bl", "blb"], ["select"]],
+    ]), sd_tracks=[["vss"], ["dlb"], ["bl", "blb"], ["dl"], ["select"]],
         gate_tracks=[["select"], ["select_n"]]))
 
     # select NAND pull-ups

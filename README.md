@@ -107,7 +107,7 @@ The columns are 3.15 um apart. Each column holds three device slots of 1.05 um i
 | select_n | the three-high stack of the select NAND |
 | write_n, write_p | the write driver, the data-line precharge and the column address complements, across all four columns |
 
-Every device is a single finger with its gate contact below it and its source and drain brought up on Metal1. The nets run on Metal2 tracks in the channels between rows and join across rows on Metal3. dl and dlb are mirror images about the middle of the cell, in the write driver and data-line precharge and in their Metal3 risers at the centres of columns 1 and 2. In the mux rows the two data-line tracks change places between the PMOS and NMOS channels, so that each has a supply track beside it once. The hold enable of the write driver is drawn as two halves of 0.5 um, one on each side, to keep the hold node symmetric. LVS merges them back into the schematic's 1 um device.
+Every device is a single finger with its gate contact below it and its source and drain brought up on Metal1. The nets run on Metal2 tracks in the channels between rows and join across rows on Metal3. dl and dlb are mirror images about the middle of the cell, in the write driver and data-line precharge and in their Metal3 risers at the centres of columns 1 and 2. In the mux rows the two data-line tracks change places between the PMOS and NMOS channels, so that each has a supply track beside it once, and the short bitline tracks lie between them. The hold enable of the write driver is drawn as two halves of 0.5 um, one on each side, to keep the hold node symmetric. LVS merges them back into the schematic's 1 um device.
 
 | Port | Edge and layer |
 |---|---|

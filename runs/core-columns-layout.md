@@ -18,18 +18,18 @@ This is the record of the checks on the drawn cell `core_columns`, run on 2026-1
 
 | Net | Wire capacitance |
 |---|---|
-| dl | 22.03 fF |
-| dlb | 21.94 fF |
-| bl0 | 3.61 fF |
-| bl1 | 4.32 fF |
-| bl2 | 4.29 fF |
-| bl3 | 3.64 fF |
-| blb0 | 3.56 fF |
-| blb1 | 4.24 fF |
-| blb2 | 4.21 fF |
-| blb3 | 3.50 fF |
+| dl | 20.93 fF |
+| dlb | 20.99 fF |
+| bl0 | 3.58 fF |
+| bl1 | 4.37 fF |
+| bl2 | 4.30 fF |
+| bl3 | 3.62 fF |
+| blb0 | 3.73 fF |
+| blb1 | 4.54 fF |
+| blb2 | 4.47 fF |
+| blb3 | 3.67 fF |
 
-dl and dlb differ by 0.09 fF, and 6.14 fF of each is the coupling between them. The drawn data lines carry more than twice the 4 fF that `cells/core.spice` estimates for them across the columns, because they run the height of the mux and write driver rows as well. Their budget of 45 fF with the sense amplifier input must be checked again once the sense amplifier is placed. bl1, bl2, blb1 and blb2 are about 0.7 fF heavier than the outer columns, from the data-line risers that pass between them.
+dl and dlb differ by 0.06 fF, and 3.42 fF of each is the coupling between them, which counts twice against a differential split. An earlier order of the mux tracks, with dl and dlb side by side, gave 22.03 and 21.94 fF with 6.14 fF between them. The drawn data lines carry about five times the 4 fF that `cells/core.spice` estimates for them across the columns, because they run the height of the mux and write driver rows as well. Their budget of 45 fF with the sense amplifier input must be checked again once the sense amplifier is placed. bl1, bl2, blb1 and blb2 are about 0.7 to 0.8 fF heavier than the outer columns, from the data-line risers that pass between them.
 
 ## Schematic after the split
 
