@@ -39,9 +39,9 @@ xwire_blb1 blb1 vss cparasitic c=1f
 xwire_blb2 blb2 vss cparasitic c=1f
 xwire_blb3 blb3 vss cparasitic c=1f
 
-* data line across four column pitches
-xwire_dl dl vss cparasitic c=4f
-xwire_dlb dlb vss cparasitic c=4f
+* data line across the four columns, as extracted from the drawn core_columns
+xwire_dl dl vss cparasitic c=21f
+xwire_dlb dlb vss cparasitic c=21f
 
 * data line wire, about 40 um of Metal2 from the mux to the sense amplifier
 xcdl dl vss cparasitic c=6f
