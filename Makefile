@@ -28,7 +28,8 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the pending list is printed whatever the verdict
-signoff: setup
+# The layout_rules bench reads the drawn core columns, so the GDS is built first.
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -89,6 +89,7 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 | read | the whole slice, array set by initial conditions | access, split at sense enable and energy in each setting, errors |
 | control_block | control with estimated loads, including a read with a 2 us high phase | the end-of-access order and wlen_reopen |
 | sense_amp_block, sense_timer_block, column_block, bitcell_block | one block and its loads | the block's design figures |
+| layout_rules | the drawn core_columns, read from build/gds/core_columns.gds | the violation count of LU.b and of each wide-line class, and their total |
 
 Every signal input of a bench is driven by a kit standard-cell buffer from a PWL source, on a driver supply of its own, and dout drives a kit flip-flop input. The checkerboard orders its reads so that every read expects the complement of the value that dout holds, so a read in which dout does not change counts as an error. Inputs move at the edges of their legal window, after the hold time in even cycles and at the setup time in odd ones (1.0 ns each in this release).
 
@@ -117,6 +118,27 @@ Every device is a single finger with its gate contact below it and its source an
 | wen, din | Metal3 risers beside the write driver |
 
 `layout/core_columns.toml` holds the cell's DRC, LVS and extraction. It lies outside `signoff/` because the core is not drawn whole yet. Its results are in `runs/core-columns-layout.md`.
+
+### Layout rules
+
+`layout/rules.py` measures two of the kit's rules, as the specification states them, on the flattened layout of a GDS file and a top cell given as its arguments. It is the project's own script on the klayout.db module and does not use the kit's DRC deck. The bench layout_rules runs it on core_columns, and the row layout_rules requires a total of zero. `make signoff` builds the GDS before it runs the benches.
+
+| Figure | Rule | Wider than | Run above | Least space |
+|---|---|---|---|---|
+| lu_b | every part of an N+ area outside a well within 20 um of a substrate tie | | | |
+| space_metal1_wide | Metal1 beside a wide line | 0.3 um | 1 um | 0.22 um |
+| space_metal2_to_metal5_wide | Metal2 to Metal5 beside a wide line | 0.39 um | 1 um | 0.24 um |
+| space_metal1_to_metal5_10um | Metal1 to Metal5 beside a wide line | 10 um | 10 um | 0.6 um |
+| space_topmetal2_wide | TopMetal2 beside a wide line | 5 um | 50 um | 5 um |
+| violations | the sum of the five | | | |
+
+The N+ area, the well and the substrate tie are derived as in the kit's KLayout deck. An N+ area is Activ outside pSD and the nSD block, the well is NWell, and a substrate tie is Activ inside pSD outside NWell and the PWell block. The reach of a tie is the tie grown by a circle of 20 um, exact to 1 nm. One LU.b violation is counted for each N+ area with any part beyond that reach. A line is wide where an opening by half the width leaves metal. Spaces are measured between facing edges over their common run, and each gap under the least space is counted once, whichever lines border it.
+
+The kit's deck judges the same two rules differently in several places, and the specification's statement is what is measured here. Its LU.b flags an N+ area only when no part of it lies within the grown ties, and it grows the ties by an octagon that reaches about 21.6 um at 22.5 degrees off the axes. Its wide-line checks (M1.e, M1.f, Mn.e and Mn.f) are separation checks between each metal and its own wide part. In such a check the edge of a second wide line shields the gap in front of it, so a gap between two wide lines is not flagged. A test layout with two 0.31 um Metal1 lines 0.20 um apart passed M1.e, and two 0.4 um Metal2 lines 0.22 um apart passed M2.e, while a wide line beside a narrow one was flagged at the same spaces. The 10 um class was not tried against the deck. Its TopMetal2 check (TM2.bR) is a recommended rule, which runs only in the deck's recommended mode and leaves out TopMetal2 under the IND marker. The deck also takes a 1 nm ring at the edge of Digisub out of its p-well, which is left out here.
+
+The script stops with a message and exit code 2 when the file is missing or cannot be read, when the top cell is not in it, or when Activ is drawn without any pSD, because such a file is more likely read through a wrong layer map than drawn without a single P+ area. A layer that is not drawn at all is otherwise judged as empty, so an absent Metal4 gives no violations and N+ area without a tie gives one violation an area. `tests/test_rules.py` draws its cases with klayout.db and checks every class at its limit and just inside it.
+
+On core_columns, as drawn by `layout/core.py` on commit c0bcaf7, every count is zero. No part of an N+ area lies farther than 6.6 um from a tie.
 
 ## Repository
 
