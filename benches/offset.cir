@@ -1,9 +1,9 @@
-.csparam stop_time=3.5e-9
+.csparam stop_time=3.3e-9
 
 vsense vdd_sense 0 {vdd}
 vinp sourcep 0 dc {vdd-0.05}
 vinn sourcen 0 dc {vdd-0.05}
-vclk clock 0 pwl(0 0 0.3n 0 0.35n {vdd})
+vclk clock 0 pwl(0 0 0.05n 0 0.1n {vdd})
 
 * previous read
 * The output latch starts holding a 0, so every trial of a sample follows the same previous read.
