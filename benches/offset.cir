@@ -7,4 +7,4 @@ vclk clock 0 pwl(0 0 0.05n 0 0.1n {vdd})
 
 * previous read
 * The output latch starts holding a 0, so every trial of a sample follows the same previous read.
-.nodeset v(xdut.xsa.q)=0
+.ic v(xdut.xsa.q)=0 v(xdut.xsa.qb)={vdd}

@@ -17,7 +17,7 @@ vinn sourcen 0 pwl(0 {vdd-0.055} {rise2-change} {vdd-0.055} {rise2-change+0.1n} 
 + {rise3-change} {vdd-0.045} {rise3-change+0.1n} {vdd-0.0505} {rise4-change} {vdd-0.0505} {rise4-change+0.1n} {vdd-0.0495})
 
 * the output latch holds a 0 before the first decision, so each of the four must move dout
-.nodeset v(xdut.xsa.q)=0
+.ic v(xdut.xsa.q)=0 v(xdut.xsa.qb)={vdd}
 
 .tran 20p {stop}
 
