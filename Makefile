@@ -6,8 +6,9 @@ CORNERS := tt_1p20V_27C ss_1p08V_105C ff_1p32V_m40C sf_1p08V_m40C fs_1p32V_105C
 BLOCKS := sense_amp_block sense_timer_block bitcell_block column_block control_block
 CROSSINGS_CONFIG := signoff/crossings/howlatch_crossings.toml
 CROSSINGS := ss_1p08V_m40C ff_1p08V_105C tt_passives_wcs tt_passives_bcs
+HOLD_CORNERS := ss_1p08V_105C,ff_1p32V_m40C
 
-.PHONY: setup generated main test check signoff blocks crossings read_slow
+.PHONY: setup generated main test check signoff blocks crossings read_slow hold
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -45,3 +46,7 @@ crossings: setup
 # the read on a 25 ns clock, whose energy must match the 12.5 ns read
 read_slow: setup
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) read_slow --corner $$corner || exit 1; done
+
+# setup and hold of the inputs for the datasheet, both corners in one call, since each call empties the run folder
+hold: setup
+	signoff sim $(CONFIG) hold --corner $(HOLD_CORNERS) -j 2

@@ -72,7 +72,8 @@ whether that test exists in this release.
        driver and the column select, then the wordline, then precharge.
      - The benches move inputs at the edges of their legal window (exists).
        control_block prints the end order at every corner (exists). The hold
-       bench on the slice is not built yet.
+       bench on the slice prints setup_ns, hold_ns and end_order_ok at
+       ss_1p08V_105C and ff_1p32V_m40C (exists, make hold, outside CI).
    * - DR8
      - An offset sample needs about 11 transients, so 800 mismatch runs made
        CI 40 to 46 minutes on 8 cores.

@@ -77,7 +77,7 @@ make check
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | Device models, corners, mismatch and the standard cells that drive the benches. |
 | Python 3.11 with numpy and pytest | The offset search, the stimulus generator, the bench measurements and their tests. `make setup` installs the packages of `requirements.txt`. |
 
-Single benches are run while designing with `signoff sim signoff/howlatch.toml BENCH --corner CORNER`, and the block benches at every corner with `make blocks`.
+Single benches are run while designing with `signoff sim signoff/howlatch.toml BENCH --corner CORNER`, the block benches at every corner with `make blocks`, and the hold bench at ss_1p08V_105C and ff_1p32V_m40C with `make hold`.
 
 ## Benches
 
@@ -88,9 +88,35 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 | checkerboard | the whole slice, 96 cycles at 12.5 ns | errors_fast, errors_robust, errors |
 | read | the whole slice, array set by initial conditions | access, split at sense enable and energy in each setting, errors |
 | control_block | control with estimated loads, including a read with a 2 us high phase | the end-of-access order and wlen_reopen |
+| hold | the whole slice, 16 cycles at 12.5 ns, run once for each value of a fixed setup list and a fixed hold list | the errors at each value, setup_ns, hold_ns and end_order_ok |
 | sense_amp_block, sense_timer_block, column_block, bitcell_block | one block and its loads | the block's design figures |
 
 Every signal input of a bench is driven by a kit standard-cell buffer from a PWL source, on a driver supply of its own, and dout drives a kit flip-flop input. The checkerboard orders its reads so that every read expects the complement of the value that dout holds, so a read in which dout does not change counts as an error. Inputs move at the edges of their legal window, after the hold time in even cycles and at the setup time in odd ones (1.0 ns each in this release).
+
+## Setup and hold
+
+The hold bench (`howlatch/hold.py`) gives the setup and hold times of the datasheet. It runs one sequence of eight writes and eight reads on the whole slice, alternating write and read, with four reads in each setting. Its stimulus is typed out by `howlatch/stimulus.py` for each run, with every input moved at one edge. In a setup run all inputs move the given time before the rising clock edge, and in a hold run the given time after the falling edge. A negative value moves them inside the clock phase. The times are those of the PWL sources, and each input, clk included, reaches its pin through its own kit buffer.
+
+The sequence is chosen so that a change of any input at the wrong time shows as an error.
+
+| Input | Early change after a write | Late change before an access |
+|---|---|---|
+| row0 to row3 | The new row's cell in the written column takes the written value. | The old row's cell in the new column takes the value written or disturbs the read. |
+| col0, col1 | The written row's cell in the new column takes the written value. | The new row's cell in the old column takes the value written or disturbs the read. |
+| din | The written cell takes the next cycle's din. | |
+| we | The write is cut short. | A write after a read is stopped by the sense pulse, and a read after a write is written with the old din. |
+| robust | It flips after every read, the case in which it once fired sae again. | |
+
+Row and column both change at every boundary and each write flips its cell. For every address bit, at least two boundaries on each side have a victim that holds the opposite of the value that would reach it. Every read expects the complement of the value that dout holds, as in the checkerboard, and all 64 cells are compared with their expected state at the end of the run.
+
+| Figure | Meaning |
+|---|---|
+| errors_setup_V, errors_hold_V | Read errors, counted as in the checkerboard, plus the cells whose final state is not the expected one, in the run at V ns (m marks a negative value) |
+| end_order_setup_V, end_order_hold_V | 1 when the end order held in every cycle of that run |
+| setup_ns, hold_ns | The smallest value in the list from which every larger value ran without error |
+| end_order_ok | 1 when, in every cycle of each clean run with inputs outside the clock phase, the selected wordline is below 0.35 V before pre_n falls through vdd/2, and in a write wen and col_en fall through vdd/2 before the wordline |
+
+A read stops its wordline at sae and releases the column at saeb, so in a read only the wordline against precharge is checked. A run whose waveforms are missing, not numbers or cut short fails the bench, and so does a list whose largest value has errors. The figures of each corner are recorded in `runs/setup-and-hold.md`.
 
 ## Repository
 
