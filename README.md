@@ -116,7 +116,7 @@ Row and column both change at every boundary and each write flips its cell. For 
 | setup_ns, hold_ns | The smallest value in the list from which every larger value ran without error |
 | end_order_ok | 1 when, in every cycle of each clean run with inputs outside the clock phase, the selected wordline is below 0.35 V before pre_n falls through vdd/2, and in a write wen and col_en fall through vdd/2 before the wordline |
 
-A read stops its wordline at sae and releases the column at saeb, so in a read only the wordline against precharge is checked. A run whose waveforms are missing, not numbers or cut short fails the bench, and so does a list whose largest value has errors. The figures of each corner are recorded in `runs/setup-and-hold.md`.
+A read stops its wordline at sae and releases the column at saeb, so in a read only the wordline against precharge is checked. A run whose waveforms are missing, not numbers or cut short fails the bench, and so does a list whose largest value has errors. In the run recorded in `runs/setup-and-hold.md` the slice needs 0 ns of setup, set by ff_1p32V_m40C, and 0.5 ns of hold, set by ss_1p08V_105C.
 
 ## Repository
 
@@ -140,6 +140,8 @@ The figures below were measured on the chip machine of this workplace, on the sc
 | offset_second, one mismatch sample | 19.4 s median, 34.7 s at most | cpu_s printed by the bench, 250 samples of the CI run |
 | checkerboard at tt_1p20V_27C | 460 s | ngspice under /usr/bin/time, on the deck that signoff wrote for commit c1bbfcf, whose slice is unchanged since |
 | read at tt_1p20V_27C | 40 s | ngspice under /usr/bin/time, on the deck that signoff wrote for commit c1bbfcf, whose slice is unchanged since |
+| hold at ss_1p08V_105C, 16 runs | 866 s | cpu_s printed by the bench, run of runs/setup-and-hold.md |
+| hold at ff_1p32V_m40C, 16 runs | 999 s | cpu_s printed by the bench, same run |
 | whole `.ci/run` | 255 min, in 35.1 min of wall time | the CI run of commit 001cb34 |
 
 A mismatch sample takes more than 10 s, so the offset search has to be made faster before the corners are closed. Most of its 15 trials a sample go into the undecided band of about 0.2 mV around the flip, where the second stage does not resolve within the sense pulse and the search probes both sides of the band.
