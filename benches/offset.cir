@@ -1,5 +1,10 @@
 .csparam stop_time=3.3e-9
 
+* The search runs at a relative tolerance of 1e-3, which halves the CPU time of a sample so that the
+* mismatch runs fit the CI budget. Against 1e-4, four samples at tt moved by 0.15 to 0.6 mV, each
+* inside its own undecided band, and their sigma by 0.3 mV.
+.option reltol=1e-3
+
 vsense vdd_sense 0 {vdd}
 vinp sourcep 0 dc {vdd-0.05}
 vinn sourcen 0 dc {vdd-0.05}
