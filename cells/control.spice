@@ -75,7 +75,7 @@ xn_keep_released keep_released released mid_keep_released vss sg13_lv_nmos w=0.3
 xn_keep_released_pre mid_keep_released pre_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
 
 * precharge enable
-xp_pre_access pre_n access_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u mm_ok={mm_control} $ fifteen precharge gates, a slow rise so that their channel charge returns to vdd and not onto the floating bitlines
+xp_pre_access pre_n access_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u mm_ok={mm_control} $ fifteen precharge gates, a slow rise so that their channel charge returns to vdd and not onto the floating bitlines
 xp_pre_late pre_n late4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ never the rising path
 xn_pre_late pre_n late4 mid_pre vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_control} $ precharge turn-on
 xn_pre_access mid_pre access_n vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_control} $ precharge turn-on

@@ -29,15 +29,16 @@ xsa sae saeb dl dlb dout vdd_sense vss sense_amp mm_input={mm_input} mm_load={mm
 
 * Wire loads stay outside core_columns, which is compared with its layout and may hold no ideal element.
 
-* bitline wire from the array edge through precharge to the mux
-xwire_bl0 bl0 vss cparasitic c=1f
-xwire_bl1 bl1 vss cparasitic c=1f
-xwire_bl2 bl2 vss cparasitic c=1f
-xwire_bl3 bl3 vss cparasitic c=1f
-xwire_blb0 blb0 vss cparasitic c=1f
-xwire_blb1 blb1 vss cparasitic c=1f
-xwire_blb2 blb2 vss cparasitic c=1f
-xwire_blb3 blb3 vss cparasitic c=1f
+* bitline wire through precharge and mux, as extracted from the drawn core_columns
+* The inner columns are heavier, because the data-line risers run between their bitlines.
+xwire_bl0 bl0 vss cparasitic c=3.6f
+xwire_bl1 bl1 vss cparasitic c=4.4f
+xwire_bl2 bl2 vss cparasitic c=4.3f
+xwire_bl3 bl3 vss cparasitic c=3.6f
+xwire_blb0 blb0 vss cparasitic c=3.7f
+xwire_blb1 blb1 vss cparasitic c=4.5f
+xwire_blb2 blb2 vss cparasitic c=4.5f
+xwire_blb3 blb3 vss cparasitic c=3.7f
 
 * data line across the four columns, as extracted from the drawn core_columns
 xwire_dl dl vss cparasitic c=21f

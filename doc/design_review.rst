@@ -157,7 +157,158 @@ whether that test exists in this release.
      - With the first stage slow to regenerate, a skew of 0.3 ns leaves the
        decision to the second stage.
      - major
-     - The skew is twelve timer stages (0.65 ns at tt, 1.04 ns at ss) and
-       the pulse is eight stages longer. Fast access at ss stays under the
-       3.0 ns limit.
+     - The skew is two starved timer stages (0.46 ns at tt, 0.78 ns at ss)
+       and the pulse two more. Fast access at ss stays under the 3.0 ns
+       limit.
      - The read bench prints access_fast_ns at ss (exists).
+
+Review of the first cut
+-----------------------
+
+The first cut was then reviewed by reading its netlists and running its
+benches one corner at a time, and the revised plan was read again against the
+first cut's netlists. The cases RV1 to RV13 came from these two readings. The
+fixes below are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - With the data lines at vdd minus 50 mV both first-stage nodes fall to
+       about 0.4 V together and the input pair enters deep triode. The
+       first-stage gain at saeb for 1 mV is 0.9 to 5.4 over the corners, so
+       the second stage decides and its mismatch reaches the input.
+     - blocking
+     - Not fixed. A tail limited by its own size and a tail biased by a
+       circuit switched with sense_go were tried, and both left the gain
+       under 3.1, because the latch pair shares the tail with an input pair
+       whose gates are at the data lines. A reset follower level shift
+       raised the gain to 14 to 22 but pulled the data lines down and widened
+       the offset. A switched follower level shift reached a gain of 15 to
+       72 and an offset sigma of 6.3 mV at tt over eight samples, but cost
+       0.5 pJ a decision and was not kept in this release.
+     - The rows first_stage_gain (sense_amp_block, at least 30 at every
+       corner), offset_sigma and offset_second_stage (exist, listed as
+       missed). The attempts are recorded in
+       runs/sense-amplifier-offset-attempts.md.
+   * - RV2
+     - At sf_1p08V_m40C the 10 mV decisions reached dout only in the
+       following cycle.
+     - major
+     - Not fixed, for the same reason as RV1.
+     - The row sense_decisions counts the +10, -10, +1 and -1 mV decisions
+       of sense_amp_block that miss dout within their own cycle, at every
+       corner (exists).
+   * - RV3
+     - The offset search closes on the centre of the band in which the
+       decision does not resolve, so an amplifier that does not resolve over
+       several millivolts still prints an offset.
+     - major
+     - The width of that band is a figure of every sample.
+     - The offset bench prints window_mv, and the row offset_window holds it
+       to 0.5 mV in every sample at every corner (exists, listed as missed).
+   * - RV4
+     - The sae edge pulled the data lines down by 255 to 280 mV, and through
+       the column mux the selected bitlines too. At the fall of sae the high
+       bitline reached 160 mV above vdd at ss.
+     - major
+     - The column select is released when saeb falls, so the fall of sae
+       kicks only the data lines. The precharge devices were cut to 0.4u and
+       0.22u and pre_n rises more slowly, because their channel charge lifted
+       the floating bitlines by 73 mV at the start of the access.
+     - The read bench prints bitline_over_vdd_mv, and the row
+       bitline_over_vdd holds it to 50 mV at every corner (exists).
+   * - RV5
+     - At ss the selected wordline fell 1.0 ns after sae and the selected
+       bitline swung to 0.21 V.
+     - major
+     - wlen gates the wordline drivers, the predecoders are static, and a
+       device on sae pulls wlen down ahead of the read latch. The wordline is
+       below 0.35 V 0.27 ns after sae at ss.
+     - The read bench prints wordline_off_ns at every corner (exists, not a
+       row).
+   * - RV6
+     - The split at sae was 197 to 281 mV fast and 325 to 455 mV robust,
+       against targets of 75 and 150 mV.
+     - major
+     - Not retimed. The fast tap fires four gates after sense_go, two gates
+       after the wordline, and at tt the split already grows by 100 mV in the
+       first 0.1 ns after the wordline, so one gate less would leave about
+       40 mV at ss, under the 50 mV limit. The time that the plan gave to the
+       skew was found elsewhere: fast access at ss is 2.1 ns against 3.0 ns.
+     - The read bench prints the splits at every corner, held by the rows
+       split_fast, split_robust and robust_extra_split (exist).
+   * - RV7
+     - Energy per read at tt was 1.21 pJ, and the bench did not say which
+       block spent it.
+     - major
+     - The read bench gives each block its own supply, and the sense
+       amplifier has a supply pin of its own on the core. The timer's
+       inverter chains were replaced by starved stages (0.50 to 0.25 pJ),
+       and the wordline is stopped sooner.
+     - The read bench prints energy_fast_BLOCK_pj and energy_robust_BLOCK_pj
+       for control, decoder, array, timer, core and sense, and the bench
+       read_slow repeats the read at a 25 ns clock (make read_slow, outside
+       CI).
+   * - RV8
+     - An offset sample took 29.5 s of CPU at the median, and CI took 35 to
+       38 minutes on 8 cores.
+     - minor
+     - The timer's starved stages cut the fixture's device count, each trial
+       stops 0.3 ns after the sense pulse, and the search runs at a relative
+       tolerance of 1e-3. The first cut's undecided band still costs trials.
+     - The offset benches print cpu_s for every sample, and the README
+       records the CPU time of the whole run.
+   * - RV9
+     - Releasing the column select at sae would leave the data lines floating
+       while the input pair inverts, and benches with driven inputs would not
+       see it.
+     - blocking
+     - The select is released when saeb falls. The offset fixture and
+       sense_amp_block share one input network (benches/input_network.inc)
+       with the core, control and the timer: the split is set on the selected
+       bitlines and data lines by switches that open at the clock edge, so it
+       is held on the line capacitance at sae with nothing driving it, and
+       control releases the select at saeb.
+     - offset, offset_second and sense_amp_block (exist).
+   * - RV10
+     - The write driver's hold pair had no enable and latched the kicked
+       data lines on reads, adding its own mismatch at the input.
+     - major
+     - A series PMOS on the complement of wen opens the hold pair on reads.
+       The precharge, mux and write driver carry the mismatch group
+       mm_periphery.
+     - offset_sigma at every corner (exists, listed as missed).
+   * - RV11
+     - Capacitance on di and dib does not raise the first-stage gain, whose
+       exponent holds no capacitance.
+     - major
+     - No capacitance was added. The tail attempts showed that the exponent
+       itself stays small in the parallel connection with the data lines
+       near vdd, because the latch's share of the tail current falls as di
+       falls below the data line.
+     - runs/sense-amplifier-offset-attempts.md, attempts 4 and 5.
+   * - RV12
+     - Interpolating the first-stage differential to zero would find the
+       first stage's balance point and not the flip.
+     - blocking
+     - The search closes on the decision itself. The differential that aims
+       the next trial is now the second stage's, early in its regeneration,
+       and it only aims.
+     - The unit test that finds a second-stage offset behind a first stage
+       balanced at zero (exists).
+   * - RV13
+     - The second stage's own offset at di and dib is 12 to 14 mV, mostly
+       from its 1u by 0.25u reset pair.
+     - major
+     - Not applied to the first cut's amplifier, whose first stage does not
+       regenerate, so the gain that would divide it is about 1. The switched
+       follower attempt used a reset pair of 2u by 0.5u and reached an
+       offset_second sigma of 0.92 mV at tt over eight samples.
+     - offset_second at every corner (exists, listed as missed).
