@@ -25,21 +25,18 @@ xdrive_we we we_source drive 0 sg13g2_buf_2
 
 xcontrol clk en we sae saeb pre_n wlen wen col_en sense_go vdd 0 control
 
-* sense timer stand-in
-* This sae stays high for the whole access instead of pulsing, which is the harder case for the
-* read stop latch in control.
-xtimer1 timer1 sense_go drive 0 sg13g2_dlygate4sd3_1
-xtimer2 timer2 timer1 drive 0 sg13g2_dlygate4sd3_1
-xtimer3 sae timer2 drive 0 sg13g2_buf_2
-xtimer4 timer4 sae drive 0 sg13g2_dlygate4sd3_1
-xtimer5 saeb timer4 drive 0 sg13g2_inv_2
+* sense timer
+* The real timer ends sae and saeb about a nanosecond into the high phase, so the read stop and the
+* column release latches in control must hold wlen and col_en low for the rest of it.
+xdrive_robust robust 0 drive 0 sg13g2_buf_2
+xtimer sense_go robust sae saeb vdd 0 sense_timer
 
 * loads
 xload_pre pre_n 0 cparasitic c=16f $ fifteen precharge gates of 0.22 to 0.4 um, 8 fF of wire
 xload_wlen wlen 0 cparasitic c=48f $ sixteen wordline driver inputs at 2.6 fF, 6 fF of wire
 xload_col col_en 0 cparasitic c=14f $ four select gates, 4 fF of wire
 xload_wen wen 0 cparasitic c=10f $ two write driver enables, 3 fF of wire
-xload_go sense_go 0 cparasitic c=3f $ wire, the stand-in adds its own input
+xload_go sense_go 0 cparasitic c=3f $ wire, the timer adds its own input
 
 .tran 5p {stop} 0 100p
 

@@ -36,7 +36,7 @@ xp_late2 late2 slow1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ mi
 xn_late2 late2 slow1 vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum
 xp_slow3 slow3 late2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ recovery edge
 xn_slow3 tail3 late2 vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum
-xr_slow3 slow3 vdd tail3 vss sg13_lv_nmos w=0.15u l=4.5u mm_ok={mm_control} $ resistor, sets wlen to pre_n gap
+xr_slow3 slow3 vdd tail3 vss sg13_lv_nmos w=0.15u l=7u mm_ok={mm_control} $ resistor, sets wlen to pre_n gap, 350 ps at ff with the precharge's light pre_n load
 xp_late4 late4 slow3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
 xn_late4 late4 slow3 vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum
 
