@@ -3,7 +3,9 @@ howlatch checkerboard and its inverse on rows 0, 5, 10 and 15, both settings
 .include checkerboard.inc
 
 * A relative tolerance of 1e-3 is enough for logic levels and edges and cuts the run time by 40 %.
-.option reltol=1e-3
+* A 10 Gohm shunt on every node lets the operating point converge at ss_1p08V_m40C, where the nodes
+* between the timer's long devices and their switches are held only by leakage.
+.option reltol=1e-3 rshunt=1e10
 
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

@@ -7,6 +7,10 @@ control block: read, write, idle and a read with a 2 us clock-high phase
 .param rise3={rise2+period} fall3={rise3+long}
 .param stop={fall3+period}
 
+* A 10 Gohm shunt on every node lets the operating point converge at ss_1p08V_m40C, where the nodes
+* between the timer's long devices and their switches are held only by leakage.
+.option rshunt=1e10
+
 vdd vdd 0 {vdd}
 vdrive drive 0 {vdd}
 

@@ -1,7 +1,9 @@
 * the slice with a supply for each block, shared by the read benches
 
 * A relative tolerance of 1e-3 is enough for logic levels and edges and cuts the run time by 40 %.
-.option reltol=1e-3
+* A 10 Gohm shunt on every node lets the operating point converge at ss_1p08V_m40C, where the nodes
+* between the timer's long devices and their switches are held only by leakage.
+.option reltol=1e-3 rshunt=1e10
 
 vdrive vdrive 0 {vdd}
 vcontrol vdd_control 0 {vdd}

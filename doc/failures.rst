@@ -182,3 +182,24 @@ Level shift starved the input pair
    kick but add their own mismatch at the input, and no size met both, so
    the design was not kept (runs/sense-amplifier-offset-attempts.md,
    attempt 6).
+
+No operating point at the slow cold crossing
+   At ss_1p08V_m40C the read bench and control_block stopped with
+   "Transient op failed". The node between each starved stage's long device
+   and its switch in the timer is held there only by leakage. The read,
+   checkerboard and control benches now put a 10 Gohm shunt on every node,
+   as the offset fixture does, and converge.
+
+Read latches were never made to hold
+   control_block drove sae from a stand-in that stayed high until clk fell,
+   so the read stop and column release latches never had to hold wlen and
+   col_en low, and a latch with its feedback open passed every row. The
+   bench now runs the real sense timer, whose pulse ends about a nanosecond
+   into the high phase, and the planted fault read_stop_latch_open is
+   caught by the row wordline_reopen.
+
+Precharge started too soon after the wordline at ff
+   With the precharge's lighter pre_n load, pre_n fell only 232 ps after
+   wlen at ff_1p32V_m40C, against the 350 ps that control_block requires.
+   The long device of the second end-of-access delay was lengthened from
+   4.5 um to 7 um.

@@ -1,6 +1,6 @@
 # Block benches at the crossings of the ranges
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that no corner of the lock holds: slow and cold, fast and hot at the low supply, and typical transistors with the passives at each end. The corners are defined in signoff/crossings/howlatch_crossings.toml, and `make crossings` runs them. The runs below used `signoff sim signoff/crossings/howlatch_crossings.toml BENCH --corner ...` on the schematic of commit 1b8fbb1's parent tree, with the first cut's sense amplifier, on 2026-12-25. The bitcell, timer and amplifier runs were made before the data-line and bitline wire loads were taken from the drawn columns and before the pre_n and end-of-access changes in control; the control and column runs after them.
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that no corner of the lock holds: slow and cold, fast and hot at the low supply, and typical transistors with the passives at each end. The corners are defined in signoff/crossings/howlatch_crossings.toml, and `make crossings` runs them. The runs below used `signoff sim signoff/crossings/howlatch_crossings.toml BENCH --corner ...` on the schematic, with the first cut's sense amplifier, on 2026-12-25. The bitcell and timer runs were made on the tree of commit 7be5581, the column and amplifier runs on that of commit 9319df3, and the control and read runs on that of commit 981021c with the 10 Gohm shunt described below.
 
 | Crossing | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -18,9 +18,9 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 | column_block | cell current (uA) | 31.3 | 49.1 | 58.7 | 59.0 |
 | column_block | wlen to wordline (ps) | 178 | 103 | 105 | 103 |
 | column_block | write (ps), bitline precharge (ps), data-line precharge (ps) | 399, 491, 1554 | 252, 297, 905 | 249, 350, 1123 | 233, 315, 965 |
-| control_block | clk to wlen (ps) | 249 | 144 | 161 | 146 |
+| control_block | clk to wlen (ps) | 249 | 144 | 161 | 145 |
 | control_block | end order, wlen reopen, col_en reopen | ok, 0, 0 | ok, 0, 0 | ok, 0, 0 | ok, 0, 0 |
-| control_block | saeb to column release (ps) | 177 | 107 | 114 | 107 |
+| control_block | saeb to column release (ps) | 215 | 128 | 135 | 129 |
 | sense_timer_block | sense_go to sae, fast and robust (ps) | 315, 503 | 201, 320 | 196, 315 | 194, 314 |
 | sense_timer_block | skew from sae to saeb (ps), sae width (ps) | 666, 1603 | 496, 1154 | 462, 1086 | 462, 1087 |
 | sense_amp_block | gain_first | 2.83 | 0.57 | 1.00 | 1.00 |
@@ -31,4 +31,4 @@ The control and column runs used the real sense timer in control_block. The sens
 ## What missed
 
 - The sense amplifier misses its gain and decision rows at every crossing, as it does at the corners of the lock. At ss_1p08V_m40C it resolves none of the four decisions within its cycle, the 10 mV ones included. This is the first cut's amplifier, whose first stage does not regenerate (runs/sense-amplifier-offset-attempts.md), and the case is listed in signoff/pending under crossings.
-- The read bench, run once at ss_1p08V_m40C, stopped with "Transient op failed": ngspice found no operating point for the whole slice there. It is listed in signoff/pending under crossings. The offset fixture needed a 10 Gohm shunt on every node for the same reason at sf_1p08V_m40C (doc/failures.rst).
+- The read bench and control_block, run at ss_1p08V_m40C, first stopped with "Transient op failed". The nodes between the timer's long devices and their switches are held there only by leakage, and ngspice found no operating point. A 10 Gohm shunt on every node, as the offset fixture already had, was added to the read, checkerboard and control benches. With it the read at ss_1p08V_m40C gave no errors, a fast split of 171 mV, a fast access of 1.99 ns and a highest bitline 31 mV above vdd, and control_block kept its order with no reopened wordline or column select.
