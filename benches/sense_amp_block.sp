@@ -3,14 +3,15 @@ sense_amp_block: double-tail sense amplifier with latched load, through the slic
 .include input_network.inc
 .param mm_input=1 mm_load=1 mm_second=1 mm_periphery=1 mm_logic=1
 .param period=8n rise1=1n rise2={rise1+period} rise3={rise2+period} rise4={rise3+period} stop={rise4+period+1n}
-.param change=3n
+.param change=3.8n
 
 vsense vdd_sense 0 {vdd}
 
 * clock, 50 % duty cycle
 vclk clock 0 pulse(0 {vdd} {rise1} 50p 50p {period/2-50p} {period})
 
-* split on the data lines, set while clk is low: +10, -10, +1 and -1 mV about vdd - 50 mV
+* split on the data lines, set just after each falling clock edge, so that it settles through the
+* switches: +10, -10, +1 and -1 mV about vdd - 50 mV
 vinp sourcep 0 pwl(0 {vdd-0.045} {rise2-change} {vdd-0.045} {rise2-change+0.1n} {vdd-0.055}
 + {rise3-change} {vdd-0.055} {rise3-change+0.1n} {vdd-0.0495} {rise4-change} {vdd-0.0495} {rise4-change+0.1n} {vdd-0.0505})
 vinn sourcen 0 pwl(0 {vdd-0.055} {rise2-change} {vdd-0.055} {rise2-change+0.1n} {vdd-0.045}
