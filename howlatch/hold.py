@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from howlatch import stimulus
+from howlatch.bench import command_files, standard_cells
 from howlatch.ngspice import Ngspice, SimulationError
 from howlatch.post import WORDLINE_OFF, read_errors
 from howlatch.waves import MeasureError, crossing
@@ -119,9 +120,8 @@ class Bench:
         self.loaded = False
 
     def deck(self, name, setup, hold, edge):
-        # a command bench gets only the listed cells, so the kit's drivers are read from the kit, and the
-        # array and the slice top are taken without their includes of the listed cells
-        cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        # the array and the slice top are taken without their includes of the listed cells
+        cells = standard_cells()
         upper = [line for source in ("array.spice", "howlatch.spice")
                  for line in (ROOT / "cells" / source).read_text().splitlines() if not line.lower().startswith(".include")]
         moment = f"{setup * 1e9:g} ns before the rising edge" if edge == "setup" else f"{hold * 1e9:g} ns after the falling edge"
@@ -168,7 +168,7 @@ class Bench:
 def main(argv=None):
     argparse.ArgumentParser(description="Setup and hold of the slice's inputs, from fixed lists of values.").parse_args(argv)
     try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        folder, header, netlist = command_files()
     except KeyError as missing:
         print(f"hold: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2

@@ -5,6 +5,7 @@ import sys
 import time as clock
 from pathlib import Path
 
+from howlatch.bench import command_files, standard_cells
 from howlatch.ngspice import Ngspice, SimulationError
 from howlatch.waves import MeasureError, crossing, value_at
 
@@ -118,8 +119,7 @@ class Fixture:
         deck = Path(folder) / f"{bench}.deck.sp"
         fixture = "\n".join((ROOT / "benches" / name).read_text() for name in ("input_network.inc", "offset.cir"))
         groups = " ".join(f"{name}={value}" for name, value in MISMATCH[bench].items())
-        # a command bench gets only the project's cells, so the kit's drivers are read from the kit
-        cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        cells = standard_cells()
         deck.write_text(f"* {bench} offset search\n.include {header}\n.include {netlist}\n.include {cells}\n.param {groups}\n{fixture}\n.end\n")
         self.spice = Ngspice(Path(folder) / f"{bench}.ngspice.log")
         self.spice.load(deck)
@@ -198,7 +198,7 @@ def main(argv=None):
     parser.add_argument("--bench", required=True, choices=["offset", "offset_second"])
     options = parser.parse_args(argv)
     try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        folder, header, netlist = command_files()
     except KeyError as missing:
         print(f"offset: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2
