@@ -203,3 +203,20 @@ Precharge started too soon after the wordline at ff
    wlen at ff_1p32V_m40C, against the 350 ps that control_block requires.
    The long device of the second end-of-access delay was lengthened from
    4.5 um to 7 um.
+
+Follower level shift kept the last decision
+   A switched follower level shift (attempt 7) read a +1 mV split as
+   0.03 mV after a -10 mV decision at ss_1p08V_105C. Its stop pulled the
+   input gates to vss through the follower sources while their drains sat
+   on an open switch, so both followers inverted and dragged the floating
+   data lines down to 0.74 V, and the next split was set before the lines
+   had recovered their differential. Switching only the sinks removed the
+   effect (attempt 8), but the followers then start from no current and
+   the gain fell to 7 at sf_1p08V_m40C. Neither design was kept.
+
+Tail opened at saeb cost energy instead of saving it
+   Opening the first-stage tail when saeb fell froze the first stage at
+   about 25 mV near 0.45 V, after which the PMOS latch lifted both nodes
+   and the second stage's reset pair drew 300 to 400 uA against its set
+   devices, about 200 fJ a decision. The load latch needs its tail until
+   the decision is complete.

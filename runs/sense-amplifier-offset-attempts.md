@@ -101,7 +101,27 @@ In the slice (read bench, schematic):
 - The energy goes into the input-pair current that the PMOS latch feeds from sae to saeb (about 200 uA for 0.9 ns), the pulse after saeb, and recharging the input gates from vss each cycle. The longer skew that fs needs brings the fast access at ss to the 3.0 ns limit.
 - Not kept in this release: it misses the energy rows by about 0.26 pJ, the bitline row by about 24 mV, the gain row at fs and sf, and the decisions at ss, and its fast access at ss has no margin. It is the starting point for the next design.
 
-## What attempts 4 to 7 show
+## Attempt 8: the follower level shift of attempt 7 without its drain switch
+
+The followers' drains sit on vdd and only the sinks are switched, by sense_go until the stop latch is set. A 2u/0.13u PMOS shorts the input gates from the stop until the next sense_go, and the first-stage tail is split into a 4u device on sae over a 4u device that the stop opens at saeb. The rest is as in attempt 7. Same arrangement of runs.
+
+| Figure | tt_1p20V_27C | fs_1p32V_105C | ss_1p08V_105C | sf_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|---|---|
+| gain_first | 25.4 | 25.8 | 36.2 | 7.4 | 21.7 |
+| decision_errors of 4 | 0 | 0 | 0 | 0 | 0 |
+| offset sigma, 8 samples | 5.63 mV | 4.95 mV | not run | not run | not run |
+| offset mean, 8 samples | -4.82 mV | -5.47 mV | not run | not run | not run |
+| offset_second sigma, 8 samples | not run | 1.02 mV | not run | not run | not run |
+
+In the slice (read bench): energy 1.19 pJ at tt in the fast setting, of which the amplifier 0.45 pJ; highest bitline 46.0 mV above vdd at tt and 36.9 mV at ss; fast access 3.0026 ns at ss; no errors. The checkerboard at tt had no errors.
+
+- The history effect of attempt 7 came from the stop: pulling the input gates to vss through the follower sources, with the drains on the open switch, inverted both followers and dragged the floating data lines down to 0.74 V, and the next split was set before the lines had recovered their differential. Switching only the sinks removed it, and the data lines now move about 90 mV at the sense against 300 mV before.
+- Without the drain switch the followers start from no current, so the input-gate differential forms only after sae, and the gain fell from 40 to 25 at tt and to 7 at sf.
+- Opening the tail at saeb froze the first stage at about 25 mV near 0.45 V, after which the PMOS latch lifted both nodes and the second stage's reset pair drew 300 to 400 uA against its set devices, about 200 fJ a decision. The load latch needs its tail until the decision is complete.
+- The offset mean of about -5 mV comes from the first stage, since offset_second's mean is near zero. Its cause was not found.
+- Not kept: it misses the energy rows, the gain row at four corners and the mean-offset row, and its fast access at ss is 2.6 ps over the 3.0 ns limit, which the first cut meets.
+
+## What attempts 4 to 8 show
 
 With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
 
@@ -111,4 +131,4 @@ The first cut's amplifier is kept: tail 2u/0.13u, input pair 1.5u/2u, NMOS latch
 
 ## What is left
 
-The parallel connection needs its input pair to work in saturation while the latch regenerates, which with the data lines 50 mV below vdd takes a level shift. Attempt 7 shows that the offset rows can be reached that way. What it still needs is a stop of the followers that keeps no trace of the last decision, a first-stage current that ends with the decision instead of the pulse, and a skew that gives fs and sf their gain without costing ss its access time.
+The parallel connection needs its input pair to work in saturation while the latch regenerates, which with the data lines 50 mV below vdd takes a level shift. Attempts 7 and 8 show that the offset rows can be reached that way. What is still needed is a follower biased before sae without a switched drain, a first-stage tail that runs until the decision is complete and then stops, and a skew that gives fs and sf their gain without costing ss its access time.
