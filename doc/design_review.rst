@@ -312,3 +312,74 @@ fixes below are on the schematic.
        follower attempt used a reset pair of 2u by 0.5u and reached an
        offset_second sigma of 0.92 mV at tt over eight samples.
      - offset_second at every corner (exists, listed as missed).
+
+Review of the revised circuits
+------------------------------
+
+The revised control, decoder, timer, write driver, precharge and benches of
+this release were then read by one reviewer who had no part in them, with the
+specification and the plan, and five single runs were made to show the cases.
+The sense amplifier's own failure to regenerate was known and left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RS1
+     - control_block drove sae from a stand-in that stayed high until clk
+       fell, so the read stop and column release latches never had to hold.
+       With the feedback of both latches tied to vdd, control_block and the
+       read still met every row, while in the read the selected wordline
+       rose again 0.54 ns after sae fell and discharged a bitline to 0 V.
+     - major
+     - control_block runs the real sense timer, whose pulse ends about a
+       nanosecond into the high phase, in both the 6.25 ns and the 2 us high
+       phases. col_en_reopen has a row.
+     - The rows wordline_reopen and column_reopen at every corner, and the
+       planted fault read_stop_latch_open, which the wordline_reopen row
+       catches (exist).
+   * - RS2
+     - At ff_1p32V_m40C pre_n fell 232 ps after wlen at the end of a write,
+       against the 350 ps that control_block requires, because the
+       precharge's pre_n load is now lighter.
+     - blocking
+     - The long device of the second end-of-access delay in control was
+       lengthened from 4.5 um to 7 um, which gives 442 ps at ff.
+     - The row control_end_order at every corner (exists).
+   * - RS3
+     - The rows first_stage_gain, sense_decisions and offset_window are
+       missed and were not yet listed in signoff/pending, so signoff would
+       end in FAIL.
+     - blocking
+     - Listed with their figures and the record of attempts.
+     - signoff run ends in SIGNOFF OPEN (runs/signoff-schematic.md).
+   * - RS4
+     - The offset search runs at a relative tolerance of 1e-3. Against 1e-4
+       four samples at tt moved by 0.15 to 0.6 mV, three to twelve times the
+       0.05 mV to which the search closes.
+     - major
+     - Not fixed. At 1e-4 the mismatch runs would exceed the CI budget with
+       the first cut's wide undecided band. A last bracket closed at 1e-4
+       costs few trials once the band is narrow, and waits for that
+       amplifier. The comparison is stated beside the option.
+     - Listed as offset_precision in signoff/pending.
+   * - RS5
+     - sense_amp_block applied about 3 % less of each new split than set,
+       because the data lines settle through the fixture's switches in the
+       time between the change and the clock edge.
+     - minor
+     - The split is changed just after the falling clock edge, which left
+       the 1 mV cycles within 0.2 mV of their value at ss. The gain divides
+       by the split measured at sae, so it is not affected.
+     - sense_amp_block prints the split at sae of every cycle in its log.
+   * - RS6
+     - sense_amp_block does not print the second stage's own offset at di and
+       dib that the plan's bench table gives it and the model needs.
+     - minor
+     - Not built yet.
+     - Listed under model in signoff/pending.

@@ -2,7 +2,9 @@
 
 howlatch is the read and write periphery of one four-column slice of a packet-buffer SRAM in IHP SG13G2, built from sg13_lv devices at 1.2 V. It holds a static CMOS 4-to-16 row decoder, PMOS precharge and equalize, a 4:1 transmission-gate column mux, a cross-coupled write driver, a double-tail latch-type sense amplifier with a latched load in its first stage, and the inverter-chain timer that makes the amplifier's two clocks. It works on a 16 by 4 array of 6T cells drawn under the kit's ordinary logic rules. One access reads or writes one bit. A pin selects a fast or a robust sense timing. The main figure is the sense amplifier's untrimmed input-referred offset.
 
-Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output.
+Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The precharge, column mux and write driver of the core are drawn (`layout/core.py`); the sense amplifier is not drawn yet, so every figure below comes from the schematic.
+
+The sense amplifier in this release is the first cut's. Its first stage does not regenerate before saeb, because in the parallel connection the latch pair shares the tail with an input pair whose gates sit 50 mV below vdd, so its offset rows are missed. Seven designs are recorded in `runs/sense-amplifier-offset-attempts.md`. The most promising, a switched follower level shift, reached the offset rows at tt but not yet the energy, and is the starting point of the next design.
 
 ## Block diagram
 
@@ -13,9 +15,10 @@ clk --+--> control --wlen--> row_decoder --wl[15:0]--> array 16 x 4 (6T)    |
       |      |  |  |                                  bl[3:0] blb[3:0]       |
       |      |  |  +--pre_n---------------------+        |                   |
       |      |  +-----col_en, wen-------------+ |   +----+----- core --------+---+
-      |      +--sense_go--> sense_timer       | +-> | precharge x5               |
-      |      <----sae------ |  sae (CLK)      +---> | column_mux (4:1 TG)        |
-      |      robust ------->|  saeb (CLKB) -------> | write_driver               |
+      |      +--sense_go--> sense_timer       | +-> | core_columns:              |
+      |      <--sae, saeb-- |  sae (CLK)      +---> |  precharge x5              |
+      |      robust ------->|  saeb (CLKB) -------> |  column_mux (4:1 TG)       |
+      |                                             |  write_driver              |
       |                                             | sense_amp + output latch --+--> dout
       +---------------------------------------------+----------------------------+
 ```
@@ -34,34 +37,74 @@ clk --+--> control --wlen--> row_decoder --wl[15:0]--> array 16 x 4 (6T)    |
 | dout | output | Read data. It holds the last read value through precharge, idle and write cycles. |
 | vdd, vss | supply | 1.08 to 1.32 V. |
 
+The inputs are not registered. Each must be stable from the setup time before the rising clock edge until the hold time after the falling edge. The hold bench measured 0 ns of setup and 0.5 ns of hold over ss_1p08V_105C and ff_1p32V_m40C (`runs/setup-and-hold.md`, schematic, on the slice of commit 7be5581), and the slice benches move the inputs 1.0 ns from the edges.
+
+## Operation
+
+When clk rises on an enabled access, control raises pre_n, wlen and col_en. The predecoders are static, so the address has settled during precharge, and wlen gates the sixteen wordline drivers. On a read, control raises sense_go, and the timer fires sae four gates later in the fast setting, or after two more stages in the robust one. sae starts the first stage of the sense amplifier and, through a device in control, pulls wlen down at once, so the selected wordline is off within 0.3 ns at ss_1p08V_105C. The read stop latch keeps wlen low until precharge. After two starved stages the timer lowers saeb, which starts the second stage, and control releases the column select, so that the later fall of sae kicks only the data lines. The output latch takes the second stage's decision and holds dout. Two more starved stages end the pulse, saeb first and then sae.
+
+On a write, sense_go stays low, the write driver pulls dl or dlb down through the selected column, and its cross-coupled pair holds the other data line high. The pair is opened by a series device on reads, where it would latch the kicked data lines. When clk falls, control releases the write driver and the column select, then wlen, and lowers pre_n only once the wordline is off.
+
+| Event, fast read | tt_1p20V_27C | ss_1p08V_105C |
+|---|---|---|
+| clk rises | 0 | 0 |
+| Selected wordline at vdd/2 | 0.27 ns | 0.43 ns |
+| sae rises | 0.52 ns | 0.84 ns |
+| Selected wordline below 0.35 V | 0.70 ns | 1.11 ns |
+| saeb falls | 0.96 ns | 1.58 ns |
+| dout at vdd/2 | 1.28 ns | 2.09 ns |
+| sae falls | 1.60 ns | 2.63 ns |
+
+The figures are the later of the two fast reads in the read bench of the signoff run named under Results, on the schematic. control releases the column select 0.1 to 0.2 ns after saeb falls.
+
 ## Results
 
-The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 001cb34 on 2026-12-25, recorded in `runs/signoff-schematic.md`. No layout is drawn yet, so every figure comes from the schematic, although the specification's offset rows name the extracted core. The run ended in SIGNOFF OPEN: the slice writes and reads the checkerboard without errors, while the offset and energy rows are missed and stand in `signoff/pending` with the parts not yet built. The model row is not measured, because the model is not built.
+The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 30dd7df on 2026-12-25, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-schematic.md`. The later commits change only documents and records and the way two command benches read their environment. No layout is extracted yet, so every figure comes from the schematic, although the specification's offset rows name the extracted core. The run ended in SIGNOFF OPEN. The slice writes and reads the checkerboard without errors at every corner and meets the access, split, energy and bitline rows, and both planted faults were caught. The offset, window, gain and decision rows of the sense amplifier are missed and stand in `signoff/pending` with the parts not yet built. The model row is not measured, because the model is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Offset sigma, extracted core, untrimmed | at most 7 | 15.475 | mV | fs_1p32V_105C, sigma of 50 samples | 7.8445 | 15.475 | missed on the schematic |
-| Offset sigma, extracted core (stretch) | at most 4 | 15.475 | mV | fs_1p32V_105C, sigma of 50 samples | 7.8445 | 15.475 | missed on the schematic (stretch) |
-| Offset sigma, mismatch in the second-stage pairs only | at most 1 | 7.8038 | mV | fs_1p32V_105C, sigma of 50 samples | 4.4357 | 7.8038 | missed on the schematic |
+| Offset sigma, extracted core, untrimmed | at most 7 | 18.549 | mV | sf_1p08V_m40C, sigma of 50 samples | 9.7942 | 18.549 | missed on the schematic |
+| Offset sigma, extracted core (stretch) | at most 4 | 18.549 | mV | sf_1p08V_m40C, sigma of 50 samples | 9.7942 | 18.549 | missed on the schematic (stretch) |
+| Offset sigma, mismatch in the second-stage pairs only | at most 1 | 16.529 | mV | sf_1p08V_m40C, sigma of 50 samples | 7.2427 | 16.529 | missed on the schematic |
 | Checkerboard and inverse, bit errors, fast setting | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Checkerboard and inverse, bit errors, robust setting | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Write and read back, both settings, typical corner | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
-| Clock to valid data, fast setting | at most 3 | 2.4476 | ns | ss_1p08V_105C | 2.4476 | 2.4476 | met on the schematic |
-| Clock to valid data, robust setting | at most 6 | 2.6371 | ns | ss_1p08V_105C | 2.6371 | 2.6371 | met on the schematic |
-| Bitline split at sense enable, fast setting | at least 50 | 196.86 | mV | sf_1p08V_m40C | 196.86 | 281.36 | met on the schematic |
-| Bitline split at sense enable, robust setting | at least 100 | 325.15 | mV | sf_1p08V_m40C | 325.15 | 455.44 | met on the schematic |
-| Energy per one-bit read, fast setting | at most 1 | 1.2088 | pJ | tt_1p20V_27C | 1.2088 | 1.2088 | missed on the schematic |
-| Energy per one-bit read, robust setting | at most 1 | 1.2279 | pJ | tt_1p20V_27C | 1.2279 | 1.2279 | missed on the schematic |
+| Clock to valid data, fast setting | at most 3 | 2.0912 | ns | ss_1p08V_105C | 2.0912 | 2.0912 | met on the schematic |
+| Clock to valid data, robust setting | at most 6 | 2.2831 | ns | ss_1p08V_105C | 2.2831 | 2.2831 | met on the schematic |
+| Bitline split at sense enable, fast setting | at least 50 | 151.96 | mV | sf_1p08V_m40C | 151.96 | 220.71 | met on the schematic |
+| Bitline split at sense enable, robust setting | at least 100 | 238.66 | mV | ss_1p08V_105C | 238.66 | 329.65 | met on the schematic |
+| Energy per one-bit read, fast setting | at most 1 | 0.92344 | pJ | tt_1p20V_27C | 0.92344 | 0.92344 | met on the schematic |
+| Energy per one-bit read, robust setting | at most 1 | 0.93917 | pJ | tt_1p20V_27C | 0.93917 | 0.93917 | met on the schematic |
 | Robust-setting read at 1.0 V, bit errors (stretch) | at most 0 | 0 | bits | tt_1p20V_27C vdd=1.0 | 0 | 0 | met on the schematic (stretch) |
 | Offset sigma predicted by the model | at most 7 |  | mV |  |  |  | not measured (stretch) |
-| Mean offset, a design limit on systematic offset | at least -3, at most 3 | 2.298 | mV | fs_1p32V_105C, mean of 50 samples | 1.2369 | 2.298 | met on the schematic |
+| Mean offset, a design limit on systematic offset | at least -3, at most 3 | -1.8264 | mV | fs_1p32V_105C, mean of 50 samples | -1.8264 | -0.41625 | met on the schematic |
+| Width of the band in which the decision does not resolve, every sample | at most 0.5 | 6 | mV | sf_1p08V_m40C sample 11 | 0.366 | 6 | missed on the schematic |
+| First-stage gain at saeb for 1 mV on the data lines, through the slice's input network | at least 30 | 0.63608 |  | fs_1p32V_105C | 0.63608 | 1.8773 | missed on the schematic |
+| Decisions of +10, -10, +1 and -1 mV that miss dout within their own cycle | at most 0 | 4 | decisions | sf_1p08V_m40C | 2 | 4 | missed on the schematic |
+| Highest bitline above vdd in the read | at most 50 | 45.134 | mV | ff_1p32V_m40C | 29.686 | 45.134 | met on the schematic |
 | Wordline enable rising again after sae in a read, including a 2 us high phase | at most 0 | 0 | edges | tt_1p20V_27C | 0 | 0 | met on the schematic |
+| Column select rising again after saeb in a read, including a 2 us high phase | at most 0 | 0 | edges | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Write driver and column select off, then wordline, then precharge | at least 1 | 1 |  | tt_1p20V_27C | 1 | 1 | met on the schematic |
-| Split that the robust setting adds over the fast one | at least 50 | 124.28 | mV | ss_1p08V_105C | 124.28 | 177.45 | met on the schematic |
+| Split that the robust setting adds over the fast one | at least 50 | 75.286 | mV | ss_1p08V_105C | 75.286 | 109.81 | met on the schematic |
+| LU.b and the spaces beside wide lines, measured by the project's own script on core_columns | at most 0 | 0 | violations | tt_1p20V_27C | 0 | 0 | met |
+
+### Read energy by block
+
+The read bench gives each block of the slice its own supply, and the core a separate pin for the sense amplifier. The shares below are those of the fast read at tt_1p20V_27C in the same run, on the schematic. The read bench on a 25 ns clock (`make read_slow`, outside CI) gave 0.926 pJ against 0.923 pJ on the 12.5 ns clock at tt in the fast setting, and 0.944 pJ against 0.939 pJ in the robust one (`signoff sim signoff/howlatch.toml read_slow --corner tt_1p20V_27C` on commit 3ecfbe0, whose slice is that of the signoff run), so the read energy does not depend on the clock period beyond leakage.
+
+| Block | Energy (pJ) | Budget of the plan (pJ) |
+|---|---|---|
+| Control | 0.315 | 0.15 |
+| Row decoder and wordline | 0.043 | 0.05 |
+| Sense timer | 0.252 | 0.20 |
+| Core columns: precharge, mux and write driver, with the bitlines and data lines | 0.134 | 0.10 |
+| Sense amplifier and output latch | 0.196 | 0.20 |
+| Array | 0.0004 | |
+| Total | 0.923 | 0.70 |
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of the project's kind and then run. The first runs the main job, the slice writing a checkerboard and its inverse and reading them back in both settings at the typical corner. The second passes the tests: it runs the project's own tests and then `signoff run` on each configuration in `signoff/`, and prints the open items.
+Two commands do all the set-up on a fresh machine of the project's kind and then run. The first runs the main job, the slice writing a checkerboard and its inverse and reading them back in both settings at the typical corner. The second passes the tests: it runs the project's own tests, builds the drawn core columns, runs `signoff run` on each configuration in `signoff/`, and prints the open items.
 
 ```
 make main
@@ -72,33 +115,48 @@ make check
 
 | Tool | Use |
 |---|---|
-| `signoff` | The project's sign-off. It judges every row of the specification over the corners and mismatch samples. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
+| `signoff` | The project's sign-off. It judges every row of the specification over the corners and mismatch samples. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with libngspice | Every simulation. The offset search drives the shared library from Python. |
-| IHP SG13G2 0.3.0 under `$PDK_ROOT` | Device models, corners, mismatch and the standard cells that drive the benches. |
-| Python 3.11 with numpy and pytest | The offset search, the stimulus generator, the bench measurements and their tests. `make setup` installs the packages of `requirements.txt`. |
+| KLayout 0.30 | Draws the core columns from the kit's PCells. The Python module klayout, installed from `requirements.txt`, measures the layout rules. |
+| IHP SG13G2 0.3.0 under `$PDK_ROOT` | Device models, corners, mismatch, PCells and the standard cells that drive the benches. |
+| Python 3.11 with numpy, pytest and klayout | The offset search, the stimulus generator, the bench measurements, the layout rules and their tests. `make setup` installs the packages of `requirements.txt`. |
 
-Single benches are run while designing with `signoff sim signoff/howlatch.toml BENCH --corner CORNER`, the block benches at every corner with `make blocks`, and the hold bench at ss_1p08V_105C and ff_1p32V_m40C with `make hold`.
+Single benches are run while designing with `signoff sim signoff/howlatch.toml BENCH --corner CORNER`. Make targets run the benches that are not rows, outside CI.
+
+| Target | Runs |
+|---|---|
+| `make blocks` | the block benches at the five corners |
+| `make crossings` | the block benches at the crossings of the ranges (`signoff/crossings/howlatch_crossings.toml`), recorded in `runs/crossings.md` |
+| `make read_slow` | the read on a 25 ns clock at the five corners |
+| `make hold` | the hold bench at ss_1p08V_105C and ff_1p32V_m40C, recorded in `runs/setup-and-hold.md` |
+| `make layout`, `make picture` | the GDS of the drawn core columns, and `doc/core_columns.png` |
 
 ## Benches
 
 | Bench | Holds | Prints |
 |---|---|---|
-| offset | core and sense_timer, mismatch on | offset_mv, found by a search that is closed to 0.05 mV on the sign of the second-stage differential at the end of the sense pulse, checked against dout |
-| offset_second | sense_amp and sense_timer, mismatch in the second stage only | offset_mv |
+| offset | core, sense_timer and control in the slice's input network, all mismatch on | offset_mv, the flip of the decision closed to 0.05 mV, and window_mv, the width of the band in which the decision does not resolve |
+| offset_second | the same, with mismatch in the second stage and output latch only | offset_mv, window_mv |
+| sense_amp_block | the same network without mismatch, four cycles of +10, -10, +1 and -1 mV | gain_first at saeb for 1 mV on the data lines, decision_errors, decision_ps, energy_fj of the amplifier |
 | checkerboard | the whole slice, 96 cycles at 12.5 ns | errors_fast, errors_robust, errors |
-| read | the whole slice, array set by initial conditions | access, split at sense enable and energy in each setting, errors |
-| control_block | control with estimated loads, including a read with a 2 us high phase | the end-of-access order and wlen_reopen |
+| read | the whole slice with a supply for each block, array set by initial conditions | access, split at sense enable and energy in each setting, the energy of each block, wordline_off_ns after sae, bitline_over_vdd_mv, errors |
+| read_slow | the read on a 25 ns clock | the same figures |
+| control_block | control with estimated loads and the real sense timer, including a read with a 2 us high phase | the end-of-access order, wlen_reopen and col_en_reopen |
 | hold | the whole slice, 16 cycles at 12.5 ns, run once for each value of a fixed setup list and a fixed hold list | the errors at each value, setup_ns, hold_ns and end_order_ok |
-| sense_amp_block, sense_timer_block, column_block, bitcell_block | one block and its loads | the block's design figures |
 | layout_rules | the drawn core_columns, read from build/gds/core_columns.gds | the violation count of LU.b and of each wide-line class, and their total |
+| sense_timer_block, column_block, bitcell_block | one block and its loads | the block's design figures |
 
-Every signal input of a bench is driven by a kit standard-cell buffer from a PWL source, on a driver supply of its own, and dout drives a kit flip-flop input. The checkerboard orders its reads so that every read expects the complement of the value that dout holds, so a read in which dout does not change counts as an error. Inputs move at the edges of their legal window, after the hold time in even cycles and at the setup time in odd ones (1.0 ns each in this release).
+Every signal input of a bench is driven by a kit standard-cell buffer from a PWL source, on a driver supply of its own, and dout drives a kit flip-flop input. The checkerboard orders its reads so that every read expects the complement of the value that dout holds, so a read in which dout does not change counts as an error.
+
+The offset benches and sense_amp_block share one input network (`benches/input_network.inc`). The split is set on the selected bitlines, and through the column select on the data lines, by switches that open at the rising clock edge, so at sae it is held on the line capacitance with nothing driving it. Control raises the column select and releases it at saeb, as in the slice. The offset search (`howlatch/offset.py`) loads the fixture once in the shared ngspice library and runs one transient a trial, aimed by the second stage's early differential and closed on its decision at the end of the sense pulse. It runs at a relative tolerance of 1e-3, which halves its time; against 1e-4, four samples at tt moved by 0.15 to 0.6 mV, each inside its own undecided band.
 
 ## Layout
 
-The precharge, column mux and write driver of the core are drawn as the cell `core_columns` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. `make layout` writes `build/gds/core_columns.gds`, and `make picture` draws `doc/core_columns.png` from it. The sense amplifier is not drawn yet. In `cells/core.spice` the subcircuit `core_columns` holds the same devices, and `core` adds the sense amplifier and the estimated wire loads, which stay outside the drawn cell.
+The precharge, column mux and write driver of the core are drawn as the cell `core_columns` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. `make layout` writes `build/gds/core_columns.gds`, and `make picture` draws `doc/core_columns.png` from it. The sense amplifier is not drawn yet. In `cells/core.spice` the subcircuit `core_columns` holds the same devices, and `core` adds the sense amplifier and the wire loads, which stay outside the drawn cell and are taken at the capacitance extracted from it.
 
-The columns are 3.15 um apart. Each column holds three device slots of 1.05 um in every row, and a 6T cell drawn under the kit's logic rules needs about 2.96 um across its width (two contacted NMOS actives of 0.30 um, two PMOS actives of 0.30 um with 0.21 um between them, 0.31 um from each NMOS active to the well, the well's 0.31 um enclosure of each PMOS active, and half an active space at each side), so such a cell fits the pitch. The bitlines enter at the top edge on Metal3, 1.05 um apart in each column. The cell measures 19.64 um by 42.22 um, of which 12.6 um of width is the four columns and the rest carries the control risers and the well taps at the left.
+![core_columns](doc/core_columns.png)
+
+The columns are 3.15 um apart, three device slots of 1.05 um, which a 6T cell drawn under the kit's logic rules (about 2.96 um wide) fits. The bitlines enter at the top on Metal3, and dl and dlb leave at the bottom on Metal3, mirrored about the middle. The cell measures 19.64 um by 42.22 um.
 
 | Rows, top to bottom | Devices in each column |
 |---|---|
@@ -109,7 +167,7 @@ The columns are 3.15 um apart. Each column holds three device slots of 1.05 um i
 | select_n | the three-high stack of the select NAND |
 | write_n, write_p | the write driver, the data-line precharge and the column address complements, across all four columns |
 
-Every device is a single finger with its gate contact below it and its source and drain brought up on Metal1. The nets run on Metal2 tracks in the channels between rows and join across rows on Metal3. dl and dlb are mirror images about the middle of the cell, in the write driver and data-line precharge and in their Metal3 risers at the centres of columns 1 and 2. In the mux rows the two data-line tracks change places between the PMOS and NMOS channels, so that each has a supply track beside it once, and the short bitline tracks lie between them. The hold enable of the write driver is drawn as two halves of 0.5 um, one on each side, to keep the hold node symmetric. LVS merges them back into the schematic's 1 um device.
+dl and dlb are mirror images in the write driver, the data-line precharge and their risers, and in the mux rows their tracks change places between the PMOS and NMOS channels, so that they extract at 20.93 and 20.99 fF. `layout/core_columns.toml` holds the cell's DRC, LVS and extraction, outside `signoff/` until the core is drawn whole. In the run recorded in `runs/core-columns-layout.md` DRC found no error and LVS matched.
 
 | Port | Edge and layer |
 |---|---|
@@ -118,11 +176,9 @@ Every device is a single finger with its gate contact below it and its source an
 | vdd, vss, pre_n, col_en, col0, col1 | left, Metal3 risers |
 | wen, din | Metal3 risers beside the write driver |
 
-`layout/core_columns.toml` holds the cell's DRC, LVS and extraction. It lies outside `signoff/` because the core is not drawn whole yet. Its results are in `runs/core-columns-layout.md`.
-
 ### Layout rules
 
-`layout/rules.py` measures two of the kit's rules, as the specification states them, on the flattened layout of a GDS file and a top cell given as its arguments. It is the project's own script on the klayout.db module and does not use the kit's DRC deck. The bench layout_rules runs it on core_columns, and the row layout_rules requires a total of zero. `make signoff` builds the GDS before it runs the benches.
+`layout/rules.py` measures two of the kit's rules, as the specification states them, on the flattened layout of a GDS file and a top cell. It is the project's own script on the klayout.db module and does not use the kit's DRC deck. The bench layout_rules runs it on core_columns, and the row layout_rules requires a total of zero.
 
 | Figure | Rule | Wider than | Run above | Least space |
 |---|---|---|---|---|
@@ -133,67 +189,52 @@ Every device is a single finger with its gate contact below it and its source an
 | space_topmetal2_wide | TopMetal2 beside a wide line | 5 um | 50 um | 5 um |
 | violations | the sum of the five | | | |
 
-The N+ area, the well and the substrate tie are derived as in the kit's KLayout deck. An N+ area is Activ outside pSD and the nSD block, the well is NWell, and a substrate tie is Activ inside pSD outside NWell and the PWell block. The reach of a tie is the tie grown by a circle of 20 um, exact to 1 nm. One LU.b violation is counted for each N+ area with any part beyond that reach. A line is wide where an opening by half the width leaves metal. Spaces are measured between facing edges over their common run, and each gap under the least space is counted once, whichever lines border it.
-
-The kit's deck judges the same two rules differently in several places, and the specification's statement is what is measured here. Its LU.b flags an N+ area only when no part of it lies within the grown ties, and it grows the ties by an octagon that reaches about 21.6 um at 22.5 degrees off the axes. Its wide-line checks (M1.e, M1.f, Mn.e and Mn.f) are separation checks between each metal and its own wide part. In such a check the edge of a second wide line shields the gap in front of it, so a gap between two wide lines is not flagged. A test layout with two 0.31 um Metal1 lines 0.20 um apart passed M1.e, and two 0.4 um Metal2 lines 0.22 um apart passed M2.e, while a wide line beside a narrow one was flagged at the same spaces. The 10 um class was not tried against the deck. Its TopMetal2 check (TM2.bR) is a recommended rule, which runs only in the deck's recommended mode and leaves out TopMetal2 under the IND marker. The deck also takes a 1 nm ring at the edge of Digisub out of its p-well, which is left out here.
-
-The script stops with a message and exit code 2 when the file is missing or cannot be read, when the top cell is not in it, or when Activ is drawn without any pSD, because such a file is more likely read through a wrong layer map than drawn without a single P+ area. A layer that is not drawn at all is otherwise judged as empty, so an absent Metal4 gives no violations and N+ area without a tie gives one violation an area. `tests/test_rules.py` draws its cases with klayout.db and checks every class at its limit and just inside it.
-
-On core_columns, as drawn by `layout/core.py` on commit c0bcaf7, every count is zero. No part of an N+ area lies farther than 6.6 um from a tie.
+The N+ area, the well and the substrate tie are derived as in the kit's KLayout deck. The reach of a tie is the tie grown by a circle of 20 um, and one LU.b violation is counted for each N+ area with any part beyond it. A line is wide where an opening by half the width leaves metal, and each gap under the least space is counted once, whichever lines border it. The kit's deck judges the same rules differently in places: its LU.b flags an N+ area only when no part of it is within reach, it grows the ties by an octagon, and its wide-line checks do not flag a gap between two wide lines. The specification's statement is what is measured here. The script stops with exit code 2 when the file is missing or unreadable, when the top cell is not in it, or when Activ is drawn without any pSD.
 
 ## Setup and hold
 
-The hold bench (`howlatch/hold.py`) gives the setup and hold times of the datasheet. It runs one sequence of eight writes and eight reads on the whole slice, alternating write and read, with four reads in each setting. Its stimulus is typed out by `howlatch/stimulus.py` for each run, with every input moved at one edge. In a setup run all inputs move the given time before the rising clock edge, and in a hold run the given time after the falling edge. A negative value moves them inside the clock phase. The times are those of the PWL sources, and each input, clk included, reaches its pin through its own kit buffer.
-
-The sequence is chosen so that a change of any input at the wrong time shows as an error.
-
-| Input | Early change after a write | Late change before an access |
-|---|---|---|
-| row0 to row3 | The new row's cell in the written column takes the written value. | The old row's cell in the new column takes the value written or disturbs the read. |
-| col0, col1 | The written row's cell in the new column takes the written value. | The new row's cell in the old column takes the value written or disturbs the read. |
-| din | The written cell takes the next cycle's din. | |
-| we | The write is cut short. | A write after a read is stopped by the sense pulse, and a read after a write is written with the old din. |
-| robust | It flips after every read, the case in which it once fired sae again. | |
-
-Row and column both change at every boundary and each write flips its cell. For every address bit, at least two boundaries on each side have a victim that holds the opposite of the value that would reach it. Every read expects the complement of the value that dout holds, as in the checkerboard, and all 64 cells are compared with their expected state at the end of the run.
+The hold bench (`howlatch/hold.py`) runs one sequence of eight writes and eight reads on the whole slice, with four reads in each setting, once for each value of a fixed setup list and a fixed hold list. In a setup run all inputs move the given time before the rising clock edge, and in a hold run the given time after the falling edge. The sequence is chosen so that a change of any input at the wrong time shows as an error: row and column change at every boundary, each write flips its cell, every read expects the complement of the value that dout holds, and all 64 cells are compared with their expected state at the end.
 
 | Figure | Meaning |
 |---|---|
-| errors_setup_V, errors_hold_V | Read errors, counted as in the checkerboard, plus the cells whose final state is not the expected one, in the run at V ns (m marks a negative value) |
-| end_order_setup_V, end_order_hold_V | 1 when the end order held in every cycle of that run |
+| errors_setup_V, errors_hold_V | Read errors plus the cells whose final state is wrong, in the run at V ns (m marks a negative value) |
 | setup_ns, hold_ns | The smallest value in the list from which every larger value ran without error |
-| end_order_ok | 1 when, in every cycle of each clean run with inputs outside the clock phase, the selected wordline is below 0.35 V before pre_n falls through vdd/2, and in a write wen and col_en fall through vdd/2 before the wordline |
+| end_order_ok | 1 when, in every cycle of each clean run, the selected wordline is below 0.35 V before pre_n falls through vdd/2, and in a write wen and col_en fall before the wordline |
 
-A read stops its wordline at sae and releases the column at saeb, so in a read only the wordline against precharge is checked. A run whose waveforms are missing, not numbers or cut short fails the bench, and so does a list whose largest value has errors. In the run recorded in `runs/setup-and-hold.md` the slice needs 0 ns of setup, set by ff_1p32V_m40C, and 0.5 ns of hold, set by ss_1p08V_105C.
+| Corner | setup_ns | hold_ns | end_order_ok |
+|---|---|---|---|
+| ss_1p08V_105C | -0.1 | 0.5 | 1 |
+| ff_1p32V_m40C | 0 | 0.2 | 1 |
+
+The figures come from the schematic of commit 7be5581, in the run recorded in `runs/setup-and-hold.md`. The times are those of the PWL sources, ahead of each input's kit buffer.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One subcircuit a file, and `howlatch.spice`, the slice top. |
-| `benches/` | The ngspice decks, the offset fixtures and the generated stimulus includes. |
-| `howlatch/` | The offset search, the shared-library driver, the stimulus generator and the bench measurements. |
-| `tests/` | Tests of the measurements and of the generated files, and the planted faults in `tests/faults/`. |
-| `signoff/` | The configuration, the locked limits and the list of open items. |
-| `layout/` | The KLayout script of the drawn core columns, its picture script and its sign-off configuration. |
+| `cells/` | One subcircuit a file, and `howlatch.spice`, the slice top and its variant with a supply for each block. |
+| `benches/` | The ngspice decks, the offset fixture with its input network, and the generated stimulus includes. |
+| `howlatch/` | The offset search, the shared-library driver, the stimulus generator, the hold bench and the bench measurements. |
+| `layout/` | The KLayout script of the drawn core columns, its picture script, the layout rules and the columns' sign-off configuration. |
+| `tests/` | Tests of the measurements, the layout rules and the generated files, and the planted faults in `tests/faults/`. |
+| `signoff/` | The configuration, the locked limits, the list of open items, and the configuration of the crossings. |
 | `doc/` | The design review, the design failures and the picture of the drawn core columns. |
 | `runs/` | Records of sign-off runs, design attempts and runs made outside CI. |
 
 ## Run time
 
-The figures below were measured on the chip machine of this workplace, on the schematic.
+The figures below were measured on the chip machine of this workplace, which had 8 cores, on the schematic.
 
 | Run | CPU time | How it was measured |
 |---|---|---|
-| offset, one mismatch sample | 29.5 s median, 49.1 s at most | cpu_s printed by the bench, 250 samples of the CI run |
-| offset_second, one mismatch sample | 19.4 s median, 34.7 s at most | cpu_s printed by the bench, 250 samples of the CI run |
-| checkerboard at tt_1p20V_27C | 460 s | ngspice under /usr/bin/time, on the deck that signoff wrote for commit c1bbfcf, whose slice is unchanged since |
-| read at tt_1p20V_27C | 40 s | ngspice under /usr/bin/time, on the deck that signoff wrote for commit c1bbfcf, whose slice is unchanged since |
-| hold at ss_1p08V_105C, 16 runs | 866 s | cpu_s printed by the bench, run of runs/setup-and-hold.md |
+| offset, one mismatch sample | 8.5 to 10.1 s median over the corners, 15.0 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| offset_second, one mismatch sample | 8.5 to 9.4 s median over the corners, 15.0 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| checkerboard at tt_1p20V_27C | 351 s | `signoff sim` under /usr/bin/time on commit 7be5581, whose checkerboard differs from this release's only in the decoder and precharge sizes |
+| hold at ss_1p08V_105C, 16 runs | 866 s | cpu_s printed by the bench, run of `runs/setup-and-hold.md` |
 | hold at ff_1p32V_m40C, 16 runs | 999 s | cpu_s printed by the bench, same run |
-| whole `.ci/run` | 255 min, in 35.1 min of wall time | the CI run of commit 001cb34 |
+| whole `.ci/run` | 121 min, in 19.5 min of wall time | /usr/bin/time around the CI run of commit 30dd7df |
 
-A mismatch sample takes more than 10 s, so the offset search has to be made faster before the corners are closed. Most of its 15 trials a sample go into the undecided band of about 0.2 mV around the flip, where the second stage does not resolve within the sense pulse and the search probes both sides of the band.
+The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about an hour. The offset search takes 12 to 15 trials a sample at the median, most of them inside the undecided band of the first cut's amplifier, which is about 0.75 mV wide at the median and reaches 6 mV at sf_1p08V_m40C.
 
 ## Open items
 
