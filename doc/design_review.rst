@@ -25,7 +25,8 @@ whether that test exists in this release.
      - sae is a pulse that ends a fixed delay after saeb falls. The PMOS latch
        holds the high node near vdd. The energy budget includes the current.
      - The read bench prints energy_fast_pj and energy_robust_pj (exists).
-       The read bench at a 25 ns clock is not built yet.
+       The read at a 25 ns clock (read_slow, make read_slow, outside CI) gave
+       0.926 pJ against 0.923 pJ at tt.
    * - DR2
      - dout holds the last read, so a checkerboard that reads each address
        fast and then robust expects the held value in 19 of 32 reads. A
@@ -93,10 +94,12 @@ whether that test exists in this release.
    * - DR10
      - The dynamic energy alone came to about 0.8 pJ against a 0.5 pJ target.
      - minor
-     - Target 0.7 pJ with shares. wlen is gated at the predecoders and the
-       robust chain is idle in the fast setting.
-     - The read bench at tt (exists). The sense amplifier on a supply of its
-       own is not built yet.
+     - Target 0.7 pJ with shares. The robust chain is idle in the fast
+       setting. wlen was first gated at the predecoders, and now gates the
+       wordline drivers, so that a read of the same row moves no predecode
+       line (RV5).
+     - The read bench at tt prints each block's share, with the sense
+       amplifier on a supply of its own (exists).
    * - R1
      - The offset search ended by interpolating the first-stage differential.
        In offset_second that differential is zero near 0 mV whatever the
