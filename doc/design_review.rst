@@ -193,9 +193,10 @@ fixes below are on the schematic.
        under 3.1, because the latch pair shares the tail with an input pair
        whose gates are at the data lines. A reset follower level shift
        raised the gain to 14 to 22 but pulled the data lines down and widened
-       the offset. A switched follower level shift reached a gain of 15 to
-       72 and an offset sigma of 6.3 mV at tt over eight samples, but cost
-       0.5 pJ a decision and was not kept in this release.
+       the offset. Switched follower level shifts reached a gain of 34 to 83
+       at every corner, or an offset sigma of 5 to 6 mV at tt and fs over
+       eight samples, but not both in one design, and cost 0.45 to 0.53 pJ a
+       decision, so none was kept in this release.
      - The rows first_stage_gain (sense_amp_block, at least 30 at every
        corner), offset_sigma and offset_second_stage (exist, listed as
        missed). The attempts are recorded in

@@ -220,3 +220,13 @@ Tail opened at saeb cost energy instead of saving it
    and the second stage's reset pair drew 300 to 400 uA against its set
    devices, about 200 fJ a decision. The load latch needs its tail until
    the decision is complete.
+
+Follower level set the gain at the corners
+   With the follower sinks switched on and sized alone, the input gates sat
+   a follower's gate-source voltage below the data lines, 0.37 V at saeb at
+   sf_1p08V_m40C, where the input pair is nearly off, and 0.58 V at
+   fs_1p32V_105C, where it leaves saturation, so no follower size gave a
+   gain of 30 at both. Biasing the sinks from a diode one drop below vdd
+   holds the gates about a threshold above ground at every corner
+   (attempt 9), but the follower then passes only 0.68 of the split, so
+   the input pair's mismatch is multiplied at the input.

@@ -4,7 +4,7 @@ howlatch is the read and write periphery of one four-column slice of a packet-bu
 
 Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The precharge, column mux and write driver of the core are drawn (`layout/core.py`); the sense amplifier is not drawn yet, so every figure below comes from the schematic.
 
-The sense amplifier in this release is the first cut's. Its first stage does not regenerate before saeb, because in the parallel connection the latch pair shares the tail with an input pair whose gates sit 50 mV below vdd, so its offset rows are missed. Eight designs are recorded in `runs/sense-amplifier-offset-attempts.md`. The most promising, a switched follower level shift, met the offset sigma row at tt and fs over eight samples but not yet the energy, gain or mean-offset rows, and is the starting point of the next design.
+The sense amplifier in this release is the first cut's. Its first stage does not regenerate before saeb, because in the parallel connection the latch pair shares the tail with an input pair whose gates sit 50 mV below vdd, so its offset rows are missed. Nine designs are recorded in `runs/sense-amplifier-offset-attempts.md`. The most promising are switched follower level shifts, whose first stages regenerate: one met the offset sigma row at tt and fs over eight samples, and another the gain and decision rows at every corner, but none yet the energy rows, and they are the starting point of the next design.
 
 ## Block diagram
 

@@ -118,10 +118,32 @@ In the slice (read bench): energy 1.19 pJ at tt in the fast setting, of which th
 - The history effect of attempt 7 came from the stop: pulling the input gates to vss through the follower sources, with the drains on the open switch, inverted both followers and dragged the floating data lines down to 0.74 V, and the next split was set before the lines had recovered their differential. Switching only the sinks removed it, and the data lines now move about 90 mV at the sense against 300 mV before.
 - Without the drain switch the followers start from no current, so the input-gate differential forms only after sae, and the gain fell from 40 to 25 at tt and to 7 at sf.
 - Opening the tail at saeb froze the first stage at about 25 mV near 0.45 V, after which the PMOS latch lifted both nodes and the second stage's reset pair drew 300 to 400 uA against its set devices, about 200 fJ a decision. The load latch needs its tail until the decision is complete.
-- The offset mean of about -5 mV comes from the first stage, since offset_second's mean is near zero. Its cause was not found.
-- Not kept: it misses the energy rows, the gain row at four corners and the mean-offset row, and its fast access at ss is 2.6 ps over the 3.0 ns limit, which the first cut meets.
+- The offset mean of about -5 mV is not systematic. Without mismatch the offset bench reads 0 mV at tt and 0.06 mV at fs_1p32V_105C on this netlist, so the -5 mV is the mean of the eight fixed draws, which every corner shares.
+- Not kept: it misses the energy rows and the gain row at four corners, and its fast access at ss is 2.6 ps over the 3.0 ns limit, which the first cut meets.
 
-## What attempts 4 to 8 show
+## Attempt 9: the sinks of attempt 8 biased a diode drop below vdd
+
+The gates of the follower sinks (4u/2u, each over a 2u/0.13u switch on the follower enable) sit on a node one diode drop below vdd, made by a 1.4u/1u diode from vdd and a 0.15u/8u load that stays on while idle, and the NMOS latch pair is 1u/0.5u. The rest is as in attempt 8. With the sinks switched on the enable alone, the input gates sat a follower's gate-source voltage below the data lines and moved with vdd and the NMOS threshold, 0.37 V at saeb at sf_1p08V_m40C, where the input pair is nearly off, and 0.58 V at fs_1p32V_105C. With the diode bias they sit about a threshold above ground at every corner, 0.48 to 0.58 V at saeb. Same arrangement of runs.
+
+| Figure | tt_1p20V_27C | fs_1p32V_105C | ss_1p08V_105C | sf_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|---|---|
+| gain_first | 58.2 | 60.4 | 82.5 | 37.1 | 33.7 |
+| decision_errors of 4 | 0 | 0 | 0 | 0 | 0 |
+| offset sigma, 8 samples | 9.39 mV | 8.31 mV | not run | not run | not run |
+| offset mean, 8 samples | 0.43 mV | -0.10 mV | not run | not run | not run |
+| offset_second sigma, 8 samples | not run | 2.15 mV | not run | not run | not run |
+| undecided window, widest of 8 samples | 0.077 mV | 1.05 mV | not run | not run | not run |
+| sense amplifier energy per decision | 562 fJ | 802 fJ | 434 fJ | 357 fJ | 753 fJ |
+
+In the slice (read bench): energy 1.22 pJ at tt in the fast setting, of which the amplifier 0.47 pJ; fast access 2.998 ns at ss; highest bitline 46.0 mV above vdd at tt; no errors. The checkerboard at tt had no errors.
+
+- This is the first design here that meets the gain and decision rows at all five corners.
+- A 5 mV shift on one gate moved the input-referred offset by 1.46 mV for the input pair, 1.11 mV for a sink, 1.04 mV for a follower, 0.57 mV for the NMOS latch, 0.26 mV for the PMOS latch and 0.03 mV for the reset pair. The follower passes only about 0.68 of the data-line signal because of its body effect, so the input pair's mismatch reaches the input multiplied, not divided, and the followers and sinks add their own undivided.
+- The undecided band at fs_1p32V_105C is 1 mV even without mismatch, against 0.125 mV in attempt 8, which also spoils offset_second there. It was not traced.
+- A stop set by the second stage's decision came after the pulse had ended, because the second stage decides 330 ps after saeb. An NMOS precharge of di and dib kept the last decision, because the PMOS latch held the previous winner at vdd. Larger followers lifted the input gates at every corner together and put the input pair in triode at fs.
+- Not kept: it misses the offset, offset_second, window and energy rows, and its fast access at ss has 2 ps of margin.
+
+## What attempts 4 to 9 show
 
 With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
 
@@ -131,4 +153,4 @@ The first cut's amplifier is kept: tail 2u/0.13u, input pair 1.5u/2u, NMOS latch
 
 ## What is left
 
-The parallel connection needs its input pair to work in saturation while the latch regenerates, which with the data lines 50 mV below vdd takes a level shift. Attempts 7 and 8 show that the offset rows can be reached that way. What is still needed is a follower biased before sae without a switched drain, a first-stage tail that runs until the decision is complete and then stops, and a skew that gives fs and sf their gain without costing ss its access time.
+The parallel connection needs its input pair to work in saturation while the latch regenerates, which with the data lines 50 mV below vdd takes a level shift. Attempts 7 to 9 show that the first stage then regenerates at every corner and that the offset rows come within reach. What is still needed is a level shift that passes the split without loss, so that the input pair's mismatch is divided and not multiplied, a first-stage current that stops once the decision is complete, which needs a faster second stage, and a skew that gives fs and sf their gain without costing ss its access time.
