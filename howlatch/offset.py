@@ -102,6 +102,9 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
     return 0.5 * (low + high), len(results), high - low
 
 
+# the sense amplifier inside the core of the offset fixture
+AMPLIFIER = "xdut.xsa."
+
 # time simulated after the end of the sense pulse, in which dout settles
 AFTER_PULSE = 0.3e-9
 
@@ -127,8 +130,7 @@ class Fixture:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.common = self.vdd - 0.05
         self.stop = self.spice.value("stop_time")
-        self.prefix = "xdut.xsa."
-        self.spice.command(f"save time v(saeb) v(dout) v({self.prefix}sp) v({self.prefix}sn)")
+        self.spice.command(f"save time v(saeb) v(dout) v({AMPLIFIER}sp) v({AMPLIFIER}sn)")
 
     def _warm_start(self, deck, bench):
         """Reload the deck with every node set near its reset state, so each trial's operating point converges at once.
@@ -173,7 +175,7 @@ class Fixture:
         saeb = self.spice.vector("saeb")
         start = crossing(time, saeb, half, rising=False)
         end = crossing(time, saeb, half, rising=True, after=start)
-        set_node, reset_node = self.spice.vector(f"{self.prefix}sp"), self.spice.vector(f"{self.prefix}sn")
+        set_node, reset_node = self.spice.vector(f"{AMPLIFIER}sp"), self.spice.vector(f"{AMPLIFIER}sn")
         second = value_at(time, set_node, end) - value_at(time, reset_node, end)
         # The second-stage differential early in its regeneration, when its common mode reaches a quarter of
         # vdd, is still nearly linear in the input around the flip, so it aims the next trial well.
