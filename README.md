@@ -59,7 +59,7 @@ The figures are the later of the two fast reads in the read bench of the signoff
 
 ## Results
 
-The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 30dd7df on 2026-12-25, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-schematic.md`. The later commits change only documents and records and the way two command benches read their environment. No layout is extracted yet, so every figure comes from the schematic, although the specification's offset rows name the extracted core. The run ended in SIGNOFF OPEN. The slice writes and reads the checkerboard without errors at every corner and meets the access, split, energy and bitline rows, and both planted faults were caught. The offset, window, gain and decision rows of the sense amplifier are missed and stand in `signoff/pending` with the parts not yet built. The model row is not measured, because the model is not built.
+The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 3715edf on 2026-12-25, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-schematic.md`. The later commits change only documents and records. No layout is extracted yet, so every figure comes from the schematic, although the specification's offset rows name the extracted core. The run ended in SIGNOFF OPEN. The slice writes and reads the checkerboard without errors at every corner and meets the access, split, energy and bitline rows, and both planted faults were caught. The offset, window, gain and decision rows of the sense amplifier are missed and stand in `signoff/pending` with the parts not yet built. The model row is not measured, because the model is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -227,14 +227,14 @@ The figures below were measured on the chip machine of this workplace, which had
 
 | Run | CPU time | How it was measured |
 |---|---|---|
-| offset, one mismatch sample | 8.5 to 10.1 s median over the corners, 15.0 s at most | cpu_s printed by the bench, 250 samples of the CI run |
-| offset_second, one mismatch sample | 8.5 to 9.4 s median over the corners, 15.0 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| offset, one mismatch sample | 8.7 to 10.1 s median over the corners, 15.7 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| offset_second, one mismatch sample | 8.1 to 11.0 s median over the corners, 19.0 s at most | cpu_s printed by the bench, 250 samples of the CI run |
 | checkerboard at tt_1p20V_27C | 351 s | `signoff sim` under /usr/bin/time on commit 7be5581, whose checkerboard differs from this release's only in the decoder and precharge sizes |
 | hold at ss_1p08V_105C, 16 runs | 866 s | cpu_s printed by the bench, run of `runs/setup-and-hold.md` |
 | hold at ff_1p32V_m40C, 16 runs | 999 s | cpu_s printed by the bench, same run |
-| whole `.ci/run` | 121 min, in 19.5 min of wall time | /usr/bin/time around the CI run of commit 30dd7df |
+| whole `.ci/run` | 128 min, in 18.3 min of wall time | /usr/bin/time around the CI run of commit 3715edf |
 
-The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about an hour. The offset search takes 12 to 15 trials a sample at the median, most of them inside the undecided band of the first cut's amplifier, which is about 0.75 mV wide at the median and reaches 6 mV at sf_1p08V_m40C.
+The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 65 minutes. The offset search takes 12 to 15 trials a sample at the median, most of them inside the undecided band of the first cut's amplifier, which is about 0.75 mV wide at the median and reaches 6 mV at sf_1p08V_m40C.
 
 ## Open items
 

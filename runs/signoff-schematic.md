@@ -1,6 +1,6 @@
 # Sign-off run on the schematic
 
-This is the record of the signoff run that the README's results name. `.ci/run` was run on 2026-12-25 in a clean clone of commit 30dd7df, with `../shared` beside it, an empty HOME and CI=true, under /usr/bin/time. It passed the project's 72 tests, built the drawn core columns, and `signoff run signoff/howlatch.toml` ended in SIGNOFF OPEN, with every failure on the pending list, and the script exited 0. No layout is extracted yet, so every figure comes from the schematic.
+This is the record of the signoff run that the README's results name. `.ci/run` was run on 2026-12-25 in a clean clone of commit 3715edf, with `../shared` beside it, an empty HOME and CI=true, under /usr/bin/time. It passed the project's 72 tests, built the drawn core columns, and `signoff run signoff/howlatch.toml` ended in SIGNOFF OPEN, with every failure on the pending list, and the script exited 0. No layout is extracted yet, so every figure comes from the schematic.
 
 ## Rows
 
@@ -37,16 +37,16 @@ The offset benches print one offset a sample. The mean and sigma below were comp
 
 | Bench | Corner | Samples | Mean (mV) | Sigma (mV) | Window, median (mV) | Window, widest (mV) | Trials, median | CPU a sample, median (s) | CPU a sample, most (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| offset | tt_1p20V_27C | 50 | -1.21 | 10.85 | 0.75 | 1.17 | 14 | 9.0 | 13.9 |
-| offset | ss_1p08V_105C | 50 | -1.06 | 9.79 | 0.75 | 1.29 | 13 | 9.0 | 12.8 |
-| offset | ff_1p32V_m40C | 50 | -1.27 | 12.03 | 0.58 | 0.75 | 15 | 10.1 | 13.2 |
-| offset | sf_1p08V_m40C | 50 | -0.42 | 18.55 | 1.50 | 6.00 | 12 | 8.5 | 13.7 |
-| offset | fs_1p32V_105C | 50 | -1.83 | 15.81 | 0.84 | 1.12 | 14 | 9.4 | 15.0 |
-| offset_second | tt_1p20V_27C | 50 | 0.66 | 8.26 | 0.75 | 1.21 | 13 | 8.5 | 13.2 |
-| offset_second | ss_1p08V_105C | 50 | 0.46 | 7.24 | 0.75 | 1.19 | 13 | 8.6 | 11.8 |
-| offset_second | ff_1p32V_m40C | 50 | 0.88 | 8.84 | 0.56 | 0.86 | 14 | 9.2 | 14.4 |
-| offset_second | sf_1p08V_m40C | 50 | -1.78 | 16.53 | 2.00 | 8.00 | 14 | 8.9 | 13.4 |
-| offset_second | fs_1p32V_105C | 50 | 1.08 | 11.60 | 0.87 | 1.36 | 14 | 9.4 | 15.0 |
+| offset | tt_1p20V_27C | 50 | -1.21 | 10.85 | 0.75 | 1.17 | 14 | 9.4 | 15.7 |
+| offset | ss_1p08V_105C | 50 | -1.06 | 9.79 | 0.75 | 1.29 | 13 | 9.5 | 13.8 |
+| offset | ff_1p32V_m40C | 50 | -1.27 | 12.03 | 0.58 | 0.75 | 15 | 10.1 | 13.7 |
+| offset | sf_1p08V_m40C | 50 | -0.42 | 18.55 | 1.50 | 6.00 | 12 | 8.7 | 14.8 |
+| offset | fs_1p32V_105C | 50 | -1.83 | 15.81 | 0.84 | 1.12 | 14 | 9.1 | 13.9 |
+| offset_second | tt_1p20V_27C | 50 | 0.66 | 8.26 | 0.75 | 1.21 | 13 | 8.1 | 13.3 |
+| offset_second | ss_1p08V_105C | 50 | 0.46 | 7.24 | 0.75 | 1.19 | 13 | 9.1 | 13.1 |
+| offset_second | ff_1p32V_m40C | 50 | 0.88 | 8.84 | 0.56 | 0.86 | 14 | 11.0 | 19.0 |
+| offset_second | sf_1p08V_m40C | 50 | -1.78 | 16.53 | 2.00 | 8.00 | 14 | 9.1 | 13.7 |
+| offset_second | fs_1p32V_105C | 50 | 1.08 | 11.60 | 0.87 | 1.36 | 14 | 9.5 | 17.7 |
 
 The offsets are larger than those of the previous release's run (10.3 mV at tt, 15.5 mV at fs_1p32V_105C), because the benches now present the slice's input network: the split is held on the line capacitance, the column select is released at saeb, and the write driver, precharge and mux carry their own mismatch. The first cut's first stage, with a gain of 0.6 to 1.9 at saeb in this network, leaves the decision to the second stage, which at sf_1p08V_m40C does not resolve within the pulse over a band of up to 6 mV.
 
@@ -64,8 +64,8 @@ The offsets are larger than those of the previous release's run (10.3 mV at tt, 
 
 | Item | Time |
 |---|---|
-| Whole `.ci/run` | 19.5 min of wall time, 121 min of CPU (7213 s user and 57 s system) |
-| Specification checks | 1100 s of wall time |
-| Planted faults, robust_tap_tied_to_fast and read_stop_latch_open | 56 s of wall time, both caught |
+| Whole `.ci/run` | 18.3 min of wall time, 128 min of CPU (7599 s user and 69 s system) |
+| Specification checks | 1027 s of wall time |
+| Planted faults, robust_tap_tied_to_fast and read_stop_latch_open | 59 s of wall time, both caught |
 
-The simulations of one design helper shared the machine's 8 cores during this run, so its wall time is longer than the machine alone would give. The CPU time counts only the processes of the run.
+An earlier run of the same checks on commit 30dd7df, whose circuits and benches are those of this commit, gave the same table, offsets and windows, in 19.5 min of wall time and 121 min of CPU. The CPU time counts only the processes of the run.
