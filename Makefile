@@ -29,7 +29,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the pending list is printed whatever the verdict
-# The layout_rules bench reads the drawn core columns, so the GDS is built first.
+# The layout_rules bench reads the drawn core, so the GDS is built first.
 signoff: setup layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -48,17 +48,20 @@ crossings: setup
 read_slow: setup
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) read_slow --corner $$corner || exit 1; done
 
-# drawn core columns, with the kit's PCells
+# drawn core, with the kit's PCells
+# One run of layout/core.py writes core.gds and, beside it, the columns and the sense amplifier alone.
 KLAYOUT_ENV := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
-layout: build/gds/core_columns.gds
+layout: build/gds/core.gds
 
-build/gds/core_columns.gds: layout/core.py
+build/gds/core.gds: layout/core.py
 	mkdir -p build/gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd output=$@
 
-picture: build/gds/core_columns.gds
-	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core_columns.png
+build/gds/core_columns.gds build/gds/sense_amp.gds: build/gds/core.gds
+
+picture: build/gds/core.gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core.png
 
 # setup and hold of the inputs for the datasheet, both corners in one call, since each call empties the run folder
 hold: setup

@@ -27,7 +27,16 @@ xcolumns pre_n col0 col1 col_en wen din bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl d
 * The sense amplifier has a supply pin of its own, so that a bench can take its share of the read energy.
 xsa sae saeb dl dlb dout vdd_sense vss sense_amp mm_input={mm_input} mm_load={mm_load} mm_second={mm_second}
 
-* Wire loads stay outside core_columns, which is compared with its layout and may hold no ideal element.
+.ends core
+
+* core_wired is core with the estimated wire loads, for the benches that simulate the schematic. core itself
+* is compared with the drawn core and holds no ideal element; its extracted netlist carries the real wires.
+* The instances keep the names of core, so that the benches' node paths hold for both.
+.subckt core_wired pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dout vdd vdd_sense vss
++ mm_input=1 mm_load=1 mm_second=1 mm_periphery=1
+
+xcolumns pre_n col0 col1 col_en wen din bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb vdd vss core_columns mm_periphery={mm_periphery}
+xsa sae saeb dl dlb dout vdd_sense vss sense_amp mm_input={mm_input} mm_load={mm_load} mm_second={mm_second}
 
 * bitline wire through precharge and mux, as extracted from the drawn core_columns
 * The inner columns are heavier, because the data-line risers run between their bitlines.
@@ -48,4 +57,4 @@ xwire_dlb dlb vss cparasitic c=21f
 xcdl dl vss cparasitic c=6f
 xcdlb dlb vss cparasitic c=6f
 
-.ends core
+.ends core_wired

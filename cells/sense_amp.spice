@@ -12,9 +12,6 @@ xlatchnp di dib tail vss sg13_lv_nmos w=1u l=1u mm_ok={mm_load} $ latch pair bes
 xlatchnn dib di tail vss sg13_lv_nmos w=1u l=1u mm_ok={mm_load} $ latch pair beside the input pair, weak so that its mismatch does not outweigh the input
 xlatchpp di dib vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
 xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
-xcdi di vss cparasitic c=1f
-xcdib dib vss cparasitic c=1f
-xctail tail vss cparasitic c=1f
 
 * second stage
 xtail2 top saeb vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ sets the second-stage regeneration speed
@@ -24,8 +21,6 @@ xholdp sp sn vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage l
 xholdn sn sp vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
 xresetp sp di vss vss sg13_lv_nmos w=1u l=0.25u mm_ok={mm_second} $ holds the output low in reset, 0.25 um2 since its gate compares di with dib
 xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.25u mm_ok={mm_second} $ holds the output low in reset, 0.25 um2 since its gate compares di with dib
-xcsp sp vss cparasitic c=1f
-xcsn sn vss cparasitic c=1f
 
 * output buffers
 * sp and sn reach the latch through inverters, because a latch gate on sp and sn kicked its flip back

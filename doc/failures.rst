@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. All were found on the
-schematic.
+Each entry gives what failed, its cause and the fix. Those under Layout were
+found on the drawn core, the others on the schematic.
 
 First stage of the sense amplifier did not regenerate
    With the plan's sizes (input pair 4u/0.75u, NMOS latch 1u/0.8u, PMOS
@@ -230,3 +230,36 @@ Follower level set the gain at the corners
    holds the gates about a threshold above ground at every corner
    (attempt 9), but the follower then passes only 0.68 of the split, so
    the input pair's mismatch is multiplied at the input.
+
+Layout
+------
+
+Notches in the sense amplifier's pSD
+   The first draw of the sense amplifier had 22 pSD.b errors between its
+   PMOS devices. Each PMOS PCell draws its own pSD 0.3 um past the channel,
+   the row's pSD reached only 0.18 um, and the 0.42 um gaps between devices
+   left notches of 60 nm. The sense amplifier's rows now draw their pSD
+   0.3 um past the channel as well.
+
+Port labels off the grid
+   36 metal3_pin_Offgrid errors came from the labels of core, which sat at
+   the middle of each riser and fell off the 5 nm grid. The labels are now
+   placed on the 10 nm grid.
+
+di and dib loaded unequally
+   The first extraction of core gave di 20.06 fF and dib 18.05 fF. In each
+   ABBA row the outer devices' net ran on the longer Metal2 track, and the
+   tracks of di and dib had different neighbours. The two tracks are now
+   drawn to the same length, and the track order in the three first-stage
+   rows was chosen from the extraction, which leaves 0.05 fF.
+
+sp and sn loaded unequally
+   sp extracted 0.69 fF heavier than sn, because the saeb gate track of
+   the second stage ran beside the sp track only. saeb now runs between the
+   sp and sn tracks, which leaves 0.05 fF.
+
+Benches lost the core after the split
+   sense_amp_block stopped with "unknown subckt" once its input network
+   instantiated core_wired. signoff writes the deck's subcircuits only
+   from the cells that its configuration names. core_wired is now a cell of
+   signoff/howlatch.toml, and the offset and hold benches list it.

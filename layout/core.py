@@ -1,8 +1,9 @@
+import os
 import re
 
 import pya
 
-# Run as: klayout -zz -r layout/core.py -rd output=build/gds/core_columns.gds
+# Run as: klayout -zz -r layout/core.py -rd output=build/gds/core.gds
 # with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, which loads the SG13_dev PCells.
 
 LAYERS = {
@@ -179,6 +180,148 @@ def risers():
     return joints
 
 
+# sense amplifier, drawn below the columns about the same axis
+# Devices sit in pairs mirrored about the axis, with di, inp, sp, sp_n and q on the left and their complements
+# on the right. The ABBA rows of the first stage are symmetric in themselves instead, each net on both sides.
+GAP = 420
+SENSE_TAP_X = (CENTER - 10200, CENTER + 10200)
+SENSE_EDGE_NETS = ["vdd", "vss", "sae", "saeb"]
+SENSE_EDGE_X = {net: SENSE_TAP_X[0] - 600 - 420 * index for index, net in enumerate(SENSE_EDGE_NETS)}
+SENSE_PORTS = ["sae", "saeb", "inp", "inn", "dout", "vdd", "vss"]
+
+
+def active_length(l):
+    return micron(l) + 680
+
+
+def mirrored(pairs, centre=None):
+    """Devices outward from the axis, each pair (w, l, left device, right device), a device (gate, left, right)."""
+    devices = []
+    edge = GAP // 2
+    if centre:
+        w, l, (gate, left, right) = centre
+        devices.append((CENTER, w, gate, left, right, l))
+        edge = active_length(l) // 2 + GAP
+    for w, l, left_device, right_device in pairs:
+        offset = edge + active_length(l) // 2
+        devices.append((CENTER - offset, w, *left_device, l))
+        devices.append((CENTER + offset, w, *right_device, l))
+        edge += active_length(l) + GAP
+    return devices
+
+
+def matched_pair(w, l, drain, gate, source, dummy):
+    """Common-centroid pair ABBA with a dummy at each end, B (drain[1], gate[1]) inside, each half w/2."""
+    half = f"{micron(w) / 2000:g}u"
+    return [
+        (half, l, (gate[1], drain[1], source), (gate[1], source, drain[1])),
+        (half, l, (gate[0], drain[0], source), (gate[0], source, drain[0])),
+        (half, l, (dummy, dummy, dummy), (dummy, dummy, dummy)),
+    ]
+
+
+def first_stage_rows():
+    """Input pair, load latch pairs, precharge and tail of the first stage."""
+    # ABBA leaves the outer device's nets on longer tracks, so the di and dib tracks are drawn to the same
+    # length. Their order in each row was chosen from the extracted capacitance, which it moves by up to 4 fF.
+    balanced = {"sd": [("di", "dib")], "gate": [("di", "dib")]}
+
+    latch_p = dict(name="latch_p", kind="pmos", devices=mirrored(
+        matched_pair("4u", "0.5u", ("di", "dib"), ("dib", "di"), "vdd", "vdd")
+        + [("1u", "0.13u", ("sae", "di", "vdd"), ("sae", "vdd", "dib"))]),
+        sd_tracks=[["dib"], ["vdd"], ["di"]], gate_tracks=[["dib"], ["di"], ["sae"], ["vdd"]], balanced=balanced)
+
+    # The tail is split in two halves at the ends, so that it loads di and dib alike.
+    latch_n = dict(name="latch_n", kind="nmos", devices=mirrored(
+        matched_pair("1u", "1u", ("di", "dib"), ("dib", "di"), "tail", "vss")
+        + [("1u", "0.13u", ("sae", "vss", "tail"), ("sae", "tail", "vss"))]),
+        sd_tracks=[["vss"], ["dib"], ["di"], ["tail"]], gate_tracks=[["di"], ["dib"], ["sae"], ["vss"]],
+        balanced=balanced)
+
+    input_pair = dict(name="input", kind="nmos", devices=mirrored(
+        matched_pair("1.5u", "2u", ("di", "dib"), ("inp", "inn"), "tail", "vss")),
+        sd_tracks=[["vss"], ["di"], ["dib"], ["tail"]], gate_tracks=[["inp"], ["inn"], ["vss"]], balanced=balanced)
+
+    return [latch_p, latch_n, input_pair]
+
+
+def second_stage_rows():
+    """Reset devices, hold latch, set latch and the saeb tail."""
+    second_n = dict(name="second_n", kind="nmos", devices=mirrored([
+        ("1u", "0.5u", ("sn", "sp", "vss"), ("sp", "vss", "sn")),
+        ("1u", "0.25u", ("di", "vss", "sp"), ("dib", "sn", "vss")),
+    ]), sd_tracks=[["vss"], ["sp", "sn"]], gate_tracks=[["di", "dib"], ["sn"], ["sp"]])
+
+    second_p = dict(name="second_p", kind="pmos", devices=mirrored([
+        ("2u", "0.25u", ("sn", "sp", "top"), ("sp", "top", "sn")),
+        ("1u", "0.13u", ("saeb", "vdd", "top"), ("saeb", "top", "vdd")),
+    ]), sd_tracks=[["vdd"], ["top"], ["sp", "sn"]], gate_tracks=[["sp"], ["saeb"], ["sn"]])
+
+    return [second_n, second_p]
+
+
+def output_rows():
+    """Buffers of sp and sn, the NAND latch and the dout driver in the middle."""
+    output_p = dict(name="output_p", kind="pmos", devices=mirrored([
+        ("0.5u", "0.13u", ("qb", "q", "vdd"), ("q", "vdd", "qb")),
+        ("0.5u", "0.13u", ("sp_n", "vdd", "q"), ("sn_n", "qb", "vdd")),
+        ("0.5u", "0.13u", ("sp", "sp_n", "vdd"), ("sn", "vdd", "sn_n")),
+    ], centre=("2u", "0.13u", ("qb", "vdd", "dout"))),
+        sd_tracks=[["vdd"], ["q", "qb"], ["sp_n", "sn_n"], ["dout"]],
+        gate_tracks=[["qb"], ["q"], ["sp_n", "sn_n"], ["sp", "sn"]])
+
+    output_n = dict(name="output_n", kind="nmos", devices=mirrored([
+        ("1u", "0.13u", ("qb", "q", "mid_q"), ("q", "mid_qb", "qb")),
+        ("1u", "0.13u", ("sp_n", "vss", "mid_q"), ("sn_n", "mid_qb", "vss")),
+        ("1u", "0.13u", ("sp", "sp_n", "vss"), ("sn", "vss", "sn_n")),
+    ], centre=("1u", "0.13u", ("qb", "vss", "dout"))),
+        sd_tracks=[["vss"], ["q", "qb"], ["mid_q", "mid_qb"], ["sp_n", "sn_n"], ["dout"]],
+        gate_tracks=[["qb"], ["q"], ["sp_n", "sn_n"], ["sp", "sn"]])
+
+    return [output_p, output_n]
+
+
+def sense_risers():
+    joints = []
+
+    # mirrored pairs, left net first, offset from the axis
+    first = [("latch_p", "sd"), ("latch_p", "gate"), ("latch_n", "sd"), ("latch_n", "gate"), ("input", "sd"),
+             ("second_n", "gate")]
+    second = [("second_n", "sd"), ("second_n", "gate"), ("second_p", "sd"), ("second_p", "gate"),
+              ("output_p", "gate"), ("output_n", "gate")]
+    output = [("output_p", "sd"), ("output_n", "sd"), ("output_p", "gate"), ("output_n", "gate")]
+    for left, right, offset, stops, to_top in (("inp", "inn", DATA_RISER, [("input", "gate")], True),
+                                                ("di", "dib", 2100, first, False),
+                                                ("sp", "sn", 2940, second, False),
+                                                ("sp_n", "sn_n", 3360, output, False),
+                                                ("q", "qb", 1680, output, False)):
+        joints.append((left, CENTER - offset, stops, to_top, False))
+        joints.append((right, CENTER + offset, stops, to_top, False))
+
+    joints.append(("tail", CENTER, [("latch_n", "sd"), ("input", "sd")], False, False))
+    joints.append(("dout", CENTER + 420, [("output_p", "sd"), ("output_n", "sd")], False, True))
+
+    edge = SENSE_EDGE_X
+    joints.append(("vdd", edge["vdd"], [("latch_p", "sd"), ("latch_p", "gate"), ("second_p", "sd"),
+                                        ("output_p", "sd")], False, False))
+    joints.append(("vss", edge["vss"], [("latch_n", "sd"), ("latch_n", "gate"), ("input", "sd"),
+                                        ("input", "gate"), ("second_n", "sd"), ("output_n", "sd")], True, False))
+    joints.append(("sae", edge["sae"], [("latch_p", "gate"), ("latch_n", "gate")], False, False))
+    joints.append(("saeb", edge["saeb"], [("second_p", "gate")], False, False))
+    return joints
+
+
+def draw_sense_amp(layout, name="sense_amp", ports=()):
+    rows = first_stage_rows() + second_stage_rows() + output_rows()
+
+    # The row's pSD reaches as far as the PCells' own, 0.3 um past the channel, because the 0.42 um gaps
+    # between devices would otherwise leave notches in it under 0.31 um (pSD.b).
+    for row in rows:
+        row["implant_margin"] = 300
+    return draw_rows(layout, name, rows, sense_risers(), ports, SENSE_TAP_X,
+                     [["latch_p"], ["second_p", "output_p"]])
+
+
 PORTS = ["pre_n", "col0", "col1", "col_en", "wen", "din",
          "bl0", "bl1", "bl2", "bl3", "blb0", "blb1", "blb2", "blb3", "dl", "dlb", "vdd", "vss"]
 
@@ -189,6 +332,7 @@ class Drawing:
         self.cell = cell
         self.layers = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
         self.devices = {}
+        self.risers = {}
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.layers[layer]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -200,11 +344,11 @@ class Drawing:
         self.cell.insert(pya.CellInstArray(self.devices[key].cell_index(), pya.Trans(x, y)))
         return self.devices[key]
 
-    def transistor(self, kind, gate_x, y, w):
+    def transistor(self, kind, gate_x, y, w, l="0.13u"):
         """Place a single-finger device by its gate centre and return its pins and active extent."""
-        key = (kind, w)
+        key = (kind, w, l)
         if key not in self.devices:
-            device = self.layout.create_cell(kind, "SG13_dev", {"w": w, "l": "0.13u", "ng": "1"})
+            device = self.layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": "1"})
             gate = device.bbox_per_layer(self.layers["gatpoly"])
             strips = sorted({(shape.box.left + shape.box.right) // 2
                              for shape in device.shapes(self.layers["metal1"]).each()})
@@ -242,11 +386,10 @@ def centred(low, high, length):
     return middle - length // 2, middle + length // 2
 
 
-def draw_columns(layout):
-    cell = layout.create_cell("core_columns")
+def draw_rows(layout, name, rows, joints, ports, tap_x, well_groups):
+    """Place rows of single-finger devices, with Metal2 tracks along each row and Metal3 risers across them."""
+    cell = layout.create_cell(name)
     drawing = Drawing(layout, cell)
-    rows = column_rows() + shared_rows()
-    joints = risers()
 
     # vertical plan, from the top edge down
     y = 0
@@ -269,8 +412,8 @@ def draw_columns(layout):
     for row in rows:
         y0 = row["y"]
         row["active"] = []
-        for x, w, gate, left, right in row["devices"]:
-            left_x, right_x, active_left, active_right = drawing.transistor(row["kind"], x, y0, w)
+        for x, w, gate, left, right, *length in row["devices"]:
+            left_x, right_x, active_left, active_right = drawing.transistor(row["kind"], x, y0, w, *length)
             row["active"] += [active_left, active_right]
             for pin_x, net in ((left_x, left), (right_x, right)):
                 track_y = row["sd_y"][track_index(row["sd_tracks"], net)]
@@ -284,7 +427,7 @@ def draw_columns(layout):
             attach(row, "gate", gate, x)
 
         supply = "vdd" if row["kind"] == "pmos" else "vss"
-        for x in list(TAP_X) + row.get("taps", []):
+        for x in list(tap_x) + row.get("taps", []):
             if row["kind"] == "pmos":
                 drawing.pcell("ntap1", x - 500, y0, w="1u", l="1u")
                 tap_top = y0 + 970
@@ -313,7 +456,8 @@ def draw_columns(layout):
             y0 = bottom
         y0, y1 = centred(y0, y1, M3_MIN_LENGTH)
         drawing.box("metal3", x - 100, y0, x + 100, y1)
-        if net in PORTS:
+        drawing.risers.setdefault(net, []).append((x, y0, y1))
+        if net in ports:
             label_y = y1 - 200 if to_top or not to_bottom else y0 + 200
             drawing.box("metal3.pin", x - 100, label_y - 100, x + 100, label_y + 100)
             drawing.cell.shapes(drawing.layers["metal3.text"]).insert(pya.Text(net, x, label_y))
@@ -329,6 +473,9 @@ def draw_columns(layout):
                     raise ValueError(f"track {track} has no pin in {row['name']} {channel}")
                 for net in nets:
                     xs = attachments[(row["name"], channel, net)]
+                    for group in row.get("balanced", {}).get(channel, []):
+                        if net in group:
+                            xs = [x for member in group for x in attachments[(row["name"], channel, member)]]
                     x0, x1 = min(xs) - VIA_HALF, max(xs) + VIA_HALF
                     x0, x1 = centred(x0, x1, M2_MIN_LENGTH)
                     spans.append((x0, x1, net))
@@ -342,19 +489,23 @@ def draw_columns(layout):
     # wells and implants
     # The well reaches 1.25 um past each tap, so that the buried layer that the deck derives from a wide
     # well covers the tap's own nBuLay and leaves no sliver under 1 um (NBL.a).
-    pmos_rows = [row for row in rows if row["kind"] == "pmos"]
-    groups = [[row for row in pmos_rows if row["name"] in ("precharge", "pass_p")],
-              [row for row in pmos_rows if row["name"] == "select_p"],
-              [row for row in pmos_rows if row["name"] == "write_p"]]
-    for group in groups:
+    for group in well_groups:
+        group = [by_name[row_name] for row_name in group]
         top_row, bottom_row = group[0], group[-1]
-        drawing.box("nwell", TAP_X[0] - 1750, top_row["y"] + top_row["height"] + 1250,
-                    TAP_X[1] + 1750, bottom_row["y"] - 1250)
+        drawing.box("nwell", tap_x[0] - 1750, top_row["y"] + top_row["height"] + 1250,
+                    tap_x[1] + 1750, bottom_row["y"] - 1250)
         for row in group:
-            drawing.box("psd", min(row["active"]) - 180, row["y"] - 180,
-                        max(row["active"]) + 180, row["y"] + row["height"] + 180)
+            margin = row.get("implant_margin", 180)
+            drawing.box("psd", min(row["active"]) - 180, row["y"] - margin,
+                        max(row["active"]) + 180, row["y"] + row["height"] + margin)
 
-    return cell
+    drawing.top, drawing.bottom = top, bottom
+    return drawing
+
+
+def draw_columns(layout):
+    return draw_rows(layout, "core_columns", column_rows() + shared_rows(), risers(), PORTS, TAP_X,
+                     [["precharge", "pass_p"], ["select_p"], ["write_p"]])
 
 
 def family(net):
@@ -369,12 +520,64 @@ def track_index(tracks, net):
     raise ValueError(f"no track for {net}")
 
 
-def main():
+def draw_core(layout):
+    columns = draw_columns(layout)
+    sense = draw_sense_amp(layout)
+    drawing = Drawing(layout, layout.create_cell("core"))
+
+    # the sense amplifier 1 um below the columns, on the same axis
+    shift = columns.bottom - 1000 - sense.top
+    drawing.cell.insert(pya.CellInstArray(columns.cell.cell_index(), pya.Trans()))
+    drawing.cell.insert(pya.CellInstArray(sense.cell.cell_index(), pya.Trans(0, shift)))
+
+    # data lines
+    for column_net, sense_net in (("dl", "inp"), ("dlb", "inn")):
+        x, bottom, _ = columns.risers[column_net][0]
+        _, _, top = sense.risers[sense_net][0]
+        drawing.box("metal3", x - 100, top + shift - 100, x + 100, bottom + 100)
+
+    # common ground, jogged across the gap
+    column_x, column_bottom, _ = columns.risers["vss"][0]
+    sense_x, _, sense_top = sense.risers["vss"][0]
+    jog_y = columns.bottom - 500
+    drawing.box("metal3", column_x - 100, jog_y - 100, column_x + 100, column_bottom)
+    drawing.box("metal3", sense_x - 100, jog_y - 100, column_x + 100, jog_y + 100)
+    drawing.box("metal3", sense_x - 100, sense_top + shift, sense_x + 100, jog_y + 100)
+
+    # port labels of core, on the risers below them
+    labels = [(net, columns, net) for net in PORTS if net not in ("dl", "dlb")]
+    labels += [("sae", sense, "sae"), ("saeb", sense, "saeb"), ("dout", sense, "dout"), ("vdd_sense", sense, "vdd")]
+    for port, section, net in labels:
+        x, y0, y1 = section.risers[net][0]
+        offset = shift if section is sense else 0
+        label_y = (y0 + y1) // 20 * 10 + offset
+        drawing.box("metal3.pin", x - 100, label_y - 100, x + 100, label_y + 100)
+        drawing.cell.shapes(drawing.layers["metal3.text"]).insert(pya.Text(port, x, label_y))
+    return drawing
+
+
+def new_layout():
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    draw_columns(layout)
+    return layout
+
+
+def main():
+    # core.gds holds the whole core. The columns and the sense amplifier are also written alone beside it,
+    # each with its own port labels, for their own checks.
+    folder = os.path.dirname(output)
+    layout = new_layout()
+    draw_core(layout)
     layout.write(output)
+
+    columns = new_layout()
+    draw_columns(columns)
+    columns.write(os.path.join(folder, "core_columns.gds"))
+
+    sense = new_layout()
+    draw_sense_amp(sense, ports=SENSE_PORTS)
+    sense.write(os.path.join(folder, "sense_amp.gds"))
 
 
 main()

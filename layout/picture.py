@@ -2,7 +2,7 @@ import os
 
 import pya
 
-# Run as: klayout -zz -r layout/picture.py -rd input=build/gds/core_columns.gds -rd output=doc/core_columns.png
+# Run as: klayout -zz -r layout/picture.py -rd input=build/gds/core.gds -rd output=doc/core.png
 
 view = pya.LayoutView()
 view.load_layout(input, "sg13g2")
@@ -24,4 +24,4 @@ while not layer.at_end():
         view.set_layer_properties(layer, properties)
     layer.next()
 
-view.save_image_with_options(output, 800, 1200, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options(output, 600, 1800, 0, 0, 0, pya.DBox(), False)

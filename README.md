@@ -2,7 +2,7 @@
 
 howlatch is the read and write periphery of one four-column slice of a packet-buffer SRAM in IHP SG13G2, built from sg13_lv devices at 1.2 V. It holds a static CMOS 4-to-16 row decoder, PMOS precharge and equalize, a 4:1 transmission-gate column mux, a cross-coupled write driver, a double-tail latch-type sense amplifier with a latched load in its first stage, and the inverter-chain timer that makes the amplifier's two clocks. It works on a 16 by 4 array of 6T cells drawn under the kit's ordinary logic rules. One access reads or writes one bit. A pin selects a fast or a robust sense timing. The main figure is the sense amplifier's untrimmed input-referred offset.
 
-Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The precharge, column mux and write driver of the core are drawn (`layout/core.py`); the sense amplifier is not drawn yet, so every figure below comes from the schematic.
+Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The core, that is the precharge, column mux, write driver and sense amplifier, is drawn in `layout/core.py` and passes DRC and LVS. The slice benches do not simulate its extracted netlist yet, so every figure below comes from the schematic.
 
 The sense amplifier in this release is the first cut's. Its first stage does not regenerate before saeb, because in the parallel connection the latch pair shares the tail with an input pair whose gates sit 50 mV below vdd, so its offset rows are missed. Nine designs are recorded in `runs/sense-amplifier-offset-attempts.md`. The most promising are switched follower level shifts, whose first stages regenerate: one met the offset sigma row at tt and fs over eight samples, and another the gain and decision rows at every corner, but none yet the energy rows, and they are the starting point of the next design.
 
@@ -59,7 +59,7 @@ The figures are the later of the two fast reads in the read bench of the signoff
 
 ## Results
 
-The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 3715edf on 2026-12-25, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-schematic.md`. The later commits change only documents and records. No layout is extracted yet, so every figure comes from the schematic, although the specification's offset rows name the extracted core. The run ended in SIGNOFF OPEN. The slice writes and reads the checkerboard without errors at every corner and meets the access, split, energy and bitline rows, and both planted faults were caught. The offset, window, gain and decision rows of the sense amplifier are missed and stand in `signoff/pending` with the parts not yet built. The model row is not measured, because the model is not built.
+The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 3715edf on 2026-12-25, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-schematic.md`. The later commits change only documents and records. No extracted layout was simulated, so every figure comes from the schematic, although the specification's offset rows name the extracted core. The run ended in SIGNOFF OPEN. The slice writes and reads the checkerboard without errors at every corner and meets the access, split, energy and bitline rows, and both planted faults were caught. The offset, window, gain and decision rows of the sense amplifier are missed and stand in `signoff/pending` with the parts not yet built. The model row is not measured, because the model is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ The read bench gives each block of the slice its own supply, and the core a sepa
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of the project's kind and then run. The first runs the main job, the slice writing a checkerboard and its inverse and reading them back in both settings at the typical corner. The second passes the tests: it runs the project's own tests, builds the drawn core columns, runs `signoff run` on each configuration in `signoff/`, and prints the open items.
+Two commands do all the set-up on a fresh machine of the project's kind and then run. The first runs the main job, the slice writing a checkerboard and its inverse and reading them back in both settings at the typical corner. The second passes the tests: it runs the project's own tests, builds the drawn core, runs `signoff run` on each configuration in `signoff/`, and prints the open items.
 
 ```
 make main
@@ -117,7 +117,7 @@ make check
 |---|---|
 | `signoff` | The project's sign-off. It judges every row of the specification over the corners and mismatch samples. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with libngspice | Every simulation. The offset search drives the shared library from Python. |
-| KLayout 0.30 | Draws the core columns from the kit's PCells. The Python module klayout, installed from `requirements.txt`, measures the layout rules. |
+| KLayout 0.30 | Draws the core from the kit's PCells. The Python module klayout, installed from `requirements.txt`, measures the layout rules. |
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | Device models, corners, mismatch, PCells and the standard cells that drive the benches. |
 | Python 3.11 with numpy, pytest and klayout | The offset search, the stimulus generator, the bench measurements, the layout rules and their tests. `make setup` installs the packages of `requirements.txt`. |
 
@@ -129,13 +129,13 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 | `make crossings` | the block benches at the crossings of the ranges (`signoff/crossings/howlatch_crossings.toml`), recorded in `runs/crossings.md` |
 | `make read_slow` | the read on a 25 ns clock at the five corners |
 | `make hold` | the hold bench at ss_1p08V_105C and ff_1p32V_m40C, recorded in `runs/setup-and-hold.md` |
-| `make layout`, `make picture` | the GDS of the drawn core columns, and `doc/core_columns.png` |
+| `make layout`, `make picture` | the GDS of the drawn core, and `doc/core.png` |
 
 ## Benches
 
 | Bench | Holds | Prints |
 |---|---|---|
-| offset | core, sense_timer and control in the slice's input network, all mismatch on | offset_mv, the flip of the decision closed to 0.05 mV, and window_mv, the width of the band in which the decision does not resolve |
+| offset | core_wired, sense_timer and control in the slice's input network, all mismatch on | offset_mv, the flip of the decision closed to 0.05 mV, and window_mv, the width of the band in which the decision does not resolve |
 | offset_second | the same, with mismatch in the second stage and output latch only | offset_mv, window_mv |
 | sense_amp_block | the same network without mismatch, four cycles of +10, -10, +1 and -1 mV | gain_first at saeb for 1 mV on the data lines, decision_errors, decision_ps, energy_fj of the amplifier |
 | checkerboard | the whole slice, 96 cycles at 12.5 ns | errors_fast, errors_robust, errors |
@@ -143,7 +143,7 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 | read_slow | the read on a 25 ns clock | the same figures |
 | control_block | control with estimated loads and the real sense timer, including a read with a 2 us high phase | the end-of-access order, wlen_reopen and col_en_reopen |
 | hold | the whole slice, 16 cycles at 12.5 ns, run once for each value of a fixed setup list and a fixed hold list | the errors at each value, setup_ns, hold_ns and end_order_ok |
-| layout_rules | the drawn core_columns, read from build/gds/core_columns.gds | the violation count of LU.b and of each wide-line class, and their total |
+| layout_rules | the drawn core, read from build/gds/core.gds | the violation count of LU.b and of each wide-line class, and their total |
 | sense_timer_block, column_block, bitcell_block | one block and its loads | the block's design figures |
 
 Every signal input of a bench is driven by a kit standard-cell buffer from a PWL source, on a driver supply of its own, and dout drives a kit flip-flop input. The checkerboard orders its reads so that every read expects the complement of the value that dout holds, so a read in which dout does not change counts as an error.
@@ -152,9 +152,21 @@ The offset benches and sense_amp_block share one input network (`benches/input_n
 
 ## Layout
 
-The precharge, column mux and write driver of the core are drawn as the cell `core_columns` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. `make layout` writes `build/gds/core_columns.gds`, and `make picture` draws `doc/core_columns.png` from it. The sense amplifier is not drawn yet. In `cells/core.spice` the subcircuit `core_columns` holds the same devices, and `core` adds the sense amplifier and the wire loads, which stay outside the drawn cell and are taken at the capacitance extracted from it.
+The core is drawn as the cell `core` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. It holds two cells, `core_columns` above and `sense_amp` below, on one vertical axis at x = 6.3 um. `make layout` writes `build/gds/core.gds`, and beside it `core_columns.gds` and `sense_amp.gds`, each cell alone with its own port labels. `make picture` draws `doc/core.png`. In `cells/core.spice` the subcircuit `core` holds the same two instances and no ideal element, so that LVS compares it with the drawn core. The subcircuit `core_wired` has the same ports and instances and adds the estimated bitline and data-line loads, and the slice and the benches that simulate the schematic use it.
 
-![core_columns](doc/core_columns.png)
+![core](doc/core.png)
+
+The cell measures 24.16 um by 86.44 um (2088 um2). Its origin lies on the left edge of column 0, 0.3 um below the top edge. The places of the sense amplifier's sections are those of their devices.
+
+| Section | Cell | Place in core (um) |
+|---|---|---|
+| precharge, column mux and select, write driver | core_columns | x -4.49 to 15.15, y -41.92 to 0.30 |
+| first stage: load latch, precharge, tail and input pair | sense_amp | y -59.30 to -45.26 |
+| second stage | sense_amp | y -70.24 to -63.06 |
+| sp and sn buffers, output latch and dout driver | sense_amp | y -83.28 to -74.84 |
+| sense_amp as a whole | sense_amp | x -5.91 to 18.25, y -86.14 to -42.92 |
+
+### Core columns
 
 The columns are 3.15 um apart, three device slots of 1.05 um, which a 6T cell drawn under the kit's logic rules (about 2.96 um wide) fits. The bitlines enter at the top on Metal3, and dl and dlb leave at the bottom on Metal3, mirrored about the middle. The cell measures 19.64 um by 42.22 um.
 
@@ -167,18 +179,49 @@ The columns are 3.15 um apart, three device slots of 1.05 um, which a 6T cell dr
 | select_n | the three-high stack of the select NAND |
 | write_n, write_p | the write driver, the data-line precharge and the column address complements, across all four columns |
 
-dl and dlb are mirror images in the write driver, the data-line precharge and their risers, and in the mux rows their tracks change places between the PMOS and NMOS channels, so that they extract at 20.93 and 20.99 fF. `layout/core_columns.toml` holds the cell's DRC, LVS and extraction, outside `signoff/` until the core is drawn whole. In the run recorded in `runs/core-columns-layout.md` DRC found no error and LVS matched.
+dl and dlb are mirror images in the write driver, the data-line precharge and their risers, and in the mux rows their tracks change places between the PMOS and NMOS channels, so that alone they extract at 20.93 and 20.99 fF (`runs/core-columns-layout.md`).
 
-| Port | Edge and layer |
+### Sense amplifier
+
+The sense amplifier is drawn in seven rows of single-finger devices. Each row has its source and drain tracks on Metal2 above the devices and its gate tracks on Metal2 below them, and Metal3 risers join the rows. Every row is mirrored about the axis, with di, inp, sp, sp_n and q on the left and dib, inn, sn, sn_n and qb on the right. Each section is a function of `layout/core.py` that returns its rows, so that a section can be redrawn without touching the others, and `matched_pair` draws a common-centroid pair for any device size.
+
+| Rows, top to bottom | Devices |
 |---|---|
-| bl0 to bl3, blb0 to blb3 | top, Metal3 |
-| dl, dlb | bottom, Metal3, mirrored about the middle |
-| vdd, vss, pre_n, col_en, col0, col1 | left, Metal3 risers |
+| latch_p | PMOS load latch as ABBA, halves of 2u/0.5u, a dummy at each end, and the di and dib precharge devices outside them |
+| latch_n | NMOS load latch as ABBA, halves of 0.5u/1u, a dummy at each end, and the two halves of the sae tail outside them |
+| input | input pair as ABBA, halves of 0.75u/2u, a dummy at each end |
+| second_n | hold latch inside, reset devices outside |
+| second_p | set latch inside, the two halves of the saeb tail outside |
+| output_p, output_n | dout driver in the middle, then the NAND latch and the buffers of sp and sn |
+
+The dummies have gate, source and drain on the row's supply, and LVS drops them. Each NMOS row has a substrate tie at each end, 20.4 um apart, and each PMOS row a 1 um well tie at each end. The well of the sense amplifier is its own supply, which is vdd_sense in core.
+
+An ABBA pair leaves the outer device's net on the longer tracks, so the di and dib tracks are drawn to the same length in each first-stage row, and the order of the tracks was chosen from the extracted capacitance. In the extraction of `runs/core-layout.md` the pairs differ by 0.2 fF or less.
+
+| Net | Wire capacitance | Partner | Wire capacitance |
+|---|---|---|---|
+| dl | 26.90 fF | dlb | 27.10 fF |
+| di | 23.83 fF | dib | 23.78 fF |
+| sp | 9.07 fF | sn | 9.12 fF |
+| tail | 7.34 fF | | |
+
+### Ports and checks
+
+Every port of core is labelled on Metal3 in the top cell, on the riser that carries it.
+
+| Port | Place and layer |
+|---|---|
+| bl0 to bl3, blb0 to blb3 | top edge, Metal3 |
+| vdd, vss, pre_n, col_en, col0, col1 | Metal3 risers left of the columns |
 | wen, din | Metal3 risers beside the write driver |
+| vdd_sense, sae, saeb | Metal3 risers left of the sense amplifier |
+| dout | bottom edge, Metal3 |
+
+dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, and the two vss risers are joined across the 1 um gap between the cells. `layout/core_columns.toml` holds the DRC, LVS and extraction of core_columns, sense_amp and core, outside `signoff/`, so CI does not run it yet. In the run recorded in `runs/core-layout.md` DRC found no error in any of the three and LVS matched each.
 
 ### Layout rules
 
-`layout/rules.py` measures two of the kit's rules, as the specification states them, on the flattened layout of a GDS file and a top cell. It is the project's own script on the klayout.db module and does not use the kit's DRC deck. The bench layout_rules runs it on core_columns, and the row layout_rules requires a total of zero.
+`layout/rules.py` measures two of the kit's rules, as the specification states them, on the flattened layout of a GDS file and a top cell. It is the project's own script on the klayout.db module and does not use the kit's DRC deck. The bench layout_rules runs it on core, and the row layout_rules requires a total of zero.
 
 | Figure | Rule | Wider than | Run above | Least space |
 |---|---|---|---|---|
@@ -215,10 +258,10 @@ The figures come from the schematic of commit 7be5581, in the run recorded in `r
 | `cells/` | One subcircuit a file, and `howlatch.spice`, the slice top and its variant with a supply for each block. |
 | `benches/` | The ngspice decks, the offset fixture with its input network, and the generated stimulus includes. |
 | `howlatch/` | The offset search, the shared-library driver, the stimulus generator, the hold bench and the bench measurements. |
-| `layout/` | The KLayout script of the drawn core columns, its picture script, the layout rules and the columns' sign-off configuration. |
+| `layout/` | The KLayout script of the drawn core, its picture script, the layout rules and the core's sign-off configuration. |
 | `tests/` | Tests of the measurements, the layout rules and the generated files, and the planted faults in `tests/faults/`. |
 | `signoff/` | The configuration, the locked limits, the list of open items, and the configuration of the crossings. |
-| `doc/` | The design review, the design failures and the picture of the drawn core columns. |
+| `doc/` | The design review, the design failures and the picture of the drawn core. |
 | `runs/` | Records of sign-off runs, design attempts and runs made outside CI. |
 
 ## Run time
