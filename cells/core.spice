@@ -30,7 +30,7 @@ xsa sae saeb dl dlb dout vdd_sense vss sense_amp mm_input={mm_input} mm_load={mm
 .ends core
 
 * core_wired is core with the estimated wire loads, for the benches that simulate the schematic. core itself
-* is compared with the drawn core and holds no ideal element; its extracted netlist carries the real wires.
+* is compared with the drawn core and holds no ideal element, and its extracted netlist carries the real wires.
 * The instances keep the names of core, so that the benches' node paths hold for both.
 .subckt core_wired pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dout vdd vdd_sense vss
 + mm_input=1 mm_load=1 mm_second=1 mm_periphery=1

@@ -47,4 +47,6 @@ The first draw had di at 20.06 fF and dib at 18.05 fF. In each ABBA row the oute
 | sf_1p08V_m40C | 1.88 | 1.95 | 4 | 4 |
 | fs_1p32V_105C | 0.64 | 0.65 | 2 | 2 |
 
-`python3 -m pytest -q tests` passed 72 tests. The offset, read, checkerboard and hold benches were not run on this change.
+`signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C` ran the slice with `core_wired` without errors. It gave 0.919 pJ for the fast read and 0.936 pJ for the robust one, against 0.923 and 0.939 pJ in `runs/signoff-schematic.md`, with the sense amplifier's share down from 0.196 to 0.192 pJ, and a fast access of 1.27 ns.
+
+`python3 -m pytest -q tests` passed 72 tests. The offset, checkerboard and hold benches were not run on this change.
