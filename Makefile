@@ -8,7 +8,7 @@ CROSSINGS_CONFIG := signoff/crossings/howlatch_crossings.toml
 CROSSINGS := ss_1p08V_m40C ff_1p08V_105C tt_passives_wcs tt_passives_bcs
 HOLD_CORNERS := ss_1p08V_105C,ff_1p32V_m40C
 
-.PHONY: setup generated main test check signoff blocks crossings read_slow hold layout picture
+.PHONY: setup generated main test check signoff blocks crossings read_slow hold layout extracted picture
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -30,7 +30,7 @@ test: setup
 
 # every configuration, whole; the pending list is printed whatever the verdict
 # The layout_rules bench reads the drawn core, so the GDS is built first.
-signoff: setup layout
+signoff: setup layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -59,6 +59,13 @@ build/gds/core.gds: layout/core.py
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd output=$@
 
 build/gds/core_columns.gds build/gds/sense_amp.gds: build/gds/core.gds
+
+# the extracted core, with the schematic's mismatch groups, which every bench of the slice simulates
+extracted: build/extracted/core_groups.spice
+
+build/extracted/core_groups.spice: build/gds/core.gds layout/groups.py $(wildcard cells/*.spice)
+	signoff extract layout/drawn.toml core
+	$(PYTHON) layout/groups.py cells/core.spice core build/extracted/core.spice $@
 
 picture: build/gds/core.gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core.png

@@ -50,7 +50,7 @@ xdearly early late4 vdrive 0 sg13g2_inv_1
 xdcolen col_en col_en_control early vdrive 0 sg13g2_or2_1
 
 xtimer sense_go robust sae saeb vdd 0 sense_timer mm_timer={mm_logic}
-xdut pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dout vdd vdd_sense 0 core_wired
+xdut pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dout vdd vdd_sense 0 core
 + mm_input={mm_input} mm_load={mm_load} mm_second={mm_second} mm_periphery={mm_periphery}
 
 * loads of the outputs that the core does not take

@@ -28,33 +28,3 @@ xcolumns pre_n col0 col1 col_en wen din bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl d
 xsa sae saeb dl dlb dout vdd_sense vss sense_amp mm_input={mm_input} mm_load={mm_load} mm_second={mm_second}
 
 .ends core
-
-* core_wired is core with the estimated wire loads, for the benches that simulate the schematic. core itself
-* is compared with the drawn core and holds no ideal element, and its extracted netlist carries the real wires.
-* The instances keep the names of core, so that the benches' node paths hold for both.
-.subckt core_wired pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dout vdd vdd_sense vss
-+ mm_input=1 mm_load=1 mm_second=1 mm_periphery=1
-
-xcolumns pre_n col0 col1 col_en wen din bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb vdd vss core_columns mm_periphery={mm_periphery}
-xsa sae saeb dl dlb dout vdd_sense vss sense_amp mm_input={mm_input} mm_load={mm_load} mm_second={mm_second}
-
-* bitline wire through precharge and mux, as extracted from the drawn core_columns
-* The inner columns are heavier, because the data-line risers run between their bitlines.
-xwire_bl0 bl0 vss cparasitic c=3.6f
-xwire_bl1 bl1 vss cparasitic c=4.4f
-xwire_bl2 bl2 vss cparasitic c=4.3f
-xwire_bl3 bl3 vss cparasitic c=3.6f
-xwire_blb0 blb0 vss cparasitic c=3.7f
-xwire_blb1 blb1 vss cparasitic c=4.5f
-xwire_blb2 blb2 vss cparasitic c=4.5f
-xwire_blb3 blb3 vss cparasitic c=3.7f
-
-* data line across the four columns, as extracted from the drawn core_columns
-xwire_dl dl vss cparasitic c=21f
-xwire_dlb dlb vss cparasitic c=21f
-
-* data line wire, about 40 um of Metal2 from the mux to the sense amplifier
-xcdl dl vss cparasitic c=6f
-xcdlb dlb vss cparasitic c=6f
-
-.ends core_wired

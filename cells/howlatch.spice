@@ -17,7 +17,7 @@ xcontrol clk en we sae saeb pre_n wlen wen col_en sense_go vdd_control vss contr
 xdecoder row0 row1 row2 row3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder vss row_decoder
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vdd_array vss array
 xtimer sense_go robust sae saeb vdd_timer vss sense_timer
-xcore pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dout vdd_core vdd_sense vss core_wired
+xcore pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dout vdd_core vdd_sense vss core
 
 * wires between blocks, about 30 um each
 xcsae sae vss cparasitic c=4f

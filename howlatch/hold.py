@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from howlatch import stimulus
-from howlatch.bench import command_files, standard_cells
+from howlatch.bench import amplifier_path, command_files, standard_cells
 from howlatch.ngspice import Ngspice, SimulationError
 from howlatch.post import WORDLINE_OFF, read_errors
 from howlatch.waves import MeasureError, crossing
@@ -126,7 +126,8 @@ class Bench:
                  for line in (ROOT / "cells" / source).read_text().splitlines() if not line.lower().startswith(".include")]
         moment = f"{setup * 1e9:g} ns before the rising edge" if edge == "setup" else f"{hold * 1e9:g} ns after the falling edge"
         stimuli = stimulus.include_text(self.cycles, stimulus.hold_array(), "howlatch/hold.py", 100e-12, SLICE,
-                                        setup=setup, hold=hold, edge=edge)
+                                        setup=setup, hold=hold, edge=edge,
+                                        amplifier=amplifier_path(self.netlist, f"{SLICE}.xcore"))
         text = "\n".join([
             f"* hold bench, inputs moved {moment}",
             f".include {self.header}", f".include {self.netlist}", f".include {cells}", *upper, "",
@@ -183,7 +184,7 @@ def main(argv=None):
                 errors[kind][value], order[kind][value] = reads + cells, good
                 lines.append(f"{kind},{value * 1e9:g},{reads},{cells},{int(good)},{clock.process_time() - before:.1f}")
                 Path(folder, "hold.csv").write_text("\n".join(lines) + "\n")
-    except (SimulationError, MeasureError) as error:
+    except (SimulationError, MeasureError, ValueError) as error:
         print(f"hold: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,7 @@ import sys
 import time as clock
 from pathlib import Path
 
-from howlatch.bench import command_files, standard_cells
+from howlatch.bench import amplifier_path, command_files, standard_cells
 from howlatch.ngspice import Ngspice, SimulationError
 from howlatch.waves import MeasureError, crossing, value_at
 
@@ -102,8 +102,8 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
     return 0.5 * (low + high), len(results), high - low
 
 
-# the sense amplifier inside the core of the offset fixture
-AMPLIFIER = "xdut.xsa."
+# blocks of the fixture that a configuration with only the drawn core does not list
+SCHEMATIC_BLOCKS = {"sense_timer": "sense_timer.spice", "control": "control.spice"}
 
 # time simulated after the end of the sense pulse, in which dout settles
 AFTER_PULSE = 0.3e-9
@@ -115,22 +115,33 @@ MISMATCH = {
 }
 
 
+def schematic_blocks(netlist):
+    """Schematics of the fixture's blocks that the netlist lacks, read from cells/."""
+    defined = {line.split()[1] for line in Path(netlist).read_text().splitlines()
+               if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    return [ROOT / "cells" / name for cell, name in SCHEMATIC_BLOCKS.items() if cell not in defined]
+
+
 class Fixture:
     """The offset fixture of one bench, loaded once in a shared ngspice, one transient a trial."""
 
     def __init__(self, bench, folder, header, netlist):
         deck = Path(folder) / f"{bench}.deck.sp"
         fixture = "\n".join((ROOT / "benches" / name).read_text() for name in ("input_network.inc", "offset.cir"))
+        # offset.cir names the output latch as on the schematic
+        self.amplifier = amplifier_path(netlist, "xdut")
+        fixture = fixture.replace("xdut.xsa.", self.amplifier)
         groups = " ".join(f"{name}={value}" for name, value in MISMATCH[bench].items())
-        cells = standard_cells()
-        deck.write_text(f"* {bench} offset search\n.include {header}\n.include {netlist}\n.include {cells}\n.param {groups}\n{fixture}\n.end\n")
+        includes = [header, netlist, standard_cells(), *schematic_blocks(netlist)]
+        text = "\n".join(f".include {path}" for path in includes)
+        deck.write_text(f"* {bench} offset search\n{text}\n.param {groups}\n{fixture}\n.end\n")
         self.spice = Ngspice(Path(folder) / f"{bench}.ngspice.log")
         self.spice.load(deck)
         self._warm_start(deck, bench)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.common = self.vdd - 0.05
         self.stop = self.spice.value("stop_time")
-        self.spice.command(f"save time v(saeb) v(dout) v({AMPLIFIER}sp) v({AMPLIFIER}sn)")
+        self.spice.command(f"save time v(saeb) v(dout) v({self.amplifier}sp) v({self.amplifier}sn)")
 
     def _warm_start(self, deck, bench):
         """Reload the deck with every node set near its reset state, so each trial's operating point converges at once.
@@ -175,7 +186,7 @@ class Fixture:
         saeb = self.spice.vector("saeb")
         start = crossing(time, saeb, half, rising=False)
         end = crossing(time, saeb, half, rising=True, after=start)
-        set_node, reset_node = self.spice.vector(f"{AMPLIFIER}sp"), self.spice.vector(f"{AMPLIFIER}sn")
+        set_node, reset_node = self.spice.vector(f"{self.amplifier}sp"), self.spice.vector(f"{self.amplifier}sn")
         second = value_at(time, set_node, end) - value_at(time, reset_node, end)
         # The second-stage differential early in its regeneration, when its common mode reaches a quarter of
         # vdd, is still nearly linear in the input around the flip, so it aims the next trial well.
@@ -208,7 +219,7 @@ def main(argv=None):
     try:
         fixture = Fixture(options.bench, folder, header, netlist)
         offset, trials, window = find_offset(fixture.trial)
-    except (SimulationError, MeasureError, SearchError) as error:
+    except (SimulationError, MeasureError, SearchError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {offset * 1e3:.4f}")
