@@ -25,7 +25,7 @@ xwd wen din dl dlb vdd vss write_driver mm_periphery={mm_periphery}
 xcolumns pre_n col0 col1 col_en wen din bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb vdd vss core_columns mm_periphery={mm_periphery}
 
 * The sense amplifier has a supply pin of its own, so that a bench can take its share of the read energy.
-xsa sae saeb dl dlb dout vdd_sense vss sense_amp mm_input={mm_input} mm_load={mm_load} mm_second={mm_second}
+xsa sae saeb pre_n dl dlb dout vdd_sense vss sense_amp mm_input={mm_input} mm_load={mm_load} mm_second={mm_second}
 
 * Wire loads stay outside core_columns, which is compared with its layout and may hold no ideal element.
 

@@ -1,15 +1,34 @@
-.subckt sense_amp sae saeb inp inn dout vdd vss mm_input=1 mm_load=1 mm_second=1
+.subckt sense_amp sae saeb pre_n inp inn dout vdd vss mm_input=1 mm_load=1 mm_second=1
+
+* input level shift
+* The input gates are reset to a bias about a threshold above ground while pre_n is low and float
+* during the access, so the split that forms on the data lines after the wordline rises reaches them
+* through the coupling capacitors. The bottom plates sit on the data lines, so their parasitic loads the
+* lines and not the input gates.
+xcouplep inp gatep cap_cmim w=12u l=12u $ 216 fF against about 30 fF on the gate, transfer about 0.87
+xcouplen inn gaten cap_cmim w=12u l=12u $ 216 fF against about 30 fF on the gate, transfer about 0.87
+xplatep inp vss cparasitic c=4f $ bottom plate to substrate, estimated
+xplaten inn vss cparasitic c=4f $ bottom plate to substrate, estimated
+xwirep gatep vss cparasitic c=1f
+xwiren gaten vss cparasitic c=1f
+xreleasen reset pre_n vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises
+xreleasep reset pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises
+xclampp gatep reset bias vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge, its channel charge steps the gate by about 1.5 mV
+xclampn gaten reset bias vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge, its channel charge steps the gate by about 1.5 mV
+xbiasfeed bias vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_input} $ weak feed, about 1.4 uA while idle
+xbiasdiode bias bias vss vss sg13_lv_nmos w=0.15u l=2u mm_ok={mm_input} $ diode, about a threshold above ground at every corner, 0.51 to 0.59 V
+xbiascap bias vss cap_cmim w=8u l=8u $ holds the bias while the gates take their reset charge
 
 * first stage
-xtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ strong, holds the tail near ground so the input pair does not bridge di and dib
-xinp di inp tail vss sg13_lv_nmos w=1.5u l=2u mm_ok={mm_input} $ input pair, 3 um2 for the 3.5 mV share, long so that its triode load lets the latch gain
-xinn dib inn tail vss sg13_lv_nmos w=1.5u l=2u mm_ok={mm_input} $ input pair, 3 um2 for the 3.5 mV share, long so that its triode load lets the latch gain
+xtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ strong, holds the tail near ground
+xinp di gatep tail vss sg13_lv_nmos w=5u l=0.6u mm_ok={mm_input} $ input pair, saturated down to di near 0.1 V with its gate at the bias
+xinn dib gaten tail vss sg13_lv_nmos w=5u l=0.6u mm_ok={mm_input} $ input pair, saturated down to di near 0.1 V with its gate at the bias
 xprep di sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets di within the precharge phase
 xpren dib sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets dib within the precharge phase
 
 * load latch
-xlatchnp di dib tail vss sg13_lv_nmos w=1u l=1u mm_ok={mm_load} $ latch pair beside the input pair, weak so that its mismatch does not outweigh the input
-xlatchnn dib di tail vss sg13_lv_nmos w=1u l=1u mm_ok={mm_load} $ latch pair beside the input pair, weak so that its mismatch does not outweigh the input
+xlatchnp di dib tail vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
+xlatchnn dib di tail vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
 xlatchpp di dib vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
 xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
 xcdi di vss cparasitic c=1f
@@ -22,8 +41,8 @@ xsetp sp sn top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage l
 xsetn sn sp top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
 xholdp sp sn vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
 xholdn sn sp vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
-xresetp sp di vss vss sg13_lv_nmos w=1u l=0.25u mm_ok={mm_second} $ holds the output low in reset, 0.25 um2 since its gate compares di with dib
-xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.25u mm_ok={mm_second} $ holds the output low in reset, 0.25 um2 since its gate compares di with dib
+xresetp sp di vss vss sg13_lv_nmos w=2u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 1 um2 since its gate compares di with dib
+xresetn sn dib vss vss sg13_lv_nmos w=2u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 1 um2 since its gate compares di with dib
 xcsp sp vss cparasitic c=1f
 xcsn sn vss cparasitic c=1f
 
