@@ -16,7 +16,7 @@ xreleasep reset pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ relea
 xclampp gatep reset bias vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge, its channel charge steps the gate by about 1.5 mV
 xclampn gaten reset bias vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge, its channel charge steps the gate by about 1.5 mV
 xbiasfeed bias vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_input} $ weak feed, about 1.4 uA while idle
-xbiasdiode bias bias vss vss sg13_lv_nmos w=0.15u l=2u mm_ok={mm_input} $ diode, about a threshold above ground at every corner, 0.51 to 0.59 V
+xbiasdiode bias bias vss vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_input} $ diode, about a threshold above ground at every corner, 0.51 to 0.59 V
 xbiascap bias vss cap_cmim w=8u l=8u $ holds the bias while the gates take their reset charge
 
 * first stage
