@@ -27,8 +27,8 @@ xprep di sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets di with
 xpren dib sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets dib within the precharge phase
 
 * load latch
-xlatchnp di dib tail vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
-xlatchnn dib di tail vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
+xlatchnp di dib tail vss sg13_lv_nmos w=1.4u l=0.7u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
+xlatchnn dib di tail vss sg13_lv_nmos w=1.4u l=0.7u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
 xlatchpp di dib vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
 xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
 xcdi di vss cparasitic c=1f
