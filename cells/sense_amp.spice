@@ -5,18 +5,26 @@
 * during the access, so the split that forms on the data lines after the wordline rises reaches them
 * through the coupling capacitors. The bottom plates sit on the data lines, so their parasitic loads the
 * lines and not the input gates.
-xcouplep inp gatep cap_cmim w=12u l=12u $ 216 fF against about 30 fF on the gate, transfer about 0.87
-xcouplen inn gaten cap_cmim w=12u l=12u $ 216 fF against about 30 fF on the gate, transfer about 0.87
+xcouplep inp gatep cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
+xcouplen inn gaten cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
 xplatep inp vss cparasitic c=4f $ bottom plate to substrate, estimated
 xplaten inn vss cparasitic c=4f $ bottom plate to substrate, estimated
 xwirep gatep vss cparasitic c=1f
 xwiren gaten vss cparasitic c=1f
 xreleasen reset pre_n vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises
 xreleasep reset pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises
-xclampp gatep reset bias vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge, its channel charge steps the gate by about 1.5 mV
-xclampn gaten reset bias vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge, its channel charge steps the gate by about 1.5 mV
-xbiasfeed bias vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_input} $ weak feed, about 1.4 uA while idle
-xbiasdiode bias bias vss vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_input} $ diode, about a threshold above ground at every corner, 0.51 to 0.59 V
+xclampp gatep reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge
+xclampn gaten reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge
+* The NMOS clamps have little overdrive at ss_1p08V_105C, where 1u clamps left 4 to 7 mV of the last read on
+* the gates, so PMOS clamps on pre_n are placed beside them and both are 2u wide. Their channel charge
+* steps the gates in common by a few millivolts.
+xclamppp gatep pre_n bias vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ carries the reset where the NMOS clamp is nearly off
+xclamppn gaten pre_n bias vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ carries the reset where the NMOS clamp is nearly off
+* The coupling capacitors load the data-line precharge about eight times over, so the lines settled
+* slowly and their differential reached the clamped gates. The lines are equalized here as well.
+xequalize inp pre_n inn vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ clears the data-line differential within the precharge
+xbiasfeed bias vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_input} $ weak feed, about 1.3 uA while idle
+xbiasdiode bias bias vss vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_input} $ diode, puts the input gates about 0.15 V above an NMOS threshold at every corner, 0.61 to 0.68 V
 xbiascap bias vss cap_cmim w=8u l=8u $ holds the bias while the gates take their reset charge
 
 * first stage
