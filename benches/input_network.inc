@@ -10,7 +10,7 @@ vdrive vdrive 0 {vdd}
 
 * split held on the line capacitance
 * The sources set the selected bitlines, and through the column select the data lines, by switches
-* that open shortly after each rising clock edge. The lines sit at vdd until the sense amplifier's
+* that open just before sae. The lines sit at vdd until the sense amplifier's
 * input reset is released and only then move to the split, as they do in a read once the wordline
 * rises. At sae the split sits on the bitline and data-line capacitance with nothing driving it. The
 * switches draw no mismatch and kick both sides alike.
@@ -51,7 +51,7 @@ xdgo1 go1 sense_go vdrive 0 sg13g2_dlygate4sd3_1
 xdgo2 float go1 vdrive 0 sg13g2_dlygate4sd3_1
 
 * column select
-* While clk is low the select is held on, so the data lines take the split too. A late copy of the
+* While clk is low the select is held on, so the data lines follow the bitlines. A late copy of the
 * clock hands the select to control after control has raised it, and control releases it at saeb.
 xdlate1 late1 hold vdrive 0 sg13g2_buf_1
 xdlate2 late2 late1 vdrive 0 sg13g2_buf_1

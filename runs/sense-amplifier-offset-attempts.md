@@ -143,6 +143,32 @@ In the slice (read bench): energy 1.22 pJ at tt in the fast setting, of which th
 - A stop set by the second stage's decision came after the pulse had ended, because the second stage decides 330 ps after saeb. An NMOS precharge of di and dib kept the last decision, because the PMOS latch held the previous winner at vdd. Larger followers lifted the input gates at every corner together and put the input pair in triode at fs.
 - Not kept: it misses the offset, offset_second, window and energy rows, and its fast access at ss has 2 ps of margin.
 
+## Attempt 10: a capacitive level shift, reset while pre_n is low
+
+Each data line reaches its input gate through a 12u by 12u MIM capacitor (about 216 fF). While pre_n is low the gates are clamped to a bias node by an NMOS switch on the complement of pre_n and a PMOS switch on pre_n (2u/0.13u each), and a 1u PMOS on pre_n equalizes the data lines. The bias is a 0.15u/4u diode fed by a 0.15u/4u PMOS from vdd (about 1.3 uA), 0.61 to 0.68 V over the corners, with an 8u by 8u MIM capacitor. The clamps open about 70 ps after pre_n rises, ahead of the wordline. First stage: tail 2u/0.13u, input pair 5u/0.6u, NMOS latch 1.4u/0.7u, PMOS latch 4u/0.5u. Reset pair 2u/0.5u. Skew stages with 2.4 um long devices. The amplifier takes pre_n as one more port, which the core already has.
+
+The offset benches and sense_amp_block needed a change, because a split held on the lines during the reset never reaches the gates. The bench lines now sit at vdd while the clamps are on and move to the split a buffer after pre_n rises, and the sense timer starts from sense_go delayed by two kit delay cells, which also open the bench switches, so that the split settles through the column select before sae (0.985 of it at tt).
+
+| Figure | tt_1p20V_27C | fs_1p32V_105C | ss_1p08V_105C | sf_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|---|---|
+| gain_first | 51.5 | 52.9 | 102.6 | 71.8 | 34.8 |
+| decision_errors of 4 | 0 | 0 | 0 | 0 | 0 |
+| offset sigma, 8 samples | 3.61 mV | 4.10 mV | not run | not run | not run |
+| offset mean, 8 samples | 0.24 mV | -0.12 mV | not run | not run | not run |
+| systematic offset, no mismatch | 0.05 mV | 0.09 mV | not run | not run | not run |
+| offset_second sigma, 8 samples | not run | 0.96 mV | not run | not run | not run |
+| undecided window, widest of 8 samples | 0.048 mV | 0.049 mV | not run | not run | not run |
+| sense amplifier energy per decision | 347 fJ | 443 fJ | 291 fJ | 283 fJ | 416 fJ |
+
+In the slice (read bench): energy 0.964 pJ fast and 0.981 pJ robust at tt, of which the amplifier 0.218 pJ; fast access 2.920 ns at ss; highest bitline 35.7 mV above vdd at tt and 28.9 mV at ss; no errors.
+
+- A 5 mV threshold shift moved the offset by 5.4 mV for an input device and by 3.0 mV for an NMOS latch device at tt. With the gates at about 0.55 V at the sense, 1u/0.5u latch devices gave 6.4 mV and a sigma of 10 to 11 mV, because the latch gates start at vdd and its current outweighs the input pair's. Raising the bias by about 0.1 V and growing the latch to 1.4u/0.7u brought it down.
+- The input gates follow the data lines by 0.96 while the input pair is off, and by about 0.72 of the split at sae once it conducts, because the gate charge then divides with the line capacitance as it does without the capacitor.
+- With NMOS clamps alone, 4 to 7 mV of the last read stayed on the gates at ss_1p08V_105C, where the clamp has almost no overdrive. The capacitors also slow the data-line precharge, so a line differential of 2 to 5 mV was still decaying at the release. PMOS clamps and the equalizer cut the residue to 0.2 to 0.6 mV in the read at ss, which is still a history term.
+- The sae edge pulls the high data line down by about 73 mV at ss in the read, and the fall of sae lifts the lines by 13 to 48 mV after the column is released.
+- The gates drift by about 0.2 mV a nanosecond in common, and by about 0.03 mV a nanosecond between them, at ss and fs hot in the 25 ns read, where they float for 14 ns. The decision falls about 1 ns after the release, so the drift does not reach it.
+- The offset_second sigma of 0.96 mV at fs is larger than the second-stage sensitivities measured one device at a time (about 0.2 mV), and its cause was not traced.
+
 ## What attempts 4 to 9 show
 
 With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
