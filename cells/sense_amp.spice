@@ -1,15 +1,38 @@
-.subckt sense_amp sae saeb inp inn dout vdd vss mm_input=1 mm_load=1 mm_second=1
+.subckt sense_amp sae saeb pre_n inp inn dout vdd vss mm_input=1 mm_load=1 mm_second=1
+
+* input level shift
+* The input gates are reset to a bias about a threshold above ground while pre_n is low and float
+* during the access, so the split that forms on the data lines after the wordline rises reaches them
+* through the coupling capacitors. The top plates are the gates and the bottom plates the data lines,
+* so the bottom plate's parasitic loads the lines and not the input gates.
+xcouplep gatep inp cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
+xcouplen gaten inn cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
+xreleasen reset pre_n vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises
+xreleasep reset pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises
+xclampp gatep reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge
+xclampn gaten reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge
+* The NMOS clamps have little overdrive at ss_1p08V_105C, where 1u clamps left 4 to 7 mV of the last read on
+* the gates, so PMOS clamps on pre_n are placed beside them and both are 2u wide. Their channel charge
+* steps the gates in common by a few millivolts.
+xclamppp gatep pre_n bias vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ carries the reset where the NMOS clamp is nearly off
+xclamppn gaten pre_n bias vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ carries the reset where the NMOS clamp is nearly off
+* The coupling capacitors load the data-line precharge about eight times over, so the lines settled
+* slowly and their differential reached the clamped gates. The lines are equalized here as well.
+xequalize inp pre_n inn vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ clears the data-line differential within the precharge
+xbiasfeed bias vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_input} $ weak feed, about 1.3 uA while idle
+xbiasdiode bias bias vss vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_input} $ diode, puts the input gates about 0.15 V above an NMOS threshold at every corner, 0.61 to 0.68 V
+xbiascap bias vss cap_cmim w=8u l=8u $ holds the bias while the gates take their reset charge
 
 * first stage
-xtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ strong, holds the tail near ground so the input pair does not bridge di and dib
-xinp di inp tail vss sg13_lv_nmos w=1.5u l=2u mm_ok={mm_input} $ input pair, 3 um2 for the 3.5 mV share, long so that its triode load lets the latch gain
-xinn dib inn tail vss sg13_lv_nmos w=1.5u l=2u mm_ok={mm_input} $ input pair, 3 um2 for the 3.5 mV share, long so that its triode load lets the latch gain
+xtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ strong, holds the tail near ground
+xinp di gatep tail vss sg13_lv_nmos w=5u l=0.6u mm_ok={mm_input} $ input pair, saturated down to di near 0.1 V with its gate at the bias
+xinn dib gaten tail vss sg13_lv_nmos w=5u l=0.6u mm_ok={mm_input} $ input pair, saturated down to di near 0.1 V with its gate at the bias
 xprep di sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets di within the precharge phase
 xpren dib sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets dib within the precharge phase
 
 * load latch
-xlatchnp di dib tail vss sg13_lv_nmos w=1u l=1u mm_ok={mm_load} $ latch pair beside the input pair, weak so that its mismatch does not outweigh the input
-xlatchnn dib di tail vss sg13_lv_nmos w=1u l=1u mm_ok={mm_load} $ latch pair beside the input pair, weak so that its mismatch does not outweigh the input
+xlatchnp di dib tail vss sg13_lv_nmos w=1.4u l=0.7u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
+xlatchnn dib di tail vss sg13_lv_nmos w=1.4u l=0.7u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
 xlatchpp di dib vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
 xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
 
@@ -19,8 +42,8 @@ xsetp sp sn top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage l
 xsetn sn sp top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
 xholdp sp sn vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
 xholdn sn sp vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
-xresetp sp di vss vss sg13_lv_nmos w=1u l=0.25u mm_ok={mm_second} $ holds the output low in reset, 0.25 um2 since its gate compares di with dib
-xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.25u mm_ok={mm_second} $ holds the output low in reset, 0.25 um2 since its gate compares di with dib
+xresetp sp di vss vss sg13_lv_nmos w=2u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 1 um2 since its gate compares di with dib
+xresetn sn dib vss vss sg13_lv_nmos w=2u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 1 um2 since its gate compares di with dib
 
 * output buffers
 * sp and sn reach the latch through inverters, because a latch gate on sp and sn kicked its flip back
