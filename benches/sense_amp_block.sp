@@ -18,17 +18,17 @@ vinn sourcen 0 pwl(0 {vdd-0.055} {rise2-change} {vdd-0.055} {rise2-change+0.1n} 
 + {rise3-change} {vdd-0.045} {rise3-change+0.1n} {vdd-0.0505} {rise4-change} {vdd-0.0505} {rise4-change+0.1n} {vdd-0.0495})
 
 * the output latch holds a 0 before the first decision, so each of the four must move dout
-.ic v(xdut.xsa.q)=0 v(xdut.xsa.qb)={vdd}
+.ic v(xdut.xsa_q)=0 v(xdut.xsa_qb)={vdd}
 
 .tran 20p {stop}
 
 .control
-save v(vdd) v(sae) v(saeb) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.xsa.di) v(xdut.xsa.dib) i(vsense)
+save v(vdd) v(sae) v(saeb) v(dout) v(xdut.dl) v(xdut.dlb) v(xdut.xsa_di) v(xdut.xsa_dib) i(vsense)
 run
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]
 let split = v(xdut.dl)-v(xdut.dlb)
-let first = v(xdut.xsa.dib)-v(xdut.xsa.di)
+let first = v(xdut.xsa_dib)-v(xdut.xsa_di)
 let errors = 0
 let decision = 0
 let gain = 1e9
@@ -49,12 +49,12 @@ foreach expected 1 0 1 0
   let dout_edge = -1
   if $expected = 1
     meas tran dout_edge when v(dout)=$&half rise=1 td=$&start
-    meas tran high_at_saeb find v(xdut.xsa.dib) at=$&saeb_down
-    meas tran high_at_end find v(xdut.xsa.dib) at=$&sae_down
+    meas tran high_at_saeb find v(xdut.xsa_dib) at=$&saeb_down
+    meas tran high_at_end find v(xdut.xsa_dib) at=$&sae_down
   else
     meas tran dout_edge when v(dout)=$&half fall=1 td=$&start
-    meas tran high_at_saeb find v(xdut.xsa.di) at=$&saeb_down
-    meas tran high_at_end find v(xdut.xsa.di) at=$&sae_down
+    meas tran high_at_saeb find v(xdut.xsa_di) at=$&saeb_down
+    meas tran high_at_end find v(xdut.xsa_di) at=$&sae_down
   end
   let late = (dout_edge gt finish) | (dout_edge lt sae_up)
   let wrong = (dout_end gt half) ne $expected

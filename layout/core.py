@@ -9,7 +9,8 @@ import pya
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "metal3.pin": (30, 2), "metal3.text": (30, 25),
+    "metal3.pin": (30, 2), "metal3.text": (30, 25), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 
 # one slot a device, three slots a column
@@ -181,75 +182,132 @@ def risers():
 
 
 # sense amplifier, drawn below the columns about the same axis
-# Devices sit in pairs mirrored about the axis, with di, inp, sp, sp_n and q on the left and their complements
-# on the right. The ABBA rows of the first stage are symmetric in themselves instead, each net on both sides.
+# Devices sit in pairs mirrored about the axis, with inp, gatep, di, sp, sp_n and q on the left and their
+# complements on the right. The ABBA rows of the first stage are symmetric in themselves instead, each net on
+# both sides.
 GAP = 420
 SENSE_TAP_X = (CENTER - 10200, CENTER + 10200)
 SENSE_EDGE_NETS = ["vdd", "vss", "sae", "saeb"]
 SENSE_EDGE_X = {net: SENSE_TAP_X[0] - 600 - 420 * index for index, net in enumerate(SENSE_EDGE_NETS)}
-SENSE_PORTS = ["sae", "saeb", "inp", "inn", "dout", "vdd", "vss"]
+SENSE_PORTS = ["pre_n", "sae", "saeb", "inp", "inn", "dout", "vdd", "vss"]
+
+# riser offsets from the axis
+GATE_RISER = 2520
+FIRST_RISER = 2100
+RESET_RISER = 3360
+BIAS_X = CENTER + 7560
+
+# The sense amplifier's tracks are 0.63 um apart, where the 0.42 um pitch put 5 fF more on each of di and dib.
+# A pitch of 0.84 um took about 1.3 fF more off each and was not taken, since it makes every row taller.
+WIDE_TRACK = 630
+
+# coupling and bias capacitors
+COUPLING = "12u"
+BIAS_CAP = "8u"
+PLATE_MARGIN = 600
+ISLAND_HALF = 310
+TOP_PAD_HALF = 820
+PAD_HALF = 190
 
 
-def active_length(l):
-    return micron(l) + 680
+def active_length(l, w="1u"):
+    # the PCell widens the contacted ends of a device narrower than 0.3 um
+    return micron(l) + (740 if micron(w) < 300 else 680)
 
 
-def mirrored(pairs, centre=None):
-    """Devices outward from the axis, each pair (w, l, left device, right device), a device (gate, left, right)."""
+def mirrored(pairs, centre=None, left=None, right=None):
+    """Devices outward from the axis, each pair (w, l, left device, right device), a device (gate, left, right).
+
+    left and right are lone devices (w, l, device) past the outermost pair on their side."""
     devices = []
     edge = GAP // 2
     if centre:
-        w, l, (gate, left, right) = centre
-        devices.append((CENTER, w, gate, left, right, l))
-        edge = active_length(l) // 2 + GAP
+        w, l, (gate, left_net, right_net) = centre
+        devices.append((CENTER, w, gate, left_net, right_net, l))
+        edge = active_length(l, w) // 2 + GAP
     for w, l, left_device, right_device in pairs:
-        offset = edge + active_length(l) // 2
+        offset = edge + active_length(l, w) // 2
         devices.append((CENTER - offset, w, *left_device, l))
         devices.append((CENTER + offset, w, *right_device, l))
-        edge += active_length(l) + GAP
+        edge += active_length(l, w) + GAP
+    for sign, lone in ((-1, left), (1, right)):
+        if lone:
+            w, l, device = lone
+            devices.append((CENTER + sign * (edge + active_length(l, w) // 2), w, *device, l))
     return devices
 
 
 def matched_pair(w, l, drain, gate, source, dummy):
     """Common-centroid pair ABBA with a dummy at each end, B (drain[1], gate[1]) inside, each half w/2."""
+    # The drains of A and B face each other, so that each drain has the other beside it and the source or a
+    # dummy on its far side. With both drains on the same side, one faced the other device's source, and the
+    # tail coupled 0.4 fF more to dib than to di, which moved the offset by about 3 mV.
     half = f"{micron(w) / 2000:g}u"
     return [
         (half, l, (gate[1], drain[1], source), (gate[1], source, drain[1])),
-        (half, l, (gate[0], drain[0], source), (gate[0], source, drain[0])),
+        (half, l, (gate[0], source, drain[0]), (gate[0], drain[0], source)),
         (half, l, (dummy, dummy, dummy), (dummy, dummy, dummy)),
     ]
 
 
+def level_shift_rows():
+    """Data-line equalizer, gate clamps, reset inverter and bias of the input level shift."""
+    # The lone devices at the ends turn their supply pins inward, so that only supplies sit beside the clamps.
+    shift_p = dict(name="shift_p", kind="pmos", devices=mirrored(
+        [("2u", "0.13u", ("pre_n", "gatep", "bias"), ("pre_n", "bias", "gaten"))],
+        centre=("1u", "0.13u", ("pre_n", "inp", "inn")),
+        left=("1u", "0.13u", ("pre_n", "reset", "vdd")),
+        right=("0.15u", "4u", ("vss", "vdd", "bias"))),
+        sd_tracks=[["vdd"], ["bias"], ["reset"], ["inp", "inn"], ["gatep", "gaten"]],
+        gate_tracks=[["pre_n"], ["vss"]])
+
+    shift_n = dict(name="shift_n", kind="nmos", devices=mirrored(
+        [("2u", "0.13u", ("reset", "gatep", "bias"), ("reset", "bias", "gaten"))],
+        centre=("0.5u", "0.13u", ("pre_n", "reset", "vss")),
+        right=("0.15u", "4u", ("bias", "vss", "bias"))),
+        sd_tracks=[["vss"], ["bias"], ["reset"], ["gatep", "gaten"]],
+        gate_tracks=[["reset"], ["pre_n"], ["bias"]])
+
+    return [shift_p, shift_n]
+
+
 def first_stage_rows():
     """Input pair, load latch pairs, precharge and tail of the first stage."""
-    # ABBA leaves the outer device's nets on longer tracks, so the di and dib tracks are drawn to the same
-    # length. Their order in each row was chosen from the extracted capacitance, which it moves by up to 4 fF.
-    balanced = {"sd": [("di", "dib")], "gate": [("di", "dib")]}
+    # In the input row ABBA puts di and gatep on the outer devices, so the tracks of dib and gaten are drawn to the
+    # same length as theirs. In the latch rows each net is the outer one in one channel and the inner one in the
+    # other, which balances them without longer tracks.
+    # The order of di and dib in each channel was chosen from the extracted netlist. Of two orders of the latch_p
+    # tracks that both balance di and dib within 0.5 fF, this one gave -0.2 mV of offset without mismatch and the
+    # other 1.6 mV.
+    balanced = {"sd": [("di", "dib")], "gate": [("gatep", "gaten")]}
 
-    latch_p = dict(name="latch_p", kind="pmos", devices=mirrored(
-        matched_pair("4u", "0.5u", ("di", "dib"), ("dib", "di"), "vdd", "vdd")
-        + [("1u", "0.13u", ("sae", "di", "vdd"), ("sae", "vdd", "dib"))]),
-        sd_tracks=[["dib"], ["vdd"], ["di"]], gate_tracks=[["dib"], ["di"], ["sae"], ["vdd"]], balanced=balanced)
+    input_pair = dict(name="input", kind="nmos", devices=mirrored(
+        matched_pair("5u", "0.6u", ("di", "dib"), ("gatep", "gaten"), "tail", "vss")),
+        sd_tracks=[["vss"], ["tail"], ["dib"], ["di"]], gate_tracks=[["gatep"], ["gaten"], ["vss"]],
+        balanced=balanced, pitch=WIDE_TRACK)
 
     # The tail is split in two halves at the ends, so that it loads di and dib alike.
     latch_n = dict(name="latch_n", kind="nmos", devices=mirrored(
-        matched_pair("1u", "1u", ("di", "dib"), ("dib", "di"), "tail", "vss")
+        matched_pair("1.4u", "0.7u", ("di", "dib"), ("dib", "di"), "tail", "vss")
         + [("1u", "0.13u", ("sae", "vss", "tail"), ("sae", "tail", "vss"))]),
-        sd_tracks=[["vss"], ["dib"], ["di"], ["tail"]], gate_tracks=[["di"], ["dib"], ["sae"], ["vss"]],
-        balanced=balanced)
+        sd_tracks=[["vss"], ["tail"], ["di"], ["dib"]], gate_tracks=[["dib"], ["di"], ["vss"], ["sae"]],
+        pitch=WIDE_TRACK)
 
-    input_pair = dict(name="input", kind="nmos", devices=mirrored(
-        matched_pair("1.5u", "2u", ("di", "dib"), ("inp", "inn"), "tail", "vss")),
-        sd_tracks=[["vss"], ["di"], ["dib"], ["tail"]], gate_tracks=[["inp"], ["inn"], ["vss"]], balanced=balanced)
+    # The precharge devices sit inside the matched pair, so that the di and dib tracks end at its outer devices.
+    latch_p = dict(name="latch_p", kind="pmos", devices=mirrored(
+        [("1u", "0.13u", ("sae", "di", "vdd"), ("sae", "vdd", "dib"))]
+        + matched_pair("4u", "0.5u", ("di", "dib"), ("dib", "di"), "vdd", "vdd")),
+        sd_tracks=[["vdd"], ["dib"], ["di"]], gate_tracks=[["dib"], ["di"], ["vdd"], ["sae"]],
+        pitch=WIDE_TRACK)
 
-    return [latch_p, latch_n, input_pair]
+    return [input_pair, latch_n, latch_p]
 
 
 def second_stage_rows():
     """Reset devices, hold latch, set latch and the saeb tail."""
     second_n = dict(name="second_n", kind="nmos", devices=mirrored([
         ("1u", "0.5u", ("sn", "sp", "vss"), ("sp", "vss", "sn")),
-        ("1u", "0.25u", ("di", "vss", "sp"), ("dib", "sn", "vss")),
+        ("2u", "0.5u", ("di", "vss", "sp"), ("dib", "sn", "vss")),
     ]), sd_tracks=[["vss"], ["sp", "sn"]], gate_tracks=[["di", "dib"], ["sn"], ["sp"]])
 
     second_p = dict(name="second_p", kind="pmos", devices=mirrored([
@@ -285,41 +343,106 @@ def sense_risers():
     joints = []
 
     # mirrored pairs, left net first, offset from the axis
-    first = [("latch_p", "sd"), ("latch_p", "gate"), ("latch_n", "sd"), ("latch_n", "gate"), ("input", "sd"),
+    gates = [("shift_p", "sd"), ("shift_n", "sd"), ("input", "gate")]
+    first = [("input", "sd"), ("latch_n", "sd"), ("latch_n", "gate"), ("latch_p", "sd"), ("latch_p", "gate"),
              ("second_n", "gate")]
     second = [("second_n", "sd"), ("second_n", "gate"), ("second_p", "sd"), ("second_p", "gate"),
               ("output_p", "gate"), ("output_n", "gate")]
     output = [("output_p", "sd"), ("output_n", "sd"), ("output_p", "gate"), ("output_n", "gate")]
-    for left, right, offset, stops, to_top in (("inp", "inn", DATA_RISER, [("input", "gate")], True),
-                                                ("di", "dib", 2100, first, False),
+    for left, right, offset, stops, to_top in (("inp", "inn", DATA_RISER, [("shift_p", "sd")], True),
+                                                ("gatep", "gaten", GATE_RISER, gates, False),
+                                                ("di", "dib", FIRST_RISER, first, False),
                                                 ("sp", "sn", 2940, second, False),
-                                                ("sp_n", "sn_n", 3360, output, False),
+                                                ("sp_n", "sn_n", 3780, output, False),
                                                 ("q", "qb", 1680, output, False)):
         joints.append((left, CENTER - offset, stops, to_top, False))
         joints.append((right, CENTER + offset, stops, to_top, False))
 
-    joints.append(("tail", CENTER, [("latch_n", "sd"), ("input", "sd")], False, False))
+    # reset and bias each rise on both sides of the axis, so that their tracks pass under gatep and gaten alike.
+    # With one reset riser beside gatep, the fall of reset at the release reached gatep alone through 1 fF.
+    shift = [("shift_p", "sd"), ("shift_n", "sd"), ("shift_n", "gate")]
+    joints.append(("bias", BIAS_X, shift, False, False))
+    joints.append(("bias", 2 * CENTER - BIAS_X, shift, False, False))
+    joints.append(("reset", CENTER - RESET_RISER, shift, False, False))
+    joints.append(("reset", CENTER + RESET_RISER, shift, False, False))
+
+    # pre_n comes down the axis from the write driver's pre_n track, which is shorter than the way round the left
+    # edge and keeps it as far from gatep as from gaten.
+    joints.append(("pre_n", CENTER, [("shift_p", "gate"), ("shift_n", "gate")], True, False))
+    joints.append(("tail", CENTER, [("input", "sd"), ("latch_n", "sd")], False, False))
     joints.append(("dout", CENTER + 420, [("output_p", "sd"), ("output_n", "sd")], False, True))
 
     edge = SENSE_EDGE_X
-    joints.append(("vdd", edge["vdd"], [("latch_p", "sd"), ("latch_p", "gate"), ("second_p", "sd"),
-                                        ("output_p", "sd")], False, False))
-    joints.append(("vss", edge["vss"], [("latch_n", "sd"), ("latch_n", "gate"), ("input", "sd"),
-                                        ("input", "gate"), ("second_n", "sd"), ("output_n", "sd")], True, False))
-    joints.append(("sae", edge["sae"], [("latch_p", "gate"), ("latch_n", "gate")], False, False))
+    joints.append(("vdd", edge["vdd"], [("shift_p", "sd"), ("latch_p", "sd"), ("latch_p", "gate"),
+                                        ("second_p", "sd"), ("output_p", "sd")], False, False))
+    joints.append(("vss", edge["vss"], [("shift_p", "gate"), ("shift_n", "sd"), ("input", "sd"), ("input", "gate"),
+                                        ("latch_n", "sd"), ("latch_n", "gate"), ("second_n", "sd"),
+                                        ("output_n", "sd")], True, False))
+    joints.append(("sae", edge["sae"], [("latch_n", "gate"), ("latch_p", "gate")], False, False))
     joints.append(("saeb", edge["saeb"], [("second_p", "gate")], False, False))
     return joints
 
 
 def draw_sense_amp(layout, name="sense_amp", ports=()):
-    rows = first_stage_rows() + second_stage_rows() + output_rows()
+    rows = level_shift_rows() + first_stage_rows() + second_stage_rows() + output_rows()
 
     # The row's pSD reaches as far as the PCells' own, 0.3 um past the channel, because the 0.42 um gaps
     # between devices would otherwise leave notches in it under 0.31 um (pSD.b).
     for row in rows:
         row["implant_margin"] = 300
-    return draw_rows(layout, name, rows, sense_risers(), ports, SENSE_TAP_X,
-                     [["latch_p"], ["second_p", "output_p"]])
+        row.setdefault("pitch", WIDE_TRACK)
+
+        # The source and drain tracks start 0.42 um above the devices instead of 0.6 um, to shorten the stubs.
+        row["margin"] = 420
+    drawing = draw_rows(layout, name, rows, sense_risers(), ports, SENSE_TAP_X,
+                        [["shift_p"], ["latch_p"], ["second_p", "output_p"]])
+    draw_capacitors(drawing)
+    return drawing
+
+
+def draw_capacitors(drawing):
+    """The coupling capacitors over the level shift and the first stage, the bias capacitor below them on the right."""
+    top = drawing.top
+    coupling = micron(COUPLING)
+    island_y = top - 400
+    plate_top = island_y - ISLAND_HALF - PLATE_MARGIN
+    mim_y = plate_top - PLATE_MARGIN - coupling
+
+    # coupling pair, top plates on the gates
+    for sign, gate, line in ((-1, "gatep", "inp"), (1, "gaten", "inn")):
+        mim_x = CENTER - 400 - PLATE_MARGIN - coupling if sign < 0 else CENTER + 400 + PLATE_MARGIN
+        drawing.pcell("cmim", mim_x, mim_y, w=COUPLING, l=COUPLING)
+
+        gate_x = drawing.extend_riser(gate, island_y)
+        drawing.top_plate_contact(gate_x, island_y, mim_y + coupling - 330)
+
+        line_y = plate_top - 400
+        line_x = drawing.extend_riser(line, line_y)
+        drawing.bottom_plate_contact(line_x, line_y)
+
+    # bias capacitor
+    # Its island sits 1.6 um below the coupling plates, so that its TopMetal1 pad keeps 1.64 um from theirs (TM1.b).
+    bias = micron(BIAS_CAP)
+    bias_island_y = mim_y - PLATE_MARGIN - 1600
+    bias_plate_top = bias_island_y - ISLAND_HALF - PLATE_MARGIN
+    bias_mim_y = bias_plate_top - PLATE_MARGIN - bias
+    drawing.pcell("cmim", BIAS_X - bias // 2, bias_mim_y, w=BIAS_CAP, l=BIAS_CAP)
+    drawing.extend_riser("bias", bias_island_y)
+    drawing.top_plate_contact(BIAS_X, bias_island_y, bias_mim_y + bias - 220)
+
+    # bottom plate to the ground track of an NMOS row below it, beside the row's right tap
+    plate_bottom = bias_mim_y - PLATE_MARGIN
+    for row in drawing.rows.values():
+        track_y = row["sd_y"][track_index(row["sd_tracks"], "vss")] if row["kind"] == "nmos" else None
+        if track_y is not None and plate_bottom + 400 < track_y < bias_plate_top - 400:
+            break
+    else:
+        raise ValueError("no ground track under the bias capacitor")
+    ground_x = SENSE_TAP_X[1] + 420
+    drawing.box("metal2", SENSE_TAP_X[1], track_y - 100, ground_x + VIA_HALF, track_y + 100)
+    drawing.via2(ground_x, track_y)
+    drawing.box("metal3", ground_x - 100, track_y - 360, ground_x + 100, track_y + 360)
+    drawing.bottom_plate_contact(ground_x, track_y)
 
 
 PORTS = ["pre_n", "col0", "col1", "col_en", "wen", "din",
@@ -345,7 +468,7 @@ class Drawing:
         return self.devices[key]
 
     def transistor(self, kind, gate_x, y, w, l="0.13u"):
-        """Place a single-finger device by its gate centre and return its pins and active extent."""
+        """Place a single-finger device by its gate centre and return its pins, active extent and gate bottom."""
         key = (kind, w, l)
         if key not in self.devices:
             device = self.layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": "1"})
@@ -353,11 +476,11 @@ class Drawing:
             strips = sorted({(shape.box.left + shape.box.right) // 2
                              for shape in device.shapes(self.layers["metal1"]).each()})
             active = device.bbox_per_layer(self.layers["activ"])
-            self.devices[key] = (device, (gate.left + gate.right) // 2, strips[0], strips[-1], active)
-        device, centre, left, right, active = self.devices[key]
+            self.devices[key] = (device, (gate.left + gate.right) // 2, strips[0], strips[-1], active, gate.bottom)
+        device, centre, left, right, active, gate_bottom = self.devices[key]
         origin = gate_x - centre
         self.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(origin, y)))
-        return origin + left, origin + right, origin + active.left, origin + active.right
+        return origin + left, origin + right, origin + active.left, origin + active.right, y + gate_bottom
 
     def via1(self, x, y):
         self.box("via1", x - 95, y - 95, x + 95, y + 95)
@@ -365,6 +488,26 @@ class Drawing:
 
     def via2(self, x, y):
         self.box("via2", x - 95, y - 95, x + 95, y + 95)
+
+    def extend_riser(self, net, y):
+        """Stretch the net's first riser to hold a via at y, and return its x."""
+        x, y0, y1 = self.risers[net][0]
+        y0, y1 = min(y0, y - VIA_HALF), max(y1, y + VIA_HALF)
+        self.box("metal3", x - 100, y0, x + 100, y1)
+        self.risers[net][0] = (x, y0, y1)
+        return x
+
+    def bottom_plate_contact(self, x, y):
+        self.box("via3", x - 95, y - 95, x + 95, y + 95)
+        self.box("metal4", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+        self.box("via4", x - 95, y - 95, x + 95, y + 95)
+
+    def top_plate_contact(self, x, y, plate_y):
+        """Metal3 up to a Metal5 island beside the plate, and TopMetal1 from there to the top plate below."""
+        self.bottom_plate_contact(x, y)
+        self.box("metal5", x - ISLAND_HALF, y - ISLAND_HALF, x + ISLAND_HALF, y + ISLAND_HALF)
+        self.box("topvia1", x - 210, y - 210, x + 210, y + 210)
+        self.box("topmetal1", x - TOP_PAD_HALF, plate_y - 200, x + TOP_PAD_HALF, y + TOP_PAD_HALF)
 
     def gate_contact(self, x, y):
         # poly pad and contact below the device, kept 0.18 um of Metal1 away from its source and drain
@@ -394,11 +537,12 @@ def draw_rows(layout, name, rows, joints, ports, tap_x, well_groups):
     # vertical plan, from the top edge down
     y = 0
     for row in rows:
-        row["sd_y"] = [y - 600 - TRACK * index for index in range(len(row["sd_tracks"]))]
+        pitch = row.get("pitch", TRACK)
+        row["sd_y"] = [y - 600 - pitch * index for index in range(len(row["sd_tracks"]))]
         height = max(max(micron(device[1]) for device in row["devices"]), 1000)
         row["height"] = height
-        row["y"] = row["sd_y"][-1] - 600 - height
-        row["gate_y"] = [row["y"] - 800 - TRACK * index for index in range(len(row["gate_tracks"]))]
+        row["y"] = row["sd_y"][-1] - row.get("margin", 600) - height
+        row["gate_y"] = [row["y"] - 800 - pitch * index for index in range(len(row["gate_tracks"]))]
         y = row["gate_y"][-1] - 500
     top, bottom = 300, y - 300
     by_name = {row["name"]: row for row in rows}
@@ -413,7 +557,8 @@ def draw_rows(layout, name, rows, joints, ports, tap_x, well_groups):
         y0 = row["y"]
         row["active"] = []
         for x, w, gate, left, right, *length in row["devices"]:
-            left_x, right_x, active_left, active_right = drawing.transistor(row["kind"], x, y0, w, *length)
+            left_x, right_x, active_left, active_right, gate_bottom = drawing.transistor(row["kind"], x, y0, w,
+                                                                                         *length)
             row["active"] += [active_left, active_right]
             for pin_x, net in ((left_x, left), (right_x, right)):
                 track_y = row["sd_y"][track_index(row["sd_tracks"], net)]
@@ -422,6 +567,10 @@ def draw_rows(layout, name, rows, joints, ports, tap_x, well_groups):
                 attach(row, "sd", net, pin_x)
             track_y = row["gate_y"][track_index(row["gate_tracks"], gate)]
             drawing.gate_contact(x, y0)
+            if gate_bottom > y0 - 160 and micron(length[0] if length else "0.13u") > 300:
+                # The PCell of a narrow device ends its gate 0.1 um below the widened ends, short of the pad, and
+                # under a long gate the gap left a GatPoly notch (Gat.b), so the pad is drawn up to the gate.
+                drawing.box("gatpoly", x - 150, y0 - 160, x + 150, gate_bottom + 10)
             drawing.box("metal1", x - 80, y0 - 300, x + 80, track_y)
             drawing.via1(x, track_y)
             attach(row, "gate", gate, x)
@@ -500,6 +649,7 @@ def draw_rows(layout, name, rows, joints, ports, tap_x, well_groups):
                         max(row["active"]) + 180, row["y"] + row["height"] + margin)
 
     drawing.top, drawing.bottom = top, bottom
+    drawing.rows = by_name
     return drawing
 
 
@@ -543,6 +693,13 @@ def draw_core(layout):
     drawing.box("metal3", column_x - 100, jog_y - 100, column_x + 100, column_bottom)
     drawing.box("metal3", sense_x - 100, jog_y - 100, column_x + 100, jog_y + 100)
     drawing.box("metal3", sense_x - 100, sense_top + shift, sense_x + 100, jog_y + 100)
+
+    # pre_n, from the write driver's pre_n track down the axis
+    write_p = columns.rows["write_p"]
+    track_y = write_p["gate_y"][track_index(write_p["gate_tracks"], "pre_n")]
+    x, _, top = sense.risers["pre_n"][0]
+    drawing.via2(x, track_y)
+    drawing.box("metal3", x - 100, top + shift, x + 100, track_y + VIA_HALF)
 
     # port labels of core, on the risers below them
     labels = [(net, columns, net) for net in PORTS if net not in ("dl", "dlb")]

@@ -15,7 +15,9 @@ view.zoom_fit()
 
 # Only the drawn layers that carry the design are shown, so that the marker layers of the PCells
 # do not hide the wiring.
-shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (30, 25)}
+# The MIM layer alone stands for the capacitors, since their plates on Metal5 and TopMetal1 would cover the
+# first stage beneath them.
+shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (30, 25), (36, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
     properties = layer.current()
