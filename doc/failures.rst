@@ -263,3 +263,66 @@ Benches lost the core after the split
    instantiated core_wired. signoff writes the deck's subcircuits only
    from the cells that its configuration names. core_wired is now a cell of
    signoff/howlatch.toml, and the offset and hold benches list it.
+
+Weaker follower sinks lifted the input gates
+   Halving the sink current, with longer sinks or with longer followers as
+   well, left the input gates at 0.63 to 0.73 V at saeb at tt_1p20V_27C,
+   because the gates fall from their idle level a threshold below the data
+   lines only as fast as the sinks pull them. The input pair then drew
+   more current, the first stage's common mode fell to about 0.27 V, and
+   the gain fell to 21 at tt and to 3 at fs_1p32V_105C. The follower
+   current was kept, and the switches below the sinks were narrowed
+   instead.
+
+Current-limited tail starved the load latch
+   A 1u by 0.5u device in place of the tail stop switch cut the first
+   stage's energy from 232 to 114 fJ a decision in sense_amp_block, but
+   the common mode of di stayed near 0.54 V at saeb and the gain fell to
+   10. The latch pair shares the tail, so a limited tail slows the
+   regeneration as much as it saves current. The strong split tail was
+   kept.
+
+Bypass capacitor on the sink bias raised the follower current
+   A gate capacitor on the sink bias node stopped the node from drooping
+   when the sinks switch on, so the sinks drew their full current for the
+   whole read, the follower energy rose from 156 to 262 fJ and the gain
+   fell to 41 at tt. The droop had been part of the bias point. No
+   capacitor was added.
+
+Follower drain switch moved the split
+   A PMOS switch on the follower drains, opened by the stop so that the
+   input gates stay low between reads, changed a 10 mV split at sae to
+   14 mV in sense_amp_block and left the gates at 0.73 V. The channel
+   charge of the followers moved with their drains onto the floating data
+   lines, unequally for the two sides. The switch was not kept.
+
+Narrower input pair lost the gain at sf_1p08V_m40C
+   An input pair of 3u by 0.6u saved 40 fJ a decision and met the gain row
+   at tt, fs and ff, but gave 29.0 at sf_1p08V_m40C, where the slow NMOS
+   pair has the least current. A width of 4u, with sinks of 3u by 1.5u
+   for the gain at ff_1p32V_m40C, gives 31.4 there.
+
+Offset benches reset the split away
+   With the capacitive input, the offset benches and sense_amp_block held
+   the split on the lines while clk was low, so the gate clamps, which are
+   on while pre_n is low, cleared it and the gates saw none of it. With
+   the lines moved only after the release, 0.58 to 0.75 of the split
+   reached them by sae through the 1u column pass. The bench lines now
+   move to the split a buffer after pre_n rises, and the sense timer
+   starts from sense_go delayed by two kit delay cells, so that the split
+   settles before sae, as it does in the slice once the wordline rises.
+
+Load latch outweighed the capacitive input
+   With the input gates reset to about 0.55 V, a 1u by 0.5u NMOS latch
+   pair moved the offset by 1.3 mV for each millivolt of its own threshold
+   shift, and the sigma was 10 to 11 mV over eight samples, because the
+   latch gates start at vdd and its current outweighs the input pair's
+   at the start. The bias was raised by about 0.1 V and the latch grown to
+   1.4u by 0.7u, which gave 3.6 mV at tt and 4.1 mV at fs_1p32V_105C.
+
+Last read left on the floating gates at ss
+   4 to 7 mV of the previous read stayed on the input gates at
+   ss_1p08V_105C, because the NMOS clamps had about 0.46 V of gate drive
+   there and the coupling capacitors slowed the data-line precharge about
+   eightfold. PMOS clamps on pre_n beside the NMOS ones and an equalizer
+   of the data lines in the amplifier cut the residue to 0.2 to 0.6 mV.

@@ -143,7 +143,29 @@ In the slice (read bench): energy 1.22 pJ at tt in the fast setting, of which th
 - A stop set by the second stage's decision came after the pulse had ended, because the second stage decides 330 ps after saeb. An NMOS precharge of di and dib kept the last decision, because the PMOS latch held the previous winner at vdd. Larger followers lifted the input gates at every corner together and put the input pair in triode at fs.
 - Not kept: it misses the offset, offset_second, window and energy rows, and its fast access at ss has 2 ps of margin.
 
-## Attempt 10: a capacitive level shift, reset while pre_n is low
+## Attempt 10: attempt 9 with a decision stop and a lighter level shift
+
+The stop latch of attempt 9 is also set by two 0.5u/0.13u PMOS devices from di to dib and from dib to di, which pull a node high once the two first-stage outputs are a PMOS threshold apart, so a large split ends the first-stage and follower currents before saeb. The sink switches and the input-gate equalizer are 1u wide instead of 2u, the sinks are 3u/1.5u instead of 4u/2u, and the input pair is 4u/0.6u instead of 5u/0.6u. The rest is as in attempt 9. The figures come from this worktree's schematic, with `signoff sim signoff/howlatch.toml` and the bench named.
+
+| Figure | tt_1p20V_27C | fs_1p32V_105C | ss_1p08V_105C | sf_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|---|---|
+| gain_first | 50.5 | 56.4 | 73.1 | 31.3 | 34.4 |
+| decision_errors of 4 | 0 | 0 | 0 | 0 | 0 |
+| offset sigma, 8 samples | 9.19 mV | 9.28 mV | not run | not run | not run |
+| offset mean, 8 samples | 0.53 mV | 1.09 mV | not run | not run | not run |
+| offset_second sigma, 8 samples | not run | 1.07 mV | not run | not run | not run |
+| undecided window, widest of 8 samples | 0.047 mV | 0.063 mV | not run | not run | not run |
+| systematic offset and window, no mismatch | 0.047 mV, 0.031 mV | 0.125 mV, 0.0625 mV | not run | not run | not run |
+| sense amplifier energy per decision | 519 fJ | 741 fJ | 400 fJ | 329 fJ | 693 fJ |
+
+In the slice (read bench): energy 1.142 pJ at tt in the fast setting and 1.168 pJ in the robust setting, of which the amplifier 0.389 pJ and 0.391 pJ; fast access 2.9977 ns at ss; highest bitline 36.8 mV above vdd at tt; no errors at tt or ss.
+
+- In a read at tt the amplifier's 0.39 pJ goes to the first stage (0.12 pJ, of which the precharge of di and dib about 0.05 pJ), the followers (0.09 pJ), the stop latch and its tail stop gate (0.05 pJ), the sink bias (0.04 pJ, mostly the gate charge of the sinks drawn through the diode when their switches close), the second stage (0.035 pJ), the follower enable (0.03 pJ) and the output latch (0.025 pJ). Attempt 9 spent 0.47 pJ on the same items.
+- The decision stop saved about 0.03 pJ in the read, where the split at sae is about 250 mV. In sense_amp_block even the 10 mV decisions complete only near saeb, so it changes little there.
+- Without mismatch the undecided window at fs_1p32V_105C is 0.75 mV for attempt 9 and for attempt 9 with the decision stop, and 0.125 mV once the input pair is 3u wide. Its cause was not traced further.
+- Not kept: it misses the energy rows by 0.14 and 0.17 pJ, the offset row and, narrowly, the offset_second row, and its fast access at ss has 2 ps of margin.
+
+## Attempt 11: a capacitive level shift, reset while pre_n is low
 
 Each data line reaches its input gate through a 12u by 12u MIM capacitor (about 216 fF). While pre_n is low the gates are clamped to a bias node by an NMOS switch on the complement of pre_n and a PMOS switch on pre_n (2u/0.13u each), and a 1u PMOS on pre_n equalizes the data lines. The bias is a 0.15u/4u diode fed by a 0.15u/4u PMOS from vdd (about 1.3 uA), 0.61 to 0.68 V over the corners, with an 8u by 8u MIM capacitor. The clamps open about 70 ps after pre_n rises, ahead of the wordline. First stage: tail 2u/0.13u, input pair 5u/0.6u, NMOS latch 1.4u/0.7u, PMOS latch 4u/0.5u. Reset pair 2u/0.5u. Skew stages with 2.4 um long devices. The amplifier takes pre_n as one more port, which the core already has.
 
