@@ -1,0 +1,36 @@
+howlatch sense amplifier input bias, start-up from power-up
+.include ../cells/howlatch.spice
+
+* The supply rises from 0 in 100 ns with the slice idle, clk low and en low, and the bias of the
+* amplifier's input reset must reach its level without help from any access.
+.option reltol=1e-3 rshunt=1e10
+
+vdd vdd 0 pwl(0 0 10n 0 110n {vdd})
+xdclk clk low vdd 0 sg13g2_buf_2
+xden en low vdd 0 sg13g2_buf_2
+xdwe we low vdd 0 sg13g2_buf_2
+xdrow0 row0 low vdd 0 sg13g2_buf_2
+xdrow1 row1 low vdd 0 sg13g2_buf_2
+xdrow2 row2 low vdd 0 sg13g2_buf_2
+xdrow3 row3 low vdd 0 sg13g2_buf_2
+xdcol0 col0 low vdd 0 sg13g2_buf_2
+xdcol1 col1 low vdd 0 sg13g2_buf_2
+xddin din low vdd 0 sg13g2_buf_2
+xdrobust robust low vdd 0 sg13g2_buf_2
+xlow low vdd 0 sg13g2_tielo
+xtop clk en we row0 row1 row2 row3 col0 col1 din robust dout vdd 0 howlatch
+xcdout dout 0 cparasitic c=5f
+
+.tran 1n 3u
+
+.control
+run
+meas tran bias_final find v(xtop.xslice.xcore.xsa.bias) at=3u
+let ready_level = 0.95 * bias_final
+meas tran bias_ready when v(xtop.xslice.xcore.xsa.bias)=$&ready_level rise=1
+* counted from the start of the supply ramp at 10 ns
+let bias_ready_ns = (bias_ready - 10e-9) * 1e9
+let bias_mv = bias_final * 1e3
+print bias_ready_ns bias_mv
+.endc
+.end
