@@ -21,15 +21,15 @@ xlow low vdd 0 sg13g2_tielo
 xtop clk en we row0 row1 row2 row3 col0 col1 din robust dout vdd 0 howlatch
 xcdout dout 0 cparasitic c=5f
 
-.tran 1n 3u
+.tran 0.2n 3u
 
 .control
 run
 meas tran bias_final find v(xtop.xslice.xcore.xsa.bias) at=3u
-let ready_level = 0.95 * bias_final
-meas tran bias_ready when v(xtop.xslice.xcore.xsa.bias)=$&ready_level rise=1
-* counted from the start of the supply ramp at 10 ns
-let bias_ready_ns = (bias_ready - 10e-9) * 1e9
+* settled once it stays within 10 mV of its final level, counted from the start of the supply ramp
+let bias_error = abs(v(xtop.xslice.xcore.xsa.bias) - bias_final)
+meas tran bias_settled when bias_error=0.01 cross=last
+let bias_ready_ns = (bias_settled - 10e-9) * 1e9
 let bias_mv = bias_final * 1e3
 print bias_ready_ns bias_mv
 .endc

@@ -19,8 +19,26 @@ xcapture q qn low dout high vdrive 0 sg13g2_dfrbp_1
 .control
 set wr_singlescale
 set wr_vecnames
-save dout
+save dout xtop.xslice.pre_n xtop.xslice.xcore.xsa.reset xtop.xslice.xcore.xsa.gatep xtop.xslice.xcore.xsa.gaten
 run
 wrdata dout.txt v(dout)
+
+* gate residue
+* The amplifier's input gates float from the end of the precharge, so any difference between them as
+* pre_n starts to rise is left over from the access before. All 96 cycles are accesses, and each write
+* swings a data line, and its gate, below ground.
+let gate_difference = v(xtop.xslice.xcore.xsa.gatep) - v(xtop.xslice.xcore.xsa.gaten)
+let start_level = 0.05 * v(xtop.xslice.xcore.xsa.reset)[0]
+let gate_residue_mv = 0
+let cycle = 1
+while cycle le 96
+  meas tran release when v(xtop.xslice.pre_n)=$&start_level rise=$&cycle
+  meas tran residue find gate_difference at=$&release
+  if abs(residue) * 1e3 gt gate_residue_mv
+    let gate_residue_mv = abs(residue) * 1e3
+  end
+  let cycle = cycle + 1
+end
+print gate_residue_mv
 .endc
 .end

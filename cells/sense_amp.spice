@@ -16,11 +16,21 @@ xclampn gaten reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settle
 * steps the gates in common by a few millivolts.
 xclamppp gatep pre_n bias vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ carries the reset where the NMOS clamp is nearly off
 xclamppn gaten pre_n bias vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ carries the reset where the NMOS clamp is nearly off
+* A write swings one data line to ground, which drives its gate below vss, and the clamps alone left
+* about 10 mV between the gates at the release of the next read at ss_1p08V_105C. The gates are shorted
+* together while pre_n is low, so no differential of the last access reaches the next one. Near 0.6 V
+* the PMOS has the larger gate drive, so it carries the equalizing, and 2u devices still left 3 mV.
+xgateequalp gatep pre_n gaten vdd sg13_lv_pmos w=8u l=0.13u mm_ok={mm_input} $ leaves 0.2 mV of a write at ss_1p08V_105C
+xgateequaln gatep reset gaten vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ helps where the NMOS has the gate drive, as at ff_1p32V_m40C
 * The coupling capacitors load the data-line precharge about eight times over, so the lines settled
 * slowly and their differential reached the clamped gates. The lines are equalized here as well.
 xequalize inp pre_n inn vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ clears the data-line differential within the precharge
-xbiasfeed bias vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_input} $ weak feed, about 1.3 uA while idle
-xbiasdiode bias bias vss vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_input} $ diode, puts the input gates about 0.15 V above an NMOS threshold at every corner, 0.61 to 0.68 V
+* The feed and the diode run only while pre_n is low, when the clamps take their charge from the bias,
+* and the capacitor holds the level through the access. A feed that ran all the time made the read
+* energy grow with the clock period, past 1.0 pJ at 50 ns.
+xbiasfeed bias pre_n vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_input} $ weak feed, about 1.3 uA during the precharge
+xbiasdiode bias bias diode_source vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_input} $ diode, puts the input gates about 0.15 V above an NMOS threshold, 0.62 to 0.68 V at the five corners and 0.54 V at ff_1p08V_105C
+xbiasswitch diode_source reset vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_input} $ opens the diode during the access, about 10 mV of drop
 xbiascap bias vss cap_cmim w=8u l=8u $ holds the bias while the gates take their reset charge
 
 * first stage
