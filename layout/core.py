@@ -186,7 +186,7 @@ def risers():
 # complements on the right. The ABBA rows of the first stage are symmetric in themselves instead, each net on
 # both sides.
 GAP = 420
-SENSE_TAP_X = (CENTER - 10200, CENTER + 10200)
+SENSE_TAP_X = (CENTER - 10800, CENTER + 10800)
 SENSE_EDGE_NETS = ["vdd", "vss", "sae", "saeb"]
 SENSE_EDGE_X = {net: SENSE_TAP_X[0] - 600 - 420 * index for index, net in enumerate(SENSE_EDGE_NETS)}
 SENSE_PORTS = ["pre_n", "sae", "saeb", "inp", "inn", "dout", "vdd", "vss"]
@@ -218,7 +218,7 @@ def active_length(l, w="1u"):
 def mirrored(pairs, centre=None, left=None, right=None):
     """Devices outward from the axis, each pair (w, l, left device, right device), a device (gate, left, right).
 
-    left and right are lone devices (w, l, device) past the outermost pair on their side."""
+    left and right are lists of lone devices (w, l, device), placed outward past the outermost pair on their side."""
     devices = []
     edge = GAP // 2
     if centre:
@@ -230,10 +230,11 @@ def mirrored(pairs, centre=None, left=None, right=None):
         devices.append((CENTER - offset, w, *left_device, l))
         devices.append((CENTER + offset, w, *right_device, l))
         edge += active_length(l, w) + GAP
-    for sign, lone in ((-1, left), (1, right)):
-        if lone:
-            w, l, device = lone
-            devices.append((CENTER + sign * (edge + active_length(l, w) // 2), w, *device, l))
+    for sign, lones in ((-1, left or []), (1, right or [])):
+        side = edge
+        for w, l, device in lones:
+            devices.append((CENTER + sign * (side + active_length(l, w) // 2), w, *device, l))
+            side += active_length(l, w) + GAP
     return devices
 
 
@@ -253,20 +254,26 @@ def matched_pair(w, l, drain, gate, source, dummy):
 def level_shift_rows():
     """Data-line equalizer, gate clamps, reset inverter and bias of the input level shift."""
     # The lone devices at the ends turn their supply pins inward, so that only supplies sit beside the clamps.
+    # The gate equalizers are split into halves on both sides of the axis, each half between gatep and gaten.
+    balanced = {"sd": [("gatep", "gaten")]}
+
     shift_p = dict(name="shift_p", kind="pmos", devices=mirrored(
-        [("2u", "0.13u", ("pre_n", "gatep", "bias"), ("pre_n", "bias", "gaten"))],
+        [("4u", "0.13u", ("pre_n", "gatep", "gaten"), ("pre_n", "gaten", "gatep")),
+         ("2u", "0.13u", ("pre_n", "gatep", "bias"), ("pre_n", "bias", "gaten"))],
         centre=("1u", "0.13u", ("pre_n", "inp", "inn")),
-        left=("1u", "0.13u", ("pre_n", "reset", "vdd")),
-        right=("0.15u", "4u", ("vss", "vdd", "bias"))),
-        sd_tracks=[["vdd"], ["bias"], ["reset"], ["inp", "inn"], ["gatep", "gaten"]],
-        gate_tracks=[["pre_n"], ["vss"]])
+        left=[("1u", "0.13u", ("pre_n", "reset", "vdd"))],
+        right=[("0.15u", "4u", ("pre_n", "vdd", "bias"))]),
+        sd_tracks=[["vdd"], ["bias"], ["reset"], ["inp", "inn"], ["gatep"], ["gaten"]],
+        gate_tracks=[["pre_n"]], balanced=balanced)
 
     shift_n = dict(name="shift_n", kind="nmos", devices=mirrored(
-        [("2u", "0.13u", ("reset", "gatep", "bias"), ("reset", "bias", "gaten"))],
+        [("1u", "0.13u", ("reset", "gatep", "gaten"), ("reset", "gaten", "gatep")),
+         ("2u", "0.13u", ("reset", "gatep", "bias"), ("reset", "bias", "gaten"))],
         centre=("0.5u", "0.13u", ("pre_n", "reset", "vss")),
-        right=("0.15u", "4u", ("bias", "vss", "bias"))),
-        sd_tracks=[["vss"], ["bias"], ["reset"], ["gatep", "gaten"]],
-        gate_tracks=[["reset"], ["pre_n"], ["bias"]])
+        right=[("0.5u", "0.13u", ("reset", "vss", "diode_source")),
+               ("0.15u", "4u", ("bias", "diode_source", "bias"))]),
+        sd_tracks=[["vss"], ["bias"], ["reset"], ["diode_source"], ["gatep"], ["gaten"]],
+        gate_tracks=[["reset"], ["pre_n"], ["bias"]], balanced=balanced)
 
     return [shift_p, shift_n]
 
@@ -278,7 +285,7 @@ def first_stage_rows():
     # other, which balances them without longer tracks.
     # The order of di and dib in each channel was chosen from the extracted netlist. Of two orders of the latch_p
     # tracks that both balance di and dib within 0.5 fF, this one gave -0.2 mV of offset without mismatch and the
-    # other 1.6 mV.
+    # other 1.6 mV, before the gate equalizers were added.
     balanced = {"sd": [("di", "dib")], "gate": [("gatep", "gaten")]}
 
     input_pair = dict(name="input", kind="nmos", devices=mirrored(
@@ -375,7 +382,7 @@ def sense_risers():
     edge = SENSE_EDGE_X
     joints.append(("vdd", edge["vdd"], [("shift_p", "sd"), ("latch_p", "sd"), ("latch_p", "gate"),
                                         ("second_p", "sd"), ("output_p", "sd")], False, False))
-    joints.append(("vss", edge["vss"], [("shift_p", "gate"), ("shift_n", "sd"), ("input", "sd"), ("input", "gate"),
+    joints.append(("vss", edge["vss"], [("shift_n", "sd"), ("input", "sd"), ("input", "gate"),
                                         ("latch_n", "sd"), ("latch_n", "gate"), ("second_n", "sd"),
                                         ("output_n", "sd")], True, False))
     joints.append(("sae", edge["sae"], [("latch_n", "gate"), ("latch_p", "gate")], False, False))
