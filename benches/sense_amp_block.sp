@@ -31,7 +31,7 @@ let split = v(xdut.dl)-v(xdut.dlb)
 let first = v(xdut.xsa_dib)-v(xdut.xsa_di)
 let errors = 0
 let decision = 0
-let gain = 1e9
+let gain = 0
 let worst_drop = 0
 let worst_drop_end = 0
 let k = 1
@@ -60,8 +60,14 @@ foreach expected 1 0 1 0
   let wrong = (dout_end gt half) ne $expected
   let errors = errors + (late | wrong)
   let decision = max(decision, (dout_edge - sae_up)*1e12)
-  if k gt 2
-    let gain = min(gain, first_at_saeb/split_at_sae)
+  * The gain is taken between the +1 and -1 mV cycles, so that the amplifier's own offset and the
+  * kick of sae, which move both alike, drop out of it.
+  if k eq 3
+    let first_plus = first_at_saeb
+    let split_plus = split_at_sae
+  end
+  if k eq 4
+    let gain = (first_plus - first_at_saeb)/(split_plus - split_at_sae)
   end
   let drop = (supply - high_at_saeb)*1e3
   let drop_end = (supply - high_at_end)*1e3
