@@ -7,8 +7,8 @@
 * so the bottom plate's parasitic loads the lines and not the input gates.
 xcouplep gatep inp cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
 xcouplen gaten inn cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
-xreleasen reset pre_n vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises
-xreleasep reset pre_n vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises
+xreleasen reset pre_n vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises, 12 um of clamp and equalizer gates
+xreleasep reset pre_n vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises, 12 um of clamp and equalizer gates
 xclampp gatep reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge
 xclampn gaten reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge
 * The NMOS clamps have little overdrive at ss_1p08V_105C, where 1u clamps left 4 to 7 mV of the last read on
@@ -19,9 +19,12 @@ xclamppn gaten pre_n bias vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ carri
 * A write swings one data line to ground, which drives its gate below vss, and the clamps alone left
 * about 10 mV between the gates at the release of the next read at ss_1p08V_105C. The gates are shorted
 * together while pre_n is low, so no differential of the last access reaches the next one. Near 0.6 V
-* the PMOS has the larger gate drive, so it carries the equalizing, and 2u devices still left 3 mV.
-xgateequalp gatep pre_n gaten vdd sg13_lv_pmos w=8u l=0.13u mm_ok={mm_input} $ leaves 0.2 mV of a write at ss_1p08V_105C
-xgateequaln gatep reset gaten vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ helps where the NMOS has the gate drive, as at ff_1p32V_m40C
+* the PMOS has the larger gate drive, and 2u devices still left 3 mV. The NMOS is as wide as the PMOS,
+* so that their channel charge, which the rise of pre_n and the fall of reset send onto the gates and
+* through the coupling capacitors onto the floating data lines, cancels. An 8u PMOS alone lifted the
+* bitlines 55 mV above vdd at the start of a read at tt_1p20V_27C.
+xgateequalp gatep pre_n gaten vdd sg13_lv_pmos w=8u l=0.13u mm_ok={mm_input} $ with the NMOS, leaves 0.3 mV of a write at ss_1p08V_105C
+xgateequaln gatep reset gaten vss sg13_lv_nmos w=8u l=0.13u mm_ok={mm_input} $ as wide as the PMOS, so that their channel charge cancels
 * The coupling capacitors load the data-line precharge about eight times over, so the lines settled
 * slowly and their differential reached the clamped gates. The lines are equalized here as well.
 xequalize inp pre_n inn vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ clears the data-line differential within the precharge

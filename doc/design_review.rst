@@ -387,3 +387,103 @@ The sense amplifier's own failure to regenerate was known and left out.
      - minor
      - Not built yet.
      - Listed under model in signoff/pending.
+
+Review of the capacitive input
+------------------------------
+
+The sense amplifier's input was changed from the plan's direct connection to
+a capacitive level shift (attempt 11 of the record of attempts). One reviewer
+who had no part in the design read it against the specification and the plan
+and ran the schematic benches one corner at a time, with the estimated wire
+loads of the core already removed. The fixes are in this release and were
+measured on the extracted core where the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RA1
+     - In the checkerboard at ss_1p08V_105C a write drives the gate of the
+       pulled data line to -0.35 V, and at the release of the next read the
+       gates still differed by 9.7 mV while the data lines differed by
+       0.04 mV. The residue opposes the value just written.
+     - major
+     - A PMOS of 8u and an NMOS of 2u short the gates while pre_n is low.
+       With 2u devices 3 mV was left.
+     - The row gate_residue, the largest gate difference as pre_n rises over
+       the 96 cycles of the checkerboard, at every corner (exists).
+   * - RA2
+     - The bias feed ran all the time, so the read energy at tt grew with the
+       clock period, to 1.023 pJ robust at a 50 ns clock.
+     - major
+     - The feed and the diode run only while pre_n is low, and the bias
+       capacitor holds the level through the access.
+     - read_slow prints the energy at 25 ns (outside CI).
+   * - RA3
+     - At the crossing ff_1p08V_105C the bias sits at 0.539 V, the gain was
+       31.35 and offset_second 1.066 mV over eight samples.
+     - major
+     - Not fixed. The crossing is run outside CI.
+     - Listed under crossings in signoff/pending.
+   * - RA4
+     - bitline_over_vdd reached 54.4 mV at ff_1p32V_m40C on an unselected
+       column while its half-selected cell pulls the other bitline down.
+     - major
+     - Not fixed in this release.
+     - The row bitline_over_vdd at every corner (exists).
+   * - RA5
+     - The first-stage gain has little margin over 30 at ff_1p32V_m40C and at
+       the crossing ff_1p08V_105C.
+     - major
+     - See the row's entry in signoff/pending.
+     - The row first_stage_gain at every corner (exists).
+   * - RA6
+     - The high first-stage node stays 0.64 to 0.81 V below vdd at saeb, so
+       both sides conduct through the pulse and a decision costs 256 to
+       410 fJ against the plan's 150 fJ.
+     - major
+     - See the energy rows.
+     - sense_amp_block prints high_node_drop_mv and energy_fj (exists).
+   * - RA7
+     - The read takes 0.932 and 0.955 pJ at tt on the schematic against the
+       plan's 0.70 pJ, with control at twice and the timer at 1.3 times
+       their budgets.
+     - major
+     - See the energy rows.
+     - The read bench prints each block's share (exists).
+   * - RA8
+     - The split at sae is 274 to 405 mV fast and 390 to 597 mV robust
+       against targets of 75 and 150 mV.
+     - major
+     - Not fixed. The fast tap is sense_go through the two gates of the tap
+       select and the sae driver, the shortest path the chain has. The
+       robust tap adds two stages, and the row robust_extra_split holds its
+       margin at 50 mV.
+     - The rows split_fast, split_robust and robust_extra_split (exist).
+   * - RA9
+     - The bias had no start-up row, and overshoots to about 0.8 V after
+       power-up before it settles.
+     - minor
+     - A bench ramps the supply from 0 in 100 ns with the slice idle.
+     - The row bias_startup at every corner, at most 1 us to settle within
+       10 mV (exists).
+   * - RA10
+     - The offset benches start each trial from the reset state, and
+       sense_amp_block alternates the sign of its decisions, so neither sees
+       what the last access leaves on the gates.
+     - minor
+     - The gate residue is measured directly in the checkerboard, which
+       writes and reads in both settings.
+     - The row gate_residue (exists).
+   * - RA11
+     - The README and the record of attempts still described the first
+       cut's amplifier, the bench switches and the bias levels wrongly, and
+       no review of the capacitive input was recorded.
+     - minor
+     - Corrected in this release, and this table added.
+     - This document.

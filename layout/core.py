@@ -261,15 +261,15 @@ def level_shift_rows():
         [("4u", "0.13u", ("pre_n", "gatep", "gaten"), ("pre_n", "gaten", "gatep")),
          ("2u", "0.13u", ("pre_n", "gatep", "bias"), ("pre_n", "bias", "gaten"))],
         centre=("1u", "0.13u", ("pre_n", "inp", "inn")),
-        left=[("1u", "0.13u", ("pre_n", "reset", "vdd"))],
+        left=[("2u", "0.13u", ("pre_n", "reset", "vdd"))],
         right=[("0.15u", "4u", ("pre_n", "vdd", "bias"))]),
         sd_tracks=[["vdd"], ["bias"], ["reset"], ["inp", "inn"], ["gatep"], ["gaten"]],
         gate_tracks=[["pre_n"]], balanced=balanced)
 
     shift_n = dict(name="shift_n", kind="nmos", devices=mirrored(
-        [("1u", "0.13u", ("reset", "gatep", "gaten"), ("reset", "gaten", "gatep")),
+        [("4u", "0.13u", ("reset", "gatep", "gaten"), ("reset", "gaten", "gatep")),
          ("2u", "0.13u", ("reset", "gatep", "bias"), ("reset", "bias", "gaten"))],
-        centre=("0.5u", "0.13u", ("pre_n", "reset", "vss")),
+        centre=("1u", "0.13u", ("pre_n", "reset", "vss")),
         right=[("0.5u", "0.13u", ("reset", "vss", "diode_source")),
                ("0.15u", "4u", ("bias", "diode_source", "bias"))]),
         sd_tracks=[["vss"], ["bias"], ["reset"], ["diode_source"], ["gatep"], ["gaten"]],

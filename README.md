@@ -2,9 +2,9 @@
 
 howlatch is the read and write periphery of one four-column slice of a packet-buffer SRAM in IHP SG13G2, built from sg13_lv devices at 1.2 V. It holds a static CMOS 4-to-16 row decoder, PMOS precharge and equalize, a 4:1 transmission-gate column mux, a cross-coupled write driver, a double-tail latch-type sense amplifier with a latched load in its first stage, and the inverter-chain timer that makes the amplifier's two clocks. It works on a 16 by 4 array of 6T cells drawn under the kit's ordinary logic rules. One access reads or writes one bit. A pin selects a fast or a robust sense timing. The main figure is the sense amplifier's untrimmed input-referred offset.
 
-Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The core, that is the precharge, column mux, write driver and sense amplifier, is drawn in `layout/core.py` and passes DRC and LVS. The slice benches do not simulate its extracted netlist yet, so every figure below comes from the schematic.
+Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The core, that is the precharge, column mux, write driver and sense amplifier, is drawn in `layout/core.py`, passes DRC and LVS, and every bench of the slice simulates its extracted netlist. The row decoder, array, control and sense timer stay schematic.
 
-The sense amplifier in this release is the first cut's. Its first stage does not regenerate before saeb, because in the parallel connection the latch pair shares the tail with an input pair whose gates sit 50 mV below vdd, so its offset rows are missed. Nine designs are recorded in `runs/sense-amplifier-offset-attempts.md`. The most promising are switched follower level shifts, whose first stages regenerate: one met the offset sigma row at tt and fs over eight samples, and another the gain and decision rows at every corner, but none yet the energy rows, and they are the starting point of the next design.
+The sense amplifier's first stage sees the data lines through a capacitive level shift. Each data line is coupled to its input gate by a 12 um by 12 um MIM capacitor, and the gates are reset to a bias about 0.15 V above an NMOS threshold and shorted together while pre_n is low. They float during the access, so the input pair works in saturation near 0.6 V while the split forms, and the load latch regenerates beside it in the parallel connection. Eleven designs of the amplifier are recorded in `runs/sense-amplifier-offset-attempts.md`.
 
 ## Block diagram
 
@@ -41,7 +41,7 @@ The inputs are not registered. Each must be stable from the setup time before th
 
 ## Operation
 
-When clk rises on an enabled access, control raises pre_n, wlen and col_en. The predecoders are static, so the address has settled during precharge, and wlen gates the sixteen wordline drivers. On a read, control raises sense_go, and the timer fires sae four gates later in the fast setting, or after two more stages in the robust one. sae starts the first stage of the sense amplifier and, through a device in control, pulls wlen down at once, so the selected wordline is off within 0.3 ns at ss_1p08V_105C. The read stop latch keeps wlen low until precharge. After two starved stages the timer lowers saeb, which starts the second stage, and control releases the column select, so that the later fall of sae kicks only the data lines. The output latch takes the second stage's decision and holds dout. Two more starved stages end the pulse, saeb first and then sae.
+While clk is low, pre_n holds the bitlines and data lines at vdd, and the sense amplifier clamps its input gates to its bias and shorts them together. When clk rises on an enabled access, control raises pre_n, wlen and col_en. The clamps open a gate after pre_n rises, ahead of the wordline, so the split that the cell then draws reaches the floating gates through the coupling capacitors. The predecoders are static, so the address has settled during precharge, and wlen gates the sixteen wordline drivers. On a read, control raises sense_go, and the timer fires sae four gates later in the fast setting, or after two more stages in the robust one. sae starts the first stage of the sense amplifier and, through a device in control, pulls wlen down at once, so the selected wordline is off within 0.3 ns at ss_1p08V_105C. The read stop latch keeps wlen low until precharge. After two starved stages the timer lowers saeb, which starts the second stage, and control releases the column select, so that the later fall of sae kicks only the data lines. The output latch takes the second stage's decision and holds dout. Two more starved stages end the pulse, saeb first and then sae.
 
 On a write, sense_go stays low, the write driver pulls dl or dlb down through the selected column, and its cross-coupled pair holds the other data line high. The pair is opened by a series device on reads, where it would latch the kicked data lines. When clk falls, control releases the write driver and the column select, then wlen, and lowers pre_n only once the wordline is off.
 
