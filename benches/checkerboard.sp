@@ -24,21 +24,23 @@ run
 wrdata dout.txt v(dout)
 
 * gate residue
-* The amplifier's input gates float from the end of the precharge, so any difference between them as
-* pre_n starts to rise is left over from the access before. All 96 cycles are accesses, and each write
-* swings a data line, and its gate, below ground.
+* The amplifier's input gates float from the end of the precharge, so their difference as pre_n starts
+* to rise is what the access before left, plus a part that the drawn core leaves in every cycle alike.
+* Half the spread of that difference over the 96 cycles, all of them accesses, is the part that
+* depends on the last access. Each write swings a data line, and its gate, below ground.
 let gate_difference = v(xtop.xslice.xcore.xsa_gatep) - v(xtop.xslice.xcore.xsa_gaten)
 let start_level = 0.05 * v(xtop.xslice.xcore.xsa_reset)[0]
-let gate_residue_mv = 0
+let highest = -1
+let lowest = 1
 let cycle = 1
 while cycle le 96
   meas tran release when v(xtop.xslice.pre_n)=$&start_level rise=$&cycle
   meas tran residue find gate_difference at=$&release
-  if abs(residue) * 1e3 gt gate_residue_mv
-    let gate_residue_mv = abs(residue) * 1e3
-  end
+  let highest = max(highest, residue)
+  let lowest = min(lowest, residue)
   let cycle = cycle + 1
 end
+let gate_residue_mv = (highest - lowest) / 2 * 1e3
 print gate_residue_mv
 .endc
 .end
