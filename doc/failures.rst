@@ -231,6 +231,16 @@ Follower level set the gain at the corners
    (attempt 9), but the follower then passes only 0.68 of the split, so
    the input pair's mismatch is multiplied at the input.
 
+Decision stop in the tail took the first-stage gain
+   Two NMOS on sp_n and sn_n in series under the 2u tail on sae, which
+   open the first stage once the second stage has decided, lowered the
+   gain at saeb from 31.5 to 20.4 at tt on the extracted core and lost two
+   decisions. Each series device lifted the tail, to 0.072 V against
+   0.045 V, and the first stage regenerated more slowly. A 4u tail over 8u
+   stops gave the gain back, but the stop opens only about 300 ps after
+   saeb, so the energy a decision stayed at 382 fJ and the stop was not
+   kept (runs/sense-amplifier-offset-attempts.md, attempt 12).
+
 Layout
 ------
 

@@ -191,6 +191,31 @@ In the slice (read bench): energy 0.964 pJ fast and 0.981 pJ robust at tt, of wh
 - The gates drift by about 0.2 mV a nanosecond in common, and by about 0.03 mV a nanosecond between them, at ss and fs hot in the 25 ns read, where they float for 14 ns. The decision falls about 1 ns after the release, so the drift does not reach it.
 - The offset_second sigma of 0.96 mV at fs is larger than the second-stage sensitivities measured one device at a time (about 0.2 mV), and its cause was not traced.
 
+## Attempt 12: a first-stage tail that the second stage's decision opens
+
+The tail on sae stands over two NMOS in series, one on sp_n and one on sn_n, so the stack opens as soon as either second-stage output rises. This is the NOR of sp and sn folded into the tail, with no gate of its own. The rest is attempt 11 as drawn. The stop devices were not drawn. They were added by hand to the extracted core netlist (build/extracted/core_groups.spice of attempt 11), with 3 fF on each new node, and the schematic was changed to match so that the bench's netlist check passed. A 4u tail without the stop was also drawn in layout/core.py and extracted. The figures come from `signoff sim signoff/howlatch.toml sense_amp_block`, or a scratch copy of it that names the edited netlist, and give the gain, the decision errors and the energy a decision.
+
+| Variant | tt_1p20V_27C | ss_1p08V_105C | ff_1p32V_m40C | sf_1p08V_m40C | fs_1p32V_105C |
+|---|---|---|---|---|---|
+| attempt 11, drawn (tail 2u) | 31.5, 0, 375 fJ | 50.5, 0, 313 fJ | 23.7, 0, 450 fJ | 36.4, 2, 285 fJ | 33.4, 0, 485 fJ |
+| tail 2u, stops 4u | 20.4, 2, 308 fJ | 31.5, 0, 268 fJ | 14.8, 2, 384 fJ | 20.6, 2, 236 fJ | 22.1, 0, 428 fJ |
+| tail 2u, stops 8u | 25.3, 2, 344 fJ | not run | 18.8, 0, 433 fJ | 27.3, 2, 262 fJ | not run |
+| tail 4u, stops 8u | 34.0, 0, 382 fJ | 55.7, 0, 315 fJ | 25.1, 0, 460 fJ | 41.7, 2, 291 fJ | 35.3, 0, 492 fJ |
+| tail 4u, stops 16u | 38.5, 0, 424 fJ | not run | 28.8, 0, 513 fJ | 50.2, 2, 322 fJ | not run |
+| tail 4u, no stop | 43.7, 0, 411 fJ | 73.7, 0, 343 fJ | 32.8, 0, 493 fJ | 60.2, 2, 322 fJ | 45.0, 0, 524 fJ |
+| tail 4u, no stop, drawn | 42.6, 0, 412 fJ | 71.5, 0, 343 fJ | 32.1, 0, 494 fJ | 58.8, 2, 323 fJ | 43.7, 1, 526 fJ |
+| tail 6u, no stop | 48.8, 0, 427 fJ | not run | 36.5, 0, 513 fJ | 71.7, 2, 339 fJ | not run |
+
+In the read at tt, the 4u tail with 8u stops took 1.137 pJ fast and 1.123 pJ robust against 1.107 and 1.091 pJ for attempt 11, and its fast access grew from 1.87 to 1.93 ns.
+
+- The stop came too late to save much. From a first-stage split of 260 to 380 mV at saeb the second stage takes about 300 ps to bring its winner to 1 V, so with the 4u tail and 8u stops at tt the stack opens 280 to 300 ps after saeb in the 10 mV cycles, about half-way through the 630 ps that remain of the pulse, and 400 to 510 ps after saeb in the 1 mV cycles. With the 2u tail the +1 mV cycle did not open it before sae fell. Between saeb and the fall of sae the 4u tail with 8u stops took 134 to 148 fJ against 152 to 160 fJ for attempt 11, and the recovery after the fall of sae took 11 to 27 fJ more.
+- After the stop 160 to 190 uA still flow for about 150 ps while the high node rises to vdd and q and dout switch.
+- Each device in the stack lifts the tail, to 0.072 V with 4u stops against 0.045 V, which slows the regeneration and cost a third of the gain at tt. The stiffness of the tail is the strongest lever on the gain found here: a 4u tail alone meets the gain row at every corner on the drawn core, for 37 fJ more a decision at tt.
+- The drawn 4u tail missed the -1 mV decision at fs_1p32V_105C, where its first-stage split at saeb was only -2.1 mV, so the flip moved by about 1 mV. The same widths in the edited netlist decided it. The cause was not traced.
+- At sf_1p08V_m40C both misses of every variant are the +1 mV cycle and the cycle after it. The data lines sit about 1 mV below the applied split in the last two cycles, so the +1 mV cycle sees about -0.02 mV at sae. The second stage then decides against a 38 mV first-stage split, because the first-stage nodes sit at 0.32 to 0.36 V, where the 2u/0.5u reset pair is nearly off at that corner. The -1 mV cycle is counted as a miss because dout already holds 0 and no edge follows.
+- The pulse cannot end earlier. A 10 mV decision reaches dout 1.35 ns after sae rises at tt and a 1 mV decision 1.5 to 1.58 ns after, against a pulse of 1.55 ns.
+- Not kept: no variant lowers the energy a decision without losing the gain row, and the stop made the read dearer.
+
 ## What attempts 4 to 9 show
 
 With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
