@@ -216,6 +216,31 @@ In the read at tt, the 4u tail with 8u stops took 1.137 pJ fast and 1.123 pJ rob
 - The pulse cannot end earlier. A 10 mV decision reaches dout 1.35 ns after sae rises at tt and a 1 mV decision 1.5 to 1.58 ns after, against a pulse of 1.55 ns.
 - Not kept: no variant lowers the energy a decision without losing the gain row, and the stop made the read dearer.
 
+## Attempt 13: a shorter NMOS latch and a narrower input pair, on the extracted core
+
+Attempt 11 was drawn and extracted. On the extracted core its first stage settles to a common mode near 0.4 V about 0.5 ns after sae, where the 1.4u/0.7u NMOS latch is barely on, and then regenerates through the PMOS latch alone with a time constant of about 250 ps. The NMOS latch was shortened to 2u/0.5u, which keeps its 1 um2 and lowers its threshold, and the input pair was narrowed to 4u/0.6u. The sizes were first tried by editing the extracted netlist, then drawn.
+
+| Figure (extracted core) | tt_1p20V_27C | ss_1p08V_105C | ff_1p32V_m40C | sf_1p08V_m40C | fs_1p32V_105C |
+|---|---|---|---|---|---|
+| gain_first | 44.1 | 66.0 | 37.0 | 37.3 | 58.4 |
+| decision_errors of 4 | 2 | 2 | 2 | 2 | 0 |
+| energy_fj a decision | 357 | 294 | 431 | 279 | 483 |
+| offset sigma, 8 samples | 7.11 mV | not run | not run | not run | 8.81 mV |
+| offset sigma of attempt 11 drawn, same 8 samples | 4.25 mV | not run | not run | not run | 4.68 mV |
+| offset_second sigma, 8 samples | not run | not run | not run | not run | 1.50 mV |
+| systematic offset, no mismatch | 1.51 mV | not run | not run | not run | not run |
+
+In the read at tt the energy was 1.109 pJ fast and 1.095 pJ robust, of which the amplifier 0.255 pJ, and the highest bitline was 55.2 mV above vdd. The fast access at ss was 3.10 ns.
+
+- The regeneration time constant at the 1 mV input fell from about 250 ps to about 180 ps, and the first-stage gain at saeb rose at every corner. The first stage still does not finish within the pulse at 1 mV, so the current through the PMOS latch and the input pair runs until sae falls and the read energy did not drop.
+- The NMOS latch gates start at vdd, so the shorter latch conducts more while the first stage falls from vdd. Its mismatch and the drawn difference between di and dib (11.5 and 11.9 fF) then weigh more, and both the sigma and the systematic offset grew.
+- The +1 mV cycle of sense_amp_block reaches the gates as about +0.2 mV at tt and about 0 mV at sf_1p08V_m40C, since the release of pre_n leaves about -1 mV between the gates. Any systematic offset of the amplifier above that flips the cycle, which is why attempt 11 drawn already misses at sf and this attempt misses at four corners.
+- Swapping the di and dib tracks of the latch_n or latch_p row moved the systematic offset to 16 and 23 mV. A 1.7u/0.6u NMOS latch gave 1.01 mV of systematic offset and a gain of 29.2 at ff_1p32V_m40C. A 3u/0.6u input pair gave 1.63 mV. None of these was kept.
+
+ ## What attempts 4 to 9 show
+ 
+ With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
+
 ## What attempts 4 to 9 show
 
 With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
