@@ -34,7 +34,7 @@ xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ balanced edges
 xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ balanced edges
 .ends sense_timer_nand3
 
-.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 skew_length=2.4u end_length=1u
+.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 skew_length=2.2u end_length=1u
 
 * robust section
 * Its input is gated by robust, so the section stays idle in the fast setting.
