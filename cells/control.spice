@@ -21,8 +21,8 @@ xn_wen_we wen we_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ idle
 xn_wen_access wen access_n vss vss sg13_lv_nmos w=0.4u l=0.13u mm_ok={mm_control} $ fall releases the write driver early
 
 * sense start
-xp_go_we top_go we vdd vdd sg13_lv_pmos w=0.8u l=0.13u mm_ok={mm_control} $ timer input and wire
-xp_go_access sense_go access_n top_go vdd sg13_lv_pmos w=0.8u l=0.13u mm_ok={mm_control} $ timer input and wire
+xp_go_we top_go we vdd vdd sg13_lv_pmos w=0.55u l=0.13u mm_ok={mm_control} $ timer input and wire, sets the sae rise
+xp_go_access sense_go access_n top_go vdd sg13_lv_pmos w=0.55u l=0.13u mm_ok={mm_control} $ timer input and wire, sets the sae rise
 xn_go_we sense_go we vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ write blocks the timer
 xn_go_access sense_go access_n vss vss sg13_lv_nmos w=0.4u l=0.13u mm_ok={mm_control} $ end of access
 
