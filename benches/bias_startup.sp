@@ -6,19 +6,10 @@ howlatch sense amplifier input bias, start-up from power-up
 .option reltol=1e-3 rshunt=1e10
 
 vdd vdd 0 pwl(0 0 10n 0 110n {vdd})
-xdclk clk low vdd 0 sg13g2_buf_2
-xden en low vdd 0 sg13g2_buf_2
-xdwe we low vdd 0 sg13g2_buf_2
-xdrow0 row0 low vdd 0 sg13g2_buf_2
-xdrow1 row1 low vdd 0 sg13g2_buf_2
-xdrow2 row2 low vdd 0 sg13g2_buf_2
-xdrow3 row3 low vdd 0 sg13g2_buf_2
-xdcol0 col0 low vdd 0 sg13g2_buf_2
-xdcol1 col1 low vdd 0 sg13g2_buf_2
-xddin din low vdd 0 sg13g2_buf_2
-xdrobust robust low vdd 0 sg13g2_buf_2
+* Every input is held low by one kit tie cell. Buffers between them failed to converge at tt_1p20V_27C
+* during the supply ramp, in a node inside the buffer.
 xlow low vdd 0 sg13g2_tielo
-xtop clk en we row0 row1 row2 row3 col0 col1 din robust dout vdd 0 howlatch
+xtop low low low low low low low low low low low dout vdd 0 howlatch
 xcdout dout 0 cparasitic c=5f
 
 .tran 0.2n 3u

@@ -1,4 +1,6 @@
-.csparam stop_time=3.3e-9
+.csparam stop_time=6e-9
+* The first trial runs until 6 ns, long enough for the end of the sense pulse at ss_1p08V_105C behind
+* the fixture's delayed timer start. Later trials stop shortly after the pulse.
 
 * The search runs at a relative tolerance of 1e-3, which halves the CPU time of a sample so that the
 * mismatch runs fit the CI budget. Against 1e-4, four samples at tt moved by 0.15 to 0.6 mV, each
