@@ -22,7 +22,7 @@ generated:
 	$(PYTHON) -m howlatch.stimulus
 
 # the main job: the slice writes and reads the checkerboard at one corner
-main: setup
+main: setup extracted
 	signoff sim $(CONFIG) checkerboard --corner $(CORNER)
 
 test: setup
@@ -37,15 +37,15 @@ signoff: setup layout extracted
 check: test signoff
 
 # block benches, one corner at a time, outside CI
-blocks: setup
+blocks: setup extracted
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: setup
+crossings: setup extracted
 	@for bench in $(BLOCKS); do for corner in $(CROSSINGS); do signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner || exit 1; done; done
 
 # the read on a 25 ns clock, whose energy must match the 12.5 ns read
-read_slow: setup
+read_slow: setup extracted
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) read_slow --corner $$corner || exit 1; done
 
 # drawn core, with the kit's PCells
@@ -71,5 +71,5 @@ picture: build/gds/core.gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core.png
 
 # setup and hold of the inputs for the datasheet, both corners in one call, since each call empties the run folder
-hold: setup
+hold: setup extracted
 	signoff sim $(CONFIG) hold --corner $(HOLD_CORNERS) -j 2

@@ -1,5 +1,5 @@
-.csparam stop_time=6e-9
-* The first trial runs until 6 ns, long enough for the end of the sense pulse at ss_1p08V_105C behind
+.csparam stop_time=5e-9
+* The first trial runs until 5 ns, long enough for the end of the sense pulse at ss_1p08V_105C behind
 * the fixture's delayed timer start. Later trials stop shortly after the pulse.
 
 * The search runs at a relative tolerance of 1e-3, which halves the CPU time of a sample so that the

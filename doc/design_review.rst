@@ -413,10 +413,12 @@ measured on the extracted core where the last column says so.
        gates still differed by 9.7 mV while the data lines differed by
        0.04 mV. The residue opposes the value just written.
      - major
-     - A PMOS of 8u and an NMOS of 2u short the gates while pre_n is low.
-       With 2u devices 3 mV was left.
-     - The row gate_residue, the largest gate difference as pre_n rises over
-       the 96 cycles of the checkerboard, at every corner (exists).
+     - A PMOS and an NMOS of 8u each short the gates while pre_n is low.
+       With 2u devices 3 mV was left. Equal widths cancel their channel
+       charge on the floating data lines.
+     - The row gate_residue, half the spread of the gate difference as
+       pre_n rises over the 96 cycles of the checkerboard, at every corner
+       (exists).
    * - RA2
      - The bias feed ran all the time, so the read energy at tt grew with the
        clock period, to 1.023 pJ robust at a 50 ns clock.
@@ -434,28 +436,33 @@ measured on the extracted core where the last column says so.
      - bitline_over_vdd reached 54.4 mV at ff_1p32V_m40C on an unselected
        column while its half-selected cell pulls the other bitline down.
      - major
-     - Not fixed in this release.
-     - The row bitline_over_vdd at every corner (exists).
+     - Not fixed. On the extracted core the bitlines rise at the start of
+       the access as pre_n turns the clamps and equalizers off. Balancing the
+       gate equalizer brought tt under 50 mV, but ss, ff and sf stay over.
+     - The row bitline_over_vdd at every corner (exists, listed as missed).
    * - RA5
      - The first-stage gain has little margin over 30 at ff_1p32V_m40C and at
        the crossing ff_1p08V_105C.
      - major
-     - See the row's entry in signoff/pending.
-     - The row first_stage_gain at every corner (exists).
+     - Not fixed. On the extracted core the gain is 20 to 35, under 30 at
+       four corners (attempts 12 and 13).
+     - The row first_stage_gain at every corner (exists, listed as missed).
    * - RA6
      - The high first-stage node stays 0.64 to 0.81 V below vdd at saeb, so
        both sides conduct through the pulse and a decision costs 256 to
        410 fJ against the plan's 150 fJ.
      - major
-     - See the energy rows.
+     - Not fixed. A first-stage stop on the second stage's decision opened
+       too late to save energy (attempt 12).
      - sense_amp_block prints high_node_drop_mv and energy_fj (exists).
    * - RA7
      - The read takes 0.932 and 0.955 pJ at tt on the schematic against the
        plan's 0.70 pJ, with control at twice and the timer at 1.3 times
        their budgets.
      - major
-     - See the energy rows.
-     - The read bench prints each block's share (exists).
+     - Control and the timer were cut by 0.04 pJ without moving their
+       timing. On the extracted core the read takes 1.07 and 1.04 pJ.
+     - The rows energy_fast and energy_robust (exist, listed as missed).
    * - RA8
      - The split at sae is 274 to 405 mV fast and 390 to 597 mV robust
        against targets of 75 and 150 mV.

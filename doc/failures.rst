@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Those under Layout were
-found on the drawn core, the others on the schematic.
+found on the drawn core. The others were found on the schematic, except
+where an entry names the extracted core.
 
 First stage of the sense amplifier did not regenerate
    With the plan's sizes (input pair 4u/0.75u, NMOS latch 1u/0.8u, PMOS
@@ -241,39 +242,6 @@ Decision stop in the tail took the first-stage gain
    saeb, so the energy a decision stayed at 382 fJ and the stop was not
    kept (runs/sense-amplifier-offset-attempts.md, attempt 12).
 
-Layout
-------
-
-Notches in the sense amplifier's pSD
-   The first draw of the sense amplifier had 22 pSD.b errors between its
-   PMOS devices. Each PMOS PCell draws its own pSD 0.3 um past the channel,
-   the row's pSD reached only 0.18 um, and the 0.42 um gaps between devices
-   left notches of 60 nm. The sense amplifier's rows now draw their pSD
-   0.3 um past the channel as well.
-
-Port labels off the grid
-   36 metal3_pin_Offgrid errors came from the labels of core, which sat at
-   the middle of each riser and fell off the 5 nm grid. The labels are now
-   placed on the 10 nm grid.
-
-di and dib loaded unequally
-   The first extraction of core gave di 20.06 fF and dib 18.05 fF. In each
-   ABBA row the outer devices' net ran on the longer Metal2 track, and the
-   tracks of di and dib had different neighbours. The two tracks are now
-   drawn to the same length, and the track order in the three first-stage
-   rows was chosen from the extraction, which leaves 0.05 fF.
-
-sp and sn loaded unequally
-   sp extracted 0.69 fF heavier than sn, because the saeb gate track of
-   the second stage ran beside the sp track only. saeb now runs between the
-   sp and sn tracks, which leaves 0.05 fF.
-
-Benches lost the core after the split
-   sense_amp_block stopped with "unknown subckt" once its input network
-   instantiated core_wired. signoff writes the deck's subcircuits only
-   from the cells that its configuration names. core_wired is now a cell of
-   signoff/howlatch.toml, and the offset and hold benches list it.
-
 Weaker follower sinks lifted the input gates
    Halving the sink current, with longer sinks or with longer followers as
    well, left the input gates at 0.63 to 0.73 V at saeb at tt_1p20V_27C,
@@ -336,3 +304,108 @@ Last read left on the floating gates at ss
    there and the coupling capacitors slowed the data-line precharge about
    eightfold. PMOS clamps on pre_n beside the NMOS ones and an equalizer
    of the data lines in the amplifier cut the residue to 0.2 to 0.6 mV.
+
+Extracted core lost the first-stage gain
+   The capacitive input met the gain row at every corner on the schematic
+   (35 to 103), with no wire load on di and dib. Extracted, di and dib carry
+   12 fF each, the first stage settles to a common mode near 0.4 V where the
+   NMOS latch is barely on, and it regenerates through the PMOS latch alone
+   with a time constant of about 250 ps, so the gain at saeb fell to 24 to
+   50 and to 20 at ff_1p32V_m40C. Not fixed; attempts 12 and 13 are
+   recorded, and the row is listed in signoff/pending.
+
+Shorter NMOS latch doubled the offset
+   A 2u by 0.5u NMOS latch, with the input pair narrowed to 4u, raised the
+   gain at ff_1p32V_m40C from 23.7 to 37 on the extracted core, but the
+   offset sigma over eight samples rose from 4.3 to 7.1 mV at tt and the
+   offset without mismatch to 1.5 mV. The short latch conducts hard while
+   its gates are still at vdd, so its mismatch and the drawn difference of
+   di and dib weigh more. It was not kept (attempt 13).
+
+Gate equalizer lifted the bitlines
+   An 8u PMOS gate equalizer on pre_n with a 2u NMOS beside it lifted the
+   selected bitlines 55 mV above vdd at the start of a read at tt on the
+   extracted core, because the channel charge that the rise of pre_n sends
+   onto the gates reaches the floating data lines through the coupling
+   capacitors. The NMOS, whose gate falls as pre_n rises, was made as wide
+   as the PMOS, which brought tt to 49 mV. ss, ff and sf stay over 50 mV
+   and are listed.
+
+Clock to valid data over 3.0 ns at ss on the extracted core
+   With the extracted core, the fast access at ss_1p08V_105C was 3.095 ns,
+   against 2.92 ns on the schematic, because the amplifier's wires slow its
+   second stage and output latch. The skew stages were shortened from
+   2.4 um to 2.2 um, which gives 2.979 ns and costs first-stage gain at
+   every corner.
+
+Benches
+-------
+
+Deck benches named the amplifier's nets as on the schematic
+   The read could not start on the extracted core, because its .ic lines
+   named the output latch xsa.q, which does not exist in the flat extracted
+   netlist. The deck benches and the stimulus generator now use the
+   extracted names (xsa_q, xsa_di), and the offset and hold benches find
+   the prefix from the netlist that signoff gives them.
+
+Offset fixture stopped before the pulse ended at ss
+   Every sample of the offset bench at ss_1p08V_105C failed with saeb never
+   falling, because the fixture's first trial ran to 3.3 ns and its timer
+   starts from sense_go through two kit delay cells. The first trial now
+   runs to 5 ns. Later trials still stop shortly after the pulse.
+
+Bias start-up did not converge
+   The power-up bench stopped at tt_1p20V_27C with a time step too small
+   in a node inside the kit buffer that drove clk, as the supply ramped.
+   Every input is now held by one tie cell, and the time step is capped
+   at 0.2 ns.
+
+Layout
+------
+
+Notches in the sense amplifier's pSD
+   The first draw of the sense amplifier had 22 pSD.b errors between its
+   PMOS devices. Each PMOS PCell draws its own pSD 0.3 um past the channel,
+   the row's pSD reached only 0.18 um, and the 0.42 um gaps between devices
+   left notches of 60 nm. The sense amplifier's rows now draw their pSD
+   0.3 um past the channel as well.
+
+Port labels off the grid
+   36 metal3_pin_Offgrid errors came from the labels of core, which sat at
+   the middle of each riser and fell off the 5 nm grid. The labels are now
+   placed on the 10 nm grid.
+
+di and dib loaded unequally
+   The first extraction of core gave di 20.06 fF and dib 18.05 fF. In each
+   ABBA row the outer devices' net ran on the longer Metal2 track, and the
+   tracks of di and dib had different neighbours. The two tracks are now
+   drawn to the same length, and the track order in the three first-stage
+   rows was chosen from the extraction, which leaves 0.05 fF.
+
+sp and sn loaded unequally
+   sp extracted 0.69 fF heavier than sn, because the saeb gate track of
+   the second stage ran beside the sp track only. saeb now runs between the
+   sp and sn tracks, which leaves 0.05 fF.
+
+Benches lost the core after the split
+   sense_amp_block stopped with "unknown subckt" once its input network
+   instantiated core_wired. signoff writes the deck's subcircuits only
+   from the cells that its configuration names. core_wired was made a cell
+   of signoff/howlatch.toml. It was removed again once every bench
+   simulated the extracted core.
+
+Drains that faced a source moved the offset
+   The first draw of the capacitive input had 8.6 mV of offset without
+   mismatch. In each ABBA row the B device's drain faced the A device's
+   source, so the tail coupled 0.37 fF more to dib than to di, about 3 mV
+   of it. The A devices were turned so that the two drains face each
+   other, which left 0.04 fF and -0.2 mV.
+
+Gate contact pad left a notch on long gates
+   The 0.15u by 4u devices of the bias left a GatPoly notch (Gat.b)
+   between the PCell's gate and the contact pad. The pad is drawn up to
+   the gate on long devices only, which left the columns unchanged.
+
+Reset riser coupled to one gate
+   A reset riser beside gatep gave it 1 fF from reset that gaten lacked.
+   reset and bias now rise on both sides of the axis.

@@ -74,11 +74,25 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
         edge, distance = target, 2 * distance
 
     # trials astride the zero of the aim, each pair followed by one bisection
+    # Once a trial inside the bracket has not resolved, the next ones step out of the undecided band on its
+    # wider side, from the resolution and doubling, because bisecting a far bracket edge only finds more
+    # decided trials on that side.
+    reach = {1: resolution, -1: resolution}
     low, high = bracket()
     while high - low > resolution:
-        unresolved = [v for v, (d, _) in results.items() if d is None and low < v < high]
+        unresolved = sorted(v for v, (d, _) in results.items() if d is None and low < v < high)
+        if unresolved:
+            below, above = unresolved[0] - low, high - unresolved[-1]
+            if max(below, above) <= resolution:
+                break
+            side = 1 if above >= below else -1
+            edge, gap = (unresolved[-1], above) if side > 0 else (unresolved[0], below)
+            run(edge + side * min(reach[side], 0.5 * gap))
+            reach[side] *= 2
+            low, high = bracket()
+            continue
         guess = zero_of_aim([(low, results[low][1]), (high, results[high][1])])
-        if not unresolved and guess is not None and low + resolution < guess < high - resolution:
+        if guess is not None and low + resolution < guess < high - resolution:
             for vin in (guess - 0.45 * resolution, guess + 0.45 * resolution):
                 low, high = bracket()
                 if low < vin < high:
@@ -86,18 +100,12 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
             low, high = bracket()
             if high - low <= resolution:
                 break
+            if any(d is None and low < v < high for v, (d, _) in results.items()):
+                continue
         middle = 0.5 * (low + high)
-        if middle not in results:
-            run(middle)
-        else:
-            # the middle did not resolve, so the band is probed once on each side
-            quarters = [point for point in (0.5 * (low + middle), 0.5 * (middle + high)) if point not in results]
-            if not quarters:
-                break
-            for point in quarters:
-                run(point)
-            if all(results[point][0] is None for point in quarters):
-                break
+        if middle in results:
+            break
+        run(middle)
         low, high = bracket()
     return 0.5 * (low + high), len(results), high - low
 

@@ -129,42 +129,49 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 | `make crossings` | the block benches at the crossings of the ranges (`signoff/crossings/howlatch_crossings.toml`), recorded in `runs/crossings.md` |
 | `make read_slow` | the read on a 25 ns clock at the five corners |
 | `make hold` | the hold bench at ss_1p08V_105C and ff_1p32V_m40C, recorded in `runs/setup-and-hold.md` |
-| `make layout`, `make picture` | the GDS of the drawn core, and `doc/core.png` |
+| `make layout`, `make extracted`, `make picture` | the GDS of the drawn core, its extraction with the mismatch groups, and `doc/core.png` |
 
 ## Benches
 
+Every bench of the slice simulates the extracted core (`build/extracted/core_groups.spice`), with the row decoder, array, control and sense timer as schematics.
+
 | Bench | Holds | Prints |
 |---|---|---|
-| offset | core_wired, sense_timer and control in the slice's input network, all mismatch on | offset_mv, the flip of the decision closed to 0.05 mV, and window_mv, the width of the band in which the decision does not resolve |
+| offset | the core, sense_timer and control in the slice's input network, all mismatch on | offset_mv, the flip of the decision closed to 0.05 mV, and window_mv, the width of the band in which the decision does not resolve |
 | offset_second | the same, with mismatch in the second stage and output latch only | offset_mv, window_mv |
-| sense_amp_block | the same network without mismatch, four cycles of +10, -10, +1 and -1 mV | gain_first at saeb for 1 mV on the data lines, decision_errors, decision_ps, energy_fj of the amplifier |
-| checkerboard | the whole slice, 96 cycles at 12.5 ns | errors_fast, errors_robust, errors |
+| sense_amp_block | the same network without mismatch, four cycles of +10, -10, +1 and -1 mV | gain_first at saeb, taken between the +1 and -1 mV cycles, decision_errors, decision_ps, energy_fj of the amplifier |
+| checkerboard | the whole slice, 96 cycles at 12.5 ns | errors_fast, errors_robust, errors, and gate_residue_mv, half the spread over the cycles of the input gates' difference as pre_n rises |
 | read | the whole slice with a supply for each block, array set by initial conditions | access, split at sense enable and energy in each setting, the energy of each block, wordline_off_ns after sae, bitline_over_vdd_mv, errors |
 | read_slow | the read on a 25 ns clock | the same figures |
+| bias_startup | the whole slice idle while the supply rises from 0 in 100 ns | bias_ready_ns, the time until the amplifier's bias stays within 10 mV of its level, and bias_mv |
 | control_block | control with estimated loads and the real sense timer, including a read with a 2 us high phase | the end-of-access order, wlen_reopen and col_en_reopen |
 | hold | the whole slice, 16 cycles at 12.5 ns, run once for each value of a fixed setup list and a fixed hold list | the errors at each value, setup_ns, hold_ns and end_order_ok |
 | layout_rules | the drawn core, read from build/gds/core.gds | the violation count of LU.b and of each wide-line class, and their total |
 | sense_timer_block, column_block, bitcell_block | one block and its loads | the block's design figures |
 
+`signoff/core.toml` checks the drawn core alone: DRC, LVS, extraction, the planted layout fault, and the offset bench without mismatch at tt_1p20V_27C, which must lie within 1 mV.
+
 Every signal input of a bench is driven by a kit standard-cell buffer from a PWL source, on a driver supply of its own, and dout drives a kit flip-flop input. The checkerboard orders its reads so that every read expects the complement of the value that dout holds, so a read in which dout does not change counts as an error.
 
-The offset benches and sense_amp_block share one input network (`benches/input_network.inc`). The split is set on the selected bitlines, and through the column select on the data lines, by switches that open at the rising clock edge, so at sae it is held on the line capacitance with nothing driving it. Control raises the column select and releases it at saeb, as in the slice. The offset search (`howlatch/offset.py`) loads the fixture once in the shared ngspice library and runs one transient a trial, aimed by the second stage's early differential and closed on its decision at the end of the sense pulse. It runs at a relative tolerance of 1e-3, which halves its time; against 1e-4, four samples at tt moved by 0.15 to 0.6 mV, each inside its own undecided band.
+The offset benches and sense_amp_block share one input network (`benches/input_network.inc`). The selected bitlines, and through the column select the data lines, sit at vdd while the amplifier's input reset is on, and move to the split a buffer after pre_n rises, through switches that open before sae. At sae the split is held on the line capacitance with nothing driving it. The sense timer starts from sense_go delayed by two kit delay cells, so that the split settles through the column select before sae, as it does in the slice once the wordline rises. Control raises the column select and releases it at saeb, as in the slice. The offset search (`howlatch/offset.py`) loads the fixture once in the shared ngspice library and runs one transient a trial, aimed by the second stage's early differential and closed on its decision at the end of the sense pulse. It runs at a relative tolerance of 1e-3, which halves its time.
+
+The extracted core is flat, so the deck benches name the amplifier's nets as Magic does (xsa_di for the schematic's xsa.di), and the offset and hold benches read the prefix from the netlist that signoff gives them. Magic's extraction drops the schematic's mismatch groups, so `layout/groups.py` gives each extracted transistor the group of the schematic device that it matches by model and nets, and the core the group parameters, before signoff reads the netlist.
 
 ## Layout
 
-The core is drawn as the cell `core` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. It holds two cells, `core_columns` above and `sense_amp` below, on one vertical axis at x = 6.3 um. `make layout` writes `build/gds/core.gds`, and beside it `core_columns.gds` and `sense_amp.gds`, each cell alone with its own port labels. `make picture` draws `doc/core.png`. In `cells/core.spice` the subcircuit `core` holds the same two instances and no ideal element, so that LVS compares it with the drawn core. The subcircuit `core_wired` has the same ports and instances and adds the estimated bitline and data-line loads, and the slice and the benches that simulate the schematic use it.
+The core is drawn as the cell `core` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. It holds two cells, `core_columns` above and `sense_amp` below, on one vertical axis at x = 6.3 um. `make layout` writes `build/gds/core.gds`, and beside it `core_columns.gds` and `sense_amp.gds`, each cell alone with its own port labels. `make extracted` extracts core with `signoff extract` and adds the mismatch groups, and `make picture` draws `doc/core.png`. In `cells/core.spice` the subcircuit `core` holds the same two instances and no ideal element, so that LVS compares it with the drawn core and the extraction carries every wire load.
 
 ![core](doc/core.png)
 
-The cell measures 24.16 um by 86.44 um (2088 um2). Its origin lies on the left edge of column 0, 0.3 um below the top edge. The places of the sense amplifier's sections are those of their devices.
+The cell measures 27.20 um by 115.44 um (3140 um2). Its origin lies on the left edge of column 0, 0.3 um below the top edge. The places of the sense amplifier's rows are those of their devices, from the record of the drawing (`runs/core-layout.md`), which the rows below the level shift follow about 2 um lower since the gate equalizer's NMOS was widened.
 
 | Section | Cell | Place in core (um) |
 |---|---|---|
 | precharge, column mux and select, write driver | core_columns | x -4.49 to 15.15, y -41.92 to 0.30 |
-| first stage: load latch, precharge, tail and input pair | sense_amp | y -59.30 to -45.26 |
-| second stage | sense_amp | y -70.24 to -63.06 |
-| sp and sn buffers, output latch and dout driver | sense_amp | y -83.28 to -74.84 |
-| sense_amp as a whole | sense_amp | x -5.91 to 18.25, y -86.14 to -42.92 |
+| level shift: clamps, gate and data-line equalizers, reset inverter, bias | sense_amp | y -59 to -47 |
+| coupling capacitors, over the level shift | sense_amp | x -7.30 to 5.90 and 6.70 to 19.90, y -57.43 to -44.23 |
+| first stage: input pair, load latch, precharge and tail | sense_amp | y -83 to -64 |
+| second stage, sp and sn buffers, output latch and dout driver | sense_amp | y -112 to -85 |
 
 ### Core columns
 
@@ -183,27 +190,31 @@ dl and dlb are mirror images in the write driver, the data-line precharge and th
 
 ### Sense amplifier
 
-The sense amplifier is drawn in seven rows of single-finger devices. Each row has its source and drain tracks on Metal2 above the devices and its gate tracks on Metal2 below them, and Metal3 risers join the rows. Every row is mirrored about the axis, with di, inp, sp, sp_n and q on the left and dib, inn, sn, sn_n and qb on the right. Each section is a function of `layout/core.py` that returns its rows, so that a section can be redrawn without touching the others, and `matched_pair` draws a common-centroid pair for any device size.
+The sense amplifier is drawn in rows of single-finger devices. Each row has its source and drain tracks on Metal2 above the devices and its gate tracks on Metal2 below them, and Metal3 risers join the rows. Every row is mirrored about the axis, with di, inp, gatep, sp, sp_n and q on the left and dib, inn, gaten, sn, sn_n and qb on the right. Each section is a function of `layout/core.py` that returns its rows, and `matched_pair` draws a common-centroid pair for any device size.
 
 | Rows, top to bottom | Devices |
 |---|---|
+| shift_p | data-line equalizer in the middle, the halves of the PMOS gate equalizer, the PMOS clamps, the reset pull-up and the bias feed |
+| shift_n | reset pull-down in the middle, the halves of the NMOS gate equalizer, the NMOS clamps, the bias switch and diode |
+| input | input pair as ABBA, halves of 2.5u/0.6u, a dummy at each end |
+| latch_n | NMOS load latch as ABBA, halves of 0.7u/0.7u, a dummy at each end, and the two halves of the sae tail outside them |
 | latch_p | PMOS load latch as ABBA, halves of 2u/0.5u, a dummy at each end, and the di and dib precharge devices outside them |
-| latch_n | NMOS load latch as ABBA, halves of 0.5u/1u, a dummy at each end, and the two halves of the sae tail outside them |
-| input | input pair as ABBA, halves of 0.75u/2u, a dummy at each end |
-| second_n | hold latch inside, reset devices outside |
-| second_p | set latch inside, the two halves of the saeb tail outside |
+| second_n, second_p | hold latch and reset devices, set latch and the two halves of the saeb tail |
 | output_p, output_n | dout driver in the middle, then the NAND latch and the buffers of sp and sn |
 
-The dummies have gate, source and drain on the row's supply, and LVS drops them. Each NMOS row has a substrate tie at each end, 20.4 um apart, and each PMOS row a 1 um well tie at each end. The well of the sense amplifier is its own supply, which is vdd_sense in core.
+The two 12 um by 12 um coupling capacitors lie over the level-shift rows, one on each side of the axis, with the gate on the top plate and the data line on the bottom plate. The 8 um by 8 um bias capacitor lies over the right end of the input pair and is the one part that is not mirrored. The dummies have gate, source and drain on the row's supply, and LVS drops them. Each NMOS row has a substrate tie at each end and each PMOS row a 1 um well tie at each end. The well of the sense amplifier is its own supply, which is vdd_sense in core.
 
-An ABBA pair leaves the outer device's net on the longer tracks, so the di and dib tracks are drawn to the same length in each first-stage row, and the order of the tracks was chosen from the extracted capacitance. In the extraction of `runs/core-layout.md` the pairs differ by 0.2 fF or less.
+In each ABBA row the drains of the A and B devices face each other, because a drain that faced the other device's source coupled the tail to di and dib unequally and moved the offset by about 3 mV. The di and dib tracks are drawn to the same length, and their order was chosen from the extraction. The wire capacitance below is the sum of every capacitor on each net in the extraction that the final signoff run simulated (`make extracted`), without the devices' own capacitance.
 
-| Net | Wire capacitance | Partner | Wire capacitance |
-|---|---|---|---|
-| dl | 26.90 fF | dlb | 27.10 fF |
-| di | 23.83 fF | dib | 23.78 fF |
-| sp | 9.07 fF | sn | 9.12 fF |
-| tail | 7.34 fF | | |
+| Net | Wire capacitance | Partner | Wire capacitance | Between the two |
+|---|---|---|---|---|
+| dl | 29.62 fF | dlb | 29.32 fF | 4.88 fF |
+| di | 11.88 fF | dib | 12.24 fF | 4.18 fF |
+| gatep | 16.66 fF | gaten | 16.88 fF | 4.74 fF |
+| sp | 6.99 fF | sn | 7.05 fF | |
+| bias | 20.6 fF | | | |
+| tail | 8.1 fF | | | |
+| pre_n | 21.96 fF | | | |
 
 ### Ports and checks
 
@@ -217,7 +228,7 @@ Every port of core is labelled on Metal3 in the top cell, on the riser that carr
 | vdd_sense, sae, saeb | Metal3 risers left of the sense amplifier |
 | dout | bottom edge, Metal3 |
 
-dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, and the two vss risers are joined across the 1 um gap between the cells. `layout/core_columns.toml` holds the DRC, LVS and extraction of core_columns, sense_amp and core, outside `signoff/`, so CI does not run it yet. In the run recorded in `runs/core-layout.md` DRC found no error in any of the three and LVS matched each.
+dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, and the two vss risers are joined across the gap between the cells. `layout/drawn.toml` holds the DRC, LVS and extraction of core_columns, sense_amp and core while drawing, outside `signoff/`, and `make extracted` takes its extraction of core. `signoff/core.toml` checks core alone in CI: DRC, LVS, extraction, the planted layout fault and the offset without mismatch.
 
 ### Layout rules
 
@@ -258,9 +269,9 @@ The figures come from the schematic of commit 7be5581, in the run recorded in `r
 | `cells/` | One subcircuit a file, and `howlatch.spice`, the slice top and its variant with a supply for each block. |
 | `benches/` | The ngspice decks, the offset fixture with its input network, and the generated stimulus includes. |
 | `howlatch/` | The offset search, the shared-library driver, the stimulus generator, the hold bench and the bench measurements. |
-| `layout/` | The KLayout script of the drawn core, its picture script, the layout rules and the core's sign-off configuration. |
-| `tests/` | Tests of the measurements, the layout rules and the generated files, and the planted faults in `tests/faults/`. |
-| `signoff/` | The configuration, the locked limits, the list of open items, and the configuration of the crossings. |
+| `layout/` | The KLayout script of the drawn core, its picture script, the layout rules, the mismatch groups of the extracted core, and the configuration of the drawn cells used while drawing. |
+| `tests/` | Tests of the measurements, the layout rules, the mismatch groups and the generated files, their inputs in `tests/cases/`, and the planted faults in `tests/faults/`. |
+| `signoff/` | The configurations of the slice and of the drawn core, the locked limits, the list of open items, and the configuration of the crossings. |
 | `doc/` | The design review, the design failures and the picture of the drawn core. |
 | `runs/` | Records of sign-off runs, design attempts and runs made outside CI. |
 

@@ -2,6 +2,8 @@
 
 This is the record of the checks on the drawn cell `core_columns`, run on 2026-12-25 in the worktree of branch explore/layout, on the layout that `make layout` wrote from `layout/core.py` as committed with this record.
 
+The configuration `layout/core_columns.toml` named here was later renamed `layout/drawn.toml`, and it now holds the sense amplifier and core as well.
+
 ## Checks
 
 `signoff run layout/core_columns.toml --only drc,lvs -j 2` ended in SIGNOFF PARTIAL, with both checks passed.

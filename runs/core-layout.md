@@ -66,7 +66,7 @@ The deck benches named the amplifier's nets as on the schematic (xsa.q, xsa.di),
 | `signoff sim signoff/howlatch.toml sense_amp_block --corner tt_1p20V_27C -j 2` | gain_first -51.2, decision_errors 0 |
 | `signoff run signoff/core.toml -j 2` | SIGNOFF PASS, offset without mismatch 0.70 mV |
 
-The read misses both energy rows of 1.0 pJ. sense_amp_block made all four decisions, but gain_first is negative, and the split that it measures at sae came out as -10.07 mV and +7.84 mV for the two 10 mV cases. The same bench on the schematic (`--schematic`, with the old net names) gave gain_first 50.6 and a split of -9.75 mV and +9.75 mV. The cause was not traced.
+The read misses both energy rows of 1.0 pJ. sense_amp_block made all four decisions, but gain_first was negative, and the split that it measures at sae came out as -10.07 mV and +7.84 mV for the two 10 mV cases. The same bench on the schematic (`--schematic`, with the old net names) gave gain_first 50.6 and a split of -9.75 mV and +9.75 mV. The split at sae carries the drawn core's own offset and an unequal sae kick of about 1 mV, which the bench then divided by. It now takes the gain between the +1 and -1 mV cycles, which gave 31.5 on this draw.
 
 Before the gate equalizers were taken from main, the same draw without them read 1.083 pJ fast and 1.075 pJ robust, with gain_first 16.4 and no decision errors, and the read on the schematic core of that time gave 0.932 pJ fast and 0.955 pJ robust.
 
@@ -96,3 +96,8 @@ No single wire holds the excess. Even with no wire capacitance inside the amplif
 ## Not run
 
 The read and sense_amp_block at the other corners, the offset benches with mismatch, the checkerboard and its gate residue, bias_startup, read_slow and hold were not run on this draw, nor `signoff run signoff/howlatch.toml`, nor the read on the schematic of main. `python3 -m pytest -q tests` passed 81 tests.
+
+## Later changes to the drawing
+
+After this record the NMOS gate equalizer was widened from 2u to 8u, as wide as the PMOS, so that their channel charge cancels on the floating data lines, and the reset inverter from 0.5u and 1u to 1u and 2u. `signoff run layout/drawn.toml --only drc,lvs -j 3` then found no DRC error and matched all three cells, and `signoff run signoff/core.toml -j 2` ended in SIGNOFF PASS with the offset row and the planted fault. The cell grew to 27.20 um by 115.44 um (3140 um2), and the README gives the extracted wire capacitance of that draw.
+

@@ -1,6 +1,6 @@
-# Sense amplifier offset, attempts on the schematic
+# Sense amplifier offset, design attempts
 
-The offset rows (offset_sigma at 7 mV and offset_second_stage at 1 mV, every corner) are not met in this release. This record lists the designs that were simulated, with the runs that gave their figures. Every figure comes from the schematic, through `signoff sim signoff/howlatch.toml offset` (or `offset_second`) at tt_1p20V_27C with the number of samples given, on the kit's mismatch models with the sample number as seed. A few samples are not a sigma, so the figures only rank the designs. Samples of different designs are different draws, because a change in the device count changes the draw order.
+This record lists the designs of the sense amplifier that were simulated, with the runs that gave their figures. Attempts 1 to 11 come from the schematic and attempts 12 and 13 from the extracted core, each as its section says, through `signoff sim signoff/howlatch.toml offset` (or `offset_second`) with the number of samples given, on the kit's mismatch models with the sample number as seed. A few samples are not a sigma, so the figures only rank the designs. Samples of different designs are different draws, because a change in the device count changes the draw order. In this release the offset_second_stage row is met at every corner and offset_sigma is missed at two, on the extracted core.
 
 ## Attempt 1: the plan's sizes
 
@@ -238,17 +238,17 @@ In the read at tt the energy was 1.109 pJ fast and 1.095 pJ robust, of which the
 - Swapping the di and dib tracks of the latch_n or latch_p row moved the systematic offset to 16 and 23 mV. A 1.7u/0.6u NMOS latch gave 1.01 mV of systematic offset and a gain of 29.2 at ff_1p32V_m40C. A 3u/0.6u input pair gave 1.63 mV. None of these was kept.
 
  ## What attempts 4 to 9 show
- 
- With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
-
-## What attempts 4 to 9 show
 
 With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
 
+## What attempts 10 to 13 show
+
+A capacitive level shift passes the split without a bias current during the sense and without a follower's mismatch, and on the schematic it met every row of the sense amplifier at tt and fs. On the extracted core the wires of di and dib (12 fF each) and of the gates (17 fF each) slow the first stage, whose common mode settles near 0.4 V, where the NMOS latch is barely on, so the gain at saeb fell by about a third and the read energy rose by 0.1 pJ. Neither a tail stop (attempt 12) nor a stronger NMOS latch (attempt 13) recovered both.
+
 ## Design in this release
 
-The first cut's amplifier is kept: tail 2u/0.13u, input pair 1.5u/2u, NMOS latch 1u/1u, PMOS latch 4u/0.5u, second-stage latch 2u/0.25u (PMOS) and 1u/0.5u (NMOS), reset devices 1u/0.25u. The second-stage outputs reach a NAND output latch through skewed inverters. The skew is now two starved timer stages (0.46 ns at tt, 0.78 ns at ss). Its offset figures over 50 samples at every corner, through the slice's input network, are in the signoff run that the README names. Its first-stage gain at saeb is 0.7 to 2.1 over the corners, so the second stage makes the decision and its mismatch reaches the input.
+The capacitive input of attempt 11 is kept, with the gate equalizer of the review (8u PMOS and 8u NMOS), the bias feed and diode switched with pre_n, and skew stages 2.2 um long, which keep clock to valid data at ss_1p08V_105C under 3.0 ns on the extracted core. Its sizes are in `cells/sense_amp.spice`, and the figures of the extracted core at every corner are in the signoff run that the README names.
 
 ## What is left
 
-The parallel connection needs its input pair to work in saturation while the latch regenerates, which with the data lines 50 mV below vdd takes a level shift. Attempts 7 to 9 show that the first stage then regenerates at every corner and that the offset rows come within reach. What is still needed is a level shift that passes the split without loss, so that the input pair's mismatch is divided and not multiplied, a first-stage current that stops once the decision is complete, which needs a faster second stage, and a skew that gives fs and sf their gain without costing ss its access time.
+The first stage must regenerate faster from the common mode that the drawn core gives it, with less capacitance on di and dib or more latch gain there, so that the skew can be shortened for access time and the current stopped after the decision for energy. The data lines' restore against the clamped gates, the column address lines and pre_n take the rest of the energy that the extraction adds.
