@@ -75,9 +75,8 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
 
     # trials astride the zero of the aim, each pair followed by one bisection
     # Once a trial inside the bracket has not resolved, the next ones step out of the undecided band on its
-    # wider side, from the resolution and doubling, because bisecting a far bracket edge only finds more
-    # decided trials on that side.
-    reach = {1: resolution, -1: resolution}
+    # wider side by the resolution, because bisecting a far bracket edge only finds more decided trials on
+    # that side. A step of the resolution keeps the final bracket within one resolution of the band.
     low, high = bracket()
     while high - low > resolution:
         unresolved = sorted(v for v, (d, _) in results.items() if d is None and low < v < high)
@@ -87,8 +86,7 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
                 break
             side = 1 if above >= below else -1
             edge, gap = (unresolved[-1], above) if side > 0 else (unresolved[0], below)
-            run(edge + side * min(reach[side], 0.5 * gap))
-            reach[side] *= 2
+            run(edge + side * min(resolution, 0.5 * gap))
             low, high = bracket()
             continue
         guess = zero_of_aim([(low, results[low][1]), (high, results[high][1])])
