@@ -361,7 +361,7 @@ The sense amplifier's own failure to regenerate was known and left out.
        end in FAIL.
      - blocking
      - Listed with their figures and the record of attempts.
-     - signoff run ends in SIGNOFF OPEN (runs/signoff-schematic.md).
+     - signoff run ends in SIGNOFF OPEN (runs/signoff-extracted.md).
    * - RS4
      - The offset search runs at a relative tolerance of 1e-3. Against 1e-4
        four samples at tt moved by 0.15 to 0.6 mV, three to twelve times the

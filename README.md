@@ -37,7 +37,7 @@ clk --+--> control --wlen--> row_decoder --wl[15:0]--> array 16 x 4 (6T)    |
 | dout | output | Read data. It holds the last read value through precharge, idle and write cycles. |
 | vdd, vss | supply | 1.08 to 1.32 V. |
 
-The inputs are not registered. Each must be stable from the setup time before the rising clock edge until the hold time after the falling edge. The hold bench measured 0 ns of setup and 0.5 ns of hold over ss_1p08V_105C and ff_1p32V_m40C (`runs/setup-and-hold.md`, schematic, on the slice of commit 7be5581), and the slice benches move the inputs 1.0 ns from the edges.
+The inputs are not registered. Each must be stable from the setup time before the rising clock edge until the hold time after the falling edge. The hold bench measured 0 ns of setup and 0.5 ns of hold over ss_1p08V_105C and ff_1p32V_m40C (`runs/setup-and-hold.md`, schematic, on the slice of commit 7be5581, not run again on the extracted core), and the slice benches move the inputs 1.0 ns from the edges.
 
 ## Operation
 
@@ -49,58 +49,64 @@ On a write, sense_go stays low, the write driver pulls dl or dlb down through th
 |---|---|---|
 | clk rises | 0 | 0 |
 | Selected wordline at vdd/2 | 0.27 ns | 0.43 ns |
-| sae rises | 0.52 ns | 0.84 ns |
-| Selected wordline below 0.35 V | 0.70 ns | 1.11 ns |
-| saeb falls | 0.96 ns | 1.58 ns |
-| dout at vdd/2 | 1.28 ns | 2.09 ns |
-| sae falls | 1.60 ns | 2.63 ns |
+| sae rises | 0.53 ns | 0.86 ns |
+| Selected wordline below 0.35 V | 0.70 ns | 1.13 ns |
+| saeb falls | 1.37 ns | 2.27 ns |
+| dout at vdd/2 | 1.80 ns | 2.98 ns |
+| sae falls | 2.00 ns | 3.30 ns |
 
-The figures are the later of the two fast reads in the read bench of the signoff run named under Results, on the schematic. control releases the column select 0.1 to 0.2 ns after saeb falls.
+The figures are the later of the two fast reads in the read bench of the signoff run named under Results, with the extracted core. control releases the column select 0.1 to 0.2 ns after saeb falls.
 
 ## Results
 
-The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 3715edf on 2026-12-25, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-schematic.md`. The later commits change only documents and records. No extracted layout was simulated, so every figure comes from the schematic, although the specification's offset rows name the extracted core. The run ended in SIGNOFF OPEN. The slice writes and reads the checkerboard without errors at every corner and meets the access, split, energy and bitline rows, and both planted faults were caught. The offset, window, gain and decision rows of the sense amplifier are missed and stand in `signoff/pending` with the parts not yet built. The model row is not measured, because the model is not built.
+The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 7cfe08a on 2026-12-26, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-extracted.md`. Later commits change only documents and records. Every row simulated the extracted core inside the slice. signoff writes "on the schematic" for any row whose bench also holds schematic blocks, which here are the row decoder, array, control and timer. The run ended in SIGNOFF OPEN, and `signoff/core.toml` in SIGNOFF PASS.
+
+The slice writes and reads the checkerboard without errors at every corner, and meets the access, split, offset_second_stage, window, gate residue and bias start-up rows. The offset sigma is missed at ff_1p32V_m40C and fs_1p32V_105C, the first-stage gain at four corners, the 1 mV decisions at sf and fs, the read energy at tt by 0.08 and 0.05 pJ, and the bitline row at three corners. These stand in `signoff/pending` with their figures and the records of the attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Offset sigma, extracted core, untrimmed | at most 7 | 18.549 | mV | sf_1p08V_m40C, sigma of 50 samples | 9.7942 | 18.549 | missed on the schematic |
-| Offset sigma, extracted core (stretch) | at most 4 | 18.549 | mV | sf_1p08V_m40C, sigma of 50 samples | 9.7942 | 18.549 | missed on the schematic (stretch) |
-| Offset sigma, mismatch in the second-stage pairs only | at most 1 | 16.529 | mV | sf_1p08V_m40C, sigma of 50 samples | 7.2427 | 16.529 | missed on the schematic |
+| Offset sigma, extracted core, untrimmed | at most 7 | 7.642 | mV | ff_1p32V_m40C, sigma of 50 samples | 5.8067 | 7.642 | missed on the schematic |
+| Offset sigma, extracted core (stretch) | at most 4 | 7.642 | mV | ff_1p32V_m40C, sigma of 50 samples | 5.8067 | 7.642 | missed on the schematic (stretch) |
+| Offset sigma, mismatch in the second-stage pairs only | at most 1 | 0.91544 | mV | fs_1p32V_105C, sigma of 50 samples | 0.65103 | 0.91544 | met on the schematic |
 | Checkerboard and inverse, bit errors, fast setting | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Checkerboard and inverse, bit errors, robust setting | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Write and read back, both settings, typical corner | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
-| Clock to valid data, fast setting | at most 3 | 2.0912 | ns | ss_1p08V_105C | 2.0912 | 2.0912 | met on the schematic |
-| Clock to valid data, robust setting | at most 6 | 2.2831 | ns | ss_1p08V_105C | 2.2831 | 2.2831 | met on the schematic |
-| Bitline split at sense enable, fast setting | at least 50 | 151.96 | mV | sf_1p08V_m40C | 151.96 | 220.71 | met on the schematic |
-| Bitline split at sense enable, robust setting | at least 100 | 238.66 | mV | ss_1p08V_105C | 238.66 | 329.65 | met on the schematic |
-| Energy per one-bit read, fast setting | at most 1 | 0.92344 | pJ | tt_1p20V_27C | 0.92344 | 0.92344 | met on the schematic |
-| Energy per one-bit read, robust setting | at most 1 | 0.93917 | pJ | tt_1p20V_27C | 0.93917 | 0.93917 | met on the schematic |
+| Clock to valid data, fast setting | at most 3 | 2.9791 | ns | ss_1p08V_105C | 2.9791 | 2.9791 | met on the schematic |
+| Clock to valid data, robust setting | at most 6 | 3.1804 | ns | ss_1p08V_105C | 3.1804 | 3.1804 | met on the schematic |
+| Bitline split at sense enable, fast setting | at least 50 | 100.76 | mV | sf_1p08V_m40C | 100.76 | 135.39 | met on the schematic |
+| Bitline split at sense enable, robust setting | at least 100 | 156.94 | mV | sf_1p08V_m40C | 156.94 | 206.79 | met on the schematic |
+| Energy per one-bit read, fast setting | at most 1 | 1.0816 | pJ | tt_1p20V_27C | 1.0816 | 1.0816 | missed on the schematic |
+| Energy per one-bit read, robust setting | at most 1 | 1.0535 | pJ | tt_1p20V_27C | 1.0535 | 1.0535 | missed on the schematic |
 | Robust-setting read at 1.0 V, bit errors (stretch) | at most 0 | 0 | bits | tt_1p20V_27C vdd=1.0 | 0 | 0 | met on the schematic (stretch) |
 | Offset sigma predicted by the model | at most 7 |  | mV |  |  |  | not measured (stretch) |
-| Mean offset, a design limit on systematic offset | at least -3, at most 3 | -1.8264 | mV | fs_1p32V_105C, mean of 50 samples | -1.8264 | -0.41625 | met on the schematic |
-| Width of the band in which the decision does not resolve, every sample | at most 0.5 | 6 | mV | sf_1p08V_m40C sample 11 | 0.366 | 6 | missed on the schematic |
-| First-stage gain at saeb for 1 mV on the data lines, through the slice's input network | at least 30 | 0.63608 |  | fs_1p32V_105C | 0.63608 | 1.8773 | missed on the schematic |
-| Decisions of +10, -10, +1 and -1 mV that miss dout within their own cycle | at most 0 | 4 | decisions | sf_1p08V_m40C | 2 | 4 | missed on the schematic |
-| Highest bitline above vdd in the read | at most 50 | 45.134 | mV | ff_1p32V_m40C | 29.686 | 45.134 | met on the schematic |
+| Mean offset, a design limit on systematic offset | at least -3, at most 3 | -1.4969 | mV | fs_1p32V_105C, mean of 50 samples | -1.4969 | -0.28306 | met on the schematic |
+| Width of the band in which the decision does not resolve, every sample | at most 0.5 | 0.3 | mV | sf_1p08V_m40C sample 44 | 0.045 | 0.3 | met on the schematic |
+| First-stage gain at saeb for 1 mV on the data lines, through the slice's input network | at least 30 | 19.556 |  | ff_1p32V_m40C | 19.556 | 35.239 | missed on the schematic |
+| Decisions of +10, -10, +1 and -1 mV that miss dout within their own cycle | at most 0 | 2 | decisions | sf_1p08V_m40C | 0 | 2 | missed on the schematic |
+| Highest bitline above vdd in the read | at most 50 | 60.19 | mV | sf_1p08V_m40C | 41.205 | 60.19 | missed on the schematic |
 | Wordline enable rising again after sae in a read, including a 2 us high phase | at most 0 | 0 | edges | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Column select rising again after saeb in a read, including a 2 us high phase | at most 0 | 0 | edges | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Write driver and column select off, then wordline, then precharge | at least 1 | 1 |  | tt_1p20V_27C | 1 | 1 | met on the schematic |
-| Split that the robust setting adds over the fast one | at least 50 | 75.286 | mV | ss_1p08V_105C | 75.286 | 109.81 | met on the schematic |
-| LU.b and the spaces beside wide lines, measured by the project's own script on core_columns | at most 0 | 0 | violations | tt_1p20V_27C | 0 | 0 | met |
+| Split that the robust setting adds over the fast one | at least 50 | 51.757 | mV | ss_1p08V_105C | 51.757 | 71.401 | met on the schematic |
+| Half the spread of the input gates' difference as pre_n rises, over the checkerboard's accesses | at most 0.5 | 0.37459 | mV | ss_1p08V_105C | 0.17258 | 0.37459 | met on the schematic |
+| Input bias of the sense amplifier within 10 mV of its level, from the start of a 100 ns supply ramp | at most 1000 | 615.58 | ns | ss_1p08V_105C | 254.41 | 615.58 | met on the schematic |
+| LU.b and the spaces beside wide lines, measured by the project's own script on the drawn core | at most 0 | 0 | violations | tt_1p20V_27C | 0 | 0 | met |
 
 ### Read energy by block
 
-The read bench gives each block of the slice its own supply, and the core a separate pin for the sense amplifier. The shares below are those of the fast read at tt_1p20V_27C in the same run, on the schematic. The read bench on a 25 ns clock (`make read_slow`, outside CI) gave 0.926 pJ against 0.923 pJ on the 12.5 ns clock at tt in the fast setting, and 0.944 pJ against 0.939 pJ in the robust one (`signoff sim signoff/howlatch.toml read_slow --corner tt_1p20V_27C` on commit 3ecfbe0, whose slice is that of the signoff run), so the read energy does not depend on the clock period beyond leakage.
+The read bench gives each block of the slice its own supply, and the core a separate pin for the sense amplifier. The shares below are those of the fast read at tt_1p20V_27C in the same run, with the extracted core.
 
 | Block | Energy (pJ) | Budget of the plan (pJ) |
 |---|---|---|
-| Control | 0.315 | 0.15 |
-| Row decoder and wordline | 0.043 | 0.05 |
-| Sense timer | 0.252 | 0.20 |
-| Core columns: precharge, mux and write driver, with the bitlines and data lines | 0.134 | 0.10 |
-| Sense amplifier and output latch | 0.196 | 0.20 |
-| Array | 0.0004 | |
-| Total | 0.923 | 0.70 |
+| Control | 0.374 | 0.15 |
+| Row decoder and wordline | 0.042 | 0.05 |
+| Sense timer | 0.243 | 0.20 |
+| Core columns: precharge, mux and write driver, with the bitlines and data lines | 0.183 | 0.10 |
+| Sense amplifier and output latch | 0.260 | 0.20 |
+| Array | 0.0005 | |
+| Total | 1.082 | 0.70 |
+
+`runs/read-energy-attempts.md` records what was tried against the excess.
 
 ## Set-up and use
 
@@ -260,7 +266,7 @@ The hold bench (`howlatch/hold.py`) runs one sequence of eight writes and eight 
 | ss_1p08V_105C | -0.1 | 0.5 | 1 |
 | ff_1p32V_m40C | 0 | 0.2 | 1 |
 
-The figures come from the schematic of commit 7be5581, in the run recorded in `runs/setup-and-hold.md`. The times are those of the PWL sources, ahead of each input's kit buffer.
+The figures come from the schematic of commit 7be5581 and its first cut's amplifier, in the run recorded in `runs/setup-and-hold.md`. The hold bench has not been run again on the extracted core with the capacitive input. The times are those of the PWL sources, ahead of each input's kit buffer.
 
 ## Repository
 
@@ -277,18 +283,18 @@ The figures come from the schematic of commit 7be5581, in the run recorded in `r
 
 ## Run time
 
-The figures below were measured on the chip machine of this workplace, which had 8 cores, on the schematic.
+The figures below were measured on the chip machine of this workplace, which had 8 cores. The offset and whole-run figures are those of the signoff run named under Results, with the extracted core. The checkerboard and hold figures are older, on the schematic.
 
 | Run | CPU time | How it was measured |
 |---|---|---|
-| offset, one mismatch sample | 8.7 to 10.1 s median over the corners, 15.7 s at most | cpu_s printed by the bench, 250 samples of the CI run |
-| offset_second, one mismatch sample | 8.1 to 11.0 s median over the corners, 19.0 s at most | cpu_s printed by the bench, 250 samples of the CI run |
-| checkerboard at tt_1p20V_27C | 351 s | `signoff sim` under /usr/bin/time on commit 7be5581, whose checkerboard differs from this release's only in the decoder and precharge sizes |
+| offset, one mismatch sample | 9.8 to 12.7 s median over the corners, 19.9 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| offset_second, one mismatch sample | 9.2 to 13.0 s median over the corners, 18.5 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| checkerboard at tt_1p20V_27C | 351 s | `signoff sim` under /usr/bin/time on commit 7be5581, on the schematic |
 | hold at ss_1p08V_105C, 16 runs | 866 s | cpu_s printed by the bench, run of `runs/setup-and-hold.md` |
 | hold at ff_1p32V_m40C, 16 runs | 999 s | cpu_s printed by the bench, same run |
-| whole `.ci/run` | 128 min, in 18.3 min of wall time | /usr/bin/time around the CI run of commit 3715edf |
+| whole `.ci/run` | 155.8 min, in 21.4 min of wall time | /usr/bin/time around the CI run of commit 7cfe08a |
 
-The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 65 minutes. The offset search takes 12 to 15 trials a sample at the median, most of them inside the undecided band of the first cut's amplifier, which is about 0.75 mV wide at the median and reaches 6 mV at sf_1p08V_m40C.
+The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 80 minutes. The offset search takes 8 to 11 trials a sample at the median. Once a trial does not resolve, the search steps out of the undecided band by its 0.05 mV resolution instead of bisecting the far edge of its bracket, which took about 15 trials a sample and brought an earlier whole run of the same design to 194 CPU-minutes.
 
 ## Open items
 
