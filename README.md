@@ -4,7 +4,7 @@ howlatch is the read and write periphery of one four-column slice of a packet-bu
 
 Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The core, that is the precharge, column mux, write driver and sense amplifier, is drawn in `layout/core.py`, passes DRC and LVS, and every bench of the slice simulates its extracted netlist. The row decoder, array, control and sense timer stay schematic.
 
-The sense amplifier's first stage sees the data lines through a capacitive level shift. Each data line is coupled to its input gate by a 12 um by 12 um MIM capacitor, and the gates are reset to a bias about 0.15 V above an NMOS threshold and shorted together while pre_n is low. They float during the access, so the input pair works in saturation near 0.6 V while the split forms, and the load latch regenerates beside it in the parallel connection. Eleven designs of the amplifier are recorded in `runs/sense-amplifier-offset-attempts.md`.
+The sense amplifier's first stage sees the data lines through a capacitive level shift. Each data line is coupled to its input gate by a 12 um by 12 um MIM capacitor, and the gates are reset to a bias about 0.15 V above an NMOS threshold and shorted together while pre_n is low. They float during the access, so the input pair works in saturation near 0.6 V while the split forms, and the load latch regenerates beside it in the parallel connection. Thirteen designs of the amplifier are recorded in `runs/sense-amplifier-offset-attempts.md`, the last two on the extracted core.
 
 ## Block diagram
 
