@@ -112,6 +112,7 @@ class Bench:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.header, self.netlist = header, netlist
+        self.amplifier = amplifier_path(netlist, f"{SLICE}.xcore")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.cycles = stimulus.hold_cycles()
         self.expected = stimulus.final_array(self.cycles, stimulus.hold_array())
@@ -127,7 +128,7 @@ class Bench:
         moment = f"{setup * 1e9:g} ns before the rising edge" if edge == "setup" else f"{hold * 1e9:g} ns after the falling edge"
         stimuli = stimulus.include_text(self.cycles, stimulus.hold_array(), "howlatch/hold.py", 100e-12, SLICE,
                                         setup=setup, hold=hold, edge=edge,
-                                        amplifier=amplifier_path(self.netlist, f"{SLICE}.xcore"))
+                                        amplifier=self.amplifier)
         text = "\n".join([
             f"* hold bench, inputs moved {moment}",
             f".include {self.header}", f".include {self.netlist}", f".include {cells}", *upper, "",
