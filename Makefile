@@ -7,8 +7,12 @@ BLOCKS := sense_amp_block sense_timer_block bitcell_block column_block control_b
 CROSSINGS_CONFIG := signoff/crossings/howlatch_crossings.toml
 CROSSINGS := ss_1p08V_m40C ff_1p08V_105C tt_passives_wcs tt_passives_bcs
 HOLD_CORNERS := ss_1p08V_105C,ff_1p32V_m40C
+MODEL_BLOCKS := sense_amp_block sensitivity noise
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-.PHONY: setup generated main test check signoff blocks crossings read_slow hold layout extracted picture
+.PHONY: setup generated main test check signoff blocks crossings read_slow hold layout extracted model picture
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -30,8 +34,10 @@ test: setup
 
 # every configuration, whole; the pending list is printed whatever the verdict
 # The layout_rules bench reads the drawn core, so the GDS is built first.
-signoff: setup layout extracted
+# The model's agreement with the extracted offset is printed for each corner after the runs.
+signoff: setup layout extracted model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(PYTHON) -m model.agreement build/signoff/howlatch || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 check: test signoff
@@ -66,6 +72,17 @@ extracted: build/extracted/core_groups.spice
 build/extracted/core_groups.spice: build/gds/core.gds layout/groups.py $(wildcard cells/*.spice)
 	signoff extract layout/drawn.toml core
 	$(PYTHON) layout/groups.py cells/core.spice core build/extracted/core.spice $@
+
+# the model's block figures at every corner: the gain, each device's weight and the noise estimate
+model: build/model/parameters.json
+
+build/model/parameters.json: build/extracted/core_groups.spice $(wildcard cells/*.spice benches/* howlatch/*.py model/*.py)
+	rm -rf build/model/blocks
+	@# signoff sim exits 1 on any missed row, and first_stage_gain is missed at four corners, so its status is
+	@# not taken. model.parameters then fails on any figure that a run did not leave.
+	signoff sim $(CONFIG) $(MODEL_BLOCKS) --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model/blocks \
+		|| echo "model: signoff sim reported a missed row or a failed run; every figure is checked next"
+	$(PYTHON) -m model.parameters build/model/blocks $@
 
 picture: build/gds/core.gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core.png

@@ -6,6 +6,7 @@ import time as clock
 from pathlib import Path
 
 from howlatch.bench import amplifier_path, command_files, standard_cells
+from howlatch.devices import NetlistError, named_device, transistors
 from howlatch.ngspice import Ngspice, SimulationError
 from howlatch.waves import MeasureError, crossing, value_at
 
@@ -128,19 +129,29 @@ def schematic_blocks(netlist):
     return [ROOT / "cells" / name for cell, name in SCHEMATIC_BLOCKS.items() if cell not in defined]
 
 
+def fixture_deck(bench, header, netlist):
+    """The offset fixture's deck with the mismatch groups of `bench`, and the prefix of the amplifier's nets.
+
+    The model bench writes its deck with this function too, so that the same header draws the same
+    values on every device in both benches.
+    """
+    fixture = "\n".join((ROOT / "benches" / name).read_text() for name in ("input_network.inc", "offset.cir"))
+    # offset.cir names the output latch as on the schematic
+    amplifier = amplifier_path(netlist, "xdut")
+    fixture = fixture.replace("xdut.xsa.", amplifier)
+    groups = " ".join(f"{name}={value}" for name, value in MISMATCH[bench].items())
+    includes = [header, netlist, standard_cells(), *schematic_blocks(netlist)]
+    text = "\n".join(f".include {path}" for path in includes)
+    return f"* offset fixture\n{text}\n.param {groups}\n{fixture}\n.end\n", amplifier
+
+
 class Fixture:
     """The offset fixture of one bench, loaded once in a shared ngspice, one transient a trial."""
 
     def __init__(self, bench, folder, header, netlist):
         deck = Path(folder) / f"{bench}.deck.sp"
-        fixture = "\n".join((ROOT / "benches" / name).read_text() for name in ("input_network.inc", "offset.cir"))
-        # offset.cir names the output latch as on the schematic
-        self.amplifier = amplifier_path(netlist, "xdut")
-        fixture = fixture.replace("xdut.xsa.", self.amplifier)
-        groups = " ".join(f"{name}={value}" for name, value in MISMATCH[bench].items())
-        includes = [header, netlist, standard_cells(), *schematic_blocks(netlist)]
-        text = "\n".join(f".include {path}" for path in includes)
-        deck.write_text(f"* {bench} offset search\n{text}\n.param {groups}\n{fixture}\n.end\n")
+        text, self.amplifier = fixture_deck(bench, header, netlist)
+        deck.write_text(text)
         self.spice = Ngspice(Path(folder) / f"{bench}.ngspice.log")
         self.spice.load(deck)
         self._warm_start(deck, bench)
@@ -224,13 +235,15 @@ def main(argv=None):
     started = clock.process_time()
     try:
         fixture = Fixture(options.bench, folder, header, netlist)
+        draw = fixture.spice.value(named_device(transistors(netlist, "core", "xdut")).parameter("delvto"))
         offset, trials, window = find_offset(fixture.trial)
-    except (SimulationError, MeasureError, SearchError, ValueError) as error:
+    except (SimulationError, MeasureError, SearchError, NetlistError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"trials = {trials}")
     print(f"window_mv = {window * 1e3:.4f}")
+    print(f"draw_mv = {draw * 1e3:.6f}")
     print(f"cpu_s = {clock.process_time() - started:.2f}")
     return 0
 

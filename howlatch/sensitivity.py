@@ -1,0 +1,158 @@
+import json
+import sys
+import time as clock
+from pathlib import Path
+
+from howlatch.bench import command_files
+from howlatch.devices import GROUPS, NetlistError, carries_current, transistors
+from howlatch.ngspice import SimulationError
+from howlatch.offset import MISMATCH, Fixture, SearchError, find_offset
+from howlatch.waves import MeasureError, crossing, value_at
+from model.kit import KitError, read_mismatch
+
+# nets of the selected column and the data lines; a periphery device on none of them acts on both sides alike
+DATA_PATH = ("dl", "dlb", "bl0", "blb0")
+
+# each draw is applied at half the device's sigma, inside the range where the first stage is linear
+STEP = 0.5
+
+# half the input step of the gain runs
+GAIN_STEP = 0.5e-3
+
+# time simulated after the second-stage observation
+AFTER_OBSERVATION = 50e-12
+
+MISMATCH["sensitivity"] = {name: 0 for name in MISMATCH["offset"]}
+
+
+def perturbed(devices):
+    """Devices whose draws can move the offset: every one of the amplifier, and the periphery on the data path."""
+    chosen = []
+    for device in devices:
+        if device.group not in GROUPS or not carries_current(device):
+            continue
+        if device.group == "mm_periphery" and not set(device.nets) & set(DATA_PATH):
+            continue
+        chosen.append(device)
+    return chosen
+
+
+class Observer:
+    """Transients of the offset fixture without mismatch, each read at two fixed times.
+
+    The first-stage differential di - dib is read when saeb falls in the reference run, and the second-stage
+    differential sp - sn when the second stage's common mode reaches a quarter of vdd. Both stay close to
+    linear in a small input or draw around the balance point.
+    """
+
+    def __init__(self, fixture):
+        self.fixture = fixture
+        self.spice = fixture.spice
+        self.vdd = fixture.vdd
+        self.amplifier = fixture.amplifier
+        self.spice.command(f"save time v(sae) v(saeb) v(dout) v({self.amplifier}di) v({self.amplifier}dib) "
+                           f"v({self.amplifier}sp) v({self.amplifier}sn)")
+
+    def _transient(self, vin, stop):
+        self.spice.command(f"alter vinp dc={self.fixture.common + vin / 2:.9f}")
+        self.spice.command(f"alter vinn dc={self.fixture.common - vin / 2:.9f}")
+        self.spice.command("destroy all")
+        self.spice.command(f"tran 50p {stop:g}")
+        vector = self.spice.vector
+        first = vector(f"{self.amplifier}di") - vector(f"{self.amplifier}dib")
+        second = vector(f"{self.amplifier}sp") - vector(f"{self.amplifier}sn")
+        return vector("time"), first, second
+
+    def reference(self, vin):
+        time, first, second = self._transient(vin, self.fixture.stop)
+        vector = self.spice.vector
+        half = self.vdd / 2
+        self.sae = crossing(time, vector("sae"), half, rising=True)
+        self.saeb = crossing(time, vector("saeb"), half, rising=False, after=self.sae)
+        common = (vector(f"{self.amplifier}sp") + vector(f"{self.amplifier}sn")) / 2
+        self.late = crossing(time, common, self.vdd / 4, rising=True, after=self.saeb)
+        self.stop = self.late + AFTER_OBSERVATION
+        self.vin = vin
+        return value_at(time, first, self.saeb), value_at(time, second, self.late)
+
+    def observe(self, vin=None):
+        time, first, second = self._transient(self.vin if vin is None else vin, self.stop)
+        return value_at(time, first, self.saeb), value_at(time, second, self.late)
+
+
+def sensitivities(observer, devices, kit):
+    """Input-referred offset of a one-sigma draw of each device's threshold and current factor, in volts.
+
+    Devices of the first stage and the periphery are read on the first-stage differential at saeb, those of
+    the second stage on the second-stage differential, each against the gain of the same observable.
+    """
+    base = observer.reference(observer.vin)
+    plus = observer.observe(observer.vin + GAIN_STEP)
+    minus = observer.observe(observer.vin - GAIN_STEP)
+    gains = [(p - m) / (2 * GAIN_STEP) for p, m in zip(plus, minus)]
+    if any(abs(gain) < 1 for gain in gains):
+        raise MeasureError(f"the fixture's gains {gains} are too small to refer a draw to the input")
+    table = []
+    for device in devices:
+        mismatch = kit[device.model]
+        sigma_threshold = mismatch.threshold_sigma(device.width, device.length)
+        sigma_factor = mismatch.current_factor_sigma(device.width, device.length)
+        which = 1 if device.group == "mm_second" else 0
+        weights = []
+        for name, nominal, step in (("delvto", 0.0, STEP * sigma_threshold), ("factuo", 1.0, STEP * sigma_factor)):
+            observer.spice.command(f"alter {device.parameter(name)}={nominal + step:.9g}")
+            moved = observer.observe()
+            observer.spice.command(f"alter {device.parameter(name)}={nominal:.9g}")
+            weights.append(-(moved[which] - base[which]) / gains[which] / STEP)
+        table.append({"device": device.path, "model": device.model, "group": device.group,
+                      "width": device.width, "length": device.length, "observed": "second" if which else "first",
+                      "threshold_sigma": sigma_threshold, "current_factor_sigma": sigma_factor,
+                      "threshold_weight": weights[0], "current_factor_weight": weights[1]})
+    return table, gains
+
+
+def group_sigmas(table, first_gain):
+    """Root sum of the weights in each group, in volts at the input, and the second stage's at di and dib."""
+    sigmas = {}
+    for group in GROUPS:
+        rows = [row for row in table if row["group"] == group]
+        sigmas[group] = sum(row["threshold_weight"] ** 2 + row["current_factor_weight"] ** 2 for row in rows) ** 0.5
+    sigmas["mm_second_at_first_stage"] = sigmas["mm_second"] * abs(first_gain)
+    return sigmas
+
+
+def main(argv=None):
+    try:
+        folder, header, netlist = command_files()
+    except KeyError as missing:
+        print(f"sensitivity: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 2
+    started = clock.process_time()
+    try:
+        kit = read_mismatch()
+        fixture = Fixture("sensitivity", folder, header, netlist)
+        devices = perturbed(transistors(netlist, "core", "xdut"))
+        nominal, _, _ = find_offset(fixture.trial)
+        observer = Observer(fixture)
+        observer.vin = nominal
+        table, gains = sensitivities(observer, devices, kit)
+    except (SimulationError, MeasureError, SearchError, NetlistError, KitError, OSError) as error:
+        print(f"sensitivity: {error}", file=sys.stderr)
+        return 1
+    sigmas = group_sigmas(table, gains[0])
+    result = {"offset_nominal": nominal, "first_gain": gains[0], "second_gain": gains[1],
+              "window": observer.saeb - observer.sae, "devices": table, "group_sigmas": sigmas}
+    Path(folder, "sensitivity.json").write_text(json.dumps(result, indent=1) + "\n")
+    print(f"offset_nominal_mv = {nominal * 1e3:.4f}")
+    print(f"gain_fixture = {-gains[0]:.3f}")
+    print(f"window_ps = {(observer.saeb - observer.sae) * 1e12:.1f}")
+    for group in GROUPS:
+        print(f"sigma_{group[3:]}_mv = {sigmas[group] * 1e3:.4f}")
+    print(f"sigma_second_at_first_stage_mv = {sigmas['mm_second_at_first_stage'] * 1e3:.4f}")
+    print(f"devices = {len(table)}")
+    print(f"cpu_s = {clock.process_time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

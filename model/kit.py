@@ -1,0 +1,56 @@
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    """The kit's draw on one device kind: threshold and current factor for a 1 um2 gate, width and length."""
+
+    threshold_v_um: float
+    current_factor_um: float
+    width_m: float
+    length_m: float
+
+    def threshold_sigma(self, width, length):
+        return self.threshold_v_um / area_root(width, length)
+
+    def current_factor_sigma(self, width, length):
+        """Relative sigma of the current factor, with the width and length draws taken as W/L."""
+        drawn = self.current_factor_um / area_root(width, length)
+        return (drawn ** 2 + (self.width_m / width) ** 2 + (self.length_m / length) ** 2) ** 0.5
+
+
+def area_root(width, length):
+    """Root of the gate area in um, as the kit's mismatch library forms it."""
+    if width <= 0 or length <= 0:
+        raise KitError(f"a device of {width} by {length} m has no area")
+    return (width * length * 1e12) ** 0.5
+
+
+def read_mismatch(path=None):
+    """The mismatch parameters of sg13_lv_nmos and sg13_lv_pmos, read from the kit's library."""
+    if path is None:
+        if "PDK_ROOT" not in os.environ:
+            raise KitError("PDK_ROOT is not set")
+        path = Path(os.environ["PDK_ROOT"]) / MISMATCH_LIBRARY
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.param\s+sg13g2_lv_(nmos|pmos)_(delvto|factuo|dw|dl)_mm\s*=\s*(\S+)", line)
+        if match:
+            values[(match.group(1), match.group(2))] = float(match.group(3))
+    kinds = {}
+    for kind in ("nmos", "pmos"):
+        missing = [name for name in ("delvto", "factuo", "dw", "dl") if (kind, name) not in values]
+        if missing:
+            raise KitError(f"{path} gives no {', '.join(missing)} for sg13_lv_{kind}")
+        kinds[f"sg13_lv_{kind}"] = Mismatch(values[(kind, "delvto")], values[(kind, "factuo")],
+                                            values[(kind, "dw")], values[(kind, "dl")])
+    return kinds
