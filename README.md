@@ -139,7 +139,7 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 
 ## Benches
 
-Every bench of the slice simulates the extracted core (`build/extracted/core_groups.spice`), with the row decoder, array, control and sense timer as schematics.
+Every bench of the slice simulates the extracted core (`build/extracted/core_groups.spice`), with the row decoder, array, control and sense timer as schematics. The noise bench is the one exception and simulates the schematic of the sense amplifier.
 
 | Bench | Holds | Prints |
 |---|---|---|
@@ -154,6 +154,7 @@ Every bench of the slice simulates the extracted core (`build/extracted/core_gro
 | hold | the whole slice, 16 cycles at 12.5 ns, run once for each value of a fixed setup list and a fixed hold list | the errors at each value, setup_ns, hold_ns and end_order_ok |
 | layout_rules | the drawn core, read from build/gds/core.gds | the violation count of LU.b and of each wide-line class, and their total |
 | sense_timer_block, column_block, bitcell_block | one block and its loads | the block's design figures |
+| noise | the schematic of sense_amp with its input gates brought out, and sense_timer loaded by an amplifier | an estimate from .noise: noise_uv, first_stage_noise_uv and reset_noise_uv at the data lines, noise_density_nv at 1 GHz, window_ps, coupling_ratio, di_balance_v |
 
 `signoff/core.toml` checks the drawn core alone: DRC, LVS, extraction, the planted layout fault, and the offset bench without mismatch at tt_1p20V_27C, which must lie within 1 mV.
 
@@ -162,6 +163,31 @@ Every signal input of a bench is driven by a kit standard-cell buffer from a PWL
 The offset benches and sense_amp_block share one input network (`benches/input_network.inc`). The selected bitlines, and through the column select the data lines, sit at vdd while the amplifier's input reset is on, and move to the split a buffer after pre_n rises, through switches that open before sae. At sae the split is held on the line capacitance with nothing driving it. The sense timer starts from sense_go delayed by two kit delay cells, so that the split settles through the column select before sae, as it does in the slice once the wordline rises. Control raises the column select and releases it at saeb, as in the slice. The offset search (`howlatch/offset.py`) loads the fixture once in the shared ngspice library and runs one transient a trial, aimed by the second stage's early differential and closed on its decision at the end of the sense pulse. It runs at a relative tolerance of 1e-3, which halves its time.
 
 The extracted core is flat, so the deck benches name the amplifier's nets as Magic does (xsa_di for the schematic's xsa.di), and the offset and hold benches read the prefix from the netlist that signoff gives them. Magic's extraction drops the schematic's mismatch groups, so `layout/groups.py` gives each extracted transistor the group of the schematic device that it matches by model and nets, and the core the group parameters, before signoff reads the netlist.
+
+### Noise estimate
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the noise of the clocked amplifier is estimated from .noise by the noise bench (`howlatch/noise.py`). Every figure that it prints is such an estimate, on the schematic.
+
+The bench first runs one transient. The amplifier is reset with pre_n low and sae low, and the mean of its input gates at the end of the reset gives the bias level. After pre_n rises the data lines are moved 20 mV apart around vdd - 50 mV, and the change of the gates' difference over that of the lines gives the coupling ratio. The same transient runs the sense timer in the fast setting, loaded by a second amplifier, and the time from the rise of sae to the fall of saeb at vdd/2 gives the window T. The coupling capacitor alone is measured in .ac, and the gate's total capacitance is taken as that capacitance over the coupling ratio.
+
+The noise deck holds a copy of the amplifier that the bench types out with gatep and gaten as ports, and drives the gates differentially at the bias level through controlled sources. sae, saeb and pre_n are high and the data lines sit at vdd - 50 mV, so di and dib sit at the balance point of the load latch. .noise runs from 1 Hz to 100 GHz with the output v(di, dib) on Sparse 1.3 (`.option sparse`), because KLU gives wrong .noise results, and the bench fails unless the log shows that solver. The input-referred density is divided by the coupling ratio and integrated over |sinc(pi f T)|^2, which for a white density gives the density over 2T. The sampled reset noise of the two gates, kT/C on each, is referred to the data lines in the same way and added in quadrature.
+
+A second sweep takes v(di) alone, in which the tail's noise, which cancels in the differential, shows as well. The bench fails when any transistor with its drain or source on di, dib or tail, or any poly resistor of the amplifier, gives no noise there. Each device's share of the window integral is written to `noise_contributors.txt` in the run folder.
+
+| Figure | Meaning |
+|---|---|
+| noise_uv | first_stage_noise_uv and reset_noise_uv in quadrature, RMS at the data lines |
+| first_stage_noise_uv | the first stage's density integrated over the window, from 1 Hz |
+| reset_noise_uv | the reset noise of the two gates, referred to the data lines |
+| noise_density_nv | the input-referred density at the data lines at 1 GHz, in nV per root hertz |
+| below_1mhz_noise_uv | the part of first_stage_noise_uv below 1 MHz, mostly flicker noise |
+| window_ps, noise_bandwidth_mhz | T, and the equivalent noise bandwidth 1/(2T) |
+| di_balance_v, dib_balance_v, gain_dc | the balance point, and the gain from the gates' difference to that of di and dib at 1 Hz |
+| gate_bias_v, coupling_ratio, coupling_ff, gate_capacitance_ff | the bias level, the coupling ratio, the coupling capacitor and the gate's total capacitance |
+| gate_access_v, first_stage_noise_access_gates_uv, di_access_v | the gates' level once the data lines have fallen 50 mV, and the first stage's noise and balance point with the gates there |
+| input_pair_share, load_pmos_share, load_nmos_share | shares of the first stage's window integral |
+
+The figures at the five corners are recorded in `runs/noise-estimate.md`.
 
 ## Layout
 
