@@ -68,7 +68,7 @@ def test_a_window_of_zero_fails():
 # ngspice's noise output
 
 def test_the_noise_spectra_are_read_from_the_raw_file():
-    plot = read_raw((CASES / "differential.raw").read_text())[0]
+    plot = read_raw((CASES / "differential_spectra.txt").read_text())[0]
     assert plot.title == "Noise Spectral Density Curves"
     assert list(plot.vector("frequency")) == pytest.approx([1.0, 1e3, 1e6, 1e9, 1e11])
     assert plot.vector("inoise_spectrum")[0] == pytest.approx(2.948663796736517e-05)
@@ -76,7 +76,7 @@ def test_the_noise_spectra_are_read_from_the_raw_file():
 
 
 def test_each_device_is_given_the_total_of_its_generators():
-    plot = read_raw((CASES / "differential.raw").read_text())[0]
+    plot = read_raw((CASES / "differential_spectra.txt").read_text())[0]
     densities = device_densities(plot)
     assert set(densities) == {"xbiasfeed", "xinp", "xtail", "xcouplep"}
     assert densities["xinp"][0] == pytest.approx(8.165232690978148e-05)
@@ -85,7 +85,7 @@ def test_each_device_is_given_the_total_of_its_generators():
 
 def test_a_raw_file_with_a_value_missing_fails():
     with pytest.raises(NoiseError, match="numbers"):
-        read_raw((CASES / "garbled.raw").read_text())
+        read_raw((CASES / "garbled_spectra.txt").read_text())
 
 
 @pytest.mark.parametrize("text", ["", "Error: no such vector\n"])
@@ -95,7 +95,7 @@ def test_a_raw_file_without_a_plot_fails(text):
 
 
 def test_a_missing_vector_fails():
-    plot = read_raw((CASES / "differential.raw").read_text())[0]
+    plot = read_raw((CASES / "differential_spectra.txt").read_text())[0]
     with pytest.raises(NoiseError, match="xlatchpp"):
         plot.vector("onoise_n.xsa.xlatchpp.nsg13_lv_pmos")
 
