@@ -8,7 +8,7 @@ CROSSINGS_CONFIG := signoff/crossings/howlatch_crossings.toml
 CROSSINGS := ss_1p08V_m40C ff_1p08V_105C tt_passives_wcs tt_passives_bcs
 HOLD_CORNERS := ss_1p08V_105C,ff_1p32V_m40C
 
-.PHONY: setup generated main test check signoff blocks crossings read_slow hold layout extracted picture
+.PHONY: setup generated main test check signoff blocks crossings read_slow hold access_supply layout extracted picture
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -73,3 +73,10 @@ picture: build/gds/core.gds
 # setup and hold of the inputs for the datasheet, both corners in one call, since each call empties the run folder
 hold: setup extracted
 	signoff sim $(CONFIG) hold --corner $(HOLD_CORNERS) -j 2
+
+# clock to valid data against supply for the datasheet, both corners in one call, since each call empties the run folder
+ACCESS_CORNERS := ss_1p08V_105C,tt_1p20V_27C
+ACCESS_SUPPLIES := 1.0,1.08,1.2,1.32
+
+access_supply: setup extracted
+	signoff sim $(CONFIG) read --corner $(ACCESS_CORNERS) --at vdd=$(ACCESS_SUPPLIES) -j 2 --out build/access_supply
