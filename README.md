@@ -135,7 +135,24 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 | `make crossings` | the block benches at the crossings of the ranges (`signoff/crossings/howlatch_crossings.toml`), recorded in `runs/crossings.md` |
 | `make read_slow` | the read on a 25 ns clock at the five corners |
 | `make hold` | the hold bench at ss_1p08V_105C and ff_1p32V_m40C, recorded in `runs/setup-and-hold.md` |
+| `make access_supply` | the read bench at 1.0, 1.08, 1.2 and 1.32 V at ss_1p08V_105C and tt_1p20V_27C, recorded as Access time against supply in `runs/` |
 | `make layout`, `make extracted`, `make picture` | the GDS of the drawn core, its extraction with the mismatch groups, and `doc/core.png` |
+
+### Plots of the datasheet
+
+`doc/plots.py` draws the datasheet's plots from the folder of one signoff run and from the record of the supply sweep. It needs matplotlib, which is installed with `python3 -m pip install matplotlib`. `requirements.txt` does not hold it, because CI draws no plots and its tests of the script's parsing run without it.
+
+```
+python3 doc/plots.py build/signoff/howlatch runs/access-supply.md --name "signoff run of commit COMMIT"
+```
+
+| Plot | Shows | Read from |
+|---|---|---|
+| `doc/offset_histogram.png` | the offset samples at the corner with the largest offset sigma, with the normal curve of their mean and sigma | offset_mv in `spec/offset/CORNER_sample_N/command.log` of each sample, and the corner and the number of samples from row offset_sigma of `spec/values.csv` |
+| `doc/offset_corners.png` | offset sigma at each corner from the transistors and from the model, with the limit | rows offset_sigma and offset_sigma_model of `spec/values.csv` |
+| `doc/access_supply.png` | access_fast_ns and access_robust_ns against supply at the two corners, with the limits at ss_1p08V_105C and the specified supply range shaded | the table of the record, not its run folder, which the next sweep empties |
+
+The limits, the corners and the supply range are taken from `signoff/howlatch.limits.toml`. The name given with `--name` is written on the two offset plots, and the commit that the record names on the access plot. Every input is read and checked before any plot is written. The script stops with exit status 1 when a sample folder or its offset_mv is missing or unparsed, when a sample or the run simulated the schematic core, when the samples do not give the sigma that the run reported, when either offset row is missing at a corner of the lock, or when the record's table does not parse. A read with errors is drawn as a failed read at its supply, without an access time. `--plots` draws some of the three, and `--out` writes them to another folder. The offset_sigma_model row is not in the runs made so far, so the corner plot can only be drawn once the model's bench is in a run.
 
 ## Benches
 
@@ -276,9 +293,9 @@ The figures come from the schematic of commit 7be5581 and its first cut's amplif
 | `benches/` | The ngspice decks, the offset fixture with its input network, and the generated stimulus includes. |
 | `howlatch/` | The offset search, the shared-library driver, the stimulus generator, the hold bench and the bench measurements. |
 | `layout/` | The KLayout script of the drawn core, its picture script, the layout rules, the mismatch groups of the extracted core, and the configuration of the drawn cells used while drawing. |
-| `tests/` | Tests of the measurements, the layout rules, the mismatch groups and the generated files, their inputs in `tests/cases/`, and the planted faults in `tests/faults/`. |
+| `tests/` | Tests of the measurements, the layout rules, the mismatch groups, the generated files and the plot script's parsing, their inputs in `tests/cases/`, and the planted faults in `tests/faults/`. |
 | `signoff/` | The configurations of the slice and of the drawn core, the locked limits, the list of open items, and the configuration of the crossings. |
-| `doc/` | The design review, the design failures and the picture of the drawn core. |
+| `doc/` | The design review, the design failures, the picture of the drawn core and the plot script of the datasheet. |
 | `runs/` | Records of sign-off runs, design attempts and runs made outside CI. |
 
 ## Run time
@@ -292,6 +309,7 @@ The figures below were measured on the chip machine of this workplace, which had
 | checkerboard at tt_1p20V_27C | 351 s | `signoff sim` under /usr/bin/time on commit 7be5581, on the schematic |
 | hold at ss_1p08V_105C, 16 runs | 866 s | cpu_s printed by the bench, run of `runs/setup-and-hold.md` |
 | hold at ff_1p32V_m40C, 16 runs | 999 s | cpu_s printed by the bench, same run |
+| read at four supplies at ss_1p08V_105C and tt_1p20V_27C, 8 runs | 294 s | /usr/bin/time around `make access_supply` on commit d5e8f12, extracted core |
 | whole `.ci/run` | 155.8 min, in 21.4 min of wall time | /usr/bin/time around the CI run of commit 7cfe08a |
 
 The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 80 minutes. The offset search takes 8 to 11 trials a sample at the median. Once a trial does not resolve, the search steps out of the undecided band by its 0.05 mV resolution instead of bisecting the far edge of its bracket, which took about 15 trials a sample and brought an earlier whole run of the same design to 194 CPU-minutes.
