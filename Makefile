@@ -12,7 +12,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: setup generated main test check signoff blocks crossings read_slow hold layout extracted model picture
+.PHONY: setup generated main test check signoff blocks crossings read_slow hold access_supply layout extracted model picture
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -90,3 +90,10 @@ picture: build/gds/core.gds
 # setup and hold of the inputs for the datasheet, both corners in one call, since each call empties the run folder
 hold: setup extracted
 	signoff sim $(CONFIG) hold --corner $(HOLD_CORNERS) -j 2
+
+# clock to valid data against supply for the datasheet, both corners in one call, since each call empties the run folder
+ACCESS_CORNERS := ss_1p08V_105C,tt_1p20V_27C
+ACCESS_SUPPLIES := 1.0,1.08,1.2,1.32
+
+access_supply: setup extracted
+	signoff sim $(CONFIG) read --corner $(ACCESS_CORNERS) --at vdd=$(ACCESS_SUPPLIES) -j 2 --out build/access_supply
