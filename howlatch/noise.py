@@ -401,7 +401,7 @@ def noise(folder, header, lines, vdd, bias, prefix="", check=True):
     deck = folder / f"noise_{prefix}first_stage.sp"
     deck.write_text(noise_deck(header, copy, vdd, bias, prefix, check))
     said = run_spice(deck, folder / f"noise_{prefix}first_stage.log")
-    # KLU gives wrong .noise results, so the deck asks for Sparse and the log must show that it got it.
+    # .noise runs with KLU off, so the deck asks for Sparse and the log must show that it got it.
     if "Using SPARSE 1.3" not in said or re.search(r"Using KLU", said):
         raise NoiseError("the noise deck did not run on Sparse 1.3")
     point = printed_values(said)

@@ -187,7 +187,7 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
 
 The bench first runs one transient. The amplifier is reset with pre_n low and sae low, and the mean of its input gates at the end of the reset gives the bias level. After pre_n rises the data lines are moved 20 mV apart around vdd - 50 mV, and the change of the gates' difference over that of the lines gives the coupling ratio. The same transient runs the sense timer in the fast setting, loaded by a second amplifier, and the time from the rise of sae to the fall of saeb at vdd/2 gives the window T. The coupling capacitor alone is measured in .ac, and the gate's total capacitance is taken as that capacitance over the coupling ratio.
 
-The noise deck holds a copy of the amplifier that the bench types out with gatep and gaten as ports, and drives the gates differentially at the bias level through controlled sources. sae, saeb and pre_n are high and the data lines sit at vdd - 50 mV, so di and dib sit at the balance point of the load latch. .noise runs from 1 Hz to 100 GHz with the output v(di, dib) on Sparse 1.3 (`.option sparse`), because KLU gives wrong .noise results, and the bench fails unless the log shows that solver. The input-referred density is divided by the coupling ratio and integrated over |sinc(pi f T)|^2, which for a white density gives the density over 2T. The sampled reset noise of the two gates, kT/C on each, is referred to the data lines in the same way and added in quadrature.
+The noise deck holds a copy of the amplifier that the bench types out with gatep and gaten as ports, and drives the gates differentially at the bias level through controlled sources. sae, saeb and pre_n are high and the data lines sit at vdd - 50 mV, so di and dib sit at the balance point of the load latch. .noise runs from 1 Hz to 100 GHz with the output v(di, dib) on Sparse 1.3 (`.option sparse`), so that KLU is off, and the bench fails unless the log shows that solver. The input-referred density is divided by the coupling ratio and integrated over |sinc(pi f T)|^2, which for a white density gives the density over 2T. The sampled reset noise of the two gates, kT/C on each, is referred to the data lines in the same way and added in quadrature.
 
 A second sweep takes v(di) alone, in which the tail's noise, which cancels in the differential, shows as well. The bench fails when any transistor with its drain or source on di, dib or tail, or any poly resistor of the amplifier, gives no noise there. Each device's share of the window integral is written to `noise_contributors.txt` in the run folder.
 
