@@ -1,5 +1,10 @@
+import argparse
+import sys
 from dataclasses import dataclass
 from math import erfc, expm1, log1p, sqrt
+from pathlib import Path
+
+from model.parameters import CORNERS, ParameterError, printed, row_value
 
 # a 64 kb buffer built from this slice: 16 rows by 4 columns a sense amplifier
 BUFFER_BITS = 64 * 1024
@@ -80,3 +85,38 @@ def split_for(amplifier, probability, amplifiers=None, most=1.0, resolution=1e-7
         else:
             high = middle
     return high
+
+
+def corner_amplifiers(folder):
+    """Each corner's amplifier from one signoff run: the extracted core's mean and sigma, and the noise estimate."""
+    values = Path(folder) / "spec" / "values.csv"
+    amplifiers = {}
+    for corner in CORNERS:
+        noise = printed(Path(folder) / "spec" / "model" / f"{corner}_sample_1" / "command.log", "noise_uv")
+        amplifiers[corner] = Amplifier(row_value(values, "offset_mean", corner) * 1e-3,
+                                       row_value(values, "offset_sigma", corner) * 1e-3, noise * 1e-6)
+    return amplifiers
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Read-failure probability of a 64 kb buffer at each corner.")
+    parser.add_argument("folder", help="the folder of a signoff run of signoff/howlatch.toml")
+    arguments = parser.parse_args(argv)
+    try:
+        amplifiers = corner_amplifiers(arguments.folder)
+    except ParameterError as error:
+        print(f"failure: {error}", file=sys.stderr)
+        return 1
+    print(f"{BUFFER_BITS} bits, {amplifier_count()} sense amplifiers of {BITS_PER_AMPLIFIER} bits, each bit read once")
+    print("| Corner | Mean offset (mV) | Offset sigma (mV) | Noise (uV) | Read of 1 at 30 mV | Read of 0 at 30 mV "
+          "| Split for 1e-6 (mV) | Split for 1e-9 (mV) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for corner, amplifier in amplifiers.items():
+        print(f"| {corner} | {amplifier.mean * 1e3:.3f} | {amplifier.sigma * 1e3:.3f} | {amplifier.noise * 1e6:.0f} | "
+              f"{bit_failure(amplifier, 30e-3, 1):.2e} | {bit_failure(amplifier, 30e-3, 0):.2e} | "
+              f"{split_for(amplifier, 1e-6) * 1e3:.2f} | {split_for(amplifier, 1e-9) * 1e3:.2f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
