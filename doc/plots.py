@@ -12,8 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from howlatch.bench import amplifier_path  # noqa: E402
+from model.failure import amplifier_count, buffer_failure, corner_amplifiers, split_for  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
 
-PLOTS = ("offset_histogram", "offset_corners", "access_supply")
+PLOTS = ("offset_histogram", "offset_corners", "access_supply", "failure_split")
 ACCESS_COLUMNS = ("access_fast_ns", "access_robust_ns", "errors_fast", "errors_robust")
 SIZE = (6, 4)
 DPI = 100
@@ -297,6 +299,34 @@ def plot_access(pyplot, data, path):
     return save(pyplot, fig, path)
 
 
+def failure_data(run):
+    try:
+        amplifiers = corner_amplifiers(run)
+    except ParameterError as error:
+        raise PlotError(str(error)) from None
+    return amplifiers
+
+
+def plot_failure(pyplot, amplifiers, name, path):
+    fig, axes = figure(pyplot)
+    splits = [0.001 * step for step in range(10, 81)]
+    for corner, amplifier in amplifiers.items():
+        probabilities = [buffer_failure(amplifier, split) for split in splits]
+        axes.semilogy([split * 1e3 for split in splits], probabilities, label=corner)
+    for probability in (1e-6, 1e-9):
+        axes.axhline(probability, color="0.5", linestyle=":", linewidth=0.8)
+        worst = max(split_for(amplifier, probability) for amplifier in amplifiers.values())
+        axes.annotate(f"{probability:g} at {worst * 1e3:.1f} mV", xy=(worst * 1e3, probability), xytext=(4, 4),
+                      textcoords="offset points", fontsize=7, color="0.3")
+    axes.set_ylim(1e-12, 1.5)
+    axes.set_xlabel("Bitline split at sense enable (mV)")
+    axes.set_ylabel("Probability of a read error")
+    axes.set_title(f"64 kb buffer, {amplifier_count()} sense amplifiers, every bit read once")
+    axes.legend(fontsize=7, loc="lower left")
+    note(axes, f"Model: extracted mean and sigma, noise estimate, {name}")
+    return save(pyplot, fig, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plots of the datasheet from one signoff run and the supply sweep.")
     parser.add_argument("run", type=Path, help="folder of the signoff run, for example build/signoff/howlatch")
@@ -324,6 +354,8 @@ def main(argv=None):
             data["offset_corners"] = corners_data(options.run, values, rows)
         if "access_supply" in chosen:
             data["access_supply"] = access_data(options.record, rows, corners)
+        if "failure_split" in chosen:
+            data["failure_split"] = failure_data(options.run)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -340,6 +372,8 @@ def main(argv=None):
         written.append(plot_corners(pyplot, data["offset_corners"], options.name, options.out / "offset_corners.png"))
     if "access_supply" in data:
         written.append(plot_access(pyplot, data["access_supply"], options.out / "access_supply.png"))
+    if "failure_split" in data:
+        written.append(plot_failure(pyplot, data["failure_split"], options.name, options.out / "failure_split.png"))
     for path in written:
         print(f"wrote {path}, {path.stat().st_size / 1000:.1f} kB")
     return 0

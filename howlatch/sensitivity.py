@@ -13,6 +13,9 @@ from model.kit import KitError, read_mismatch
 # nets of the selected column and the data lines; a periphery device on none of them acts on both sides alike
 DATA_PATH = ("dl", "dlb", "bl0", "blb0")
 
+# nets of the output latch and driver, which act only once the second stage has decided
+OUTPUT_NETS = ("q", "qb", "sp_n", "sn_n", "mid_q", "mid_qb")
+
 # each draw is applied at half the device's sigma, inside the range where the first stage is linear
 STEP = 0.5
 
@@ -25,13 +28,19 @@ AFTER_OBSERVATION = 50e-12
 MISMATCH["sensitivity"] = {name: 0 for name in MISMATCH["offset"]}
 
 
+def output_side(net):
+    return net in ("dout", "vdd", "vdd_sense", "vss") or any(net.endswith(f"{join}{name}") for join in "._" for name in OUTPUT_NETS)
+
+
 def perturbed(devices):
-    """Devices whose draws can move the offset: every one of the amplifier, and the periphery on the data path."""
+    """Devices whose draws can move the offset: the amplifier up to its second stage, and the periphery on the data path."""
     chosen = []
     for device in devices:
         if device.group not in GROUPS or not carries_current(device):
             continue
         if device.group == "mm_periphery" and not set(device.nets) & set(DATA_PATH):
+            continue
+        if all(output_side(net) for net in device.nets):
             continue
         chosen.append(device)
     return chosen
