@@ -16,11 +16,15 @@ DATA_PATH = ("dl", "dlb", "bl0", "blb0")
 # nets of the output latch and driver, which act only once the second stage has decided
 OUTPUT_NETS = ("q", "qb", "sp_n", "sn_n", "mid_q", "mid_qb")
 
-# each draw is applied at half the device's sigma, inside the range where the first stage is linear
-STEP = 0.5
+# Each draw is applied at a part of the device's sigma that keeps its observable close to linear: a first-stage
+# draw moves di - dib at saeb by up to a few tens of millivolts, and a second-stage draw is read late in the
+# second stage's regeneration, where its gain is a few hundred.
+FIRST_STEP = 0.5
+SECOND_STEP = 0.25
 
-# half the input step of the gain runs
-GAIN_STEP = 0.5e-3
+# half the input steps of the gain runs
+FIRST_GAIN_STEP = 0.5e-3
+SECOND_GAIN_STEP = 0.1e-3
 
 # time simulated after the second-stage observation
 AFTER_OBSERVATION = 50e-12
@@ -49,18 +53,30 @@ def perturbed(devices):
 class Observer:
     """Transients of the offset fixture without mismatch, each read at two fixed times.
 
-    The first-stage differential di - dib is read when saeb falls in the reference run, and the second-stage
-    differential sp - sn when the second stage's common mode reaches a quarter of vdd. Both stay close to
-    linear in a small input or draw around the balance point.
+    The first-stage differential di - dib is read when saeb falls. The second-stage differential sp - sn is read
+    when, in a run 0.5 mV above the balance point, it reaches a quarter of vdd. Read any earlier, the second
+    stage's draws weighed up to three times more than in the offset search at sf_1p08V_m40C, because the first
+    stage goes on regenerating after saeb and the decision is taken later. At the balance point both
+    differentials stay small at those times, so a small input or draw moves them nearly linearly.
     """
 
-    def __init__(self, fixture):
+    def __init__(self, fixture, vin):
         self.fixture = fixture
         self.spice = fixture.spice
         self.vdd = fixture.vdd
         self.amplifier = fixture.amplifier
-        self.spice.command(f"save time v(sae) v(saeb) v(dout) v({self.amplifier}di) v({self.amplifier}dib) "
+        self.vin = vin
+        self.spice.command(f"save time v(sae) v(saeb) v({self.amplifier}di) v({self.amplifier}dib) "
                            f"v({self.amplifier}sp) v({self.amplifier}sn)")
+        time, _, _ = self._transient(vin, fixture.stop)
+        self.sae = crossing(time, self.spice.vector("sae"), self.vdd / 2, rising=True)
+        self.saeb = crossing(time, self.spice.vector("saeb"), self.vdd / 2, rising=False, after=self.sae)
+        time, _, second = self._transient(vin + FIRST_GAIN_STEP, fixture.stop)
+        late = [when for when, value in zip(time, second) if when > self.saeb and abs(value) > self.vdd / 4]
+        if not late:
+            raise MeasureError("the second stage did not reach a quarter of vdd in the run above the balance point")
+        self.late = late[0]
+        self.stop = self.late + AFTER_OBSERVATION
 
     def _transient(self, vin, stop):
         self.spice.command(f"alter vinp dc={self.fixture.common + vin / 2:.9f}")
@@ -72,47 +88,40 @@ class Observer:
         second = vector(f"{self.amplifier}sp") - vector(f"{self.amplifier}sn")
         return vector("time"), first, second
 
-    def reference(self, vin):
-        time, first, second = self._transient(vin, self.fixture.stop)
-        vector = self.spice.vector
-        half = self.vdd / 2
-        self.sae = crossing(time, vector("sae"), half, rising=True)
-        self.saeb = crossing(time, vector("saeb"), half, rising=False, after=self.sae)
-        common = (vector(f"{self.amplifier}sp") + vector(f"{self.amplifier}sn")) / 2
-        self.late = crossing(time, common, self.vdd / 4, rising=True, after=self.saeb)
-        self.stop = self.late + AFTER_OBSERVATION
-        self.vin = vin
-        return value_at(time, first, self.saeb), value_at(time, second, self.late)
-
     def observe(self, vin=None):
         time, first, second = self._transient(self.vin if vin is None else vin, self.stop)
         return value_at(time, first, self.saeb), value_at(time, second, self.late)
+
+    def gains(self):
+        first = [self.observe(self.vin + sign * FIRST_GAIN_STEP)[0] for sign in (1, -1)]
+        second = [self.observe(self.vin + sign * SECOND_GAIN_STEP)[1] for sign in (1, -1)]
+        gains = [(first[0] - first[1]) / (2 * FIRST_GAIN_STEP), (second[0] - second[1]) / (2 * SECOND_GAIN_STEP)]
+        if any(abs(gain) < 1 for gain in gains):
+            raise MeasureError(f"the fixture's gains {gains} are too small to refer a draw to the input")
+        return gains
 
 
 def sensitivities(observer, devices, kit):
     """Input-referred offset of a one-sigma draw of each device's threshold and current factor, in volts.
 
-    Devices of the first stage and the periphery are read on the first-stage differential at saeb, those of
-    the second stage on the second-stage differential, each against the gain of the same observable.
+    Devices of the first stage and the periphery are read on the first-stage differential, those of the second
+    stage on the second-stage differential, each against the gain of the same observable.
     """
-    base = observer.reference(observer.vin)
-    plus = observer.observe(observer.vin + GAIN_STEP)
-    minus = observer.observe(observer.vin - GAIN_STEP)
-    gains = [(p - m) / (2 * GAIN_STEP) for p, m in zip(plus, minus)]
-    if any(abs(gain) < 1 for gain in gains):
-        raise MeasureError(f"the fixture's gains {gains} are too small to refer a draw to the input")
+    base = observer.observe()
+    gains = observer.gains()
     table = []
     for device in devices:
         mismatch = kit[device.model]
         sigma_threshold = mismatch.threshold_sigma(device.width, device.length)
         sigma_factor = mismatch.current_factor_sigma(device.width, device.length)
         which = 1 if device.group == "mm_second" else 0
+        step = SECOND_STEP if which else FIRST_STEP
         weights = []
-        for name, nominal, step in (("delvto", 0.0, STEP * sigma_threshold), ("factuo", 1.0, STEP * sigma_factor)):
-            observer.spice.command(f"alter {device.parameter(name)}={nominal + step:.9g}")
+        for name, nominal, change in (("delvto", 0.0, step * sigma_threshold), ("factuo", 1.0, step * sigma_factor)):
+            observer.spice.command(f"alter {device.parameter(name)}={nominal + change:.9g}")
             moved = observer.observe()
             observer.spice.command(f"alter {device.parameter(name)}={nominal:.9g}")
-            weights.append(-(moved[which] - base[which]) / gains[which] / STEP)
+            weights.append(-(moved[which] - base[which]) / gains[which] / step)
         table.append({"device": device.path, "model": device.model, "group": device.group,
                       "width": device.width, "length": device.length, "observed": "second" if which else "first",
                       "threshold_sigma": sigma_threshold, "current_factor_sigma": sigma_factor,
@@ -142,8 +151,7 @@ def main(argv=None):
         fixture = Fixture("sensitivity", folder, header, netlist)
         devices = perturbed(transistors(netlist, "core", "xdut"))
         nominal, _, _ = find_offset(fixture.trial)
-        observer = Observer(fixture)
-        observer.vin = nominal
+        observer = Observer(fixture, nominal)
         table, gains = sensitivities(observer, devices, kit)
     except (SimulationError, MeasureError, SearchError, NetlistError, KitError, OSError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)

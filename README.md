@@ -206,6 +206,32 @@ A second sweep takes v(di) alone, in which the tail's noise, which cancels in th
 
 The figures at the five corners are recorded in `runs/noise-estimate.md`.
 
+## Offset model
+
+The model in `model/` gives the offset sigma of the sense amplifier at the data lines from four group sigmas and the first-stage gain,
+
+```
+sigma^2 = sigma_input^2 + sigma_load^2 + (sigma_second / A_first)^2 + sigma_periphery^2
+```
+
+where sigma_input covers the input pair and its level shift (group mm_input), sigma_load both latch pairs of the first stage (mm_load), sigma_second the second stage at di and dib (mm_second), and sigma_periphery the precharge, column mux and write driver on the data path (mm_periphery). A_first is gain_first of sense_amp_block at the same corner.
+
+Each group sigma is the root sum of its devices' weights. A weight is the input-referred offset of a one-sigma draw of one device's threshold or current factor. The sensitivity bench (`howlatch/sensitivity.py`) finds them on the offset fixture without mismatch. It first searches the fixture's own offset, and then, at that input, alters one drawn parameter of one device at a time by half its sigma in a transient. A device of the first stage or the periphery is read on di - dib at the fall of saeb, and one of the second stage on sp - sn when their common mode reaches vdd/4, each against the gain of the same differential for a 0.5 mV step of the input. The sigmas are the kit's, read from its mismatch library: 3.9 mV um and 0.5 % um for the NMOS threshold and current factor, 2.2 mV um and 0.33 % um for the PMOS, over the root of the gate area. The 4 nm width and 2 nm length draws are folded into the current factor as W/L. Periphery devices with no drain, gate or source on dl, dlb, bl0 or blb0, the output latch and the dummies are not altered, and their weights are taken as zero, because they act on both sides alike or only after the decision.
+
+`make model` runs sense_amp_block, the sensitivity bench and the noise bench at the five corners with one `signoff sim` and gathers their figures in `build/model/parameters.json` (`model/parameters.py`), which stops with an error on any figure that is missing or not a number. `make signoff` makes it first.
+
+The model bench (`model/bench.py`, bench model) pairs its draws with the offset bench. For each sample it writes the offset fixture's deck with the same function as the offset bench, with the same header from signoff, so that every device carries the same draw, and reads each device's drawn threshold, current factor, width and length from its OSDI instance. It forms the score
+
+```
+score = sum_i (w_vt,i z_vt,i + w_beta,i z_beta,i) / sqrt(sum_i (w_vt,i^2 + w_beta,i^2))
+```
+
+from the draws z in sigmas and the weights w, which has unit variance over samples, and prints sigma times the score as offset_mv. The row offset_sigma_model and the goal model_agreement then compare the model with the extracted core on the same draws. Both benches print draw_mv, the drawn threshold of the first input device on gatep, and `python3 -m model.agreement build/signoff/howlatch`, run by `make signoff` after the configurations, requires it to be equal in every pair of samples and prints the two sigmas at each corner. The model bench also prints each group's share (row offset_share_input holds the input group to 3.5 mV), the second stage's sigma at di and dib, gain_first and the noise estimate. It takes about 1 s of CPU a sample and no search.
+
+### Read failure
+
+`model/failure.py` gives the probability that one read fails against the bitline split s at sense enable. A 1 puts +s on the data lines and fails where the amplifier's offset lies above s, and a 0 puts -s on them and fails where the offset lies below -s. The mean offset enters with its sign, and the offset sigma and the noise estimate add in quadrature. A 64 kb buffer built from this slice holds 1024 sense amplifiers of 64 bits each, every one with its own offset draw, and each amplifier reads both values among its bits. The buffer fails when any amplifier fails, so the probability for one read of every bit is 1 - (1 - P1(s) - P0(s))^1024. `python3 -m model.failure build/signoff/howlatch` takes the mean and sigma of the extracted core from the run's offset rows and the noise from its model bench, and tabulates the split at which the buffer fails with a probability of 1e-6 and 1e-9 at each corner. The model bench prints the same splits from the model's own sigma and the fixture's offset without mismatch.
+
 ## Layout
 
 The core is drawn as the cell `core` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. It holds two cells, `core_columns` above and `sense_amp` below, on one vertical axis at x = 6.3 um. `make layout` writes `build/gds/core.gds`, and beside it `core_columns.gds` and `sense_amp.gds`, each cell alone with its own port labels. `make extracted` extracts core with `signoff extract` and adds the mismatch groups, and `make picture` draws `doc/core.png`. In `cells/core.spice` the subcircuit `core` holds the same two instances and no ideal element, so that LVS compares it with the drawn core and the extraction carries every wire load.
