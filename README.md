@@ -37,7 +37,7 @@ clk --+--> control --wlen--> row_decoder --wl[15:0]--> array 16 x 4 (6T)    |
 | dout | output | Read data. It holds the last read value through precharge, idle and write cycles. |
 | vdd, vss | supply | 1.08 to 1.32 V. |
 
-The inputs are not registered. Each must be stable from the setup time before the rising clock edge until the hold time after the falling edge. The hold bench measured 0 ns of setup and 0.5 ns of hold over ss_1p08V_105C and ff_1p32V_m40C (`runs/setup-and-hold.md`, schematic, on the slice of commit 7be5581, not run again on the extracted core), and the slice benches move the inputs 1.0 ns from the edges.
+The inputs are not registered. Each must be stable from the setup time before the rising clock edge until the hold time after the falling edge. The hold bench measured 0.1 ns of setup and 0.5 ns of hold over ss_1p08V_105C and ff_1p32V_m40C (`runs/setup-and-hold.md`, extracted core, commit f12e1d1), and the slice benches move the inputs 1.0 ns from the edges.
 
 ## Operation
 
@@ -263,10 +263,10 @@ The hold bench (`howlatch/hold.py`) runs one sequence of eight writes and eight 
 
 | Corner | setup_ns | hold_ns | end_order_ok |
 |---|---|---|---|
-| ss_1p08V_105C | -0.1 | 0.5 | 1 |
+| ss_1p08V_105C | 0.1 | 0.5 | 1 |
 | ff_1p32V_m40C | 0 | 0.2 | 1 |
 
-The figures come from the schematic of commit 7be5581 and its first cut's amplifier, in the run recorded in `runs/setup-and-hold.md`. The hold bench has not been run again on the extracted core with the capacitive input. The times are those of the PWL sources, ahead of each input's kit buffer.
+The figures come from the extracted core of commit f12e1d1, in the run recorded in `runs/setup-and-hold.md`. The times are those of the PWL sources, ahead of each input's kit buffer. The setup time is 0.2 ns longer at ss_1p08V_105C, and 0.1 ns longer over both corners, than on the schematic of commit 7be5581, because the inverted column address inside the column mux falls late against col_en, so that a write briefly selects the column of the previous cycle as well. That record gives the waveforms.
 
 ## Repository
 
@@ -283,15 +283,15 @@ The figures come from the schematic of commit 7be5581 and its first cut's amplif
 
 ## Run time
 
-The figures below were measured on the chip machine of this workplace, which had 8 cores. The offset and whole-run figures are those of the signoff run named under Results, with the extracted core. The checkerboard and hold figures are older, on the schematic.
+The figures below were measured on the chip machine of this workplace, which had 8 cores. The offset and whole-run figures are those of the signoff run named under Results, with the extracted core. The hold figures are those of the run on the extracted core in `runs/setup-and-hold.md`. The checkerboard figure is older, on the schematic.
 
 | Run | CPU time | How it was measured |
 |---|---|---|
 | offset, one mismatch sample | 9.8 to 12.7 s median over the corners, 19.9 s at most | cpu_s printed by the bench, 250 samples of the CI run |
 | offset_second, one mismatch sample | 9.2 to 13.0 s median over the corners, 18.5 s at most | cpu_s printed by the bench, 250 samples of the CI run |
 | checkerboard at tt_1p20V_27C | 351 s | `signoff sim` under /usr/bin/time on commit 7be5581, on the schematic |
-| hold at ss_1p08V_105C, 16 runs | 866 s | cpu_s printed by the bench, run of `runs/setup-and-hold.md` |
-| hold at ff_1p32V_m40C, 16 runs | 999 s | cpu_s printed by the bench, same run |
+| hold at ss_1p08V_105C, 16 runs | 948 s | cpu_s printed by the bench, run of `runs/setup-and-hold.md` on commit f12e1d1 |
+| hold at ff_1p32V_m40C, 16 runs | 1076 s | cpu_s printed by the bench, same run |
 | whole `.ci/run` | 155.8 min, in 21.4 min of wall time | /usr/bin/time around the CI run of commit 7cfe08a |
 
 The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 80 minutes. The offset search takes 8 to 11 trials a sample at the median. Once a trial does not resolve, the search steps out of the undecided band by its 0.05 mV resolution instead of bisecting the far edge of its bracket, which took about 15 trials a sample and brought an earlier whole run of the same design to 194 CPU-minutes.

@@ -1,10 +1,10 @@
 # Setup and hold of the slice
 
-This record gives the setup and hold times of the slice's inputs at the slow and the fast corner, measured by the hold bench on the schematic. The bench and its figures are described in the README under "Setup and hold".
+This record gives the setup and hold times of the slice's inputs at the slow and the fast corner, measured by the hold bench with the extracted core. The bench and its figures are described in the README under "Setup and hold". The row decoder, array, control and sense timer are schematic in this bench, as in every bench of the slice.
 
 ## Run
 
-The bench was run with `make hold` on the working tree that became commit 78063a5, which differs from it only in two comments and a pair of brackets in `howlatch/stimulus.py`. The sixteen decks that the commit writes at ss_1p08V_105C were compared with those of the run and are the same. `make hold` calls
+The bench was run with `make hold` on a clean working tree of commit f12e1d1 on 2026-12-26, after `make extracted` had drawn and extracted the core of that commit. `make hold` calls
 
 ```
 signoff sim signoff/howlatch.toml hold --corner ss_1p08V_105C,ff_1p32V_m40C -j 2
@@ -14,10 +14,10 @@ Each corner ran its sixteen transients one after another on one ngspice thread. 
 
 | Corner | setup_ns | hold_ns | end_order_ok | CPU time |
 |---|---|---|---|---|
-| ss_1p08V_105C | -0.1 | 0.5 | 1 | 866 s |
-| ff_1p32V_m40C | 0 | 0.2 | 1 | 999 s |
+| ss_1p08V_105C | 0.1 | 0.5 | 1 | 948 s |
+| ff_1p32V_m40C | 0 | 0.2 | 1 | 1076 s |
 
-The CPU time is the cpu_s that the bench printed, 49 to 68 s a run. The whole `make hold` took 16.7 minutes of wall time on two cores.
+The CPU time is the cpu_s that the bench printed, 54 to 72 s a run at ss_1p08V_105C and 61 to 82 s at ff_1p32V_m40C. The whole `make hold` took 18.0 minutes of wall time on two cores.
 
 ## Errors at each value
 
@@ -25,10 +25,10 @@ Each entry gives the read errors and the cell errors of one run, and the end ord
 
 | Setup (ns) | ss_1p08V_105C | ff_1p32V_m40C |
 |---|---|---|
-| -0.4 | 6 + 5, order 1 | 6 + 8, order 0 |
-| -0.2 | 6 + 0, order 1 | 5 + 11, order 1 |
-| -0.1 | 0, order 1 | 6 + 1, order 1 |
-| 0 | 0, order 1 | 0, order 1 |
+| -0.4 | 7 + 6, order 1 | 7 + 10, order 0 |
+| -0.2 | 2 + 2, order 1 | 7 + 9, order 1 |
+| -0.1 | 1 + 2, order 1 | 8 + 2, order 1 |
+| 0 | 1 + 1, order 1 | 0, order 1 |
 | 0.1 | 0, order 1 | 0, order 1 |
 | 0.2 | 0, order 1 | 0, order 1 |
 | 0.5 | 0, order 1 | 0, order 1 |
@@ -36,10 +36,10 @@ Each entry gives the read errors and the cell errors of one run, and the end ord
 
 | Hold (ns) | ss_1p08V_105C | ff_1p32V_m40C |
 |---|---|---|
-| -0.4 | 6 + 9, order 0 | 6 + 8, order 0 |
-| -0.2 | 6 + 9, order 0 | 6 + 9, order 0 |
-| 0 | 6 + 7, order 0 | 6 + 9, order 0 |
-| 0.1 | 6 + 7, order 1 | 6 + 9, order 1 |
+| -0.4 | 5 + 10, order 0 | 5 + 10, order 0 |
+| -0.2 | 6 + 9, order 0 | 5 + 10, order 0 |
+| 0 | 6 + 8, order 0 | 6 + 9, order 0 |
+| 0.1 | 6 + 8, order 1 | 6 + 8, order 1 |
 | 0.2 | 6 + 8, order 1 | 0, order 1 |
 | 0.3 | 6 + 8, order 1 | 0, order 1 |
 | 0.5 | 0, order 1 | 0, order 1 |
@@ -49,11 +49,18 @@ A single corrupted cell usually costs several read errors, because each later re
 
 ## Result
 
-Over the two corners the slice needs a setup time of 0 ns and a hold time of 0.5 ns, both referred to the PWL sources ahead of the kit buffers. The hold time is set by the slow corner and the setup time by the fast one. The 1.0 ns that the other benches use lies inside both windows. The end order held in every cycle of every clean run at both corners. It broke only in runs that also had errors, where the inputs moved at or before the falling edge and the address decoder ended the access itself, and at ff_1p32V_m40C with a setup of -0.4 ns, which was not looked into.
+Over the two corners the slice needs a setup time of 0.1 ns and a hold time of 0.5 ns, both referred to the PWL sources ahead of the kit buffers. Both are set by the slow corner. The 1.0 ns that the other benches use lies inside both windows. The end order held in every cycle of every clean run at both corners. It broke only in runs that also had errors, where the inputs moved at or before the falling edge, and at ff_1p32V_m40C with a setup of -0.4 ns.
 
-Two failing runs were repeated through the bench's own code with the run folder's models and cells, to see which cells failed. They gave the same counts as the bench. The causes below are read from which cells failed, not from the control waveforms.
+The hold times and the setup time at ff_1p32V_m40C equal those of the earlier run on the schematic of commit 7be5581 with the first cut's amplifier. The setup time at ss_1p08V_105C is 0.2 ns longer. That run had no errors there with a setup of 0 or -0.1 ns, and gave -0.1 ns at ss_1p08V_105C and 0 ns over both corners, so the setup time over both corners is 0.1 ns longer now.
 
-- At ss_1p08V_105C with a hold of 0.3 ns, the first write's cell (0, 2) ended at 0 instead of 1, because din fell for the following read while wen was still on. The cell (0, 1) took the 0 written to (10, 1), which fits row 0 being selected while column 1 and the write driver were still on. Eight cells ended wrong in all.
-- At ff_1p32V_m40C with a setup of -0.1 ns, only the cell (0, 2) ended wrong. The inputs of the first write were still present 0.1 ns after the next rising edge, and the failure fits din falling before we, so that the cycle began as a write of 0 to that cell.
+## Cause of the longer setup time
 
-Nothing else was run. The bench was not run at tt_1p20V_27C or at the other corners.
+The run at ss_1p08V_105C with a setup of 0 ns was repeated by hand from its own deck in the run folder, with the run folder's start-up file, saving the column decode, the data lines, the bitlines and the cells of the four rows that the sequence uses. It gave the same read error as the bench, and the same wrong cell among the sixteen cells that it saved. The run with a setup of 0.1 ns was repeated in the same way for comparison. The figures below are read from these two transients.
+
+The cell (5, 2), written to 0 in cycle 2, is turned to 1 in cycle 6, which writes 1 to the cell (5, 3) after a read of column 2. Of the column address only col0 changes between the two cycles, and with a setup of 0 ns it rises together with clk, as do we, din and the row address. Inside the column mux of the extracted core, col0_n is first lifted to 1.30 V by the rising col0 and then falls slowly. It falls through vdd/2 at 78.65 ns, 0.46 ns after col0 rises through it and 0.32 ns after col_en does, so for a while the decode of column 2 sees col_en, col1 and col0_n all high. select2 rises with select3, passes 1.0 V at 78.67 ns and stays above 0.9 V until 79.06 ns. During that time the write driver pulls dlb low through both columns, while wl5 has been above vdd/2 since 78.58 ns. blb2 follows dlb down, to 0.40 V at 78.9 ns, and the cell (5, 2) flips at 79.06 ns. The read of that cell in cycle 15 then returns the 1 that it holds.
+
+With a setup of 0.1 ns, col0_n falls through vdd/2 at 78.56 ns, again 0.47 ns after col0, and is at 0.65 V when col_en reaches 1.0 V. select2 peaks at 0.24 V, blb2 stays above 0.91 V in that cycle, and the cell keeps its 0.
+
+The setup time at the slow corner is therefore set by the delay of col0_n, made by the column address inverter inside the column mux, against the rise of col_en. The schematic run was not repeated, so how much of the delay of col0_n the drawn wiring adds was not measured. No circuit was changed.
+
+Nothing else was run. The bench was not run at tt_1p20V_27C or at the other corners, and the failing runs at a setup of -0.1 ns and below, and the hold runs, were not looked into on their waveforms.
