@@ -338,6 +338,15 @@ Clock to valid data over 3.0 ns at ss on the extracted core
    2.4 um to 2.2 um, which gives 2.979 ns and costs first-stage gain at
    every corner.
 
+Column address slower than its enable on the extracted core
+   The hold bench on the extracted core at ss_1p08V_105C gave one read and
+   one cell error with the address set up 0 ns before clk, where the
+   schematic slice had none down to -0.1 ns. The column mux's inverted
+   address col0_n falls 0.46 ns after col0 and 0.32 ns after col_en, so
+   select2 stays on while the write pulls dlb low, and blb2 flips cell
+   (5,2). No circuit was changed, and the datasheet gives the measured
+   setup of 0.1 ns.
+
 Benches
 -------
 
@@ -359,6 +368,38 @@ Bias start-up did not converge
    in a node inside the kit buffer that drove clk, as the supply ramped.
    Every input is now held by one tie cell, and the time step is capped
    at 0.2 ns.
+
+Model weighed the second stage early
+   The model's second-stage share at sf_1p08V_m40C was 1.96 mV, against
+   0.78 mV from 50 samples of offset_second. The sensitivity bench read
+   sp - sn when their common mode reached vdd/4, 120 ps after saeb, while
+   the first stage goes on regenerating after saeb and the decision is
+   taken later, so a second-stage draw counted up to three times too much.
+   sp - sn is now read when a run 0.5 mV above the balance point reaches
+   vdd/4 of differential, about 500 ps after saeb.
+
+Width and length draws folded into the current factor
+   With the late reading the model's second-stage share fell to 0.3 mV at
+   every corner, against 0.65 to 0.92 mV from offset_second. Sample 4 of
+   offset_second at tt_1p20V_27C gave -1.03 mV where the model gave
+   +0.12 mV. Setting every second-stage threshold and current factor back
+   to nominal left -1.0 mV, and setting their widths and lengths back as
+   well gave 0.17 mV, the fixture's own offset. The model had taken the
+   width and length draws as a change of W/L in the current factor, but on
+   the reset pair, whose gates hang on di and dib, they move the first
+   stage's load capacitance, and there the length draw weighs about twice
+   the threshold. Each of the four draws is now altered on its own.
+
+Noise bench read a current that it did not save
+   The first access deck of the noise bench stopped on an invalid
+   expression, because the save list left out the branch current of the
+   capacitor's sense source. The branch is now saved under its name.
+
+Ignore list dropped test inputs
+   The committed cases of the noise parser and the model's block figures
+   did not reach the repository, since the ignore list drops every .raw
+   and .log file. The noise cases were renamed, and the ignore list lets
+   through command.log files under tests/cases.
 
 Layout
 ------

@@ -9,6 +9,8 @@ from howlatch.bench import amplifier_path, command_files, standard_cells
 from howlatch.devices import NetlistError, named_device, transistors
 from howlatch.ngspice import Ngspice, SimulationError
 from howlatch.waves import MeasureError, crossing, value_at
+from model.draws import linear_offset
+from model.parameters import PARAMETERS, ParameterError, load
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,7 +19,7 @@ class SearchError(RuntimeError):
     pass
 
 
-def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30):
+def find_offset(trial, start=0.0, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30):
     """The input at which the decision flips, closed on the decision itself.
 
     trial(vin) returns (decision, aim) for a differential input vin in volts. decision is True when the
@@ -25,7 +27,8 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
     which happens only close to the flip. aim is a differential inside the amplifier whose sign follows the
     decision near the flip, used only to choose the next trial input, so the answer stands on the decisions
     alone even where aim balances elsewhere. Returns the flip, the number of trials and the width of the final
-    bracket, which exceeds the resolution only where the unresolved band around the flip is wider.
+    bracket, which exceeds the resolution only where the unresolved band around the flip is wider. The first
+    trial is at start.
     """
     results = {}
 
@@ -50,11 +53,11 @@ def find_offset(trial, resolution=0.05e-3, step=2e-3, limit=0.1, most_trials=30)
         return x0 - f0 * (x1 - x0) / (f1 - f0)
 
     # bracket the flip, aiming by the internal differential
-    order = [0.0]
-    decision, aim = run(0.0)
+    order = [start]
+    decision, aim = run(start)
     reads_one = aim > 0 if decision is None else decision
     direction = -1.0 if reads_one else 1.0
-    edge, distance = 0.0, step
+    edge, distance = start, step
     while None in bracket():
         # An undecided first trial points only by its aim, which may balance on the other side of the flip,
         # so the search turns once a decision shows which side is still missing.
@@ -223,6 +226,21 @@ class Fixture:
         return decision, aim
 
 
+def model_start(spice, devices, drawn, limit=0.05):
+    """Where the search starts and its first step: the model's offset for this sample's draws, or 0 before
+    make model has run and in a run without mismatch.
+
+    The model lands within about 1 mV of the flip, so its start takes a 0.5 mV step. The search still closes
+    on the decisions, so the start saves trials and moves no result beyond its resolution. Parameters that
+    are present but unreadable stop the bench.
+    """
+    if not PARAMETERS.exists() or not drawn:
+        return 0.0, 2e-3
+    parameters = load(PARAMETERS, os.environ["SIGNOFF_CORNER"])
+    start = linear_offset(spice, parameters, {device.path: device for device in devices})
+    return max(-limit, min(limit, start)), 0.5e-3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Input-referred offset of one mismatch sample.")
     parser.add_argument("--bench", required=True, choices=["offset", "offset_second"])
@@ -235,15 +253,18 @@ def main(argv=None):
     started = clock.process_time()
     try:
         fixture = Fixture(options.bench, folder, header, netlist)
-        draw = fixture.spice.value(named_device(transistors(netlist, "core", "xdut")).parameter("delvto"))
-        offset, trials, window = find_offset(fixture.trial)
-    except (SimulationError, MeasureError, SearchError, NetlistError, ValueError) as error:
+        devices = transistors(netlist, "core", "xdut")
+        draw = fixture.spice.value(named_device(devices).parameter("delvto"))
+        start, step = model_start(fixture.spice, devices, drawn=draw != 0)
+        offset, trials, window = find_offset(fixture.trial, start, step=step)
+    except (SimulationError, MeasureError, SearchError, NetlistError, ParameterError, ValueError, KeyError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"trials = {trials}")
     print(f"window_mv = {window * 1e3:.4f}")
     print(f"draw_mv = {draw * 1e3:.6f}")
+    print(f"start_mv = {start * 1e3:.4f}")
     print(f"cpu_s = {clock.process_time() - started:.2f}")
     return 0
 

@@ -8,7 +8,8 @@ from howlatch.devices import GROUPS, NetlistError, carries_current, transistors
 from howlatch.ngspice import SimulationError
 from howlatch.offset import MISMATCH, Fixture, SearchError, find_offset
 from howlatch.waves import MeasureError, crossing, value_at
-from model.kit import KitError, read_mismatch
+from model.kit import DRAWS, KitError, nominal, read_mismatch
+from model.offset import group_sigma
 
 # nets of the selected column and the data lines; a periphery device on none of them acts on both sides alike
 DATA_PATH = ("dl", "dlb", "bl0", "blb0")
@@ -102,39 +103,36 @@ class Observer:
 
 
 def sensitivities(observer, devices, kit):
-    """Input-referred offset of a one-sigma draw of each device's threshold and current factor, in volts.
+    """Input-referred offset of a one-sigma draw of each of the kit's draws on each device, in volts.
 
     Devices of the first stage and the periphery are read on the first-stage differential, those of the second
-    stage on the second-stage differential, each against the gain of the same observable.
+    stage on the second-stage differential, each against the gain of the same observable. The width and length
+    draws are altered on their own, since they move the device's capacitance on di, dib, sp and sn as well as
+    its current.
     """
     base = observer.observe()
     gains = observer.gains()
     table = []
     for device in devices:
-        mismatch = kit[device.model]
-        sigma_threshold = mismatch.threshold_sigma(device.width, device.length)
-        sigma_factor = mismatch.current_factor_sigma(device.width, device.length)
+        sigmas = kit[device.model].sigmas(device.width, device.length)
         which = 1 if device.group == "mm_second" else 0
         step = SECOND_STEP if which else FIRST_STEP
-        weights = []
-        for name, nominal, change in (("delvto", 0.0, step * sigma_threshold), ("factuo", 1.0, step * sigma_factor)):
-            observer.spice.command(f"alter {device.parameter(name)}={nominal + change:.9g}")
+        weights = {}
+        for name in DRAWS:
+            value = nominal(name, device.width, device.length)
+            observer.spice.command(f"alter {device.parameter(name)}={value + step * sigmas[name]:.12g}")
             moved = observer.observe()
-            observer.spice.command(f"alter {device.parameter(name)}={nominal:.9g}")
-            weights.append(-(moved[which] - base[which]) / gains[which] / step)
+            observer.spice.command(f"alter {device.parameter(name)}={value:.12g}")
+            weights[name] = -(moved[which] - base[which]) / gains[which] / step
         table.append({"device": device.path, "model": device.model, "group": device.group,
                       "width": device.width, "length": device.length, "observed": "second" if which else "first",
-                      "threshold_sigma": sigma_threshold, "current_factor_sigma": sigma_factor,
-                      "threshold_weight": weights[0], "current_factor_weight": weights[1]})
+                      "sigmas": sigmas, "weights": weights})
     return table, gains
 
 
 def group_sigmas(table, first_gain):
     """Root sum of the weights in each group, in volts at the input, and the second stage's at di and dib."""
-    sigmas = {}
-    for group in GROUPS:
-        rows = [row for row in table if row["group"] == group]
-        sigmas[group] = sum(row["threshold_weight"] ** 2 + row["current_factor_weight"] ** 2 for row in rows) ** 0.5
+    sigmas = {group: group_sigma(row["weights"].values() for row in table if row["group"] == group) for group in GROUPS}
     sigmas["mm_second_at_first_stage"] = sigmas["mm_second"] * abs(first_gain)
     return sigmas
 

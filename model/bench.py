@@ -8,37 +8,16 @@ from howlatch.devices import NetlistError, named_device, transistors
 from howlatch.ngspice import Ngspice, SimulationError
 from howlatch.offset import fixture_deck
 from model.failure import Amplifier, amplifier_count, split_for
+from model.draws import draws, weights
 from model.offset import group_sigma, offset_sigma, score
-from model.parameters import ParameterError, load
-
-ROOT = Path(__file__).resolve().parent.parent
-PARAMETERS = ROOT / "build" / "model" / "parameters.json"
-
-
-def draws(spice, rows, devices):
-    """Each device's draws in its own sigmas: the threshold shift, and the current factor with W/L."""
-    found = []
-    for row in rows:
-        device = devices.get(row["device"])
-        if device is None:
-            raise NetlistError(f"{row['device']} of the block benches is not in this netlist")
-        threshold = spice.value(device.parameter("delvto"))
-        factor = spice.value(device.parameter("factuo"))
-        width = spice.value(device.parameter("w"))
-        length = spice.value(device.parameter("l"))
-        beta = (factor - 1) + (width - device.width) / device.width - (length - device.length) / device.length
-        found.append((threshold / row["threshold_sigma"], beta / row["current_factor_sigma"]))
-    if not any(threshold for threshold, _ in found):
-        raise SimulationError("every drawn threshold is zero, so this run has no mismatch")
-    return found
+from model.parameters import PARAMETERS, ParameterError, load
 
 
 def shares(parameters):
     """Each group's sigma at the data lines, and the second stage's at di and dib."""
     groups = {}
     for group in ("mm_input", "mm_load", "mm_second", "mm_periphery"):
-        groups[group] = group_sigma((row["threshold_weight"], row["current_factor_weight"])
-                                    for row in parameters["devices"] if row["group"] == group)
+        groups[group] = group_sigma(weights(row for row in parameters["devices"] if row["group"] == group))
     # The sensitivity bench refers the second stage to the input through the fixture's own gain. It is
     # taken back to di and dib with that gain, and the model divides it by sense_amp_block's gain.
     groups["second_at_first_stage"] = groups.pop("mm_second") * parameters["fixture_gain"]
@@ -62,6 +41,8 @@ def main(argv=None):
         spice = Ngspice(Path(folder) / "model.ngspice.log")
         spice.load(deck)
         sample = draws(spice, parameters["devices"], devices)
+        if not any(device_draws[0] for device_draws in sample):
+            raise SimulationError("every drawn threshold is zero, so this run has no mismatch")
         named = spice.value(named_device(list(devices.values())).parameter("delvto"))
     except (ParameterError, NetlistError, SimulationError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -70,10 +51,11 @@ def main(argv=None):
     groups = shares(parameters)
     sigma = offset_sigma(groups["mm_input"], groups["mm_load"], groups["second_at_first_stage"],
                          parameters["gain_first"], groups["mm_periphery"])
-    weights = [(row["threshold_weight"], row["current_factor_weight"]) for row in parameters["devices"]]
     amplifier = Amplifier(parameters["offset_nominal"], sigma, parameters["noise"])
 
-    print(f"offset_mv = {sigma * score(sample, weights) * 1e3:.4f}")
+    predicted = sigma * score(sample, weights(parameters["devices"]))
+
+    print(f"offset_mv = {predicted * 1e3:.4f}")
     print(f"sigma_model_mv = {sigma * 1e3:.4f}")
     print(f"share_input_mv = {groups['mm_input'] * 1e3:.4f}")
     print(f"share_load_mv = {groups['mm_load'] * 1e3:.4f}")

@@ -10,9 +10,13 @@ class KitError(ValueError):
     pass
 
 
+# the kit's four draws on each device, and the value of each without mismatch
+DRAWS = ("delvto", "factuo", "w", "l")
+
+
 @dataclass(frozen=True)
 class Mismatch:
-    """The kit's draw on one device kind: threshold and current factor for a 1 um2 gate, width and length."""
+    """The kit's draws on one device kind: threshold and current factor for a 1 um2 gate, width and length."""
 
     threshold_v_um: float
     current_factor_um: float
@@ -22,10 +26,16 @@ class Mismatch:
     def threshold_sigma(self, width, length):
         return self.threshold_v_um / area_root(width, length)
 
-    def current_factor_sigma(self, width, length):
-        """Relative sigma of the current factor, with the width and length draws taken as W/L."""
-        drawn = self.current_factor_um / area_root(width, length)
-        return (drawn ** 2 + (self.width_m / width) ** 2 + (self.length_m / length) ** 2) ** 0.5
+    def sigmas(self, width, length):
+        """Sigma of each draw of a device of this size, by the name of its instance parameter."""
+        return {"delvto": self.threshold_sigma(width, length),
+                "factuo": self.current_factor_um / area_root(width, length),
+                "w": self.width_m, "l": self.length_m}
+
+
+def nominal(name, width, length):
+    """The value of a drawn instance parameter without mismatch."""
+    return {"delvto": 0.0, "factuo": 1.0, "w": width, "l": length}[name]
 
 
 def area_root(width, length):

@@ -5,18 +5,18 @@ def root_sum_square(values):
     return sqrt(sum(value * value for value in values))
 
 
-def device_sigma(threshold_weight, current_factor_weight):
-    """Input-referred offset of one device: its threshold and current-factor draws are independent."""
-    return root_sum_square((threshold_weight, current_factor_weight))
+def device_sigma(weights):
+    """Input-referred offset of one device: the kit's draws on it are independent."""
+    return root_sum_square(weights)
 
 
 def group_sigma(devices):
-    """Input-referred sigma of a group, from the (threshold, current factor) weights of each of its devices.
+    """Input-referred sigma of a group, from the weights of each of its devices.
 
-    A weight is the input-referred offset that a one-sigma draw of that parameter gives, so a matched pair
+    A weight is the input-referred offset that a one-sigma draw of one parameter gives, so a matched pair
     counts both of its devices here and no factor of root two is applied on top.
     """
-    return root_sum_square(device_sigma(*weights) for weights in devices)
+    return root_sum_square(device_sigma(weights) for weights in devices)
 
 
 def offset_sigma(input_pair, load_latch, second_stage, first_stage_gain, periphery):
@@ -35,11 +35,12 @@ def offset_sigma(input_pair, load_latch, second_stage, first_stage_gain, periphe
 def score(draws, weights):
     """The sample's draws as one figure of unit variance, weighted by the devices' sensitivities.
 
-    draws and weights hold one pair a device: (threshold draw in sigmas, current-factor draw in sigmas) and
-    (threshold weight, current-factor weight) in volts. The weighted sum is the linear offset of the sample,
-    and dividing it by its own sigma leaves the pattern of the draws without the size of the weights.
+    draws holds each device's draws in their own sigmas, and weights the input-referred offset of a one-sigma
+    draw of each, in volts, in the same order. The weighted sum is the linear offset of the sample, and
+    dividing it by its own sigma leaves the pattern of the draws without the size of the weights.
     """
-    total = sum(dv * wv + df * wf for (dv, df), (wv, wf) in zip(draws, weights, strict=True))
+    total = sum(draw * weight for device_draws, device_weights in zip(draws, weights, strict=True)
+                for draw, weight in zip(device_draws, device_weights, strict=True))
     spread = group_sigma(weights)
     if spread == 0:
         raise ValueError("every weight is zero, so the draws give no score")

@@ -6,10 +6,14 @@ import re
 import sys
 from pathlib import Path
 
+from model.kit import DRAWS
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = ROOT / "build" / "model" / "parameters.json"
+
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_105C", "ff_1p32V_m40C", "sf_1p08V_m40C", "fs_1p32V_105C")
 
-DEVICE_FIELDS = ("device", "model", "group", "width", "length", "threshold_sigma", "current_factor_sigma",
-                 "threshold_weight", "current_factor_weight")
+DEVICE_FIELDS = ("device", "model", "group", "width", "length", "sigmas", "weights")
 
 
 class ParameterError(ValueError):
@@ -63,7 +67,14 @@ def sensitivity(path):
         if missing:
             raise ParameterError(f"{path}: device {index} lacks {', '.join(missing)}")
         entry = {field: row[field] for field in DEVICE_FIELDS[:3]}
-        entry.update({field: number(row[field], f"{field} of {row['device']} in {path}") for field in DEVICE_FIELDS[3:]})
+        entry.update({field: number(row[field], f"{field} of {row['device']} in {path}") for field in DEVICE_FIELDS[3:5]})
+        for field in DEVICE_FIELDS[5:]:
+            if not isinstance(row[field], dict) or set(row[field]) != set(DRAWS):
+                raise ParameterError(f"{path}: {field} of {row['device']} must give {', '.join(DRAWS)}")
+            entry[field] = {name: number(row[field][name], f"{field} {name} of {row['device']} in {path}")
+                            for name in DRAWS}
+        if min(entry["sigmas"].values()) <= 0:
+            raise ParameterError(f"{path}: a sigma of {row['device']} is not positive")
         devices.append(entry)
     if not devices:
         raise ParameterError(f"{path} lists no device")

@@ -10,6 +10,7 @@ from howlatch.sensitivity import perturbed
 from model import failure, offset, parameters
 from model.agreement import compare
 from model.bench import shares
+from model.draws import weights
 from model.kit import KitError, read_mismatch
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -35,7 +36,7 @@ def test_offset_sigma_rejects_a_gain_that_cannot_refer():
 
 def test_a_pair_counts_both_devices():
     assert offset.group_sigma([(3e-3, 0.0), (-3e-3, 0.0)]) == pytest.approx(3e-3 * math.sqrt(2))
-    assert offset.group_sigma([(3e-3, 4e-3)]) == pytest.approx(5e-3)
+    assert offset.group_sigma([(3e-3, 4e-3, 0.0, 0.0)]) == pytest.approx(5e-3)
 
 
 def case_parameters():
@@ -51,18 +52,17 @@ def printed_offset(entry, draws, input_share=None):
         groups["mm_input"] = input_share(entry)
     sigma = offset.offset_sigma(groups["mm_input"], groups["mm_load"], groups["second_at_first_stage"],
                                 entry["gain_first"], groups["mm_periphery"])
-    weights = [(row["threshold_weight"], row["current_factor_weight"]) for row in entry["devices"]]
-    return sigma * offset.score(draws, weights)
+    return sigma * offset.score(draws, weights(entry["devices"]))
 
 
 def test_an_equation_with_one_device_of_the_pair_moves_the_printed_figure():
     entry = case_parameters()
-    draws = [(1.2, 0.0), (-0.4, 0.0), (0.3, 0.0), (0.9, 0.0)]
+    draws = [(1.2, 0.0, 0.5, -0.5), (-0.4, 0.0, 1.0, 0.0), (0.3, 0.0, 0.0, 2.0), (0.9, 0.0, 0.0, 0.0)]
     right = printed_offset(entry, draws)
 
     def one_device(parameters_of_corner):
         first = next(row for row in parameters_of_corner["devices"] if row["group"] == "mm_input")
-        return offset.device_sigma(first["threshold_weight"], first["current_factor_weight"])
+        return offset.device_sigma(first["weights"].values())
 
     wrong = printed_offset(entry, draws, one_device)
     # The weights put this sample at 4.98 mV over a spread of 4.247 mV, and the equation gives 4.245 mV from
@@ -72,14 +72,14 @@ def test_an_equation_with_one_device_of_the_pair_moves_the_printed_figure():
 
 
 def test_the_score_has_unit_variance_over_draws():
-    weights = [(3e-3, 1e-3), (-2e-3, 0.0), (5e-4, 5e-4)]
+    device_weights = [(3e-3, 1e-3, 2e-4, 0.0), (-2e-3, 0.0, 0.0, 4e-4), (5e-4, 5e-4, 0.0, 0.0)]
     # unit draws on one parameter at a time: the squares of the scores add up to one
     total = 0.0
     for device in range(3):
-        for parameter in range(2):
-            draws = [(0.0, 0.0)] * 3
-            draws[device] = (1.0, 0.0) if parameter == 0 else (0.0, 1.0)
-            total += offset.score(draws, weights) ** 2
+        for parameter in range(4):
+            draws = [[0.0] * 4 for _ in range(3)]
+            draws[device][parameter] = 1.0
+            total += offset.score(draws, device_weights) ** 2
     assert total == pytest.approx(1.0)
 
 
@@ -153,9 +153,9 @@ def test_a_garbled_weight_fails(tmp_path):
     folder = copy_blocks(tmp_path)
     path = folder / "spec" / "sensitivity" / "tt_1p20V_27C" / "sensitivity.json"
     table = json.loads(path.read_text())
-    table["devices"][0]["threshold_weight"] = "nan"
+    table["devices"][0]["weights"]["delvto"] = "nan"
     path.write_text(json.dumps(table))
-    with pytest.raises(parameters.ParameterError, match="threshold_weight of xdut.xinp"):
+    with pytest.raises(parameters.ParameterError, match="weights delvto of xdut.xinp"):
         parameters.collect(folder, ["tt_1p20V_27C"])
 
 
@@ -208,7 +208,7 @@ def test_kit_mismatch_from_its_library():
     kinds = read_mismatch(CASES / "mismatch_complete.lib")
     nmos = kinds["sg13_lv_nmos"]
     assert nmos.threshold_sigma(5e-6, 0.6e-6) == pytest.approx(0.0039 / math.sqrt(3.0))
-    assert nmos.current_factor_sigma(1e-6, 1e-6) == pytest.approx(math.sqrt(0.005 ** 2 + 0.004 ** 2 + 0.002 ** 2))
+    assert nmos.sigmas(2e-6, 0.5e-6) == pytest.approx({"delvto": 0.0039, "factuo": 0.005, "w": 4e-9, "l": 2e-9})
 
 
 def test_kit_library_without_a_parameter_fails():
@@ -240,3 +240,13 @@ def test_agreement_fails_on_another_draw(tmp_path):
     write_sample(tmp_path, "model", 2, 1.0, 0.5)
     with pytest.raises(parameters.ParameterError, match="another threshold"):
         compare(tmp_path, "tt_1p20V_27C")
+
+
+def test_a_weight_table_without_the_length_draw_fails(tmp_path):
+    folder = copy_blocks(tmp_path)
+    path = folder / "spec" / "sensitivity" / "tt_1p20V_27C" / "sensitivity.json"
+    table = json.loads(path.read_text())
+    del table["devices"][1]["weights"]["l"]
+    path.write_text(json.dumps(table))
+    with pytest.raises(parameters.ParameterError, match="weights of xdut.xinn must give delvto, factuo, w, l"):
+        parameters.collect(folder, ["tt_1p20V_27C"])

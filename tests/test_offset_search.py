@@ -85,3 +85,12 @@ def test_an_unresolved_band_is_closed_on_its_centre():
 def test_a_sample_that_never_resolves_fails():
     with pytest.raises(SearchError):
         find_offset(lambda vin: (None, 0.0))
+
+
+@pytest.mark.parametrize("start", [7.1e-3, 8.9e-3, 12.0e-3, -3.0e-3])
+def test_a_start_near_the_flip_finds_the_same_flip(start):
+    trial, calls = amplifier(8.3e-3)
+    found, trials, _ = find_offset(trial, start, step=0.5e-3)
+    assert abs(found - 8.3e-3) <= 0.05e-3
+    assert calls[0] == start
+    assert trials <= (6 if abs(start - 8.3e-3) < 1e-3 else 14)

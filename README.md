@@ -216,17 +216,19 @@ sigma^2 = sigma_input^2 + sigma_load^2 + (sigma_second / A_first)^2 + sigma_peri
 
 where sigma_input covers the input pair and its level shift (group mm_input), sigma_load both latch pairs of the first stage (mm_load), sigma_second the second stage at di and dib (mm_second), and sigma_periphery the precharge, column mux and write driver on the data path (mm_periphery). A_first is gain_first of sense_amp_block at the same corner.
 
-Each group sigma is the root sum of its devices' weights. A weight is the input-referred offset of a one-sigma draw of one device's threshold or current factor. The sensitivity bench (`howlatch/sensitivity.py`) finds them on the offset fixture without mismatch. It first searches the fixture's own offset, and then, at that input, alters one drawn parameter of one device at a time by half its sigma in a transient. A device of the first stage or the periphery is read on di - dib at the fall of saeb, and one of the second stage on sp - sn when their common mode reaches vdd/4, each against the gain of the same differential for a 0.5 mV step of the input. The sigmas are the kit's, read from its mismatch library: 3.9 mV um and 0.5 % um for the NMOS threshold and current factor, 2.2 mV um and 0.33 % um for the PMOS, over the root of the gate area. The 4 nm width and 2 nm length draws are folded into the current factor as W/L. Periphery devices with no drain, gate or source on dl, dlb, bl0 or blb0, the output latch and the dummies are not altered, and their weights are taken as zero, because they act on both sides alike or only after the decision.
+Each group sigma is the root sum of its devices' weights. A weight is the input-referred offset of a one-sigma draw of one of the kit's four draws on a device: its threshold (3.9 mV um for the NMOS and 2.2 mV um for the PMOS over the root of the gate area), its current factor (0.5 % um and 0.33 % um), its width (4 nm) and its length (2 nm), all read from the kit's mismatch library. The sensitivity bench (`howlatch/sensitivity.py`) finds the weights on the offset fixture without mismatch. It first searches the fixture's own offset, and then, at that input, alters one draw of one device at a time in a transient. A device of the first stage or the periphery is altered by half its sigma and read on di - dib at the fall of saeb. A device of the second stage is altered by a quarter of its sigma and read on sp - sn at the time when a run 0.5 mV above the balance point has reached vdd/4 between them, about 500 ps after saeb. Each reading is referred to the input by the gain of the same differential for a small input step. The width and length draws are altered on their own, because they move each device's capacitance on di, dib, sp and sn as well as its current. On the reset pair of the second stage they weigh about twice its threshold. Periphery devices with no drain, gate or source on dl, dlb, bl0 or blb0, the output latch and the dummies are not altered, and their weights are taken as zero, because they act on both sides alike or only after the decision.
 
 `make model` runs sense_amp_block, the sensitivity bench and the noise bench at the five corners with one `signoff sim` and gathers their figures in `build/model/parameters.json` (`model/parameters.py`), which stops with an error on any figure that is missing or not a number. `make signoff` makes it first.
 
-The model bench (`model/bench.py`, bench model) pairs its draws with the offset bench. For each sample it writes the offset fixture's deck with the same function as the offset bench, with the same header from signoff, so that every device carries the same draw, and reads each device's drawn threshold, current factor, width and length from its OSDI instance. It forms the score
+The model bench (`model/bench.py`, bench model) pairs its draws with the offset bench. For each sample it writes the offset fixture's deck with the same function as the offset bench, with the same header from signoff, so that every device carries the same draw, and reads each device's drawn threshold, current factor, width and length from its OSDI instance (for example `@n.xdut.x9.nsg13_lv_nmos[delvto]`). It forms the score
 
 ```
-score = sum_i (w_vt,i z_vt,i + w_beta,i z_beta,i) / sqrt(sum_i (w_vt,i^2 + w_beta,i^2))
+score = sum_ij w_ij z_ij / sqrt(sum_ij w_ij^2)
 ```
 
-from the draws z in sigmas and the weights w, which has unit variance over samples, and prints sigma times the score as offset_mv. The row offset_sigma_model and the goal model_agreement then compare the model with the extracted core on the same draws. Both benches print draw_mv, the drawn threshold of the first input device on gatep, and `python3 -m model.agreement build/signoff/howlatch`, run by `make signoff` after the configurations, requires it to be equal in every pair of samples and prints the two sigmas at each corner. The model bench also prints each group's share (row offset_share_input holds the input group to 3.5 mV), the second stage's sigma at di and dib, gain_first and the noise estimate. It takes about 1 s of CPU a sample and no search.
+from the draws z of each device i and draw j, in sigmas, and the weights w, which has unit variance over samples, and prints sigma times the score as offset_mv. The row offset_sigma_model and the goal model_agreement then compare the model with the extracted core on the same draws. Both benches print draw_mv, the drawn threshold of the first input device on gatep, and `python3 -m model.agreement build/signoff/howlatch`, run by `make signoff` after the configurations, requires it to be equal in every pair of samples and prints the two sigmas at each corner. The model bench also prints each group's share (row offset_share_input holds the input group to 3.5 mV), the second stage's sigma at di and dib, gain_first and the noise estimate. It takes about 1 s of CPU a sample and no search.
+
+The offset benches read the same draws and start their search at the model's offset for the sample, the fixture's own offset plus the weighted draws, when `build/model/parameters.json` is present, and at 0 otherwise. They print the start as start_mv. The search still closes on the decisions, so the start saves trials and moves no result beyond the search's resolution.
 
 ### Read failure
 
