@@ -401,6 +401,19 @@ Ignore list dropped test inputs
    and .log file. The noise cases were renamed, and the ignore list lets
    through command.log files under tests/cases.
 
+Whole run over its CPU budget with the model
+   The first whole run with the model took 192.9 CPU-minutes, over the 180
+   that CI allows. The sensitivity bench altered four draws on each of 68
+   devices at each corner, 19 CPU-minutes in all, and each offset sample
+   spent 4 to 6 s before its first trial on loading the deck twice and
+   solving the operating point from zero. Fingers on the same nets are
+   now altered once, the periphery only on the selected column and the
+   data-line precharge, and a first-stage reading stops at saeb. The
+   sensitivity bench keeps the fixture's operating point without mismatch,
+   and the offset benches load their deck once with it as nodesets, which
+   gave the same offsets to 0.02 mV in 32 samples at sf_1p08V_m40C and
+   ff_1p32V_m40C at about two thirds of the CPU time.
+
 Layout
 ------
 

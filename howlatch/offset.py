@@ -148,16 +148,31 @@ def fixture_deck(bench, header, netlist):
     return f"* offset fixture\n{text}\n.param {groups}\n{fixture}\n.end\n", amplifier
 
 
-class Fixture:
-    """The offset fixture of one bench, loaded once in a shared ngspice, one transient a trial."""
+def with_nodesets(text, nodes):
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(nodes.items())]
+    return text.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n")
 
-    def __init__(self, bench, folder, header, netlist):
+
+class Fixture:
+    """The offset fixture of one bench, loaded once in a shared ngspice, one transient a trial.
+
+    With nodes, the node voltages of the fixture without mismatch at the same corner, the deck is written
+    with them as nodesets and loaded once. Without them it is loaded, solved and loaded again with its own
+    operating point as nodesets.
+    """
+
+    def __init__(self, bench, folder, header, netlist, nodes=None):
         deck = Path(folder) / f"{bench}.deck.sp"
         text, self.amplifier = fixture_deck(bench, header, netlist)
-        deck.write_text(text)
         self.spice = Ngspice(Path(folder) / f"{bench}.ngspice.log")
-        self.spice.load(deck)
-        self._warm_start(deck, bench)
+        if nodes:
+            deck.write_text(with_nodesets(text, nodes))
+            self.spice.load(deck)
+            self.nodes = nodes
+        else:
+            deck.write_text(text)
+            self.spice.load(deck)
+            self._warm_start(deck, bench)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.common = self.vdd - 0.05
         self.stop = self.spice.value("stop_time")
@@ -171,11 +186,11 @@ class Fixture:
         mismatch draws are compared device by device, so every trial still simulates the same sample.
         """
         self.spice.command("op")
-        nodes = {name: self.spice.vector(name)[0] for name in self.spice.names() if name.lower() not in ("v-sweep", "time") and "#" not in name}
+        self.nodes = {name: self.spice.vector(name)[0] for name in self.spice.names()
+                      if name.lower() not in ("v-sweep", "time") and "#" not in name}
         draws = self._draws()
-        lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(nodes.items())]
         warm = Path(deck).with_name(f"{bench}.warm.sp")
-        warm.write_text(Path(deck).read_text().replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n"))
+        warm.write_text(with_nodesets(Path(deck).read_text(), self.nodes))
         self.spice.command("remcirc")
         self.spice.load(warm)
         if self._draws() != draws:
@@ -226,17 +241,26 @@ class Fixture:
         return decision, aim
 
 
-def model_start(spice, devices, drawn, limit=0.05):
-    """Where the search starts and its first step: the model's offset for this sample's draws, or 0 before
-    make model has run and in a run without mismatch.
+def model_guide():
+    """The model's parameters at this corner, or None before make model has run.
 
-    The model lands within about 1 mV of the flip, so its start takes a 0.5 mV step. The search still closes
-    on the decisions, so the start saves trials and moves no result beyond its resolution. Parameters that
-    are present but unreadable stop the bench.
+    They give the search its start and the fixture its nodesets, and change no result beyond the search's
+    resolution. Parameters that are present but unreadable stop the bench.
     """
-    if not PARAMETERS.exists() or not drawn:
+    if not PARAMETERS.exists():
+        return None
+    return load(PARAMETERS, os.environ["SIGNOFF_CORNER"])
+
+
+def model_start(spice, devices, parameters, limit=0.05):
+    """Where the search starts and its first step: the model's offset for this sample's draws.
+
+    The model lands within about 1 mV of the flip, so its start takes a 0.5 mV step. Without the model's
+    parameters, and where the input pair draws nothing (offset_second and runs without mismatch, whose flip
+    lies within a few millivolts of 0), the search starts at 0 with a 2 mV step.
+    """
+    if parameters is None or not spice.value(named_device(devices).parameter("delvto")):
         return 0.0, 2e-3
-    parameters = load(PARAMETERS, os.environ["SIGNOFF_CORNER"])
     start = linear_offset(spice, parameters, {device.path: device for device in devices})
     return max(-limit, min(limit, start)), 0.5e-3
 
@@ -252,10 +276,11 @@ def main(argv=None):
         return 2
     started = clock.process_time()
     try:
-        fixture = Fixture(options.bench, folder, header, netlist)
+        parameters = model_guide()
+        fixture = Fixture(options.bench, folder, header, netlist, parameters and parameters["operating_point"])
         devices = transistors(netlist, "core", "xdut")
         draw = fixture.spice.value(named_device(devices).parameter("delvto"))
-        start, step = model_start(fixture.spice, devices, drawn=draw != 0)
+        start, step = model_start(fixture.spice, devices, parameters)
         offset, trials, window = find_offset(fixture.trial, start, step=step)
     except (SimulationError, MeasureError, SearchError, NetlistError, ParameterError, ValueError, KeyError) as error:
         print(f"offset: {error}", file=sys.stderr)

@@ -11,8 +11,9 @@ from howlatch.waves import MeasureError, crossing, value_at
 from model.kit import DRAWS, KitError, nominal, read_mismatch
 from model.offset import group_sigma
 
-# nets of the selected column and the data lines; a periphery device on none of them acts on both sides alike
-DATA_PATH = ("dl", "dlb", "bl0", "blb0")
+# the selected column of the fixture, and the data lines
+SELECTED_COLUMN = ("bl0", "blb0")
+DATA_LINES = ("dl", "dlb")
 
 # nets of the output latch and driver, which act only once the second stage has decided
 OUTPUT_NETS = ("q", "qb", "sp_n", "sn_n", "mid_q", "mid_qb")
@@ -37,18 +38,43 @@ def output_side(net):
     return net in ("dout", "vdd", "vdd_sense", "vss") or any(net.endswith(f"{join}{name}") for join in "._" for name in OUTPUT_NETS)
 
 
+def on_the_read_path(device):
+    """A periphery device of the selected column, or of the data lines' precharge.
+
+    The pass gates of the other columns and the write driver are off through the read. When every periphery
+    device on dl, dlb, bl0 or blb0 was altered, at the five corners of the run of commit 8006b5a, those
+    sixteen weighed 2.2 uV at the most and the ten kept here up to 0.26 mV.
+    """
+    if set(device.nets) & set(SELECTED_COLUMN):
+        return True
+    return device.gate == "pre_n" and bool({device.drain, device.source} & set(DATA_LINES))
+
+
 def perturbed(devices):
-    """Devices whose draws can move the offset: the amplifier up to its second stage, and the periphery on the data path."""
+    """Devices whose draws can move the offset: the amplifier up to its second stage, and the periphery on the read path."""
     chosen = []
     for device in devices:
         if device.group not in GROUPS or not carries_current(device):
             continue
-        if device.group == "mm_periphery" and not set(device.nets) & set(DATA_PATH):
+        if device.group == "mm_periphery" and not on_the_read_path(device):
             continue
         if all(output_side(net) for net in device.nets):
             continue
         chosen.append(device)
     return chosen
+
+
+def fingers(devices):
+    """The devices by the first of each set of fingers: same kind, size and group, on the same nets.
+
+    Fingers in parallel carry the same current and load the same nodes, so one is altered for all of them.
+    """
+    sets = {}
+    for device in devices:
+        key = (device.model, device.group, device.gate, device.bulk, frozenset((device.drain, device.source)),
+               device.width, device.length)
+        sets.setdefault(key, []).append(device)
+    return list(sets.values())
 
 
 class Observer:
@@ -69,34 +95,36 @@ class Observer:
         self.vin = vin
         self.spice.command(f"save time v(sae) v(saeb) v({self.amplifier}di) v({self.amplifier}dib) "
                            f"v({self.amplifier}sp) v({self.amplifier}sn)")
-        time, _, _ = self._transient(vin, fixture.stop)
+        time, _ = self._transient(vin, fixture.stop, 0)
         self.sae = crossing(time, self.spice.vector("sae"), self.vdd / 2, rising=True)
         self.saeb = crossing(time, self.spice.vector("saeb"), self.vdd / 2, rising=False, after=self.sae)
-        time, _, second = self._transient(vin + FIRST_GAIN_STEP, fixture.stop)
+        time, second = self._transient(vin + FIRST_GAIN_STEP, fixture.stop, 1)
         late = [when for when, value in zip(time, second) if when > self.saeb and abs(value) > self.vdd / 4]
         if not late:
             raise MeasureError("the second stage did not reach a quarter of vdd in the run above the balance point")
         self.late = late[0]
-        self.stop = self.late + AFTER_OBSERVATION
+        # a first-stage reading needs the transient only up to saeb
+        self.stops = (self.saeb + AFTER_OBSERVATION, self.late + AFTER_OBSERVATION)
 
-    def _transient(self, vin, stop):
+    def _transient(self, vin, stop, stage):
         self.spice.command(f"alter vinp dc={self.fixture.common + vin / 2:.9f}")
         self.spice.command(f"alter vinn dc={self.fixture.common - vin / 2:.9f}")
         self.spice.command("destroy all")
         self.spice.command(f"tran 50p {stop:g}")
         vector = self.spice.vector
-        first = vector(f"{self.amplifier}di") - vector(f"{self.amplifier}dib")
-        second = vector(f"{self.amplifier}sp") - vector(f"{self.amplifier}sn")
-        return vector("time"), first, second
+        first, second = ("di", "dib"), ("sp", "sn")
+        plus, minus = second if stage else first
+        return vector("time"), vector(f"{self.amplifier}{plus}") - vector(f"{self.amplifier}{minus}")
 
-    def observe(self, vin=None):
-        time, first, second = self._transient(self.vin if vin is None else vin, self.stop)
-        return value_at(time, first, self.saeb), value_at(time, second, self.late)
+    def observe(self, stage, vin=None):
+        """di - dib at saeb for stage 0, sp - sn at the late time for stage 1."""
+        time, differential = self._transient(self.vin if vin is None else vin, self.stops[stage], stage)
+        return value_at(time, differential, (self.saeb, self.late)[stage])
 
     def gains(self):
-        first = [self.observe(self.vin + sign * FIRST_GAIN_STEP)[0] for sign in (1, -1)]
-        second = [self.observe(self.vin + sign * SECOND_GAIN_STEP)[1] for sign in (1, -1)]
-        gains = [(first[0] - first[1]) / (2 * FIRST_GAIN_STEP), (second[0] - second[1]) / (2 * SECOND_GAIN_STEP)]
+        gains = []
+        for stage, step in ((0, FIRST_GAIN_STEP), (1, SECOND_GAIN_STEP)):
+            gains.append((self.observe(stage, self.vin + step) - self.observe(stage, self.vin - step)) / (2 * step))
         if any(abs(gain) < 1 for gain in gains):
             raise MeasureError(f"the fixture's gains {gains} are too small to refer a draw to the input")
         return gains
@@ -110,23 +138,25 @@ def sensitivities(observer, devices, kit):
     draws are altered on their own, since they move the device's capacitance on di, dib, sp and sn as well as
     its current.
     """
-    base = observer.observe()
+    base = [observer.observe(stage) for stage in (0, 1)]
     gains = observer.gains()
     table = []
-    for device in devices:
+    for siblings in fingers(devices):
+        device = siblings[0]
         sigmas = kit[device.model].sigmas(device.width, device.length)
-        which = 1 if device.group == "mm_second" else 0
-        step = SECOND_STEP if which else FIRST_STEP
+        stage = 1 if device.group == "mm_second" else 0
+        step = SECOND_STEP if stage else FIRST_STEP
         weights = {}
         for name in DRAWS:
             value = nominal(name, device.width, device.length)
             observer.spice.command(f"alter {device.parameter(name)}={value + step * sigmas[name]:.12g}")
-            moved = observer.observe()
+            moved = observer.observe(stage)
             observer.spice.command(f"alter {device.parameter(name)}={value:.12g}")
-            weights[name] = -(moved[which] - base[which]) / gains[which] / step
-        table.append({"device": device.path, "model": device.model, "group": device.group,
-                      "width": device.width, "length": device.length, "observed": "second" if which else "first",
-                      "sigmas": sigmas, "weights": weights})
+            weights[name] = -(moved - base[stage]) / gains[stage] / step
+        for sibling in siblings:
+            table.append({"device": sibling.path, "model": sibling.model, "group": sibling.group,
+                          "width": sibling.width, "length": sibling.length, "altered": device.path,
+                          "observed": "second" if stage else "first", "sigmas": sigmas, "weights": weights})
     return table, gains
 
 
@@ -156,7 +186,8 @@ def main(argv=None):
         return 1
     sigmas = group_sigmas(table, gains[0])
     result = {"offset_nominal": nominal, "first_gain": gains[0], "second_gain": gains[1],
-              "window": observer.saeb - observer.sae, "devices": table, "group_sigmas": sigmas}
+              "window": observer.saeb - observer.sae, "devices": table, "group_sigmas": sigmas,
+              "operating_point": fixture.nodes}
     Path(folder, "sensitivity.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"offset_nominal_mv = {nominal * 1e3:.4f}")
     print(f"gain_fixture = {-gains[0]:.3f}")

@@ -78,7 +78,11 @@ def sensitivity(path):
         devices.append(entry)
     if not devices:
         raise ParameterError(f"{path} lists no device")
+    nodes = table.get("operating_point")
+    if not isinstance(nodes, dict) or not nodes:
+        raise ParameterError(f"{path} gives no operating point")
     return {"offset_nominal": number(table.get("offset_nominal"), f"offset_nominal in {path}"),
+            "operating_point": {name: number(value, f"node {name} in {path}") for name, value in nodes.items()},
             "fixture_gain": abs(number(table.get("first_gain"), f"first_gain in {path}")),
             "window": number(table.get("window"), f"window in {path}"),
             "devices": devices}

@@ -250,3 +250,13 @@ def test_a_weight_table_without_the_length_draw_fails(tmp_path):
     path.write_text(json.dumps(table))
     with pytest.raises(parameters.ParameterError, match="weights of xdut.xinn must give delvto, factuo, w, l"):
         parameters.collect(folder, ["tt_1p20V_27C"])
+
+
+def test_fingers_on_the_same_nets_are_altered_once():
+    from howlatch.devices import Device
+    from howlatch.sensitivity import fingers
+    first = Device("xdut.x9", "sg13_lv_nmos", "xsa_tail", "xsa_gatep", "xsa_di", "vss", 2.5e-6, 0.6e-6, "mm_input")
+    second = Device("xdut.x49", "sg13_lv_nmos", "xsa_di", "xsa_gatep", "xsa_tail", "vss", 2.5e-6, 0.6e-6, "mm_input")
+    other_side = Device("xdut.x5", "sg13_lv_nmos", "xsa_tail", "xsa_gaten", "xsa_dib", "vss", 2.5e-6, 0.6e-6, "mm_input")
+    assert [[device.path for device in group] for group in fingers([first, other_side, second])] == [
+        ["xdut.x9", "xdut.x49"], ["xdut.x5"]]

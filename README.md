@@ -135,6 +135,7 @@ Single benches are run while designing with `signoff sim signoff/howlatch.toml B
 | `make crossings` | the block benches at the crossings of the ranges (`signoff/crossings/howlatch_crossings.toml`), recorded in `runs/crossings.md` |
 | `make read_slow` | the read on a 25 ns clock at the five corners |
 | `make hold` | the hold bench at ss_1p08V_105C and ff_1p32V_m40C, recorded in `runs/setup-and-hold.md` |
+| `make model` | sense_amp_block, the sensitivity bench and the noise bench at the five corners, gathered in `build/model/parameters.json`; `make signoff` makes it first |
 | `make access_supply` | the read bench at 1.0, 1.08, 1.2 and 1.32 V at ss_1p08V_105C and tt_1p20V_27C, recorded as Access time against supply in `runs/` |
 | `make layout`, `make extracted`, `make picture` | the GDS of the drawn core, its extraction with the mismatch groups, and `doc/core.png` |
 
@@ -162,6 +163,8 @@ Every bench of the slice simulates the extracted core (`build/extracted/core_gro
 |---|---|---|
 | offset | the core, sense_timer and control in the slice's input network, all mismatch on | offset_mv, the flip of the decision closed to 0.05 mV, and window_mv, the width of the band in which the decision does not resolve |
 | offset_second | the same, with mismatch in the second stage and output latch only | offset_mv, window_mv |
+| model | the offset fixture's deck with the offset bench's draws, read and not simulated | offset_mv predicted for the sample, sigma_model_mv, each group's share, second_at_first_stage_mv, gain_first, noise_uv, the splits for a buffer failure of 1e-6 and 1e-9, draw_mv |
+| sensitivity | the offset fixture without mismatch, one draw of one device altered a transient, run by `make model` | the fixture's own offset, its gain, the window from sae to saeb and each group's sigma, with every device's weights in sensitivity.json |
 | sense_amp_block | the same network without mismatch, four cycles of +10, -10, +1 and -1 mV | gain_first at saeb, taken between the +1 and -1 mV cycles, decision_errors, decision_ps, energy_fj of the amplifier |
 | checkerboard | the whole slice, 96 cycles at 12.5 ns | errors_fast, errors_robust, errors, and gate_residue_mv, half the spread over the cycles of the input gates' difference as pre_n rises |
 | read | the whole slice with a supply for each block, array set by initial conditions | access, split at sense enable and energy in each setting, the energy of each block, wordline_off_ns after sae, bitline_over_vdd_mv, errors |
@@ -216,7 +219,7 @@ sigma^2 = sigma_input^2 + sigma_load^2 + (sigma_second / A_first)^2 + sigma_peri
 
 where sigma_input covers the input pair and its level shift (group mm_input), sigma_load both latch pairs of the first stage (mm_load), sigma_second the second stage at di and dib (mm_second), and sigma_periphery the precharge, column mux and write driver on the data path (mm_periphery). A_first is gain_first of sense_amp_block at the same corner.
 
-Each group sigma is the root sum of its devices' weights. A weight is the input-referred offset of a one-sigma draw of one of the kit's four draws on a device: its threshold (3.9 mV um for the NMOS and 2.2 mV um for the PMOS over the root of the gate area), its current factor (0.5 % um and 0.33 % um), its width (4 nm) and its length (2 nm), all read from the kit's mismatch library. The sensitivity bench (`howlatch/sensitivity.py`) finds the weights on the offset fixture without mismatch. It first searches the fixture's own offset, and then, at that input, alters one draw of one device at a time in a transient. A device of the first stage or the periphery is altered by half its sigma and read on di - dib at the fall of saeb. A device of the second stage is altered by a quarter of its sigma and read on sp - sn at the time when a run 0.5 mV above the balance point has reached vdd/4 between them, about 500 ps after saeb. Each reading is referred to the input by the gain of the same differential for a small input step. The width and length draws are altered on their own, because they move each device's capacitance on di, dib, sp and sn as well as its current. On the reset pair of the second stage they weigh about twice its threshold. Periphery devices with no drain, gate or source on dl, dlb, bl0 or blb0, the output latch and the dummies are not altered, and their weights are taken as zero, because they act on both sides alike or only after the decision.
+Each group sigma is the root sum of its devices' weights. A weight is the input-referred offset of a one-sigma draw of one of the kit's four draws on a device: its threshold (3.9 mV um for the NMOS and 2.2 mV um for the PMOS over the root of the gate area), its current factor (0.5 % um and 0.33 % um), its width (4 nm) and its length (2 nm), all read from the kit's mismatch library. The sensitivity bench (`howlatch/sensitivity.py`) finds the weights on the offset fixture without mismatch. It first searches the fixture's own offset, and then, at that input, alters one draw of one device at a time in a transient. A device of the first stage or the periphery is altered by half its sigma and read on di - dib at the fall of saeb. A device of the second stage is altered by a quarter of its sigma and read on sp - sn at the time when a run 0.5 mV above the balance point has reached vdd/4 between them, about 500 ps after saeb. Each reading is referred to the input by the gain of the same differential for a small input step. The width and length draws are altered on their own, because they move each device's capacitance on di, dib, sp and sn as well as its current. On the reset pair of the second stage they weigh about twice its threshold. Fingers of one device, on the same nets, are altered once and share their weights. Of the periphery, only the devices of the selected column and the data lines' precharge and equalizer are altered. The pass gates of the other columns and the write driver are off through the read, and when all 26 periphery devices on dl, dlb, bl0 and blb0 were altered, in the run of commit 8006b5a, those sixteen weighed 2.2 uV at the most. The output latch, which acts only after the decision, and the dummies are not altered either, and all these weights are taken as zero.
 
 `make model` runs sense_amp_block, the sensitivity bench and the noise bench at the five corners with one `signoff sim` and gathers their figures in `build/model/parameters.json` (`model/parameters.py`), which stops with an error on any figure that is missing or not a number. `make signoff` makes it first.
 
@@ -228,7 +231,7 @@ score = sum_ij w_ij z_ij / sqrt(sum_ij w_ij^2)
 
 from the draws z of each device i and draw j, in sigmas, and the weights w, which has unit variance over samples, and prints sigma times the score as offset_mv. The row offset_sigma_model and the goal model_agreement then compare the model with the extracted core on the same draws. Both benches print draw_mv, the drawn threshold of the first input device on gatep, and `python3 -m model.agreement build/signoff/howlatch`, run by `make signoff` after the configurations, requires it to be equal in every pair of samples and prints the two sigmas at each corner. The model bench also prints each group's share (row offset_share_input holds the input group to 3.5 mV), the second stage's sigma at di and dib, gain_first and the noise estimate. It takes about 1 s of CPU a sample and no search.
 
-The offset benches read the same draws and start their search at the model's offset for the sample, the fixture's own offset plus the weighted draws, when `build/model/parameters.json` is present, and at 0 otherwise. They print the start as start_mv. The search still closes on the decisions, so the start saves trials and moves no result beyond the search's resolution.
+When `build/model/parameters.json` is present, the offset benches use it in two ways that save CPU time and change no result beyond the search's resolution. They load their deck once, with the node voltages of the fixture without mismatch at the same corner as nodesets, where they would otherwise solve the operating point and load the deck again. The offset bench also starts its search at the model's offset for the sample, the fixture's own offset plus the weighted draws, with a step of 0.5 mV. offset_second, whose flip lies within a few millivolts of 0, and a run without mismatch start at 0 with a 2 mV step. The start is printed as start_mv. The search still closes on the decisions.
 
 ### Read failure
 
