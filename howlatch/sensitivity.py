@@ -28,7 +28,7 @@ SECOND_STEP = 0.25
 FIRST_GAIN_STEP = 0.5e-3
 SECOND_GAIN_STEP = 0.1e-3
 
-# time simulated after the second-stage observation
+# time simulated after each reading
 AFTER_OBSERVATION = 50e-12
 
 MISMATCH["sensitivity"] = {name: 0 for name in MISMATCH["offset"]}
@@ -178,18 +178,18 @@ def main(argv=None):
         kit = read_mismatch()
         fixture = Fixture("sensitivity", folder, header, netlist)
         devices = perturbed(transistors(netlist, "core", "xdut"))
-        nominal, _, _ = find_offset(fixture.trial)
-        observer = Observer(fixture, nominal)
+        balance, _, _ = find_offset(fixture.trial)
+        observer = Observer(fixture, balance)
         table, gains = sensitivities(observer, devices, kit)
     except (SimulationError, MeasureError, SearchError, NetlistError, KitError, OSError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1
     sigmas = group_sigmas(table, gains[0])
-    result = {"offset_nominal": nominal, "first_gain": gains[0], "second_gain": gains[1],
+    result = {"offset_nominal": balance, "first_gain": gains[0], "second_gain": gains[1],
               "window": observer.saeb - observer.sae, "devices": table, "group_sigmas": sigmas,
               "operating_point": fixture.nodes}
     Path(folder, "sensitivity.json").write_text(json.dumps(result, indent=1) + "\n")
-    print(f"offset_nominal_mv = {nominal * 1e3:.4f}")
+    print(f"offset_nominal_mv = {balance * 1e3:.4f}")
     print(f"gain_fixture = {-gains[0]:.3f}")
     print(f"window_ps = {(observer.saeb - observer.sae) * 1e12:.1f}")
     for group in GROUPS:
