@@ -15,7 +15,7 @@ simulated with the drawn core (precharge, column mux, write driver and sense
 amplifier) as extracted from its layout, and the row decoder, array, control
 and sense timer as schematics. *Schematic* figures come from schematics alone.
 *Model* figures come from the Python model in ``model/``. Unless a table names
-another run, the figures are those of @@RUN@@.
+another run, the figures are those of the signoff run made by ``.ci/run`` on a clean clone of commit 320530a on 2026-12-26 (``runs/signoff-extracted.md``).
 
 Block diagram
 -------------
@@ -113,7 +113,7 @@ Idle and power-up
 
 With en low no wordline rises and the timer stays idle. The only state at
 power-up is the array, the output latch and a latch in control. The
-amplifier's input bias settles within @@BIAS_STARTUP@@ ns of the start of a
+amplifier's input bias settles within 616 ns of the start of a
 100 ns supply ramp at the slowest corner (extracted, bench bias_startup).
 
 Timing
@@ -136,14 +136,35 @@ Timing
    * - Event
      - tt_1p20V_27C
      - ss_1p08V_105C
-@@TIMING_ROWS@@
+   * - clk rises
+     - 0
+     - 0
+   * - Selected wordline at vdd/2
+     - 0.27 ns
+     - 0.43 ns
+   * - sae rises
+     - 0.53 ns
+     - 0.86 ns
+   * - Selected wordline below 0.35 V
+     - 0.70 ns
+     - 1.13 ns
+   * - saeb falls
+     - 1.37 ns
+     - 2.27 ns
+   * - dout at vdd/2
+     - 1.80 ns
+     - 2.98 ns
+   * - sae falls
+     - 2.00 ns
+     - 3.30 ns
 
 The figures are the later of the two fast reads of the read bench at each
 corner. The column select is released 0.1 to 0.2 ns after saeb falls.
 
-The read bench runs a 12.5 ns clock with a 50 % duty cycle. The robust
-setting takes @@ACCESS_ROBUST@@ ns from clk to valid data at ss_1p08V_105C,
-so a high phase of at least 4 ns covers it at every corner.
+The benches of the run clock the slice at 12.5 ns with a 50 % duty cycle.
+The robust setting takes 3.18 ns from clk to valid data at ss_1p08V_105C.
+control_block also holds clk high for 2 us, in which neither the wordline
+nor the column select rises again.
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -152,7 +173,7 @@ The hold bench runs eight writes and eight reads on the whole slice once for
 each value of a setup list and a hold list, with every input moved the given
 time from the clock edge. Setup is counted before the rising edge of clk and
 hold after its falling edge (extracted, ``runs/setup-and-hold.md``, commit
-f12e1d1, whose circuits are those of @@RUN_SHORT@@).
+f12e1d1, whose circuits are those of commit 320530a).
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +210,138 @@ holds at one corner only, that corner is named. Offset rows are taken over
      - Limit
      - Source
      - Status
-@@ELECTRICAL_ROWS@@
+   * - Offset sigma, untrimmed
+     - 7.64 mV at ff_1p32V_m40C
+     - 5.81 to 7.64 mV
+     - at most 7 mV
+     - extracted
+     - missed at ff and fs
+   * - Offset sigma, second stage alone
+     - 0.92 mV at fs_1p32V_105C
+     - 0.65 to 0.92 mV
+     - at most 1 mV
+     - extracted
+     - met
+   * - Mean offset
+     - -1.50 mV at fs_1p32V_105C
+     - -1.50 to -0.29 mV
+     - within 3 mV
+     - extracted
+     - met
+   * - Undecided band of the decision, every sample
+     - 0.28 mV at sf_1p08V_m40C
+     - 0.03 to 0.28 mV
+     - at most 0.5 mV
+     - extracted
+     - met
+   * - Offset sigma from the model
+     - 7.56 mV at ff_1p32V_m40C
+     - 5.90 to 7.56 mV
+     - within 25 % of the extracted
+     - model
+     - met, 1.1 % apart
+   * - Input pair's share of the offset sigma
+     - 4.36 mV at fs_1p32V_105C
+     - 4.24 to 4.36 mV
+     - at most 3.5 mV
+     - model
+     - missed
+   * - First-stage gain at saeb, 1 mV on the data lines
+     - 19.6 at ff_1p32V_m40C
+     - 19.6 to 35.2
+     - at least 30
+     - extracted
+     - missed at four corners
+   * - Decisions of 10 and 1 mV of either sign missing their cycle
+     - 2 at sf_1p08V_m40C
+     - 0 to 2
+     - 0
+     - extracted
+     - missed at sf and fs
+   * - Clock to valid data, fast setting
+     - 2.979 ns at ss_1p08V_105C
+     - 
+     - at most 3.0 ns
+     - extracted
+     - met
+   * - Clock to valid data, robust setting
+     - 3.180 ns at ss_1p08V_105C
+     - 
+     - at most 6.0 ns
+     - extracted
+     - met
+   * - Bitline split at sense enable, fast setting
+     - 100.8 mV at sf_1p08V_m40C
+     - 100.8 to 135.4 mV
+     - at least 50 mV
+     - extracted
+     - met
+   * - Bitline split at sense enable, robust setting
+     - 156.9 mV at sf_1p08V_m40C
+     - 156.9 to 206.8 mV
+     - at least 100 mV
+     - extracted
+     - met
+   * - Split that the robust setting adds
+     - 51.8 mV at ss_1p08V_105C
+     - 51.8 to 71.4 mV
+     - at least 50 mV
+     - extracted
+     - met
+   * - Checkerboard and inverse, bit errors, each setting
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
+   * - Robust read at 1.0 V, bit errors
+     - 0
+     - 0
+     - 0 (stretch)
+     - extracted
+     - met
+   * - Read energy, fast setting
+     - 1.082 pJ at tt_1p20V_27C
+     - 
+     - at most 1.0 pJ
+     - extracted
+     - missed
+   * - Read energy, robust setting
+     - 1.054 pJ at tt_1p20V_27C
+     - 
+     - at most 1.0 pJ
+     - extracted
+     - missed
+   * - Highest bitline above vdd in a read
+     - 60.2 mV at sf_1p08V_m40C
+     - 41.2 to 60.2 mV
+     - at most 50 mV
+     - extracted
+     - missed at sf, ff and ss
+   * - Input gates' difference left from the last access
+     - 0.37 mV at ss_1p08V_105C
+     - 0.17 to 0.37 mV
+     - at most 0.5 mV
+     - extracted
+     - met
+   * - Input bias settled after a supply ramp
+     - 616 ns at ss_1p08V_105C
+     - 254 to 616 ns
+     - at most 1000 ns
+     - extracted
+     - met
+   * - Wordline or column select rising again in a read
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - Layout rules LU.b and wide-line spaces
+     - 0 violations
+     - 
+     - 0
+     - drawn layout
+     - met
 
 Offset, mismatch and noise
 --------------------------
@@ -225,12 +377,63 @@ them.
      - Periphery (mV, model)
      - Second stage alone, extracted (mV)
      - Gain at saeb, extracted
-@@OFFSET_ROWS@@
+   * - tt_1p20V_27C
+     - 6.46
+     - 6.47
+     - -0.58
+     - 4.32
+     - 4.13
+     - 0.72
+     - 0.23
+     - 0.76
+     - 24.4
+   * - ss_1p08V_105C
+     - 5.92
+     - 5.93
+     - -0.37
+     - 4.28
+     - 3.47
+     - 0.56
+     - 0.16
+     - 0.65
+     - 35.2
+   * - ff_1p32V_m40C
+     - 7.64
+     - 7.56
+     - -1.24
+     - 4.30
+     - 5.38
+     - 0.85
+     - 0.35
+     - 0.91
+     - 19.6
+   * - sf_1p08V_m40C
+     - 5.81
+     - 5.90
+     - -0.29
+     - 4.24
+     - 3.33
+     - 0.70
+     - 0.19
+     - 0.78
+     - 26.6
+   * - fs_1p32V_105C
+     - 7.16
+     - 7.10
+     - -1.50
+     - 4.36
+     - 4.86
+     - 0.82
+     - 0.30
+     - 0.92
+     - 25.5
 
-The input pair and its level shift take the largest share at every corner,
-and the load latch takes the next. The second stage's own sigma at di and
-dib is @@SECOND_DI@@ mV, which the first-stage gain divides to under 1 mV
-at the input.
+The input pair with its level shift and the load latch take nearly all of
+the variance, the load latch the larger part at ff_1p32V_m40C and
+fs_1p32V_105C. The second stage's own sigma at di and dib is 16.6 to
+21.0 mV, which the first-stage gain divides to under 1 mV at the input. The
+model's column is the sigma of the 50 offsets that the model bench printed
+for the same samples, and the shares are the terms of its equation.
 
 .. image:: offset_histogram.png
 
@@ -250,7 +453,31 @@ gates added (``runs/noise-estimate.md``).
      - First stage (uV rms)
      - Gate reset (uV rms)
      - Window (ps)
-@@NOISE_ROWS@@
+   * - tt_1p20V_27C
+     - 396
+     - 338
+     - 206
+     - 862
+   * - ss_1p08V_105C
+     - 457
+     - 401
+     - 220
+     - 1462
+   * - ff_1p32V_m40C
+     - 325
+     - 262
+     - 192
+     - 543
+   * - sf_1p08V_m40C
+     - 322
+     - 266
+     - 182
+     - 909
+   * - fs_1p32V_105C
+     - 478
+     - 419
+     - 231
+     - 891
 
 Read-failure probability
 ------------------------
@@ -274,10 +501,34 @@ from the extracted mean and sigma and the noise estimate).
      - Read of 0 at 30 mV
      - Split for 1e-6 (mV)
      - Split for 1e-9 (mV)
-@@FAILURE_ROWS@@
+   * - tt_1p20V_27C
+     - 1.1e-06
+     - 2.7e-06
+     - 39.7
+     - 46.3
+   * - ss_1p08V_105C
+     - 1.5e-07
+     - 3.0e-07
+     - 36.3
+     - 42.4
+   * - ff_1p32V_m40C
+     - 2.2e-05
+     - 8.4e-05
+     - 47.3
+     - 55.1
+   * - sf_1p08V_m40C
+     - 9.6e-08
+     - 1.6e-07
+     - 35.6
+     - 41.5
+   * - fs_1p32V_105C
+     - 5.7e-06
+     - 3.6e-05
+     - 44.6
+     - 52.1
 
-The fast setting gives at least @@SPLIT_FAST@@ mV of split at sense
-enable over the corners, and the robust setting @@SPLIT_ROBUST@@ mV.
+The fast setting gives at least 100.8 mV of split at sense
+enable over the corners, and the robust setting 156.9 mV.
 
 .. image:: failure_split.png
 
@@ -293,7 +544,27 @@ its own supply (extracted).
    * - Block
      - Fast setting (pJ)
      - Robust setting (pJ)
-@@ENERGY_ROWS@@
+   * - Control, clock and wordline enable
+     - 0.374
+     - 0.372
+   * - Sense timer
+     - 0.243
+     - 0.259
+   * - Row decoder and wordline
+     - 0.042
+     - 0.026
+   * - Array
+     - 0.000
+     - 0.000
+   * - Precharge, column mux and write driver, with bitlines and data lines
+     - 0.183
+     - 0.146
+   * - Sense amplifier and output latch
+     - 0.260
+     - 0.254
+   * - Total
+     - 1.082
+     - 1.054
 
 Access time against supply
 --------------------------
@@ -302,7 +573,7 @@ Access time against supply
 
 The read bench was run at 1.0, 1.08, 1.2 and 1.32 V at ss_1p08V_105C and
 tt_1p20V_27C (extracted, ``runs/access-supply.md``, commit d5e8f12, whose
-circuits are those of @@RUN_SHORT@@). Every read returned the right data,
+circuits are those of commit 320530a). Every read returned the right data,
 1.0 V included, where the fast setting took 3.545 ns at ss_1p08V_105C.
 1.0 V lies below the specified supply range and is not a limit.
 
@@ -321,4 +592,38 @@ Metal3 in the top cell. The core passes the kit's DRC and LVS in
 Open items
 ----------
 
-@@OPEN_ITEMS@@
+The slice does not yet meet every limit of the specification. The rows
+below are missed in the run named above and stand in ``signoff/pending``
+with their figures and the records of the attempts made on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - State
+   * - Offset sigma
+     - 7.64 mV at ff_1p32V_m40C and 7.16 mV at fs_1p32V_105C against 7 mV.
+       The load latch and the input pair take nearly all of it.
+   * - Input pair's share
+     - 4.24 to 4.36 mV against 3.5 mV (model). The coupling capacitors pass
+       about 0.9 of the split to the gates.
+   * - First-stage gain
+     - 19.6 to 26.6 at four corners against 30. The drawn di and dib carry
+       12 fF each.
+   * - Sense decisions
+     - The 1 mV decisions at sf_1p08V_m40C and one at fs_1p32V_105C miss
+       their cycle.
+   * - Read energy
+     - 1.08 and 1.05 pJ against 1.0 pJ at tt_1p20V_27C.
+   * - Bitline above vdd
+     - 60.2 mV at sf_1p08V_m40C, 52.7 mV at ff_1p32V_m40C and 50.5 mV at
+       ss_1p08V_105C against 50 mV.
+   * - Planted fault of the model
+     - The early saeb tap takes gain_first at ss_1p08V_105C from 35.2 to
+       3.8, but signoff counts a caught fault only on a row that passes
+       without it, and the gain row is missed at four corners.
+
+The crossings of the ranges have been run on the schematic of this
+amplifier only, and the offset search's tolerance against a tighter one on
+the first cut only.

@@ -49,14 +49,18 @@ whether that test exists in this release.
        sigmas were compared.
      - major
      - The model bench reuses the offset bench's netlist and seed.
-     - Not built yet (model bench pending).
+     - Both benches print draw_mv, the drawn threshold of the first input
+       device, and ``model.agreement`` requires it equal in every pair of
+       the 250 samples and prints the agreement at each corner (exists).
    * - DR5
      - The kit draws 2 nm of length and 4 nm of width on every device. At
        L = 0.13 um that alone gives 2.6 to 4.4 mV of offset.
      - major
      - Matched pairs at L of at least 0.5 um, the input pair at least 0.6 um.
-     - The sense amplifier's sizes keep the rule. The model bench that prints
-       each group's share is not built yet.
+     - The sense amplifier's sizes keep the rule. The model bench prints each
+       group's share, and row offset_share_input holds the input pair's to
+       3.5 mV (exists, missed at 4.24 to 4.36 mV and listed in
+       signoff/pending).
    * - DR6
      - A 0.15 ns sae-to-saeb skew gives a first-stage gain of about 12 at ss,
        so the second-stage offset reaches the input at about 1.3 mV.
@@ -130,7 +134,9 @@ whether that test exists in this release.
      - The model computes sigma from the group sigmas and the first-stage
        gain of block benches, and scales it per sample by a unit score
        formed from that sample's draws.
-     - Not built yet (model pending).
+     - The model bench prints sigma times the score, and a test of the
+       model shows that an equation with one device of the input pair where
+       it needs both moves the printed figure by 0.71 (exists).
    * - R4
      - The offset rows take the sigma alone, so a systematic shift of the
        drawn core (for example from unequal di and dib wiring) is lost, and
@@ -139,8 +145,9 @@ whether that test exists in this release.
      - The mean offset is recorded at every corner and held to a design
        limit. The model is to include it with its sign for each data value.
      - A row of the project's configuration holds the mean offset of the
-       offset bench (exists, on the schematic). The model part is not built
-       yet.
+       offset bench (exists, on the extracted core). The read-failure
+       probability takes the mean with its sign for each data value, with a
+       test on the sign (exists).
    * - R5
      - The data lines sit near vdd, so the plan's NMOS input pair has about
        0.75 V of overdrive. When sae rises both first-stage nodes fall
@@ -385,8 +392,10 @@ The sense amplifier's own failure to regenerate was known and left out.
      - sense_amp_block does not print the second stage's own offset at di and
        dib that the plan's bench table gives it and the model needs.
      - minor
-     - Not built yet.
-     - Listed under model in signoff/pending.
+     - The sensitivity bench prints the second stage's sigma at di and dib,
+       and the model bench prints it as second_at_first_stage_mv at every
+       corner.
+     - Printed by the sensitivity and model benches (exists).
 
 Review of the capacitive input
 ------------------------------

@@ -59,14 +59,14 @@ The figures are the later of the two fast reads in the read bench of the signoff
 
 ## Results
 
-The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 7cfe08a on 2026-12-26, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-extracted.md`. Later commits change only documents and records. Every row simulated the extracted core inside the slice. signoff writes "on the schematic" for any row whose bench also holds schematic blocks, which here are the row decoder, array, control and timer. The run ended in SIGNOFF OPEN, and `signoff/core.toml` in SIGNOFF PASS.
+The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 320530a on 2026-12-26, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-extracted.md`. Later commits change only documents, records and one local name in the sensitivity bench. Every row simulated the extracted core inside the slice. signoff writes "on the schematic" for any row whose bench also holds schematic blocks, which here are the row decoder, array, control and timer. The model's rows come from the model (`model/`), fed by block benches on the extracted core and by the noise estimate on the schematic. The run ended in SIGNOFF OPEN, and `signoff/core.toml` in SIGNOFF PASS.
 
-The slice writes and reads the checkerboard without errors at every corner, and meets the access, split, offset_second_stage, window, gate residue and bias start-up rows. The offset sigma is missed at ff_1p32V_m40C and fs_1p32V_105C, the first-stage gain at four corners, the 1 mV decisions at sf and fs, the read energy at tt by 0.08 and 0.05 pJ, and the bitline row at three corners. These stand in `signoff/pending` with their figures and the records of the attempts.
+The slice writes and reads the checkerboard without errors at every corner, and meets the access, split, offset_second_stage, window, gate residue and bias start-up rows. The model's offset sigma lies within 1.6 % of the extracted core's at every corner, on the same draws, so the goal model_agreement is met (0.0105 against 0.25). The offset sigma is missed at ff_1p32V_m40C and fs_1p32V_105C, the model's input-pair share at every corner, the first-stage gain at four corners, the 1 mV decisions at sf and fs, the read energy at tt by 0.08 and 0.05 pJ, and the bitline row at three corners. The planted fault saeb_early_tap cannot be judged while the gain row is missed. These stand in `signoff/pending` with their figures and the records of the attempts. `doc/datasheet.rst` gives the figures of the same run as a datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Offset sigma, extracted core, untrimmed | at most 7 | 7.642 | mV | ff_1p32V_m40C, sigma of 50 samples | 5.8067 | 7.642 | missed on the schematic |
-| Offset sigma, extracted core (stretch) | at most 4 | 7.642 | mV | ff_1p32V_m40C, sigma of 50 samples | 5.8067 | 7.642 | missed on the schematic (stretch) |
+| Offset sigma, extracted core, untrimmed | at most 7 | 7.6356 | mV | ff_1p32V_m40C, sigma of 50 samples | 5.8079 | 7.6356 | missed on the schematic |
+| Offset sigma, extracted core (stretch) | at most 4 | 7.6356 | mV | ff_1p32V_m40C, sigma of 50 samples | 5.8079 | 7.6356 | missed on the schematic (stretch) |
 | Offset sigma, mismatch in the second-stage pairs only | at most 1 | 0.91544 | mV | fs_1p32V_105C, sigma of 50 samples | 0.65103 | 0.91544 | met on the schematic |
 | Checkerboard and inverse, bit errors, fast setting | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | Checkerboard and inverse, bit errors, robust setting | at most 0 | 0 | bits | tt_1p20V_27C | 0 | 0 | met on the schematic |
@@ -78,9 +78,10 @@ The slice writes and reads the checkerboard without errors at every corner, and 
 | Energy per one-bit read, fast setting | at most 1 | 1.0816 | pJ | tt_1p20V_27C | 1.0816 | 1.0816 | missed on the schematic |
 | Energy per one-bit read, robust setting | at most 1 | 1.0535 | pJ | tt_1p20V_27C | 1.0535 | 1.0535 | missed on the schematic |
 | Robust-setting read at 1.0 V, bit errors (stretch) | at most 0 | 0 | bits | tt_1p20V_27C vdd=1.0 | 0 | 0 | met on the schematic (stretch) |
-| Offset sigma predicted by the model | at most 7 |  | mV |  |  |  | not measured (stretch) |
-| Mean offset, a design limit on systematic offset | at least -3, at most 3 | -1.4969 | mV | fs_1p32V_105C, mean of 50 samples | -1.4969 | -0.28306 | met on the schematic |
-| Width of the band in which the decision does not resolve, every sample | at most 0.5 | 0.3 | mV | sf_1p08V_m40C sample 44 | 0.045 | 0.3 | met on the schematic |
+| Offset sigma predicted by the model | at most 7 | 7.5554 | mV | ff_1p32V_m40C, sigma of 50 samples | 5.8999 | 7.5554 | missed on the schematic (stretch) |
+| Mean offset, a design limit on systematic offset | at least -3, at most 3 | -1.4964 | mV | fs_1p32V_105C, mean of 50 samples | -1.4964 | -0.28523 | met on the schematic |
+| Width of the band in which the decision does not resolve, every sample | at most 0.5 | 0.275 | mV | sf_1p08V_m40C sample 44 | 0.0259 | 0.275 | met on the schematic |
+| Share of the offset sigma from the input pair and its level shift, from the model | at most 3.5 | 4.3592 | mV | fs_1p32V_105C sample 1 | 4.2429 | 4.3592 | missed on the schematic |
 | First-stage gain at saeb for 1 mV on the data lines, through the slice's input network | at least 30 | 19.556 |  | ff_1p32V_m40C | 19.556 | 35.239 | missed on the schematic |
 | Decisions of +10, -10, +1 and -1 mV that miss dout within their own cycle | at most 0 | 2 | decisions | sf_1p08V_m40C | 0 | 2 | missed on the schematic |
 | Highest bitline above vdd in the read | at most 50 | 60.19 | mV | sf_1p08V_m40C | 41.205 | 60.19 | missed on the schematic |
@@ -152,8 +153,9 @@ python3 doc/plots.py build/signoff/howlatch runs/access-supply.md --name "signof
 | `doc/offset_histogram.png` | the offset samples at the corner with the largest offset sigma, with the normal curve of their mean and sigma | offset_mv in `spec/offset/CORNER_sample_N/command.log` of each sample, and the corner and the number of samples from row offset_sigma of `spec/values.csv` |
 | `doc/offset_corners.png` | offset sigma at each corner from the transistors and from the model, with the limit | rows offset_sigma and offset_sigma_model of `spec/values.csv` |
 | `doc/access_supply.png` | access_fast_ns and access_robust_ns against supply at the two corners, with the limits at ss_1p08V_105C and the specified supply range shaded | the table of the record, not its run folder, which the next sweep empties |
+| `doc/failure_split.png` | the read-failure probability of a 64 kb buffer against the bitline split at each corner | rows offset_mean and offset_sigma of `spec/values.csv`, and noise_uv of the model bench's first sample at each corner |
 
-The limits, the corners and the supply range are taken from `signoff/howlatch.limits.toml`. The name given with `--name` is written on the two offset plots, and the commit that the record names on the access plot. Every input is read and checked before any plot is written. The script stops with exit status 1 when a sample folder or its offset_mv is missing or unparsed, when a sample or the run simulated the schematic core, when the samples do not give the sigma that the run reported, when either offset row is missing at a corner of the lock, or when the record's table does not parse. A read with errors is drawn as a failed read at its supply, without an access time. `--plots` draws some of the three, and `--out` writes them to another folder. The offset_sigma_model row is not in the runs made so far, so the corner plot can only be drawn once the model's bench is in a run.
+The limits, the corners and the supply range are taken from `signoff/howlatch.limits.toml`. The name given with `--name` is written on the two offset plots and the failure plot, and the commit that the record names on the access plot. Every input is read and checked before any plot is written. The script stops with exit status 1 when a sample folder or its offset_mv is missing or unparsed, when a sample or the run simulated the schematic core, when the samples do not give the sigma that the run reported, when either offset row is missing at a corner of the lock, or when the record's table does not parse. A read with errors is drawn as a failed read at its supply, without an access time. `--plots` draws some of the four, and `--out` writes them to another folder. The plots in `doc/` were drawn from the signoff run named under Results, with the access record of commit d5e8f12.
 
 ## Benches
 
@@ -219,7 +221,7 @@ sigma^2 = sigma_input^2 + sigma_load^2 + (sigma_second / A_first)^2 + sigma_peri
 
 where sigma_input covers the input pair and its level shift (group mm_input), sigma_load both latch pairs of the first stage (mm_load), sigma_second the second stage at di and dib (mm_second), and sigma_periphery the precharge, column mux and write driver on the data path (mm_periphery). A_first is gain_first of sense_amp_block at the same corner.
 
-Each group sigma is the root sum of its devices' weights. A weight is the input-referred offset of a one-sigma draw of one of the kit's four draws on a device: its threshold (3.9 mV um for the NMOS and 2.2 mV um for the PMOS over the root of the gate area), its current factor (0.5 % um and 0.33 % um), its width (4 nm) and its length (2 nm), all read from the kit's mismatch library. The sensitivity bench (`howlatch/sensitivity.py`) finds the weights on the offset fixture without mismatch. It first searches the fixture's own offset, and then, at that input, alters one draw of one device at a time in a transient. A device of the first stage or the periphery is altered by half its sigma and read on di - dib at the fall of saeb. A device of the second stage is altered by a quarter of its sigma and read on sp - sn at the time when a run 0.5 mV above the balance point has reached vdd/4 between them, about 500 ps after saeb. Each reading is referred to the input by the gain of the same differential for a small input step. The width and length draws are altered on their own, because they move each device's capacitance on di, dib, sp and sn as well as its current. On the reset pair of the second stage they weigh about twice its threshold. Fingers of one device, on the same nets, are altered once and share their weights. Of the periphery, only the devices of the selected column and the data lines' precharge and equalizer are altered. The pass gates of the other columns and the write driver are off through the read, and when all 26 periphery devices on dl, dlb, bl0 and blb0 were altered, in the run of commit 8006b5a, those sixteen weighed 2.2 uV at the most. The output latch, which acts only after the decision, and the dummies are not altered either, and all these weights are taken as zero.
+Each group sigma is the root sum of its devices' weights. A weight is the input-referred offset of a one-sigma draw of one of the kit's four draws on a device: its threshold (3.9 mV um for the NMOS and 2.2 mV um for the PMOS over the root of the gate area), its current factor (0.5 % um and 0.33 % um), its width (4 nm) and its length (2 nm), all read from the kit's mismatch library. The sensitivity bench (`howlatch/sensitivity.py`) finds the weights on the offset fixture without mismatch. It first searches the fixture's own offset, and then, at that input, alters one draw of one device at a time in a transient. A device of the first stage or the periphery is altered by half its sigma and read on di - dib at the fall of saeb. A device of the second stage is altered by a quarter of its sigma and read on sp - sn at the time when a run 0.5 mV above the balance point has reached vdd/4 between them, about 500 ps after saeb. Each reading is referred to the input by the gain of the same differential for a small input step. The width and length draws are altered on their own, because they move each device's capacitance on di, dib, sp and sn as well as its current. On the reset pair of the second stage, whose gates hang on di and dib, the length draw weighs about twice the threshold. Fingers of one device, on the same nets, are altered once and share their weights. Of the periphery, only the devices of the selected column and the data lines' precharge and equalizer are altered. The pass gates of the other columns and the write driver are off through the read, and when all 26 periphery devices on dl, dlb, bl0 and blb0 were altered, in the run of commit 8006b5a, those sixteen weighed 2.2 uV at the most. The output latch, which acts only after the decision, and the dummies are not altered either, and all these weights are taken as zero.
 
 `make model` runs sense_amp_block, the sensitivity bench and the noise bench at the five corners with one `signoff sim` and gathers their figures in `build/model/parameters.json` (`model/parameters.py`), which stops with an error on any figure that is missing or not a number. `make signoff` makes it first.
 
@@ -348,11 +350,12 @@ The figures come from the extracted core of commit f12e1d1, in the run recorded 
 |---|---|
 | `cells/` | One subcircuit a file, and `howlatch.spice`, the slice top and its variant with a supply for each block. |
 | `benches/` | The ngspice decks, the offset fixture with its input network, and the generated stimulus includes. |
-| `howlatch/` | The offset search, the shared-library driver, the stimulus generator, the hold bench and the bench measurements. |
+| `model/` | The offset model, the kit's mismatch, the read-failure probability, the model bench and the comparison with the extracted core. |
+| `howlatch/` | The offset search, the sensitivity and noise benches, the shared-library driver, the stimulus generator, the hold bench and the bench measurements. |
 | `layout/` | The KLayout script of the drawn core, its picture script, the layout rules, the mismatch groups of the extracted core, and the configuration of the drawn cells used while drawing. |
-| `tests/` | Tests of the measurements, the layout rules, the mismatch groups, the generated files and the plot script's parsing, their inputs in `tests/cases/`, and the planted faults in `tests/faults/`. |
+| `tests/` | Tests of the measurements, the model, the noise bench's parsing, the layout rules, the mismatch groups, the generated files and the plot script's parsing, their inputs in `tests/cases/`, and the planted faults in `tests/faults/`. |
 | `signoff/` | The configurations of the slice and of the drawn core, the locked limits, the list of open items, and the configuration of the crossings. |
-| `doc/` | The design review, the design failures, the picture of the drawn core and the plot script of the datasheet. |
+| `doc/` | The datasheet, the design review, the design failures, the plots of the datasheet with their script, and the picture of the drawn core. |
 | `runs/` | Records of sign-off runs, design attempts and runs made outside CI. |
 
 ## Run time
@@ -361,15 +364,17 @@ The figures below were measured on the chip machine of this workplace, which had
 
 | Run | CPU time | How it was measured |
 |---|---|---|
-| offset, one mismatch sample | 9.8 to 12.7 s median over the corners, 19.9 s at most | cpu_s printed by the bench, 250 samples of the CI run |
-| offset_second, one mismatch sample | 9.2 to 13.0 s median over the corners, 18.5 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| offset, one mismatch sample | 5.7 to 7.2 s median over the corners, 13.8 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| offset_second, one mismatch sample | 6.8 to 8.7 s median over the corners, 16.4 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| model, one mismatch sample | 0.84 s median | cpu_s printed by the bench, 250 samples of the CI run |
+| sensitivity, one corner | 138 to 163 s | cpu_s printed by the bench in `make model` of the CI run |
 | checkerboard at tt_1p20V_27C | 351 s | `signoff sim` under /usr/bin/time on commit 7be5581, on the schematic |
 | hold at ss_1p08V_105C, 16 runs | 948 s | cpu_s printed by the bench, run of `runs/setup-and-hold.md` on commit f12e1d1 |
 | hold at ff_1p32V_m40C, 16 runs | 1076 s | cpu_s printed by the bench, same run |
 | read at four supplies at ss_1p08V_105C and tt_1p20V_27C, 8 runs | 294 s | /usr/bin/time around `make access_supply` on commit d5e8f12, extracted core |
-| whole `.ci/run` | 155.8 min, in 21.4 min of wall time | /usr/bin/time around the CI run of commit 7cfe08a |
+| whole `.ci/run` | 146.8 min, in 21.5 min of wall time | /usr/bin/time around the CI run of commit 320530a |
 
-The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 80 minutes. The offset search takes 8 to 11 trials a sample at the median. Once a trial does not resolve, the search steps out of the undecided band by its 0.05 mV resolution instead of bisecting the far edge of its bracket, which took about 15 trials a sample and brought an earlier whole run of the same design to 194 CPU-minutes.
+The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 75 minutes. The first whole run with the model, of commit 8006b5a, took 192.9 CPU-minutes. In it the sensitivity bench altered every finger and every periphery device on the data lines, and each offset sample loaded its deck twice and solved its operating point from zero. Both were cut (`doc/failures.rst`). The offset search takes 6 to 8 trials a sample at the median from the model's start, and offset_second 8 to 10 from 0.
 
 ## Open items
 
