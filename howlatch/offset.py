@@ -252,14 +252,14 @@ def model_guide():
     return load(PARAMETERS, os.environ["SIGNOFF_CORNER"])
 
 
-def model_start(spice, devices, parameters, limit=0.05):
+def model_start(spice, devices, parameters, drawn, limit=0.05):
     """Where the search starts and its first step: the model's offset for this sample's draws.
 
     The model lands within about 1 mV of the flip, so its start takes a 0.5 mV step. Without the model's
-    parameters, and where the input pair draws nothing (offset_second and runs without mismatch, whose flip
+    parameters, and where the named input device draws nothing (offset_second and runs without mismatch, whose flip
     lies within a few millivolts of 0), the search starts at 0 with a 2 mV step.
     """
-    if parameters is None or not spice.value(named_device(devices).parameter("delvto")):
+    if parameters is None or not drawn:
         return 0.0, 2e-3
     start = linear_offset(spice, parameters, {device.path: device for device in devices})
     return max(-limit, min(limit, start)), 0.5e-3
@@ -280,7 +280,7 @@ def main(argv=None):
         fixture = Fixture(options.bench, folder, header, netlist, parameters and parameters["operating_point"])
         devices = transistors(netlist, "core", "xdut")
         draw = fixture.spice.value(named_device(devices).parameter("delvto"))
-        start, step = model_start(fixture.spice, devices, parameters)
+        start, step = model_start(fixture.spice, devices, parameters, drawn=draw != 0)
         offset, trials, window = find_offset(fixture.trial, start, step=step)
     except (SimulationError, MeasureError, SearchError, NetlistError, ParameterError, ValueError, KeyError) as error:
         print(f"offset: {error}", file=sys.stderr)
