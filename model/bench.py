@@ -7,8 +7,8 @@ from howlatch.bench import command_files
 from howlatch.devices import NetlistError, named_device, transistors
 from howlatch.ngspice import Ngspice, SimulationError
 from howlatch.offset import fixture_deck
-from model.failure import Amplifier, amplifier_count, split_for
 from model.draws import draws, weights
+from model.failure import Amplifier, amplifier_count, split_for
 from model.offset import group_sigma, offset_sigma, score
 from model.parameters import PARAMETERS, ParameterError, load
 
