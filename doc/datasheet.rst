@@ -433,7 +433,10 @@ the variance, the load latch the larger part at ff_1p32V_m40C and
 fs_1p32V_105C. The second stage's own sigma at di and dib is 16.6 to
 21.0 mV, which the first-stage gain divides to under 1 mV at the input. The
 model's column is the sigma of the 50 offsets that the model bench printed
-for the same samples, and the shares are the terms of its equation.
+for the same samples, and the shares are the terms of its equation. Over
+all draws the equation gives 6.02, 5.54, 6.95, 5.44 and 6.59 mV at the five
+corners in the order of the table. The 50 fixed samples lie 7 to 9 % above
+it at every corner, in the model as in the transistors.
 
 .. image:: offset_histogram.png
 
@@ -443,7 +446,8 @@ The noise of the sense amplifier is an estimate, because ngspice has no
 periodic noise analysis. It is taken from .noise on the schematic of the
 first stage at the balance point of its latch, with KLU off, weighted over
 the time from sae to saeb, with the sampled reset noise of the two input
-gates added (``runs/noise-estimate.md``).
+gates added (``runs/noise-estimate.md``). At 0.32 to 0.48 mV rms it adds
+less than 1 % to the offset's variance.
 
 .. list-table:: Input-referred noise at the data lines, estimate (schematic)
    :header-rows: 1
