@@ -373,7 +373,7 @@ The figures below were measured on the chip machine of this workplace, which had
 | hold at ff_1p32V_m40C, 16 runs | 1076 s | cpu_s printed by the bench, same run |
 | read at four supplies at ss_1p08V_105C and tt_1p20V_27C, 8 runs | 294 s | /usr/bin/time around `make access_supply` on commit d5e8f12, extracted core |
 | whole `.ci/run` | 146.8 min, in 21.5 min of wall time | /usr/bin/time around the CI run of commit 320530a |
-| whole `.ci/run`, nothing beside the clone | 164.0 min, in 24.1 min of wall time | /usr/bin/time around the CI run of commit 3a03e97, which differs only in documents |
+| whole `.ci/run`, nothing beside the clone | 164.0 min, in 24.1 min of wall time | /usr/bin/time around the CI run of commit 3a03e97, which differs from 320530a in documents and one local name of the sensitivity bench |
 
 The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 75 to 85 minutes. The first whole run with the model, of commit 8006b5a, took 192.9 CPU-minutes. In it the sensitivity bench altered every finger and every periphery device on the data lines, and each offset sample loaded its deck twice and solved its operating point from zero. Both were cut (`doc/failures.rst`). The offset search takes 6 to 8 trials a sample at the median from the model's start, and offset_second 8 to 10 from 0.
 

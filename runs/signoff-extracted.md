@@ -102,4 +102,4 @@ The last column is sigma_model_mv, the equation's sigma over all draws, which th
 | offset and offset_second, 500 samples | 60.5 min | cpu_s printed by the benches |
 | whole `.ci/run` | 146.8 min | /usr/bin/time |
 
-`.ci/run` was also run on a clean clone of commit 3a03e97, which adds only documents, with nothing beside the clone. signoff found no lock to compare and said so, both configurations gave the same verdicts, the same pending items and model_agreement 0.0105, and the script exited 0 after 24.1 minutes of wall time and 164.0 CPU-minutes.
+`.ci/run` was also run on a clean clone of commit 3a03e97, which differs from 320530a in documents and one local name of the sensitivity bench, with nothing beside the clone. signoff found no lock to compare and said so, both configurations gave the same verdicts, the same pending items and model_agreement 0.0105, and the script exited 0 after 24.1 minutes of wall time and 164.0 CPU-minutes.
