@@ -59,7 +59,7 @@ The figures are the later of the two fast reads in the read bench of the signoff
 
 ## Results
 
-The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 320530a on 2026-12-26, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-extracted.md`. Later commits change only documents, records and one local name in the sensitivity bench. Every row simulated the extracted core inside the slice. signoff writes "on the schematic" for any row whose bench also holds schematic blocks, which here are the row decoder, array, control and timer. The model's rows come from the model (`model/`), fed by block benches on the extracted core and by the noise estimate on the schematic. The run ended in SIGNOFF OPEN, and `signoff/core.toml` in SIGNOFF PASS.
+The table is spec/table.md of the signoff run made by `.ci/run` on a clean clone of commit 320530a on 2026-12-26, with `../shared` beside it and an empty HOME, recorded in `runs/signoff-extracted.md`. A last run of `.ci/run` on commit 912d54f, after the last change to code, gave the same table. Every row simulated the extracted core inside the slice. signoff writes "on the schematic" for any row whose bench also holds schematic blocks, which here are the row decoder, array, control and timer. The model's rows come from the model (`model/`), fed by block benches on the extracted core and by the noise estimate on the schematic. The run ended in SIGNOFF OPEN, and `signoff/core.toml` in SIGNOFF PASS.
 
 The slice writes and reads the checkerboard without errors at every corner, and meets the access, split, offset_second_stage, window, gate residue and bias start-up rows. The model's offset sigma lies within 1.6 % of the extracted core's at every corner, on the same draws, so the goal model_agreement is met (0.0105 against 0.25). The offset sigma is missed at ff_1p32V_m40C and fs_1p32V_105C, the model's input-pair share at every corner, the first-stage gain at four corners, the 1 mV decisions at sf and fs, the read energy at tt by 0.08 and 0.05 pJ, and the bitline row at three corners. The planted fault saeb_early_tap cannot be judged while the gain row is missed. These stand in `signoff/pending` with their figures and the records of the attempts. `doc/datasheet.rst` gives the figures of the same run as a datasheet.
 
@@ -374,8 +374,9 @@ The figures below were measured on the chip machine of this workplace, which had
 | read at four supplies at ss_1p08V_105C and tt_1p20V_27C, 8 runs | 294 s | /usr/bin/time around `make access_supply` on commit d5e8f12, extracted core |
 | whole `.ci/run` | 146.8 min, in 21.5 min of wall time | /usr/bin/time around the CI run of commit 320530a |
 | whole `.ci/run`, nothing beside the clone | 164.0 min, in 24.1 min of wall time | /usr/bin/time around the CI run of commit 3a03e97, which differs from 320530a in documents and one local name of the sensitivity bench |
+| whole `.ci/run`, last run | 167.4 min, in 24.3 min of wall time | /usr/bin/time around the CI run of commit 912d54f |
 
-The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 75 to 85 minutes. The first whole run with the model, of commit 8006b5a, took 192.9 CPU-minutes. In it the sensitivity bench altered every finger and every periphery device on the data lines, and each offset sample loaded its deck twice and solved its operating point from zero. Both were cut (`doc/failures.rst`). The offset search takes 6 to 8 trials a sample at the median from the model's start, and offset_second 8 to 10 from 0.
+The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 75 to 85 minutes. The three whole runs of the same design took 146.8 to 167.4 CPU-minutes, most of the spread in the offset benches' CPU time a sample. The first whole run with the model, of commit 8006b5a, took 192.9 CPU-minutes. In it the sensitivity bench altered every finger and every periphery device on the data lines, and each offset sample loaded its deck twice and solved its operating point from zero. Both were cut (`doc/failures.rst`). The offset search takes 6 to 8 trials a sample at the median from the model's start, and offset_second 8 to 10 from 0.
 
 ## Open items
 

@@ -103,3 +103,5 @@ The last column is sigma_model_mv, the equation's sigma over all draws, which th
 | whole `.ci/run` | 146.8 min | /usr/bin/time |
 
 `.ci/run` was also run on a clean clone of commit 3a03e97, which differs from 320530a in documents and one local name of the sensitivity bench, with nothing beside the clone. signoff found no lock to compare and said so, both configurations gave the same verdicts, the same pending items and model_agreement 0.0105, and the script exited 0 after 24.1 minutes of wall time and 164.0 CPU-minutes.
+
+A last `.ci/run` on a clean clone of commit 912d54f, after the last change to code (the offset bench reads the named device's threshold once, and the model bench's imports were reordered), with `../shared` beside it, gave the same spec/table.md, the same verdicts and model_agreement 0.0105, and exited 0 after 24.3 minutes of wall time and 167.4 CPU-minutes. Its offset benches took 33.9 and 40.1 CPU-minutes for the same trials.
