@@ -18,6 +18,33 @@ A first stage that keeps conducting from saeb to the fall of sae spends about 15
 
 A 2u by 0.5u NMOS latch and a 4u input pair (attempt 13 of the offset record) made the 10 mV decisions finish and the current fall to about 80 uA by the end of the pulse, but the 1 mV decisions still conducted through the whole pulse, and the read took 1.109 and 1.095 pJ.
 
+## Attempt 5: wlen gated at the predecoders
+
+The row decoder of commit c83848f gates its sixteen wordline drivers with wlen, and the read at tt_1p20V_27C of that commit spends 115 fJ through control's wlen pull-up and 14 fJ in the selected driver. Pull-ups with a 0 V source each, in a copy of the read deck, gave these shares. The runs below are `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C,ss_1p08V_105C` on the extracted core of commit c83848f with only the decoder and control changed, none of them kept.
+
+| Variant | Energy fast, tt | Selected wordline at vdd/2 after clk, tt | Wordline below 0.35 V after sae, ss |
+|---|---|---|---|
+| commit c83848f | 1.082 pJ | 267 ps | 0.279 ns |
+| lower predecoders as NAND3 with wlen and an inverter, drivers as NAND2 and an inverter, control's wlen pull-ups 4u | 1.087 pJ | 308 ps | 0.402 ns |
+| the same with control's wlen pull-ups 1.2u | 1.026 pJ | 397 ps | 0.472 ns |
+| the same with control's wlen pull-ups 2u and stronger gates on the line | 1.052 pJ | 342 ps | 0.456 ns |
+
+Moving wlen onto the four predecoders takes its load from about 80 fF to about 30 fF, but the selected predecode line and the predecoder's own output then swing in every access, 45 fJ at tt, and the wordline needs two more gates on both edges. The 1.026 pJ variant lost 64 mV of the fast split at tt, which would have to be bought back with a later sae.
+
+## Attempt 6: the drivers' stacks on shared wlen foot devices
+
+The drivers keep their wlen PMOS, and their NMOS stacks end on a foot device switched by wlen, shared by the drivers of one line, so wlen drives sixteen 0.8u PMOS gates and the foot devices in place of sixteen NMOS stacks. Same runs as attempt 5.
+
+| Variant | Energy fast, tt | Selected wordline at vdd/2 after clk, tt | Wordline below 0.35 V after sae, ss |
+|---|---|---|---|
+| one 3u foot device for all sixteen, control's wlen pull-ups 2u | 1.058 pJ | 321 ps | 0.432 ns |
+| four 2u foot devices, one for each upper line, pull-ups 3u | 1.064 pJ | 288 ps | 0.407 ns |
+| the same with the read stop device on sae at 3u and 1u driver PMOS | 1.073 pJ | not measured | 0.342 ns |
+
+A shared foot has to be charged through the selected stack when the wordline stops, so the stop slowed by 60 to 150 ps, and a stronger stop took back what the lighter wlen saved.
+
+The same probes showed that each of the three unselected columns' bitlines falls by about 0.5 V at tt while the wordline is on, and takes about 16 fJ from its precharge device afterwards, so each 100 ps of wordline time after sae costs about 15 fJ. The read energy therefore does not favour any decoder that delays the stop, and none of these was kept.
+
 ## Where it stands
 
 The rows are missed by 0.07 and 0.04 pJ and stand in `signoff/pending`. The extraction adds about 0.08 pJ in the amplifier's own wires, 0.08 pJ in the column address and select lines and 0.03 pJ in pre_n (`runs/core-layout.md`), and each precharge restores the data lines against the clamped input gates, which draws the coupling capacitors' charge. A first stage that finishes its decision early in the pulse, and clamps that close only once the data lines are back at vdd, are the next steps.
