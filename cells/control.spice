@@ -9,7 +9,15 @@ xn_access_en mid_access en vss vss sg13_lv_nmos w=3u l=0.13u mm_ok={mm_control} 
 * column select and write enable
 * On a read the select is released when saeb falls, so the bitlines stay on the data lines while the
 * first stage regenerates and are off before sae falls and kicks the data lines up.
-xp_col_access top_col access_n vdd vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
+* The select rises two gates after the access starts, so that the column address complements inside
+* the mux have settled first and a setup time of zero selects no other column. The delayed device sits
+* in series with the undelayed one, so the select still falls at once at the end of a write.
+xp_access_late access_late access_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_control} $ column select delay, one gate
+xn_access_late access_late access_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ column select delay, one gate
+xp_access_late_n access_late_n access_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_control} $ recovers before the next access
+xn_access_late_n access_late_n access_late vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ column select delay, drives the 3u pull-up
+xp_col_late top_late access_late_n vdd vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
+xp_col_access top_col access_n top_late vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
 xp_col_released col_en released top_col vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
 xn_col_access col_en access_n vss vss sg13_lv_nmos w=0.4u l=0.13u mm_ok={mm_control} $ fall releases the mux early
 xn_col_released col_en released vss vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm_control} $ release at saeb, timed against the fall of sae
