@@ -55,16 +55,17 @@ read_slow: setup extracted
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) read_slow --corner $$corner || exit 1; done
 
 # drawn core, with the kit's PCells
-# One run of layout/core.py writes core.gds and, beside it, the columns and the sense amplifier alone.
+# One run of layout/core.py writes core.gds and, beside it, the columns and the sense amplifier alone and two
+# abutted cores. It takes every device size from the schematics in cells/.
 KLAYOUT_ENV := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py
+build/gds/core.gds: layout/core.py $(wildcard cells/*.spice)
 	mkdir -p build/gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd output=$@
 
-build/gds/core_columns.gds build/gds/sense_amp.gds: build/gds/core.gds
+build/gds/core_columns.gds build/gds/sense_amp.gds build/gds/core_pair.gds: build/gds/core.gds
 
 # the extracted core, with the schematic's mismatch groups, which every bench of the slice simulates
 extracted: build/extracted/core_groups.spice

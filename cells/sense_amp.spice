@@ -5,8 +5,12 @@
 * during the access, so the split that forms on the data lines after the wordline rises reaches them
 * through the coupling capacitors. The top plates are the gates and the bottom plates the data lines,
 * so the bottom plate's parasitic loads the lines and not the input gates.
-xcouplep gatep inp cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
-xcouplen gaten inn cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
+* Each capacitor is drawn as two halves in common centroid on the axis, 4.5 um wide to fit the core's
+* width. Two halves make 217.9 fF with the kit's area and edge terms, as the 12 um square did.
+xcouplep_upper gatep inp cap_cmim w=4.5u l=15.9u $ half of 218 fF, so the gates follow the data lines by 0.96 while the input pair is off
+xcouplep_lower gatep inp cap_cmim w=4.5u l=15.9u $ other half, diagonal to the upper one
+xcouplen_upper gaten inn cap_cmim w=4.5u l=15.9u $ half of 218 fF, mirror of xcouplep_upper
+xcouplen_lower gaten inn cap_cmim w=4.5u l=15.9u $ other half, diagonal to the upper one
 xreleasen reset pre_n vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises, 12 um of clamp and equalizer gates
 xreleasep reset pre_n vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises, 12 um of clamp and equalizer gates
 xclampp gatep reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge

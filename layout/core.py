@@ -3,14 +3,15 @@ import re
 
 import pya
 
-# Run as: klayout -zz -r layout/core.py -rd output=build/gds/core.gds
+# Run as: klayout -zz -r layout/core.py -rd output=build/gds/core.gds [-rd cells=cells]
 # with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, which loads the SG13_dev PCells.
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "metal3.pin": (30, 2), "metal3.text": (30, 25), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
-    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "metal2.pin": (10, 2), "metal2.text": (10, 25),
+    "via2": (29, 0), "metal3": (30, 0), "metal3.pin": (30, 2), "metal3.text": (30, 25),
+    "via3": (49, 0), "metal4": (50, 0), "metal4.pin": (50, 2), "metal4.text": (50, 25), "via4": (66, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "boundary": (189, 4),
 }
 
 # one slot a device, three slots a column
@@ -23,191 +24,151 @@ WIDTH = COLUMNS * PITCH
 CENTER = WIDTH // 2
 
 TRACK = 420
+WIDE_TRACK = 630
 VIA_HALF = 145
 M2_MIN_LENGTH = 720
 M3_MIN_LENGTH = 720
 
+# distances from a row's devices to the nearest track of the channel beside it
+SD_MARGIN = 600
+SENSE_SD_MARGIN = 420
+GATE_MARGIN = 800
+STRIP_MARGIN = 500
+EDGE_MARGIN = 600
+
+# The column rows fill the width, so their actives lie 0.12 um inside the boundary. The wells and the pSD reach
+# past it as far as in the kit's standard cells, where abutted cells share them.
+WELL_OVERHANG = 240
+
 # column riser positions, mirrored about the column centre
 BL_RISER, BLB_RISER = 1050, 2100
-SELECT_RISER, SELECT_N_RISER = 0, 2625
+SELECT_RISER, SELECT_N_RISER = 260, 2890
 DATA_RISER = 1575
-
-# risers at the left edge, which also carry the control ports
-EDGE_NETS = ["vdd", "vss", "pre_n", "col_en", "col0", "col0_n", "col1", "col1_n"]
-EDGE_X = {net: -1400 - 420 * index for index, net in enumerate(EDGE_NETS)}
-TAP_X = (-800, WIDTH + 800)
 
 DL_X = PITCH + DATA_RISER
 DLB_X = WIDTH - DL_X
-# write driver risers, the first stacked on the drain of the wen inverter's NMOS
-WEN_N_X = CENTER + 3 * SLOT - 255
-WEN_X = CENTER + 4 * SLOT
-DIN_N_X = CENTER + 4 * SLOT + SLOT // 2
-DIN_X = CENTER + 5 * SLOT
+VDD_X = DATA_RISER
+VSS_X = WIDTH - DATA_RISER
+
+# risers of the select and write rows, in slots that the bitline and select risers leave free below the pass rows
+COLUMN_RISER_X = {"col_en": 1050, "col1": 260, "col0": 2100, "col1_n": 3410, "col0_n": 4200,
+                  "wen_n": 9190, "wen": 9710, "din": 10500, "din_n": 11550}
+
+# the shared lines, which cross the cell from edge to edge so that abutted cores join them
+SHARED = ["vdd", "vss", "vdd_sense", "pre_n", "col_en", "col0", "col1", "wen", "sae", "saeb"]
 
 
-def column_rows():
-    """Rows of the pitch-matched part, each device (gate centre, w, gate, left, right)."""
-    rows = []
-
-    def per_column(template):
-        devices = []
-        for column in range(COLUMNS):
-            upper = "col1" if column & 2 else "col1_n"
-            lower = "col0" if column & 1 else "col0_n"
-            names = {"bl": f"bl{column}", "blb": f"blb{column}", "select": f"select{column}",
-                     "select_n": f"select{column}_n", "upper": upper, "lower": lower,
-                     "stack_top": f"stack_top{column}", "stack_bottom": f"stack_bottom{column}"}
-            for slot, w, gate, left, right in template:
-                x = column * PITCH + PITCH // 2 + (slot - 1) * SLOT
-                devices.append((x, w, names.get(gate, gate), names.get(left, left), names.get(right, right)))
-        return devices
-
-    # precharge
-    rows.append(dict(name="precharge", kind="pmos", devices=per_column([
-        (0, "0.4u", "pre_n", "vdd", "bl"),
-        (1, "0.22u", "pre_n", "bl", "blb"),
-        (2, "0.4u", "pre_n", "blb", "vdd"),
-    ]), sd_tracks=[["vdd"], ["bl", "blb"]], gate_tracks=[["pre_n"]]))
-
-    # pass PMOS and select driver pull-up
-    rows.append(dict(name="pass_p", kind="pmos", devices=per_column([
-        (0, "1u", "select_n", "dl", "bl"),
-        (1, "1.6u", "select_n", "vdd", "select"),
-        (2, "1u", "select_n", "blb", "dlb"),
-    ]), sd_tracks=[["vdd"], ["dl"], ["bl", "blb"], ["dlb"], ["select"]], gate_tracks=[["select_n"]]))
-
-    # pass NMOS and select driver pull-down
-    # The data-line tracks swap places here, so that each has the supply beside it in one channel and the
-    # select beside it in the other. The bitline tracks between them halve their coupling.
-    rows.append(dict(name="pass_n", kind="nmos", devices=per_column([
-        (0, "1u", "select", "dl", "bl"),
-        (1, "0.8u", "select_n", "select", "vss"),
-        (2, "1u", "select", "blb", "dlb"),
-    ]), sd_tracks=[["vss"], ["dlb"], ["bl", "blb"], ["dl"], ["select"]],
-        gate_tracks=[["select"], ["select_n"]]))
-
-    # select NAND pull-ups
-    rows.append(dict(name="select_p", kind="pmos", devices=per_column([
-        (0, "0.5u", "upper", "vdd", "select_n"),
-        (1, "0.5u", "col_en", "select_n", "vdd"),
-        (2, "0.5u", "lower", "vdd", "select_n"),
-    ]), sd_tracks=[["vdd"], ["select_n"]],
-        gate_tracks=[["col_en"], ["col1_n"], ["col1"], ["col0_n"], ["col0"]]))
-
-    # select NAND stack, col_en nearest the output
-    rows.append(dict(name="select_n", kind="nmos", devices=per_column([
-        (0, "1.2u", "lower", "vss", "stack_bottom"),
-        (1, "1.2u", "upper", "stack_bottom", "stack_top"),
-        (2, "1.2u", "col_en", "stack_top", "select_n"),
-    ]), sd_tracks=[["vss"], ["stack_bottom", "stack_top"], ["select_n"]],
-        gate_tracks=[["col_en"], ["col1_n"], ["col1"], ["col0_n"], ["col0"]]))
-
-    return rows
+def micron(text):
+    return round(float(text[:-1]) * 1000)
 
 
-def shared_rows():
-    """Write driver, data-line precharge and address complements, mirrored about the centre."""
-
-    def place(slot, w, gate, left, right):
-        return (CENTER + slot * SLOT, w, gate, left, right)
-
-    # write pull-downs and the complements' NMOS
-    pull_down = dict(name="write_n", kind="nmos", devices=[
-        place(-4, "0.3u", "col1", "vss", "col1_n"),
-        place(-3, "0.3u", "col0", "vss", "col0_n"),
-        place(-2, "2u", "din_n", "vss", "sink_dl"),
-        place(-1, "2u", "wen", "sink_dl", "dl"),
-        place(1, "2u", "wen", "dlb", "sink_dlb"),
-        place(2, "2u", "din", "sink_dlb", "vss"),
-        place(3, "0.3u", "wen", "wen_n", "vss"),
-        place(4, "0.6u", "din", "din_n", "vss"),
-    ], sd_tracks=[["vss"], ["dl", "dlb"], ["sink_dl", "sink_dlb"], ["col1_n", "wen_n"], ["col0_n", "din_n"]],
-        gate_tracks=[["col0", "wen"], ["col1", "din_n"], ["din"]], taps=[CENTER])
-
-    # The hold enable is drawn as two halves at mirrored places, so that the hold node stays symmetric.
-    pull_up = dict(name="write_p", kind="pmos", devices=[
-        place(-5, "0.6u", "col1", "vdd", "col1_n"),
-        place(-4, "0.6u", "col0", "vdd", "col0_n"),
-        place(-3, "0.5u", "wen_n", "vdd", "hold_top"),
-        place(-2, "0.5u", "dlb", "hold_top", "dl"),
-        place(-1, "0.4u", "pre_n", "vdd", "dl"),
-        place(0, "0.22u", "pre_n", "dl", "dlb"),
-        place(1, "0.4u", "pre_n", "dlb", "vdd"),
-        place(2, "0.5u", "dl", "dlb", "hold_top"),
-        place(3, "0.5u", "wen_n", "hold_top", "vdd"),
-        place(4, "0.6u", "wen", "wen_n", "vdd"),
-        place(5, "1.2u", "din", "din_n", "vdd"),
-    ], sd_tracks=[["vdd"], ["dl", "dlb"], ["hold_top"], ["col0_n", "wen_n"], ["col1_n", "din_n"]],
-        gate_tracks=[["wen_n"], ["dl"], ["dlb"], ["pre_n"], ["col0", "wen"], ["col1", "din"]])
-
-    return [pull_down, pull_up]
+def size(nanometres):
+    return f"{nanometres / 1000:g}u"
 
 
-def risers():
-    """Vertical Metal3 joints, each (net, x, [(row, channel)], reaches top, reaches bottom)."""
-    joints = []
-    for column in range(COLUMNS):
-        x0 = column * PITCH
-        for net, offset in (("bl", BL_RISER), ("blb", BLB_RISER)):
-            joints.append((f"{net}{column}", x0 + offset,
-                           [("precharge", "sd"), ("pass_p", "sd"), ("pass_n", "sd")], True, False))
-        joints.append((f"select{column}", x0 + SELECT_RISER,
-                       [("pass_p", "sd"), ("pass_n", "sd"), ("pass_n", "gate")], False, False))
-        joints.append((f"select{column}_n", x0 + SELECT_N_RISER,
-                       [("pass_p", "gate"), ("select_p", "sd"), ("select_n", "sd"), ("pass_n", "gate")],
-                       False, False))
-
-    data = [("pass_p", "sd"), ("pass_n", "sd"), ("write_n", "sd"), ("write_p", "sd"), ("write_p", "gate")]
-    joints.append(("dl", DL_X, data, False, True))
-    joints.append(("dlb", DLB_X, data, False, True))
-
-    joints.append(("vdd", EDGE_X["vdd"], [("precharge", "sd"), ("pass_p", "sd"), ("select_p", "sd"),
-                                           ("write_p", "sd")], False, False))
-    joints.append(("vss", EDGE_X["vss"], [("select_n", "sd"), ("pass_n", "sd"), ("write_n", "sd")],
-                   False, False))
-    joints.append(("pre_n", EDGE_X["pre_n"], [("precharge", "gate"), ("write_p", "gate")], False, False))
-    joints.append(("col_en", EDGE_X["col_en"], [("select_p", "gate"), ("select_n", "gate")], False, False))
-    for net in ("col0", "col1"):
-        joints.append((net, EDGE_X[net], [("select_p", "gate"), ("select_n", "gate"), ("write_n", "gate"),
-                                          ("write_p", "gate")], False, False))
-        joints.append((f"{net}_n", EDGE_X[f"{net}_n"], [("select_p", "gate"), ("select_n", "gate"),
-                                                       ("write_n", "sd"), ("write_p", "sd")], False, False))
-
-    joints.append(("wen_n", WEN_N_X, [("write_n", "sd"), ("write_p", "sd"), ("write_p", "gate")], False, False))
-    joints.append(("wen", WEN_X, [("write_n", "gate"), ("write_p", "gate")], False, False))
-    joints.append(("din_n", DIN_N_X, [("write_n", "sd"), ("write_n", "gate"), ("write_p", "sd")], False, False))
-    joints.append(("din", DIN_X, [("write_n", "gate"), ("write_p", "gate")], False, False))
-    return joints
+def centred(low, high, length):
+    """Stretch a span to a minimum length about its middle, on the 10 nm grid."""
+    if high - low >= length:
+        return low, high
+    middle = (low + high) // 20 * 10
+    return middle - length // 2, middle + length // 2
 
 
-# sense amplifier, drawn below the columns about the same axis
-# Devices sit in pairs mirrored about the axis, with inp, gatep, di, sp, sp_n and q on the left and their
-# complements on the right. The ABBA rows of the first stage are symmetric in themselves instead, each net on
-# both sides.
-GAP = 420
-SENSE_TAP_X = (CENTER - 10800, CENTER + 10800)
-SENSE_EDGE_NETS = ["vdd", "vss", "sae", "saeb"]
-SENSE_EDGE_X = {net: SENSE_TAP_X[0] - 600 - 420 * index for index, net in enumerate(SENSE_EDGE_NETS)}
-SENSE_PORTS = ["pre_n", "sae", "saeb", "inp", "inn", "dout", "vdd", "vss"]
+# schematic
+def logical_lines(path):
+    lines = []
+    with open(path) as source:
+        for raw in source:
+            text = raw.split("$", 1)[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:].strip()
+            else:
+                lines.append(text.strip())
+    return lines
 
-# riser offsets from the axis
-GATE_RISER = 2520
-FIRST_RISER = 2100
-RESET_RISER = 3360
-BIAS_X = CENTER + 7560
 
-# The sense amplifier's tracks are 0.63 um apart, where the 0.42 um pitch put 5 fF more on each of di and dib.
-# A pitch of 0.84 um took about 1.3 fF more off each and was not taken, since it makes every row taller.
-WIDE_TRACK = 630
+def read_cells(folder):
+    """Transistors and capacitors of every subcircuit in the folder, by subcircuit and instance."""
+    cells = {}
+    for name in sorted(os.listdir(folder)):
+        if not name.endswith(".spice"):
+            continue
+        current = None
+        for line in logical_lines(os.path.join(folder, name)):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = cells.setdefault(words[1], {})
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword.startswith("x"):
+                nets = [word for word in words[1:] if "=" not in word]
+                parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                model = nets[-1]
+                numeric = all(re.fullmatch(r"[0-9.]+u", parameters.get(key, "")) for key in ("w", "l"))
+                if model in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim") and numeric:
+                    current[words[0]] = {"model": model, "nets": nets[:-1], "w": micron(parameters["w"]),
+                                         "l": micron(parameters["l"])}
+    return cells
 
-# coupling and bias capacitors
-COUPLING = "12u"
-BIAS_CAP = "8u"
-PLATE_MARGIN = 600
-ISLAND_HALF = 310
-TOP_PAD_HALF = 820
-PAD_HALF = 190
+
+class Sizes:
+    """Device sizes of the schematic, with a record of how much of each sense amplifier device is drawn."""
+
+    def __init__(self, folder):
+        self.cells = read_cells(folder)
+        self.drawn = {}
+
+    def of(self, cell, instance):
+        entry = self.cells[cell][instance]
+        return size(entry["w"]), size(entry["l"])
+
+    def device(self, instance, fraction=1):
+        entry = self.cells["sense_amp"][instance]
+        width = round(entry["w"] * fraction / 10) * 10
+        self.drawn[instance] = self.drawn.get(instance, 0) + width
+        drain, gate, source = entry["nets"][:3]
+        return {"w": size(width), "l": size(entry["l"]), "drain": drain, "gate": gate, "source": source}
+
+    def check_sense_amp(self):
+        """Every transistor of the sense amplifier drawn, and drawn whole."""
+        for instance, entry in self.cells["sense_amp"].items():
+            if entry["model"] == "cap_cmim":
+                continue
+            if self.drawn.get(instance) != entry["w"]:
+                raise ValueError(f"sense_amp {instance}: {self.drawn.get(instance, 0)} nm of {entry['w']} nm drawn")
+
+
+# rows, channels and risers
+def channel(name, tracks, pitch=TRACK, crossing=(), balanced=(), fixed=None):
+    nets = [net for track in tracks for net in track]
+    if len(nets) != len(set(nets)):
+        raise ValueError(f"a net has two tracks in channel {name}")
+    return {"type": "channel", "name": name, "tracks": tracks, "pitch": pitch, "crossing": set(crossing),
+            "balanced": list(balanced), "fixed": pitch < 470 if fixed is None else fixed}
+
+
+def row(name, kind, devices, flip=False, taps=(), sd_margin=SD_MARGIN):
+    """A row of single-finger devices. Its source and drain pins reach the channel above and its gates the
+    channel below, or the other way round when flipped."""
+    return {"type": "row", "name": name, "kind": kind, "devices": devices, "flip": flip, "taps": list(taps),
+            "sd_margin": sd_margin}
+
+
+def strip(name, kind, vias, down=True, length=WIDTH - 2 * 300):
+    """A tap strip across the cell, joined to the supply track of the channel below it, or above it."""
+    return {"type": "row", "name": name, "kind": kind, "devices": [], "flip": down, "taps": [],
+            "strip": {"vias": vias, "length": length}, "sd_margin": STRIP_MARGIN}
+
+
+def riser(net, x, stops, top=False, bottom=False, layer="metal3"):
+    return {"net": net, "x": x, "stops": stops, "top": top, "bottom": bottom, "layer": layer}
+
+
+def device(x, w, gate, left, right, l="0.13u"):
+    return {"x": x, "w": w, "l": l, "gate": gate, "left": left, "right": right}
 
 
 def active_length(l, w="1u"):
@@ -215,245 +176,45 @@ def active_length(l, w="1u"):
     return micron(l) + (740 if micron(w) < 300 else 680)
 
 
-def mirrored(pairs, centre=None, left=None, right=None):
-    """Devices outward from the axis, each pair (w, l, left device, right device), a device (gate, left, right).
+def mirrored(pairs, gap, centre=None, hole=None):
+    """Devices outward from the axis: each pair (left device, right device), each device as from piece().
 
-    left and right are lists of lone devices (w, l, device), placed outward past the outermost pair on their side."""
+    A hole leaves the centre device's place empty, so that the row lines up with one that has it."""
     devices = []
-    edge = GAP // 2
+    edge = gap // 2
+    if hole:
+        edge = active_length(hole["l"], hole["w"]) // 2 + gap
     if centre:
-        w, l, (gate, left_net, right_net) = centre
-        devices.append((CENTER, w, gate, left_net, right_net, l))
-        edge = active_length(l, w) // 2 + GAP
-    for w, l, left_device, right_device in pairs:
-        offset = edge + active_length(l, w) // 2
-        devices.append((CENTER - offset, w, *left_device, l))
-        devices.append((CENTER + offset, w, *right_device, l))
-        edge += active_length(l, w) + GAP
-    for sign, lones in ((-1, left or []), (1, right or [])):
-        side = edge
-        for w, l, device in lones:
-            devices.append((CENTER + sign * (side + active_length(l, w) // 2), w, *device, l))
-            side += active_length(l, w) + GAP
+        devices.append(device(CENTER, centre["w"], centre["gate"], centre["left"], centre["right"], centre["l"]))
+        edge = active_length(centre["l"], centre["w"]) // 2 + gap
+    for left, right in pairs:
+        length = active_length(left["l"], left["w"])
+        offset = edge + length // 2
+        devices.append(device(CENTER - offset, left["w"], left["gate"], left["left"], left["right"], left["l"]))
+        devices.append(device(CENTER + offset, right["w"], right["gate"], right["left"], right["right"],
+                              right["l"]))
+        edge += length + gap
     return devices
 
 
-def matched_pair(w, l, drain, gate, source, dummy):
-    """Common-centroid pair ABBA with a dummy at each end, B (drain[1], gate[1]) inside, each half w/2."""
-    # The drains of A and B face each other, so that each drain has the other beside it and the source or a
-    # dummy on its far side. With both drains on the same side, one faced the other device's source, and the
-    # tail coupled 0.4 fF more to dib than to di, which moved the offset by about 3 mV.
-    half = f"{micron(w) / 2000:g}u"
-    return [
-        (half, l, (gate[1], drain[1], source), (gate[1], source, drain[1])),
-        (half, l, (gate[0], source, drain[0]), (gate[0], drain[0], source)),
-        (half, l, (dummy, dummy, dummy), (dummy, dummy, dummy)),
-    ]
+def sequence(pieces, gap, middle=CENTER):
+    """Devices left to right, centred on a place."""
+    lengths = [active_length(piece["l"], piece["w"]) for piece in pieces]
+    x = middle - (sum(lengths) + gap * (len(pieces) - 1)) // 2
+    devices = []
+    for piece, length in zip(pieces, lengths):
+        devices.append(device(x + length // 2, piece["w"], piece["gate"], piece["left"], piece["right"], piece["l"]))
+        x += length + gap
+    return devices
 
 
-def level_shift_rows():
-    """Data-line equalizer, gate clamps, reset inverter and bias of the input level shift."""
-    # The lone devices at the ends turn their supply pins inward, so that only supplies sit beside the clamps.
-    # The gate equalizers are split into halves on both sides of the axis, each half between gatep and gaten.
-    balanced = {"sd": [("gatep", "gaten")]}
-
-    shift_p = dict(name="shift_p", kind="pmos", devices=mirrored(
-        [("4u", "0.13u", ("pre_n", "gatep", "gaten"), ("pre_n", "gaten", "gatep")),
-         ("2u", "0.13u", ("pre_n", "gatep", "bias"), ("pre_n", "bias", "gaten"))],
-        centre=("1u", "0.13u", ("pre_n", "inp", "inn")),
-        left=[("2u", "0.13u", ("pre_n", "reset", "vdd"))],
-        right=[("0.15u", "4u", ("pre_n", "vdd", "bias"))]),
-        sd_tracks=[["vdd"], ["bias"], ["reset"], ["inp", "inn"], ["gatep"], ["gaten"]],
-        gate_tracks=[["pre_n"]], balanced=balanced)
-
-    shift_n = dict(name="shift_n", kind="nmos", devices=mirrored(
-        [("4u", "0.13u", ("reset", "gatep", "gaten"), ("reset", "gaten", "gatep")),
-         ("2u", "0.13u", ("reset", "gatep", "bias"), ("reset", "bias", "gaten"))],
-        centre=("1u", "0.13u", ("pre_n", "reset", "vss")),
-        right=[("0.5u", "0.13u", ("reset", "vss", "diode_source")),
-               ("0.15u", "4u", ("bias", "diode_source", "bias"))]),
-        sd_tracks=[["vss"], ["bias"], ["reset"], ["diode_source"], ["gatep"], ["gaten"]],
-        gate_tracks=[["reset"], ["pre_n"], ["bias"]], balanced=balanced)
-
-    return [shift_p, shift_n]
+def piece(part, left, right):
+    """A device of the schematic with the named terminals on its left and right."""
+    return {"w": part["w"], "l": part["l"], "gate": part["gate"], "left": part[left], "right": part[right]}
 
 
-def first_stage_rows():
-    """Input pair, load latch pairs, precharge and tail of the first stage."""
-    # In the input row ABBA puts di and gatep on the outer devices, so the tracks of dib and gaten are drawn to the
-    # same length as theirs. In the latch rows each net is the outer one in one channel and the inner one in the
-    # other, which balances them without longer tracks.
-    # The order of di and dib in each channel was chosen from the extracted netlist. Of two orders of the latch_p
-    # tracks that both balance di and dib within 0.5 fF, this one gave -0.2 mV of offset without mismatch and the
-    # other 1.6 mV, before the gate equalizers were added.
-    balanced = {"sd": [("di", "dib")], "gate": [("gatep", "gaten")]}
-
-    input_pair = dict(name="input", kind="nmos", devices=mirrored(
-        matched_pair("5u", "0.6u", ("di", "dib"), ("gatep", "gaten"), "tail", "vss")),
-        sd_tracks=[["vss"], ["tail"], ["dib"], ["di"]], gate_tracks=[["gatep"], ["gaten"], ["vss"]],
-        balanced=balanced, pitch=WIDE_TRACK)
-
-    # The tail is split in two halves at the ends, so that it loads di and dib alike.
-    latch_n = dict(name="latch_n", kind="nmos", devices=mirrored(
-        matched_pair("1.4u", "0.7u", ("di", "dib"), ("dib", "di"), "tail", "vss")
-        + [("1u", "0.13u", ("sae", "vss", "tail"), ("sae", "tail", "vss"))]),
-        sd_tracks=[["vss"], ["tail"], ["di"], ["dib"]], gate_tracks=[["dib"], ["di"], ["vss"], ["sae"]],
-        pitch=WIDE_TRACK)
-
-    # The precharge devices sit inside the matched pair, so that the di and dib tracks end at its outer devices.
-    latch_p = dict(name="latch_p", kind="pmos", devices=mirrored(
-        [("1u", "0.13u", ("sae", "di", "vdd"), ("sae", "vdd", "dib"))]
-        + matched_pair("4u", "0.5u", ("di", "dib"), ("dib", "di"), "vdd", "vdd")),
-        sd_tracks=[["vdd"], ["dib"], ["di"]], gate_tracks=[["dib"], ["di"], ["vdd"], ["sae"]],
-        pitch=WIDE_TRACK)
-
-    return [input_pair, latch_n, latch_p]
-
-
-def second_stage_rows():
-    """Reset devices, hold latch, set latch and the saeb tail."""
-    second_n = dict(name="second_n", kind="nmos", devices=mirrored([
-        ("1u", "0.5u", ("sn", "sp", "vss"), ("sp", "vss", "sn")),
-        ("2u", "0.5u", ("di", "vss", "sp"), ("dib", "sn", "vss")),
-    ]), sd_tracks=[["vss"], ["sp", "sn"]], gate_tracks=[["di", "dib"], ["sn"], ["sp"]])
-
-    second_p = dict(name="second_p", kind="pmos", devices=mirrored([
-        ("2u", "0.25u", ("sn", "sp", "top"), ("sp", "top", "sn")),
-        ("1u", "0.13u", ("saeb", "vdd", "top"), ("saeb", "top", "vdd")),
-    ]), sd_tracks=[["vdd"], ["top"], ["sp", "sn"]], gate_tracks=[["sp"], ["saeb"], ["sn"]])
-
-    return [second_n, second_p]
-
-
-def output_rows():
-    """Buffers of sp and sn, the NAND latch and the dout driver in the middle."""
-    output_p = dict(name="output_p", kind="pmos", devices=mirrored([
-        ("0.5u", "0.13u", ("qb", "q", "vdd"), ("q", "vdd", "qb")),
-        ("0.5u", "0.13u", ("sp_n", "vdd", "q"), ("sn_n", "qb", "vdd")),
-        ("0.5u", "0.13u", ("sp", "sp_n", "vdd"), ("sn", "vdd", "sn_n")),
-    ], centre=("2u", "0.13u", ("qb", "vdd", "dout"))),
-        sd_tracks=[["vdd"], ["q", "qb"], ["sp_n", "sn_n"], ["dout"]],
-        gate_tracks=[["qb"], ["q"], ["sp_n", "sn_n"], ["sp", "sn"]])
-
-    output_n = dict(name="output_n", kind="nmos", devices=mirrored([
-        ("1u", "0.13u", ("qb", "q", "mid_q"), ("q", "mid_qb", "qb")),
-        ("1u", "0.13u", ("sp_n", "vss", "mid_q"), ("sn_n", "mid_qb", "vss")),
-        ("1u", "0.13u", ("sp", "sp_n", "vss"), ("sn", "vss", "sn_n")),
-    ], centre=("1u", "0.13u", ("qb", "vss", "dout"))),
-        sd_tracks=[["vss"], ["q", "qb"], ["mid_q", "mid_qb"], ["sp_n", "sn_n"], ["dout"]],
-        gate_tracks=[["qb"], ["q"], ["sp_n", "sn_n"], ["sp", "sn"]])
-
-    return [output_p, output_n]
-
-
-def sense_risers():
-    joints = []
-
-    # mirrored pairs, left net first, offset from the axis
-    gates = [("shift_p", "sd"), ("shift_n", "sd"), ("input", "gate")]
-    first = [("input", "sd"), ("latch_n", "sd"), ("latch_n", "gate"), ("latch_p", "sd"), ("latch_p", "gate"),
-             ("second_n", "gate")]
-    second = [("second_n", "sd"), ("second_n", "gate"), ("second_p", "sd"), ("second_p", "gate"),
-              ("output_p", "gate"), ("output_n", "gate")]
-    output = [("output_p", "sd"), ("output_n", "sd"), ("output_p", "gate"), ("output_n", "gate")]
-    for left, right, offset, stops, to_top in (("inp", "inn", DATA_RISER, [("shift_p", "sd")], True),
-                                                ("gatep", "gaten", GATE_RISER, gates, False),
-                                                ("di", "dib", FIRST_RISER, first, False),
-                                                ("sp", "sn", 2940, second, False),
-                                                ("sp_n", "sn_n", 3780, output, False),
-                                                ("q", "qb", 1680, output, False)):
-        joints.append((left, CENTER - offset, stops, to_top, False))
-        joints.append((right, CENTER + offset, stops, to_top, False))
-
-    # reset and bias each rise on both sides of the axis, so that their tracks pass under gatep and gaten alike.
-    # With one reset riser beside gatep, the fall of reset at the release reached gatep alone through 1 fF.
-    shift = [("shift_p", "sd"), ("shift_n", "sd"), ("shift_n", "gate")]
-    joints.append(("bias", BIAS_X, shift, False, False))
-    joints.append(("bias", 2 * CENTER - BIAS_X, shift, False, False))
-    joints.append(("reset", CENTER - RESET_RISER, shift, False, False))
-    joints.append(("reset", CENTER + RESET_RISER, shift, False, False))
-
-    # pre_n comes down the axis from the write driver's pre_n track, which is shorter than the way round the left
-    # edge and keeps it as far from gatep as from gaten.
-    joints.append(("pre_n", CENTER, [("shift_p", "gate"), ("shift_n", "gate")], True, False))
-    joints.append(("tail", CENTER, [("input", "sd"), ("latch_n", "sd")], False, False))
-    joints.append(("dout", CENTER + 420, [("output_p", "sd"), ("output_n", "sd")], False, True))
-
-    edge = SENSE_EDGE_X
-    joints.append(("vdd", edge["vdd"], [("shift_p", "sd"), ("latch_p", "sd"), ("latch_p", "gate"),
-                                        ("second_p", "sd"), ("output_p", "sd")], False, False))
-    joints.append(("vss", edge["vss"], [("shift_n", "sd"), ("input", "sd"), ("input", "gate"),
-                                        ("latch_n", "sd"), ("latch_n", "gate"), ("second_n", "sd"),
-                                        ("output_n", "sd")], True, False))
-    joints.append(("sae", edge["sae"], [("latch_n", "gate"), ("latch_p", "gate")], False, False))
-    joints.append(("saeb", edge["saeb"], [("second_p", "gate")], False, False))
-    return joints
-
-
-def draw_sense_amp(layout, name="sense_amp", ports=()):
-    rows = level_shift_rows() + first_stage_rows() + second_stage_rows() + output_rows()
-
-    # The row's pSD reaches as far as the PCells' own, 0.3 um past the channel, because the 0.42 um gaps
-    # between devices would otherwise leave notches in it under 0.31 um (pSD.b).
-    for row in rows:
-        row["implant_margin"] = 300
-        row.setdefault("pitch", WIDE_TRACK)
-
-        # The source and drain tracks start 0.42 um above the devices instead of 0.6 um, to shorten the stubs.
-        row["margin"] = 420
-    drawing = draw_rows(layout, name, rows, sense_risers(), ports, SENSE_TAP_X,
-                        [["shift_p"], ["latch_p"], ["second_p", "output_p"]])
-    draw_capacitors(drawing)
-    return drawing
-
-
-def draw_capacitors(drawing):
-    """The coupling capacitors over the level shift and the first stage, the bias capacitor below them on the right."""
-    top = drawing.top
-    coupling = micron(COUPLING)
-    island_y = top - 400
-    plate_top = island_y - ISLAND_HALF - PLATE_MARGIN
-    mim_y = plate_top - PLATE_MARGIN - coupling
-
-    # coupling pair, top plates on the gates
-    for sign, gate, line in ((-1, "gatep", "inp"), (1, "gaten", "inn")):
-        mim_x = CENTER - 400 - PLATE_MARGIN - coupling if sign < 0 else CENTER + 400 + PLATE_MARGIN
-        drawing.pcell("cmim", mim_x, mim_y, w=COUPLING, l=COUPLING)
-
-        gate_x = drawing.extend_riser(gate, island_y)
-        drawing.top_plate_contact(gate_x, island_y, mim_y + coupling - 330)
-
-        line_y = plate_top - 400
-        line_x = drawing.extend_riser(line, line_y)
-        drawing.bottom_plate_contact(line_x, line_y)
-
-    # bias capacitor
-    # Its island sits 1.6 um below the coupling plates, so that its TopMetal1 pad keeps 1.64 um from theirs (TM1.b).
-    bias = micron(BIAS_CAP)
-    bias_island_y = mim_y - PLATE_MARGIN - 1600
-    bias_plate_top = bias_island_y - ISLAND_HALF - PLATE_MARGIN
-    bias_mim_y = bias_plate_top - PLATE_MARGIN - bias
-    drawing.pcell("cmim", BIAS_X - bias // 2, bias_mim_y, w=BIAS_CAP, l=BIAS_CAP)
-    drawing.extend_riser("bias", bias_island_y)
-    drawing.top_plate_contact(BIAS_X, bias_island_y, bias_mim_y + bias - 220)
-
-    # bottom plate to the ground track of an NMOS row below it, beside the row's right tap
-    plate_bottom = bias_mim_y - PLATE_MARGIN
-    for row in drawing.rows.values():
-        track_y = row["sd_y"][track_index(row["sd_tracks"], "vss")] if row["kind"] == "nmos" else None
-        if track_y is not None and plate_bottom + 400 < track_y < bias_plate_top - 400:
-            break
-    else:
-        raise ValueError("no ground track under the bias capacitor")
-    ground_x = SENSE_TAP_X[1] + 420
-    drawing.box("metal2", SENSE_TAP_X[1], track_y - 100, ground_x + VIA_HALF, track_y + 100)
-    drawing.via2(ground_x, track_y)
-    drawing.box("metal3", ground_x - 100, track_y - 360, ground_x + 100, track_y + 360)
-    drawing.bottom_plate_contact(ground_x, track_y)
-
-
-PORTS = ["pre_n", "col0", "col1", "col_en", "wen", "din",
-         "bl0", "bl1", "bl2", "bl3", "blb0", "blb1", "blb2", "blb3", "dl", "dlb", "vdd", "vss"]
+def dummy(part, net):
+    return {"w": part["w"], "l": part["l"], "gate": net, "left": net, "right": net}
 
 
 class Drawing:
@@ -467,6 +228,10 @@ class Drawing:
     def box(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.layers[layer]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
+    def label(self, layer, net, x, y, half_x=100, half_y=100):
+        self.box(f"{layer}.pin", x - half_x, y - half_y, x + half_x, y + half_y)
+        self.cell.shapes(self.layers[f"{layer}.text"]).insert(pya.Text(net, x, y))
+
     def pcell(self, name, x, y, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.devices:
@@ -474,8 +239,8 @@ class Drawing:
         self.cell.insert(pya.CellInstArray(self.devices[key].cell_index(), pya.Trans(x, y)))
         return self.devices[key]
 
-    def transistor(self, kind, gate_x, y, w, l="0.13u"):
-        """Place a single-finger device by its gate centre and return its pins, active extent and gate bottom."""
+    def geometry(self, kind, w, l):
+        """The PCell of a single-finger device, with its gate centre, pins, active extent and gate, cached."""
         key = (kind, w, l)
         if key not in self.devices:
             device = self.layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": "1"})
@@ -483,11 +248,24 @@ class Drawing:
             strips = sorted({(shape.box.left + shape.box.right) // 2
                              for shape in device.shapes(self.layers["metal1"]).each()})
             active = device.bbox_per_layer(self.layers["activ"])
-            self.devices[key] = (device, (gate.left + gate.right) // 2, strips[0], strips[-1], active, gate.bottom)
-        device, centre, left, right, active, gate_bottom = self.devices[key]
-        origin = gate_x - centre
-        self.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(origin, y)))
-        return origin + left, origin + right, origin + active.left, origin + active.right, y + gate_bottom
+            centre = (gate.left + gate.right) // 2
+            self.devices[key] = {"cell": device, "centre": centre, "left": strips[0] - centre,
+                                 "right": strips[-1] - centre, "active": (active.left - centre, active.right - centre),
+                                 "gate": (gate.bottom, gate.top)}
+        return self.devices[key]
+
+    def pins(self, kind, entry):
+        geometry = self.geometry(kind, entry["w"], entry["l"])
+        return ((entry["x"] + geometry["left"], entry["left"]), (entry["x"] + geometry["right"], entry["right"]))
+
+    def transistor(self, kind, gate_x, y, w, l):
+        """Place a single-finger device by its gate centre and return its pins, active extent and gate ends."""
+        geometry = self.geometry(kind, w, l)
+        origin = gate_x - geometry["centre"]
+        self.cell.insert(pya.CellInstArray(geometry["cell"].cell_index(), pya.Trans(origin, y)))
+        return {"left": gate_x + geometry["left"], "right": gate_x + geometry["right"],
+                "active": (gate_x + geometry["active"][0], gate_x + geometry["active"][1]),
+                "gate_bottom": y + geometry["gate"][0], "gate_top": y + geometry["gate"][1]}
 
     def via1(self, x, y):
         self.box("via1", x - 95, y - 95, x + 95, y + 95)
@@ -496,173 +274,67 @@ class Drawing:
     def via2(self, x, y):
         self.box("via2", x - 95, y - 95, x + 95, y + 95)
 
-    def extend_riser(self, net, y):
-        """Stretch the net's first riser to hold a via at y, and return its x."""
-        x, y0, y1 = self.risers[net][0]
-        y0, y1 = min(y0, y - VIA_HALF), max(y1, y + VIA_HALF)
-        self.box("metal3", x - 100, y0, x + 100, y1)
-        self.risers[net][0] = (x, y0, y1)
-        return x
-
-    def bottom_plate_contact(self, x, y):
+    def via3(self, x, y):
         self.box("via3", x - 95, y - 95, x + 95, y + 95)
-        self.box("metal4", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+        self.box("metal3", x - 100, y - M3_MIN_LENGTH // 2, x + 100, y + M3_MIN_LENGTH // 2)
+        self.box("metal4", x - 100, y - M3_MIN_LENGTH // 2, x + 100, y + M3_MIN_LENGTH // 2)
+
+    def via4(self, x, y):
         self.box("via4", x - 95, y - 95, x + 95, y + 95)
+        self.box("metal4", x - 100, y - M3_MIN_LENGTH // 2, x + 100, y + M3_MIN_LENGTH // 2)
 
-    def top_plate_contact(self, x, y, plate_y):
-        """Metal3 up to a Metal5 island beside the plate, and TopMetal1 from there to the top plate below."""
-        self.bottom_plate_contact(x, y)
-        self.box("metal5", x - ISLAND_HALF, y - ISLAND_HALF, x + ISLAND_HALF, y + ISLAND_HALF)
-        self.box("topvia1", x - 210, y - 210, x + 210, y + 210)
-        self.box("topmetal1", x - TOP_PAD_HALF, plate_y - 200, x + TOP_PAD_HALF, y + TOP_PAD_HALF)
+    def riser(self, net, x):
+        return next(entry for entry in self.risers[net] if entry["x"] == x)
 
-    def gate_contact(self, x, y):
-        # poly pad and contact below the device, kept 0.18 um of Metal1 away from its source and drain
-        self.box("gatpoly", x - 65, y - 100, x + 65, y - 460)
-        self.box("gatpoly", x - 150, y - 460, x + 150, y - 160)
-        self.box("cont", x - 80, y - 390, x + 80, y - 230)
-        self.box("metal1", x - 80, y - 440, x + 80, y - 180)
+    def extend(self, net, x, y):
+        """Stretch a riser to reach a place above or below it."""
+        entry = self.riser(net, x)
+        entry["low"], entry["high"] = min(entry["low"], y - VIA_HALF), max(entry["high"], y + VIA_HALF)
+        self.box(entry["layer"], x - 100, entry["low"], x + 100, entry["high"])
 
-
-def micron(text):
-    return round(float(text[:-1]) * 1000)
-
-
-def centred(low, high, length):
-    """Stretch a span to a minimum length about its middle, on the 10 nm grid."""
-    if high - low >= length:
-        return low, high
-    middle = (low + high) // 20 * 10
-    return middle - length // 2, middle + length // 2
+    def gate_contact(self, x, y, up):
+        """Poly pad and contact beyond the device's end, kept 0.18 um of Metal1 away from its source and drain."""
+        sign = 1 if up else -1
+        for layer, half, near, far in (("gatpoly", 65, 100, 460), ("gatpoly", 150, 160, 460), ("cont", 80, 230, 390),
+                                       ("metal1", 80, 180, 440)):
+            self.box(layer, x - half, y + sign * near, x + half, y + sign * far)
 
 
-def draw_rows(layout, name, rows, joints, ports, tap_x, well_groups):
-    """Place rows of single-finger devices, with Metal2 tracks along each row and Metal3 risers across them."""
-    cell = layout.create_cell(name)
-    drawing = Drawing(layout, cell)
+def side_margin(item, facing_down):
+    """Distance from a row's devices to the nearest track on one side."""
+    if "strip" in item:
+        return STRIP_MARGIN
+    sd_down = item["flip"]
+    sd_side = sd_down == facing_down
+    return item["sd_margin"] if sd_side else GATE_MARGIN
 
-    # vertical plan, from the top edge down
+
+def row_height(item):
+    if "strip" in item:
+        return 1000 if item["kind"] == "ntap" else 780
+    heights = [micron(entry["w"]) for entry in item["devices"]]
+    heights += [1000 if item["kind"] == "pmos" else 780] if item["taps"] else []
+    return max(heights + [1000])
+
+
+def place(stack):
+    """Vertical plan from the top edge down: the tracks of each channel and the device band of each row."""
     y = 0
-    for row in rows:
-        pitch = row.get("pitch", TRACK)
-        row["sd_y"] = [y - 600 - pitch * index for index in range(len(row["sd_tracks"]))]
-        height = max(max(micron(device[1]) for device in row["devices"]), 1000)
-        row["height"] = height
-        row["y"] = row["sd_y"][-1] - row.get("margin", 600) - height
-        row["gate_y"] = [row["y"] - 800 - pitch * index for index in range(len(row["gate_tracks"]))]
-        y = row["gate_y"][-1] - 500
-    top, bottom = 300, y - 300
-    by_name = {row["name"]: row for row in rows}
-
-    # devices, taps and their stubs
-    attachments = {}
-
-    def attach(row, channel, net, x):
-        attachments.setdefault((row["name"], channel, net), []).append(x)
-
-    for row in rows:
-        y0 = row["y"]
-        row["active"] = []
-        for x, w, gate, left, right, *length in row["devices"]:
-            left_x, right_x, active_left, active_right, gate_bottom = drawing.transistor(row["kind"], x, y0, w,
-                                                                                         *length)
-            row["active"] += [active_left, active_right]
-            for pin_x, net in ((left_x, left), (right_x, right)):
-                track_y = row["sd_y"][track_index(row["sd_tracks"], net)]
-                drawing.box("metal1", pin_x - 80, y0 + 100, pin_x + 80, track_y)
-                drawing.via1(pin_x, track_y)
-                attach(row, "sd", net, pin_x)
-            track_y = row["gate_y"][track_index(row["gate_tracks"], gate)]
-            drawing.gate_contact(x, y0)
-            if gate_bottom > y0 - 160 and micron(length[0] if length else "0.13u") > 300:
-                # The PCell of a narrow device ends its gate 0.1 um below the widened ends, short of the pad, and
-                # under a long gate the gap left a GatPoly notch (Gat.b), so the pad is drawn up to the gate.
-                drawing.box("gatpoly", x - 150, y0 - 160, x + 150, gate_bottom + 10)
-            drawing.box("metal1", x - 80, y0 - 300, x + 80, track_y)
-            drawing.via1(x, track_y)
-            attach(row, "gate", gate, x)
-
-        supply = "vdd" if row["kind"] == "pmos" else "vss"
-        for x in list(tap_x) + row.get("taps", []):
-            if row["kind"] == "pmos":
-                drawing.pcell("ntap1", x - 500, y0, w="1u", l="1u")
-                tap_top = y0 + 970
-            else:
-                drawing.pcell("ptap1", x - 390, y0, w="0.78u", l="0.78u")
-                tap_top = y0 + 690
-            track_y = row["sd_y"][track_index(row["sd_tracks"], supply)]
-            drawing.box("metal1", x - 80, tap_top - 100, x + 80, track_y)
-            drawing.via1(x, track_y)
-            attach(row, "sd", supply, x)
-
-    # Metal3 risers with their vias
-    for net, x, stops, to_top, to_bottom in joints:
-        ys = []
-        for row_name, channel in stops:
-            row = by_name[row_name]
-            tracks = row["sd_tracks"] if channel == "sd" else row["gate_tracks"]
-            track_y = row["sd_y" if channel == "sd" else "gate_y"][track_index(tracks, net)]
-            drawing.via2(x, track_y)
-            attach(row, channel, net, x)
-            ys.append(track_y)
-        y0, y1 = min(ys) - VIA_HALF, max(ys) + VIA_HALF
-        if to_top:
-            y1 = top
-        if to_bottom:
-            y0 = bottom
-        y0, y1 = centred(y0, y1, M3_MIN_LENGTH)
-        drawing.box("metal3", x - 100, y0, x + 100, y1)
-        drawing.risers.setdefault(net, []).append((x, y0, y1))
-        if net in ports:
-            label_y = y1 - 200 if to_top or not to_bottom else y0 + 200
-            drawing.box("metal3.pin", x - 100, label_y - 100, x + 100, label_y + 100)
-            drawing.cell.shapes(drawing.layers["metal3.text"]).insert(pya.Text(net, x, label_y))
-
-    # Metal2 tracks, one segment a net
-    for row in rows:
-        for channel, tracks, ys in (("sd", row["sd_tracks"], row["sd_y"]), ("gate", row["gate_tracks"], row["gate_y"])):
-            for track, track_y in zip(tracks, ys):
-                spans = []
-                nets = [key[2] for key in attachments
-                        if key[:2] == (row["name"], channel) and family(key[2]) in track]
-                if not nets:
-                    raise ValueError(f"track {track} has no pin in {row['name']} {channel}")
-                for net in nets:
-                    xs = attachments[(row["name"], channel, net)]
-                    for group in row.get("balanced", {}).get(channel, []):
-                        if net in group:
-                            xs = [x for member in group for x in attachments[(row["name"], channel, member)]]
-                    x0, x1 = min(xs) - VIA_HALF, max(xs) + VIA_HALF
-                    x0, x1 = centred(x0, x1, M2_MIN_LENGTH)
-                    spans.append((x0, x1, net))
-                spans.sort()
-                for (_, end, first), (start, _, second) in zip(spans, spans[1:]):
-                    if start - end < 210:
-                        raise ValueError(f"{first} and {second} share a track in {row['name']} {channel}")
-                for x0, x1, net in spans:
-                    drawing.box("metal2", x0, track_y - 100, x1, track_y + 100)
-
-    # wells and implants
-    # The well reaches 1.25 um past each tap, so that the buried layer that the deck derives from a wide
-    # well covers the tap's own nBuLay and leaves no sliver under 1 um (NBL.a).
-    for group in well_groups:
-        group = [by_name[row_name] for row_name in group]
-        top_row, bottom_row = group[0], group[-1]
-        drawing.box("nwell", tap_x[0] - 1750, top_row["y"] + top_row["height"] + 1250,
-                    tap_x[1] + 1750, bottom_row["y"] - 1250)
-        for row in group:
-            margin = row.get("implant_margin", 180)
-            drawing.box("psd", min(row["active"]) - 180, row["y"] - margin,
-                        max(row["active"]) + 180, row["y"] + row["height"] + margin)
-
-    drawing.top, drawing.bottom = top, bottom
-    drawing.rows = by_name
-    return drawing
-
-
-def draw_columns(layout):
-    return draw_rows(layout, "core_columns", column_rows() + shared_rows(), risers(), PORTS, TAP_X,
-                     [["precharge", "pass_p"], ["select_p"], ["write_p"]])
+    for index, item in enumerate(stack):
+        if item["type"] == "channel":
+            above = stack[index - 1] if index else None
+            first = y - (side_margin(above, True) if above else EDGE_MARGIN)
+            item["y"] = [first - item["pitch"] * k for k in range(len(item["tracks"]))]
+            y = item["y"][-1] if item["y"] else first
+        else:
+            if index == 0 or stack[index - 1]["type"] != "channel":
+                raise ValueError(f"row {item['name']} needs a channel above it")
+            item["top"] = y - side_margin(item, False)
+            item["bottom"] = item["top"] - row_height(item)
+            y = item["bottom"]
+    if stack[-1]["type"] != "channel":
+        raise ValueError("the stack must end with a channel")
+    return 0, y - EDGE_MARGIN
 
 
 def family(net):
@@ -670,53 +342,824 @@ def family(net):
     return match.group(1) + (match.group(2) or "") if match else net
 
 
-def track_index(tracks, net):
-    for index, track in enumerate(tracks):
+def track_y(item, net):
+    for index, track in enumerate(item["tracks"]):
         if family(net) in track:
-            return index
-    raise ValueError(f"no track for {net}")
+            return item["y"][index]
+    raise ValueError(f"no track for {net} in channel {item['name']}")
 
 
-def draw_core(layout):
-    columns = draw_columns(layout)
-    sense = draw_sense_amp(layout)
-    drawing = Drawing(layout, layout.create_cell("core"))
+def draw_stack(layout, name, stack, joints, well_groups):
+    """Place rows of single-finger devices, with Metal2 tracks in the channels between them and risers across."""
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell)
+    order_tracks(drawing, stack)
+    top, bottom = place(stack)
+    by_name = {item["name"]: item for item in stack}
+    attachments = {}
+    stubs = {}
+
+    def attach(channel_item, net, x):
+        attachments.setdefault((channel_item["name"], net), []).append(x)
+
+    def neighbour(index, down):
+        item = stack[index + (1 if down else -1)]
+        if item["type"] != "channel":
+            raise ValueError(f"{stack[index]['name']} has no channel beside it")
+        return item
+
+    vias = {}
+
+    def stub(channel_item, net, x, y_from):
+        # A via closer than the via space to another on the same track is left out, and its pad joins that one.
+        target = track_y(channel_item, net)
+        drawing.box("metal1", x - 80, y_from, x + 80, target)
+        placed = vias.setdefault((channel_item["name"], target), [])
+        near = [other for other in placed if abs(other - x) < 410]
+        if near:
+            drawing.box("metal1", min(x, near[0]) - 105, target - VIA_HALF, max(x, near[0]) + 105, target + VIA_HALF)
+        else:
+            drawing.via1(x, target)
+            placed.append(x)
+        attach(channel_item, net, x)
+        stubs.setdefault(channel_item["name"], []).append((x, min(y_from, target), max(y_from, target), net))
+
+    for index, item in enumerate(stack):
+        if item["type"] != "row":
+            continue
+        sd_down = item["flip"]
+        sd_channel = neighbour(index, sd_down)
+        gate_channel = neighbour(index, not sd_down) if item["devices"] else None
+        supply = "vss" if item["kind"] in ("nmos", "ptap") else "vdd"
+        item["active"] = []
+
+        if "strip" in item:
+            length = item["strip"]["length"]
+            x0 = CENTER - length // 2
+            if item["kind"] == "ntap":
+                drawing.pcell("ntap1", x0, item["bottom"], w=size(length), l="1u")
+            else:
+                drawing.pcell("ptap1", x0, item["bottom"], w=size(length), l="0.78u")
+            for x in item["strip"]["vias"]:
+                start = item["bottom"] + 200 if sd_down else item["top"] - 200
+                stub(sd_channel, supply, x, start)
+            item["active"] += [x0, x0 + length]
+            continue
+
+        for entry in item["devices"]:
+            height = micron(entry["w"])
+            y0 = item["top"] - height if sd_down else item["bottom"]
+            placed = drawing.transistor(item["kind"], entry["x"], y0, entry["w"], entry["l"])
+            item["active"] += list(placed["active"])
+            for pin_x, net in ((placed["left"], entry["left"]), (placed["right"], entry["right"])):
+                stub(sd_channel, net, pin_x, y0 + height - 100 if sd_down else y0 + 100)
+
+            # The PCell of a narrow device ends its gate 0.1 um short of the widened ends, and under a long gate
+            # the gap left a GatPoly notch (Gat.b), so the pad is drawn up to the gate there.
+            long_gate = micron(entry["l"]) > 300
+            if sd_down:
+                drawing.gate_contact(entry["x"], y0 + height, True)
+                if long_gate and placed["gate_top"] < y0 + height + 160:
+                    drawing.box("gatpoly", entry["x"] - 150, placed["gate_top"] - 10, entry["x"] + 150,
+                                y0 + height + 160)
+                stub(gate_channel, entry["gate"], entry["x"], y0 + height + 300)
+            else:
+                drawing.gate_contact(entry["x"], y0, False)
+                if long_gate and placed["gate_bottom"] > y0 - 160:
+                    drawing.box("gatpoly", entry["x"] - 150, y0 - 160, entry["x"] + 150, placed["gate_bottom"] + 10)
+                stub(gate_channel, entry["gate"], entry["x"], y0 - 300)
+
+        for x in item["taps"]:
+            if item["kind"] == "pmos":
+                y0 = item["top"] - 1000 if sd_down else item["bottom"]
+                drawing.pcell("ntap1", x - 500, y0, w="1u", l="1u")
+                stub(sd_channel, supply, x, y0 + 870 if sd_down else y0 + 130)
+            else:
+                y0 = item["top"] - 780 if sd_down else item["bottom"]
+                drawing.pcell("ptap1", x - 390, y0, w="0.78u", l="0.78u")
+                stub(sd_channel, supply, x, y0 + 590 if sd_down else y0 + 190)
+
+    # risers with their vias
+    for joint in joints:
+        net, x = joint["net"], joint["x"]
+        ys = []
+        for stop in joint["stops"]:
+            channel_item = by_name[stop]
+            y = track_y(channel_item, net)
+            drawing.via2(x, y)
+            if joint["layer"] == "metal4":
+                drawing.via3(x, y)
+            attach(channel_item, net, x)
+            ys.append(y)
+        y0, y1 = min(ys) - VIA_HALF, max(ys) + VIA_HALF
+        if joint["top"]:
+            y1 = top
+        if joint["bottom"]:
+            y0 = bottom
+        y0, y1 = centred(y0, y1, M3_MIN_LENGTH)
+        drawing.box(joint["layer"], x - 100, y0, x + 100, y1)
+        drawing.risers.setdefault(net, []).append({"x": x, "low": y0, "high": y1, "layer": joint["layer"],
+                                                   "top": joint["top"], "bottom": joint["bottom"]})
+
+    # Metal2 tracks, one segment a net
+    for item in stack:
+        if item["type"] != "channel":
+            continue
+        for track, y in zip(item["tracks"], item["y"]):
+            if not track:
+                continue
+            spans = []
+            nets = [key[1] for key in attachments if key[0] == item["name"] and family(key[1]) in track]
+            nets += [net for net in track if net in item["crossing"] and net not in nets]
+            if not nets:
+                raise ValueError(f"track {track} has no pin in channel {item['name']}")
+            for net in nets:
+                if net in item["crossing"]:
+                    spans.append((0, WIDTH, net))
+                    continue
+                xs = attachments[(item["name"], net)]
+                for group in item["balanced"]:
+                    if net in group:
+                        xs = [x for member in group for x in attachments.get((item["name"], member), [])]
+                x0, x1 = centred(min(xs) - VIA_HALF, max(xs) + VIA_HALF, M2_MIN_LENGTH)
+                # a short segment at the edge is widened inward
+                shift = max(0, -x0) - max(0, x1 - WIDTH)
+                spans.append((x0 + shift, x1 + shift, net))
+            spans.sort()
+            for (_, end, first), (start, _, second) in zip(spans, spans[1:]):
+                if start - end < 210:
+                    raise ValueError(f"{first} and {second} share a track in channel {item['name']}")
+            for x0, x1, net in spans:
+                if x0 < 0 or x1 > WIDTH:
+                    raise ValueError(f"{net} leaves the cell in channel {item['name']}")
+                drawing.box("metal2", x0, y - 100, x1, y + 100)
+        check_stubs(item["name"], stubs.get(item["name"], []))
+
+    # wells and implants
+    for group in well_groups:
+        rows = [by_name[row_name] for row_name in group]
+        first, last = rows[0], rows[-1]
+        drawing.box("nwell", -WELL_OVERHANG, well_edge(stack, first, True), WIDTH + WELL_OVERHANG,
+                    well_edge(stack, last, False))
+    for item in stack:
+        if item["type"] == "row" and item["kind"] == "pmos" and item["devices"]:
+            margin = item.get("implant_margin", 180)
+            low = max(min(item["active"]) - 300, -WELL_OVERHANG)
+            high = min(max(item["active"]) + 300, WIDTH + WELL_OVERHANG)
+            drawing.box("psd", low, item["bottom"] - margin, high, item["top"] + margin)
+
+    drawing.top, drawing.bottom = top, bottom
+    drawing.items = by_name
+    drawing.attachments = attachments
+    return drawing
+
+
+def planned_stubs(drawing, stack):
+    """Metal1 stubs that each channel will receive, as (x, net, from above), before anything is placed."""
+    planned = {item["name"]: [] for item in stack if item["type"] == "channel"}
+    for index, item in enumerate(stack):
+        if item["type"] != "row":
+            continue
+        sd_down = item["flip"]
+        sd_channel = stack[index + (1 if sd_down else -1)]["name"]
+        supply = "vss" if item["kind"] in ("nmos", "ptap") else "vdd"
+        if "strip" in item:
+            planned[sd_channel] += [(x, supply, sd_down) for x in item["strip"]["vias"]]
+            continue
+        gate_channel = stack[index + (-1 if sd_down else 1)]["name"]
+        for entry in item["devices"]:
+            planned[sd_channel] += [(x, net, sd_down) for x, net in drawing.pins(item["kind"], entry)]
+            planned[gate_channel].append((entry["x"], entry["gate"], not sd_down))
+        planned[sd_channel] += [(x, supply, sd_down) for x in item["taps"]]
+    return planned
+
+
+def order_tracks(drawing, stack):
+    """Order the tracks of each channel so that no stub from the row above crosses a stub from the row below.
+
+    Where two stubs of different nets come from opposite sides within the Metal1 space of each other, the net from
+    above must have the higher track. The given order is kept wherever these constraints allow it."""
+    planned = planned_stubs(drawing, stack)
+    for item in stack:
+        if item["type"] != "channel" or item.get("fixed"):
+            continue
+        tracks = item["tracks"]
+        index_of = {net: index for index, track in enumerate(tracks) for net in track}
+        after = {index: set() for index in range(len(tracks))}
+        stubs = planned[item["name"]]
+        for x, net, above in stubs:
+            for other_x, other_net, other_above in stubs:
+                if above and not other_above and net != other_net and abs(x - other_x) < 390:
+                    if family(net) not in index_of or family(other_net) not in index_of:
+                        continue
+                    first, second = index_of[family(net)], index_of[family(other_net)]
+                    if first == second:
+                        raise ValueError(f"{net} and {other_net} share a track in channel {item['name']} and meet")
+                    after[first].add(second)
+        order, waiting = [], set(range(len(tracks)))
+        while waiting:
+            ready = [index for index in sorted(waiting)
+                     if not any(index in after[other] for other in waiting if other != index)]
+            if not ready:
+                pairs = sorted({(tracks[a][0], tracks[b][0]) for a in waiting for b in after[a] if b in waiting})
+                raise ValueError(f"no order of the tracks of channel {item['name']} keeps the stubs apart: "
+                                 + ", ".join(f"{a} above {b}" for a, b in pairs))
+            order.append(ready[0])
+            waiting.remove(ready[0])
+        item["tracks"] = [tracks[index] for index in order]
+
+
+def well_edge(stack, item, upper):
+    """The well reaches 1.25 um past its rows, so that the buried layer that the deck derives from a wide well
+    covers the taps' own nBuLay, unless an NMOS row lies closer, where it stops halfway."""
+    index = stack.index(item)
+    step = -1 if upper else 1
+    edge = item["top"] if upper else item["bottom"]
+    reach = edge + 1250 if upper else edge - 1250
+    probe = index + 2 * step
+    if 0 <= probe < len(stack) and stack[probe]["type"] == "row" and stack[probe]["kind"] in ("nmos", "ptap"):
+        other = stack[probe]["bottom"] if upper else stack[probe]["top"]
+        middle = (edge + other) // 20 * 10
+        reach = min(reach, middle) if upper else max(reach, middle)
+    return reach
+
+
+def check_stubs(name, stubs):
+    """Metal1 stubs of different nets in one channel must keep the Metal1 space where they overlap in height."""
+    for index, (x, low, high, net) in enumerate(stubs):
+        for other_x, other_low, other_high, other_net in stubs[index + 1:]:
+            if net == other_net or abs(x - other_x) >= 210 + 180:
+                continue
+            if low - VIA_HALF - 180 < other_high + VIA_HALF and other_low - VIA_HALF - 180 < high + VIA_HALF:
+                raise ValueError(f"stubs of {net} and {other_net} collide in channel {name} at x {x}, {other_x}")
+
+
+# core columns
+def column_stack(sizes):
+    """Precharge, column mux and select decode, write driver, in rows pitched to the columns."""
+
+    def sized(x, cell, instance, gate, left, right, fraction=1):
+        w, l = sizes.of(cell, instance)
+        return device(x, size(micron(w) * fraction), gate, left, right, l)
+
+    def per_column(name, kind, template):
+        devices = []
+        for column in range(COLUMNS):
+            upper = "col1" if column & 2 else "col1_n"
+            lower = "col0" if column & 1 else "col0_n"
+            names = {"bl": f"bl{column}", "blb": f"blb{column}", "select": f"select{column}",
+                     "select_n": f"select{column}_n", "upper": upper, "lower": lower,
+                     "stack_top": f"stack_top{column}", "stack_bottom": f"stack_bottom{column}"}
+            for slot, (cell, instance), gate, left, right in template:
+                x = column * PITCH + PITCH // 2 + (slot - 1) * SLOT
+                devices.append(sized(x, cell, instance, *(names.get(net, net) for net in (gate, left, right))))
+        return row(name, kind, devices)
+
+    precharge = per_column("precharge", "pmos", [
+        (0, ("precharge", "xpull_bl"), "pre_n", "vdd", "bl"),
+        (1, ("precharge", "xequalize"), "pre_n", "bl", "blb"),
+        (2, ("precharge", "xpull_blb"), "pre_n", "blb", "vdd"),
+    ])
+
+    # pass PMOS and select driver pull-up
+    pass_p = per_column("pass_p", "pmos", [
+        (0, ("column_mux_pass", "xpass_bl_p"), "select_n", "dl", "bl"),
+        (1, ("column_mux_select", "xselect_up"), "select_n", "vdd", "select"),
+        (2, ("column_mux_pass", "xpass_blb_p"), "select_n", "blb", "dlb"),
+    ])
+
+    # pass NMOS and select driver pull-down
+    # The data-line tracks swap places here, so that each has the supply beside it in one channel and the
+    # select beside it in the other. The bitline tracks between them halve their coupling.
+    pass_n = per_column("pass_n", "nmos", [
+        (0, ("column_mux_pass", "xpass_bl_n"), "select", "dl", "bl"),
+        (1, ("column_mux_select", "xselect_down"), "select_n", "select", "vss"),
+        (2, ("column_mux_pass", "xpass_blb_n"), "select", "blb", "dlb"),
+    ])
+
+    # select NAND stack, col_en nearest the output
+    select_n = per_column("select_n", "nmos", [
+        (0, ("column_mux_select", "xstack_lower"), "lower", "vss", "stack_bottom"),
+        (1, ("column_mux_select", "xstack_upper"), "upper", "stack_bottom", "stack_top"),
+        (2, ("column_mux_select", "xstack_enable"), "col_en", "stack_top", "select_n"),
+    ])
+
+    # select NAND pull-ups
+    select_p = per_column("select_p", "pmos", [
+        (0, ("column_mux_select", "xpull_upper"), "upper", "vdd", "select_n"),
+        (1, ("column_mux_select", "xpull_enable"), "col_en", "select_n", "vdd"),
+        (2, ("column_mux_select", "xpull_lower"), "lower", "vdd", "select_n"),
+    ])
+
+    # write driver, data-line precharge and address complements, mirrored about the centre
+    # The hold enable is drawn as two halves at mirrored places, so that the hold node stays symmetric.
+    def slot(index):
+        return CENTER + index * SLOT
+
+    write_p = row("write_p", "pmos", [
+        sized(slot(-5), "column_mux", "xcol1_up", "col1", "vdd", "col1_n"),
+        sized(slot(-4), "column_mux", "xcol0_up", "col0", "vdd", "col0_n"),
+        sized(slot(-3), "write_driver", "xhold_enable", "wen_n", "vdd", "hold_top", fraction=0.5),
+        sized(slot(-2), "write_driver", "xhold_dl", "dlb", "hold_top", "dl"),
+        sized(slot(-1), "precharge", "xpull_bl", "pre_n", "vdd", "dl"),
+        sized(slot(0), "precharge", "xequalize", "pre_n", "dl", "dlb"),
+        sized(slot(1), "precharge", "xpull_blb", "pre_n", "dlb", "vdd"),
+        sized(slot(2), "write_driver", "xhold_dlb", "dl", "dlb", "hold_top"),
+        sized(slot(3), "write_driver", "xhold_enable", "wen_n", "hold_top", "vdd", fraction=0.5),
+        sized(slot(4), "write_driver", "xwen_up", "wen", "wen_n", "vdd"),
+        sized(slot(5), "write_driver", "xdin_up", "din", "din_n", "vdd"),
+    ])
+
+    write_n = row("write_n", "nmos", [
+        sized(slot(-4), "column_mux", "xcol1_down", "col1", "vss", "col1_n"),
+        sized(slot(-3), "column_mux", "xcol0_down", "col0", "vss", "col0_n"),
+        sized(slot(-2), "write_driver", "xdata_dl", "din_n", "vss", "sink_dl"),
+        sized(slot(-1), "write_driver", "xenable_dl", "wen", "sink_dl", "dl"),
+        sized(slot(1), "write_driver", "xenable_dlb", "wen", "dlb", "sink_dlb"),
+        sized(slot(2), "write_driver", "xdata_dlb", "din", "sink_dlb", "vss"),
+        sized(slot(3), "write_driver", "xwen_down", "wen", "wen_n", "vss"),
+        sized(slot(4), "write_driver", "xdin_down", "din", "din_n", "vss"),
+    ], taps=[CENTER])
+
+    # Each strip meets its supply track beside a device pin on the same supply, clear of the other stubs.
+    pin = 255
+    pass_taps = [column * PITCH + PITCH // 2 - pin for column in range(COLUMNS)]
+    select_taps = [column * PITCH + PITCH // 2 - SLOT - pin for column in range(1, COLUMNS)]
+    write_taps = [slot(-4) - pin, slot(-1) - pin, slot(1) + pin, slot(4) + pin]
+    return [
+        channel("precharge_sd", [["vdd"], ["bl", "blb"]], crossing=["vdd"]),
+        precharge,
+        channel("precharge_gate", [["pre_n"]], crossing=["pre_n"]),
+        strip("pass_tap", "ntap", pass_taps),
+        channel("pass_p_sd", [["vdd"], ["dl"], ["bl", "blb"], ["dlb"], ["select"]]),
+        pass_p,
+        channel("pass_gate", [["select_n"], [], ["vss"], ["dlb"], ["bl", "blb"], ["dl"], ["select"]], crossing=["vss"]),
+        pass_n,
+        channel("pass_n_gate", [["select"], ["select_n"]]),
+        strip("select_tap", "ptap", select_taps),
+        channel("select_n_sd", [["vss"], ["stack_bottom", "stack_top"], ["select_n"]]),
+        select_n,
+        channel("select_gate", [["col_en"], ["col1_n"], ["col1"], ["col0_n"], ["col0"], [], ["vdd"], ["select_n"]],
+                crossing=["col_en", "col0", "col1"]),
+        select_p,
+        channel("select_p_gate", [["col_en"], ["col1_n"], ["col1"], ["col0_n"], ["col0"]]),
+        strip("write_tap", "ntap", write_taps),
+        channel("write_p_sd", [["vdd"], ["dl", "dlb"], ["hold_top"], ["col0_n", "wen_n"], ["col1_n", "din_n"]]),
+        write_p,
+        channel("write_gate", [["wen_n"], ["pre_n"], ["col0", "wen"], ["col1", "din"], ["dl"], ["dlb"], [], ["vss"],
+                               ["sink_dl", "sink_dlb"], ["col1_n"], ["col0_n", "din_n"]]),
+        write_n,
+        channel("write_n_gate", [["wen"], ["col0", "din"], ["col1", "din_n"]], crossing=["wen"]),
+    ]
+
+
+def column_risers():
+    joints = []
+    for column in range(COLUMNS):
+        x0 = column * PITCH
+        for net, offset in (("bl", BL_RISER), ("blb", BLB_RISER)):
+            joints.append(riser(f"{net}{column}", x0 + offset, ["precharge_sd", "pass_p_sd", "pass_gate"], top=True))
+        joints.append(riser(f"select{column}", x0 + SELECT_RISER, ["pass_p_sd", "pass_gate", "pass_n_gate"]))
+        joints.append(riser(f"select{column}_n", x0 + SELECT_N_RISER,
+                            ["pass_gate", "pass_n_gate", "select_n_sd", "select_gate"]))
+
+    data = ["pass_p_sd", "pass_gate", "write_p_sd", "write_gate"]
+    joints.append(riser("dl", DL_X, data, bottom=True))
+    joints.append(riser("dlb", DLB_X, data, bottom=True))
+
+    joints.append(riser("vdd", VDD_X, ["precharge_sd", "pass_p_sd", "select_gate", "write_p_sd"]))
+    joints.append(riser("vss", VSS_X, ["pass_gate", "select_n_sd", "write_gate"], bottom=True))
+    joints.append(riser("pre_n", CENTER, ["precharge_gate", "write_gate"], bottom=True, layer="metal4"))
+
+    x = COLUMN_RISER_X
+    joints.append(riser("col_en", x["col_en"], ["select_gate", "select_p_gate"]))
+    for net in ("col0", "col1"):
+        joints.append(riser(net, x[net], ["select_gate", "select_p_gate", "write_gate", "write_n_gate"]))
+        joints.append(riser(f"{net}_n", x[f"{net}_n"], ["select_gate", "select_p_gate", "write_p_sd", "write_gate"]))
+    joints.append(riser("wen_n", x["wen_n"], ["write_p_sd", "write_gate"]))
+    joints.append(riser("wen", x["wen"], ["write_gate", "write_n_gate"]))
+    joints.append(riser("din_n", x["din_n"], ["write_p_sd", "write_gate", "write_n_gate"]))
+    joints.append(riser("din", x["din"], ["write_gate", "write_n_gate"]))
+    return joints
+
+
+def draw_columns(layout, sizes):
+    return draw_stack(layout, "core_columns", column_stack(sizes), column_risers(),
+                      [["precharge", "pass_tap", "pass_p"], ["select_p", "write_tap", "write_p"]])
+
+
+# sense amplifier, drawn below the columns about the same axis
+# Mirrored devices carry inp, gatep, sp, sp_n and q on the left and their complements on the right. The ABBA rows
+# of the first stage are symmetric in themselves instead, each net on both sides.
+SENSE_GAP = 300
+
+# The taps sit at the row ends. A well tap stands 1 um inside the boundary, where the buried layer that the deck
+# derives from the well covers its own, since two taps of one well nearer the edge left a notch between their
+# nBuLay under 1.5 um (NBL.b).
+NTAP_X = (1500, WIDTH - 1500)
+PTAP_X = (640, WIDTH - 640)
+
+# riser offsets from the axis
+DATA_OFFSET = DATA_RISER
+GATE_OFFSET = 1050
+FIRST_OFFSET = 2310
+RESET_OFFSET = 3570
+BIAS_OFFSET = 3150
+SECOND_OFFSET = 3150
+BUFFER_OFFSET = 3780
+LATCH_OFFSET = 1680
+SENSE_VDD_X = 300
+SENSE_VSS_X = WIDTH - 300
+
+
+def pair(sizes, left, right, outer_left, outer_right, fraction=1):
+    """Two devices mirrored about the axis, each turned so that the named terminal faces outward."""
+    inner = {"drain": "source", "source": "drain"}
+    a, b = sizes.device(left, fraction), sizes.device(right, fraction)
+    return (piece(a, outer_left, inner[outer_left]), piece(b, inner[outer_right], outer_right))
+
+
+def halves(sizes, instance, outer_left, outer_right):
+    return pair(sizes, instance, instance, outer_left, outer_right, fraction=0.5)
+
+
+def matched(sizes, a_name, b_name, dummy_net):
+    """Common-centroid pair ABBA with a dummy at each end, B inside, each half w/2."""
+    # The drains of A and B face each other, so that each drain has the other beside it and the source or a
+    # dummy on its far side. With both drains on the same side, one faced the other device's source, and the
+    # tail coupled 0.4 fF more to dib than to di, which moved the offset by about 3 mV.
+    b_left, b_right = halves(sizes, b_name, "drain", "drain")
+    a_left, a_right = halves(sizes, a_name, "source", "source")
+    return [(b_left, b_right), (a_left, a_right), (dummy(a_left, dummy_net), dummy(a_right, dummy_net))]
+
+
+def sense_stack(sizes):
+    """Rows of the sense amplifier from the top, each facing its neighbours across shared channels."""
+    gap = SENSE_GAP
+
+    def sense_row(*args, **keywords):
+        return row(*args, sd_margin=SENSE_SD_MARGIN, **keywords)
+
+    # bias and the reset inverter
+    bias_n = sense_row("bias_n", "nmos", sequence([
+        piece(sizes.device("xreleasen"), "drain", "source"),
+        piece(sizes.device("xbiasswitch"), "source", "drain"),
+        piece(sizes.device("xbiasdiode"), "source", "drain"),
+    ], gap), flip=True, taps=PTAP_X)
+    bias_p = sense_row("bias_p", "pmos", sequence([
+        piece(sizes.device("xreleasep"), "drain", "source"),
+        piece(sizes.device("xbiasfeed"), "source", "drain"),
+    ], gap), taps=NTAP_X)
+
+    # level shift
+    # The gate equalizers are split into halves mirrored about the axis, each half between gatep and gaten.
+    # The NMOS row leaves the data-line equalizer's place empty, so that each pin meets its own net across the
+    # channel between the rows.
+    equalizer = piece(sizes.device("xequalize"), "drain", "source")
+    shift_p = sense_row("shift_p", "pmos", mirrored([
+        halves(sizes, "xgateequalp", "drain", "source"),
+        pair(sizes, "xclamppp", "xclamppn", "source", "source"),
+    ], gap, centre=equalizer), flip=True, taps=NTAP_X)
+    shift_n = sense_row("shift_n", "nmos", mirrored([
+        halves(sizes, "xgateequaln", "drain", "source"),
+        pair(sizes, "xclampp", "xclampn", "source", "source"),
+    ], gap, hole=equalizer), taps=PTAP_X)
+
+    # first stage
+    # The tail is split in two halves at the ends of the input row, which loads di and dib alike and leaves the
+    # latch rows room to grow.
+    tail = halves(sizes, "xtail", "source", "source")
+    input_pair = sense_row("input", "nmos", mirrored(matched(sizes, "xinp", "xinn", "vss") + [tail], gap),
+                           flip=True)
+    latch_n = sense_row("latch_n", "nmos", mirrored(matched(sizes, "xlatchnp", "xlatchnn", "vss"), gap))
+
+    # The precharge devices sit inside the matched pair with their drains inward, where no gate of the NMOS latch
+    # faces them across the channel.
+    latch_p = sense_row("latch_p", "pmos", mirrored(
+        [pair(sizes, "xprep", "xpren", "source", "source")] + matched(sizes, "xlatchpp", "xlatchpn", "vdd"),
+        gap))
+
+    # second stage
+    second_p = sense_row("second_p", "pmos", mirrored([
+        pair(sizes, "xsetp", "xsetn", "source", "source"),
+        halves(sizes, "xtail2", "source", "source"),
+    ], gap), flip=True, taps=NTAP_X)
+    second_n = sense_row("second_n", "nmos", mirrored([
+        pair(sizes, "xholdp", "xholdn", "drain", "drain"),
+        pair(sizes, "xresetp", "xresetn", "source", "source"),
+    ], gap), flip=True, taps=PTAP_X)
+
+    # output latch, buffers of sp and sn, and the dout driver in the middle
+    output_p = sense_row("output_p", "pmos", mirrored([
+        pair(sizes, "xholdq", "xholdqb", "drain", "drain"),
+        pair(sizes, "xsetq", "xsetqb", "source", "source"),
+        pair(sizes, "xbufsetp", "xbufresetp", "drain", "drain"),
+    ], gap, centre=piece(sizes.device("xdoutp"), "source", "drain")), flip=True, taps=NTAP_X)
+    output_n = sense_row("output_n", "nmos", mirrored([
+        pair(sizes, "xpullq", "xpullqb", "drain", "drain"),
+        pair(sizes, "xstackq", "xstackqb", "source", "source"),
+        pair(sizes, "xbufsetn", "xbufresetn", "drain", "drain"),
+    ], gap, centre=piece(sizes.device("xdoutn"), "source", "drain")), taps=PTAP_X)
+
+    sizes.check_sense_amp()
+
+    wide = WIDE_TRACK
+    return [
+        channel("bias_gate", [["pre_n"], ["reset"], ["bias"]], pitch=wide),
+        bias_n,
+        channel("bias_sd", [["vss"], ["diode_source"], ["reset"], ["bias"], ["vdd"]], pitch=wide,
+                crossing=["vss", "vdd"]),
+        bias_p,
+        channel("shift_gate", [["pre_n"]], pitch=wide, crossing=["pre_n"]),
+        shift_p,
+        channel("shift_sd", [["vdd"], ["inp", "inn"], ["gatep"], ["bias"], ["gaten"], ["vss"]], pitch=wide),
+        shift_n,
+        channel("input_gate", [["reset"], ["gatep"], ["gaten"], ["vss"], ["sae"]], pitch=wide, crossing=["sae"]),
+        input_pair,
+        channel("first_sd", [["vss"], ["di"], ["tail"], ["dib"]], pitch=wide, balanced=[("di", "dib")]),
+        latch_n,
+        channel("latch_gate", [["dib"], ["vss"], ["di"], ["vdd"]], pitch=wide, balanced=[("di", "dib")]),
+        latch_p,
+        channel("latch_p_gate", [["di"], ["vdd"], ["dib"], ["sae"], ["sp"], ["saeb"], ["sn"]], pitch=wide,
+                crossing=["saeb"], balanced=[("di", "dib")]),
+        second_p,
+        channel("second_sd", [["vdd"], ["top"], ["sp"], ["sn"], ["di", "dib"]], pitch=wide),
+        second_n,
+        channel("output_gate", [["vss"], ["sp", "sn"], ["sp_n", "sn_n"], ["q"], ["qb"]], pitch=wide),
+        output_p,
+        channel("output_sd", [["vdd"], ["q", "qb"], ["sp_n", "sn_n"], ["dout"], ["mid_q", "mid_qb"], ["vss"]],
+                pitch=wide),
+        output_n,
+        channel("output_n_gate", [["qb"], ["q"], ["sp_n", "sn_n"], ["sp", "sn"]], pitch=wide),
+    ]
+
+
+def sense_risers():
+    joints = []
+
+    def mirrored_pair(left, right, offset, stops, **keywords):
+        joints.append(riser(left, CENTER - offset, stops, **keywords))
+        joints.append(riser(right, CENTER + offset, stops, **keywords))
+
+    mirrored_pair("inp", "inn", DATA_OFFSET, ["shift_sd"], top=True)
+
+    # Each gate rises on the side of its own data line's lower plate.
+    mirrored_pair("gaten", "gatep", GATE_OFFSET, ["shift_sd", "input_gate"])
+    mirrored_pair("di", "dib", FIRST_OFFSET, ["first_sd", "latch_gate", "latch_p_gate", "second_sd"])
+    mirrored_pair("sp", "sn", SECOND_OFFSET, ["latch_p_gate", "second_sd", "output_gate", "output_n_gate"])
+    mirrored_pair("sp_n", "sn_n", BUFFER_OFFSET, ["output_gate", "output_sd", "output_n_gate"])
+    mirrored_pair("q", "qb", LATCH_OFFSET, ["output_gate", "output_sd", "output_n_gate"])
+
+    # reset and bias each rise on both sides of the axis, so that their tracks pass under gatep and gaten alike.
+    for net, offset, stops in (("reset", RESET_OFFSET, ["bias_gate", "bias_sd", "input_gate"]),
+                               ("bias", BIAS_OFFSET, ["bias_gate", "bias_sd", "shift_sd"])):
+        mirrored_pair(net, net, offset, stops)
+
+    joints.append(riser("pre_n", CENTER, ["bias_gate", "shift_gate"], top=True, layer="metal4"))
+    joints.append(riser("sae", CENTER, ["input_gate", "latch_p_gate"]))
+    joints.append(riser("dout", CENTER + 630, ["output_sd"], bottom=True))
+
+    joints.append(riser("vdd", SENSE_VDD_X, ["bias_sd", "shift_sd", "latch_gate", "latch_p_gate", "second_sd",
+                                                   "output_sd"]))
+    joints.append(riser("vss", SENSE_VSS_X, ["bias_sd", "shift_sd", "input_gate", "first_sd", "latch_gate",
+                                             "output_gate", "output_sd"], top=True))
+    return joints
+
+
+def draw_sense_amp(layout, sizes, name="sense_amp"):
+    stack = sense_stack(sizes)
+    for item in stack:
+        if item["type"] == "row":
+            # The row's pSD reaches as far as the PCells' own, 0.3 um past the channel, because the gaps between
+            # devices would otherwise leave notches in it under 0.31 um (pSD.b).
+            item["implant_margin"] = 300
+
+    # Metal4 drops from the islands of the coupling capacitors' top plates to the gate tracks
+    plan = coupling_plan(layout, sizes)
+    joints = sense_risers() + [riser(net, x, ["shift_sd"], layer="metal4") for net, x, _ in plan["islands"]]
+    drawing = draw_stack(layout, name, stack, joints, [["bias_p", "shift_p"], ["latch_p", "second_p"], ["output_p"]])
+    draw_capacitors(drawing, sizes, plan)
+    return drawing
+
+
+# coupling capacitors, split into halves in common centroid: gatep's halves upper left and lower right, gaten's
+# upper right and lower left, each top plate on its gate and bottom plate on its data line
+PLATE_MARGIN = 600
+MIM_EDGE = 860
+ISLAND_HALF = 310
+TOP_PAD_HALF = 820
+TOP_PAD_REACH = 630
+TOP_METAL_SPACE = 1700
+METAL5_SPACE = 240
+HALVES = {"upper_left": "xcouplep_upper", "upper_right": "xcouplen_upper",
+          "lower_left": "xcouplen_lower", "lower_right": "xcouplep_lower"}
+
+
+def top_plate(layout, w, l):
+    """TopMetal1 of the kit's MIM PCell, relative to its MIM's lower left corner."""
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": size(w), "l": size(l)})
+    return cell.bbox_per_layer(layout.layer(*LAYERS["topmetal1"]))
+
+
+def coupling_plan(layout, sizes):
+    """Sizes of the four halves, the places of their islands across the axis and their heights in the gap."""
+    names = HALVES.values()
+    shapes = {(entry["w"], entry["l"]) for name, entry in sizes.cells["sense_amp"].items() if name in names}
+    if len(shapes) != 1 or not all(name in sizes.cells["sense_amp"] for name in names):
+        raise ValueError("the sense amplifier needs four equal coupling halves " + ", ".join(names))
+    w, l = shapes.pop()
+    plate = top_plate(layout, w, l)
+
+    # Each island's TopMetal1 pad lies inside its half's top plate in x, the upper left one at the plate's outer
+    # end and the lower left one at its inner end, so that the two pads stand 1.7 um apart in height.
+    upper_x = MIM_EDGE + plate.left + TOP_PAD_HALF
+    lower_x = MIM_EDGE + plate.right - TOP_PAD_HALF
+    if upper_x - TOP_PAD_HALF < TOP_PAD_HALF:
+        raise ValueError("the top plate pads come closer than 0.82 um to the edge")
+
+    # heights relative to the bottom of the upper halves' MIM
+    upper_island = -(PLATE_MARGIN + METAL5_SPACE + ISLAND_HALF)
+    lower_island = upper_island - 2 * TOP_PAD_REACH - TOP_METAL_SPACE
+    lower_top = lower_island - ISLAND_HALF - METAL5_SPACE - PLATE_MARGIN
+    return {"w": w, "l": l, "plate": plate, "upper_island": upper_island, "lower_island": lower_island,
+            "lower_top": lower_top,
+            "islands": [("gatep", upper_x, "upper"), ("gaten", lower_x, "lower"),
+                        ("gaten", WIDTH - upper_x, "upper"), ("gatep", WIDTH - lower_x, "lower")]}
+
+
+def island(drawing, x, y):
+    """A Metal5 island with a TopVia1 above and a Via4 below, on a Metal4 pad."""
+    drawing.box("metal5", x - ISLAND_HALF, y - ISLAND_HALF, x + ISLAND_HALF, y + ISLAND_HALF)
+    drawing.box("topvia1", x - 210, y - 210, x + 210, y + 210)
+    drawing.via4(x, y)
+
+
+def draw_capacitors(drawing, sizes, plan):
+    # the lower islands sit 0.5 um above the channel that holds the gate tracks
+    w, l, plate = plan["w"], plan["l"], plan["plate"]
+    upper = drawing.items["shift_sd"]["y"][0] + 500 - plan["lower_island"]
+    lower = upper + plan["lower_top"] - l
+    left, right = MIM_EDGE, WIDTH - MIM_EDGE - w
+    for x, y in ((left, upper), (right, upper), (left, lower), (right, lower)):
+        drawing.pcell("cmim", x, y, w=size(w), l=size(l))
+
+    # top plates: TopMetal1 from each half to a Metal5 island beside its bottom plate, and Metal4 down to the gates
+    for net, x, level in plan["islands"]:
+        if level == "upper":
+            y, edge, reach = upper + plan["upper_island"], upper + plate.bottom, -TOP_PAD_REACH
+        else:
+            y, edge, reach = upper + plan["lower_island"], lower + plate.top, TOP_PAD_REACH
+        island(drawing, x, y)
+        drawing.box("topmetal1", x - TOP_PAD_HALF, y + reach, x + TOP_PAD_HALF, edge)
+        drawing.extend(net, x, y)
+
+    # bottom plates: the data lines reach the upper halves from above, and cross to the lower halves in the
+    # middle, dl on Metal5 throughout and dlb on Metal4 where it passes under dl
+    top_margin = upper + l + PLATE_MARGIN // 2
+    for net, x in (("inp", CENTER - DATA_OFFSET), ("inn", CENTER + DATA_OFFSET)):
+        drawing.extend(net, x, top_margin)
+        drawing.box("via3", x - 95, top_margin - 95, x + 95, top_margin + 95)
+        drawing.via4(x, top_margin)
+
+    plate_bottom = upper - PLATE_MARGIN
+    plate_top = lower + l + PLATE_MARGIN
+    dl_high, dl_low = plate_bottom - 400, plate_bottom - 900
+    drawing.box("metal5", 4400, plate_bottom + 100, 4900, dl_low)
+    drawing.box("metal5", 4400, dl_high, 7400, dl_low)
+    drawing.box("metal5", 6900, dl_high, 7400, plate_top - 100)
+
+    crossing = plate_bottom - 2350
+    drawing.box("metal5", 7700, plate_bottom + 100, 8200, crossing - 250)
+    drawing.box("metal4", 5200, crossing + 250, 8200, crossing - 250)
+    drawing.box("via4", 7855, crossing - 95, 8045, crossing + 95)
+    drawing.box("via4", 5355, crossing - 95, 5545, crossing + 95)
+    drawing.box("metal5", 5200, crossing + 250, 5700, plate_top - 100)
+
+    # bias capacitor, above the coupling halves and left of the axis, with its island on the right
+    bias = sizes.cells["sense_amp"]["xbiascap"]
+    bias_plate = top_plate(drawing.layout, bias["w"], bias["l"])
+    bias_x = MIM_EDGE
+    bias_y = upper + l + 2 * PLATE_MARGIN + METAL5_SPACE
+    drawing.pcell("cmim", bias_x, bias_y, w=size(bias["w"]), l=size(bias["l"]))
+    island_x = bias_x + bias["w"] + PLATE_MARGIN + METAL5_SPACE + ISLAND_HALF
+    island_y = bias_y + bias["l"] // 2
+    island(drawing, island_x, island_y)
+    drawing.box("topmetal1", bias_x + bias_plate.right - 400, island_y - TOP_PAD_HALF, island_x + TOP_PAD_HALF,
+                island_y + TOP_PAD_HALF)
+    bias_riser = CENTER + BIAS_OFFSET
+    bias_gate = track_y(drawing.items["bias_gate"], "bias")
+    drawing.box("metal4", bias_riser - 100, island_y + 100, island_x + 150, island_y - 100)
+    drawing.box("metal4", bias_riser - 100, island_y + 100, bias_riser + 100, bias_gate - 150)
+    drawing.box("via3", bias_riser - 95, bias_gate - 95, bias_riser + 95, bias_gate + 95)
+
+    # bottom plate to vss, down the right edge to the top of the vss riser
+    ground_y = bias_y + bias["l"] - 1000
+    ground_x = SENSE_VSS_X
+    entry = drawing.riser("vss", ground_x)
+    via_x = bias_x + bias["w"] + 300
+    drawing.box("via4", via_x - 95, ground_y - 95, via_x + 95, ground_y + 95)
+    drawing.box("metal4", via_x - 150, ground_y - 100, ground_x + 100, ground_y + 100)
+    drawing.box("metal4", ground_x - 100, ground_y + 100, ground_x + 100, entry["high"] - 510)
+    drawing.box("via3", ground_x - 95, entry["high"] - 455, ground_x + 95, entry["high"] - 265)
+    drawing.cap_top = bias_y + bias["l"] + PLATE_MARGIN
+
+
+# ports
+COLUMN_PORTS = ["pre_n", "col0", "col1", "col_en", "wen", "din", "bl0", "bl1", "bl2", "bl3", "blb0", "blb1", "blb2",
+                "blb3", "dl", "dlb", "vdd", "vss"]
+SENSE_PORTS = ["pre_n", "sae", "saeb", "inp", "inn", "dout", "vdd", "vss"]
+
+
+def port_place(drawing, net):
+    """Layer and place of a port label: the left end of a crossing track, else the edge end of a riser."""
+    for item in drawing.items.values():
+        if item["type"] == "channel" and net in item["crossing"]:
+            return "metal2", 300, track_y(item, net)
+    entry = drawing.risers[net][0]
+    layer = "metal3" if entry["layer"] == "metal3" else "metal4"
+    if entry["top"]:
+        return layer, entry["x"], entry["high"] - 200
+    if entry["bottom"]:
+        return layer, entry["x"], entry["low"] + 200
+    return layer, entry["x"], (entry["low"] + entry["high"]) // 20 * 10
+
+
+def label_ports(drawing, section, ports, names=None, shift=0, offset=0):
+    for net in ports:
+        layer, x, y = port_place(section, net)
+        drawing.label(layer, (names or {}).get(net, net), x + offset, y + shift)
+
+
+def boundary(drawing, top, bottom, left=0):
+    drawing.box("boundary", left, bottom, left + WIDTH, top)
+
+
+def draw_core(layout, sizes, name="core", labels=True):
+    columns = draw_columns(layout, sizes)
+    sense = draw_sense_amp(layout, sizes)
+    drawing = Drawing(layout, layout.create_cell(name))
 
     # the sense amplifier 1 um below the columns, on the same axis
     shift = columns.bottom - 1000 - sense.top
     drawing.cell.insert(pya.CellInstArray(columns.cell.cell_index(), pya.Trans()))
     drawing.cell.insert(pya.CellInstArray(sense.cell.cell_index(), pya.Trans(0, shift)))
 
-    # data lines
-    for column_net, sense_net in (("dl", "inp"), ("dlb", "inn")):
-        x, bottom, _ = columns.risers[column_net][0]
-        _, _, top = sense.risers[sense_net][0]
-        drawing.box("metal3", x - 100, top + shift - 100, x + 100, bottom + 100)
+    # data lines, ground and pre_n across the gap
+    for column_net, sense_net, x in (("dl", "inp", DL_X), ("dlb", "inn", DLB_X), ("pre_n", "pre_n", CENTER)):
+        entry = columns.riser(column_net, x)
+        layer = entry["layer"]
+        drawing.box(layer, x - 100, sense.riser(sense_net, x)["high"] + shift - 100, x + 100, entry["low"] + 100)
 
-    # common ground, jogged across the gap
-    column_x, column_bottom, _ = columns.risers["vss"][0]
-    sense_x, _, sense_top = sense.risers["vss"][0]
+    column_vss = columns.riser("vss", VSS_X)
+    sense_vss = sense.riser("vss", SENSE_VSS_X)
     jog_y = columns.bottom - 500
-    drawing.box("metal3", column_x - 100, jog_y - 100, column_x + 100, column_bottom)
-    drawing.box("metal3", sense_x - 100, jog_y - 100, column_x + 100, jog_y + 100)
-    drawing.box("metal3", sense_x - 100, sense_top + shift, sense_x + 100, jog_y + 100)
+    drawing.box("metal3", VSS_X - 100, jog_y - 100, VSS_X + 100, column_vss["low"] + 100)
+    drawing.box("metal3", VSS_X - 100, jog_y - 100, SENSE_VSS_X + 100, jog_y + 100)
+    drawing.box("metal3", SENSE_VSS_X - 100, sense_vss["high"] + shift - 100, SENSE_VSS_X + 100, jog_y + 100)
 
-    # pre_n, from the write driver's pre_n track down the axis
-    write_p = columns.rows["write_p"]
-    track_y = write_p["gate_y"][track_index(write_p["gate_tracks"], "pre_n")]
-    x, _, top = sense.risers["pre_n"][0]
-    drawing.via2(x, track_y)
-    drawing.box("metal3", x - 100, top + shift, x + 100, track_y + VIA_HALF)
+    drawing.top, drawing.bottom = columns.top, sense.bottom + shift
+    drawing.columns, drawing.sense, drawing.shift = columns, sense, shift
+    boundary(drawing, drawing.top, drawing.bottom)
+    if labels:
+        label_core(drawing, drawing)
+    return drawing
 
-    # port labels of core, on the risers below them
-    labels = [(net, columns, net) for net in PORTS if net not in ("dl", "dlb")]
-    labels += [("sae", sense, "sae"), ("saeb", sense, "saeb"), ("dout", sense, "dout"), ("vdd_sense", sense, "vdd")]
-    for port, section, net in labels:
-        x, y0, y1 = section.risers[net][0]
-        offset = shift if section is sense else 0
-        label_y = (y0 + y1) // 20 * 10 + offset
-        drawing.box("metal3.pin", x - 100, label_y - 100, x + 100, label_y + 100)
-        drawing.cell.shapes(drawing.layers["metal3.text"]).insert(pya.Text(port, x, label_y))
+
+def core_labels():
+    """Each port of core with the section that holds it and the net's name there."""
+    entries = [(net, "columns", net) for net in COLUMN_PORTS if net not in ("dl", "dlb")]
+    entries += [("sae", "sense", "sae"), ("saeb", "sense", "saeb"), ("dout", "sense", "dout"),
+                ("vdd_sense", "sense", "vdd")]
+    return entries
+
+
+def label_core(drawing, core, names=None, offset=0):
+    for port, section, net in core_labels():
+        part = core.columns if section == "columns" else core.sense
+        shift = 0 if section == "columns" else core.shift
+        layer, x, y = port_place(part, net)
+        drawing.label(layer, (names or {}).get(port, port), x + offset, y + shift)
+
+
+def draw_pair(layout, sizes):
+    """Two cores abutted, for the checks of the array; each keeps its bitlines, din and dout."""
+    core = draw_core(layout, sizes, labels=False)
+    drawing = Drawing(layout, layout.create_cell("core_pair"))
+    for index in range(2):
+        drawing.cell.insert(pya.CellInstArray(core.cell.cell_index(), pya.Trans(index * WIDTH, 0)))
+        own = {f"{net}{column}": f"{net}{index * COLUMNS + column}" for net in ("bl", "blb")
+               for column in range(COLUMNS)}
+        own.update({"din": f"din{index}", "dout": f"dout{index}"})
+        if index == 0:
+            label_core(drawing, core, names=own)
+        else:
+            for port, section, net in core_labels():
+                if port in own:
+                    part = core.columns if section == "columns" else core.sense
+                    shift = 0 if section == "columns" else core.shift
+                    layer, x, y = port_place(part, net)
+                    drawing.label(layer, own[port], x + WIDTH, y + shift)
+    drawing.box("boundary", 0, core.bottom, 2 * WIDTH, core.top)
     return drawing
 
 
@@ -729,19 +1172,31 @@ def new_layout():
 
 def main():
     # core.gds holds the whole core. The columns and the sense amplifier are also written alone beside it,
-    # each with its own port labels, for their own checks.
+    # each with its own port labels, for their own checks, and core_pair.gds holds two abutted cores.
     folder = os.path.dirname(output)
+    sizes = Sizes(globals().get("cells", "cells"))
+
     layout = new_layout()
-    draw_core(layout)
+    core = draw_core(layout, sizes)
     layout.write(output)
+    width = WIDTH / 1000
+    height = (core.top - core.bottom) / 1000
+    print(f"core: {width:.2f} um by {height:.2f} um, cap top {(core.sense.cap_top + core.shift) / 1000:.2f} um")
 
     columns = new_layout()
-    draw_columns(columns)
+    drawing = draw_columns(columns, Sizes(globals().get("cells", "cells")))
+    label_ports(drawing, drawing, COLUMN_PORTS)
+    boundary(drawing, drawing.top, drawing.bottom)
     columns.write(os.path.join(folder, "core_columns.gds"))
 
     sense = new_layout()
-    draw_sense_amp(sense, ports=SENSE_PORTS)
+    drawing = draw_sense_amp(sense, Sizes(globals().get("cells", "cells")))
+    label_ports(drawing, drawing, SENSE_PORTS)
     sense.write(os.path.join(folder, "sense_amp.gds"))
+
+    pair_layout = new_layout()
+    draw_pair(pair_layout, Sizes(globals().get("cells", "cells")))
+    pair_layout.write(os.path.join(folder, "core_pair.gds"))
 
 
 main()
