@@ -142,12 +142,16 @@ class Sizes:
 
 
 # rows, channels and risers
-def channel(name, tracks, pitch=TRACK, crossing=(), balanced=(), fixed=None):
+def channel(name, tracks, pitch=TRACK, crossing=(), balanced=(), fixed=None, taps=(), twisted=None):
+    """Tracks of a channel from the top down. A twisted pair, two adjacent tracks, changes places at the axis."""
     nets = [net for track in tracks for net in track]
     if len(nets) != len(set(nets)):
         raise ValueError(f"a net has two tracks in channel {name}")
+    if twisted and [[twisted[0]], [twisted[1]]] != tracks[tracks.index([twisted[0]]):tracks.index([twisted[0]]) + 2]:
+        raise ValueError(f"the twisted pair of channel {name} needs two adjacent tracks")
     return {"type": "channel", "name": name, "tracks": tracks, "pitch": pitch, "crossing": set(crossing),
-            "balanced": list(balanced), "fixed": pitch < 470 if fixed is None else fixed}
+            "balanced": list(balanced), "fixed": bool(twisted) or pitch < 470 if fixed is None else fixed,
+            "taps": list(taps), "twisted": twisted}
 
 
 def row(name, kind, devices, flip=False, taps=(), sd_margin=SD_MARGIN):
@@ -167,8 +171,14 @@ def riser(net, x, stops, top=False, bottom=False, layer="metal3"):
     return {"net": net, "x": x, "stops": stops, "top": top, "bottom": bottom, "layer": layer}
 
 
-def device(x, w, gate, left, right, l="0.13u"):
-    return {"x": x, "w": w, "l": l, "gate": gate, "left": left, "right": right}
+def device(x, w, gate, left, right, l="0.13u", **extra):
+    return {"x": x, "w": w, "l": l, "gate": gate, "left": left, "right": right, **extra}
+
+
+def placed(x, part):
+    """A piece placed with its gate at x."""
+    extra = {key: value for key, value in part.items() if key in ("tie", "join")}
+    return device(x, part["w"], part["gate"], part["left"], part["right"], part["l"], **extra)
 
 
 def active_length(l, w="1u"):
@@ -185,14 +195,13 @@ def mirrored(pairs, gap, centre=None, hole=None):
     if hole:
         edge = active_length(hole["l"], hole["w"]) // 2 + gap
     if centre:
-        devices.append(device(CENTER, centre["w"], centre["gate"], centre["left"], centre["right"], centre["l"]))
+        devices.append(placed(CENTER, centre))
         edge = active_length(centre["l"], centre["w"]) // 2 + gap
     for left, right in pairs:
         length = active_length(left["l"], left["w"])
         offset = edge + length // 2
-        devices.append(device(CENTER - offset, left["w"], left["gate"], left["left"], left["right"], left["l"]))
-        devices.append(device(CENTER + offset, right["w"], right["gate"], right["left"], right["right"],
-                              right["l"]))
+        devices.append(placed(CENTER - offset, left))
+        devices.append(placed(CENTER + offset, right))
         edge += length + gap
     return devices
 
@@ -202,8 +211,8 @@ def sequence(pieces, gap, middle=CENTER):
     lengths = [active_length(piece["l"], piece["w"]) for piece in pieces]
     x = middle - (sum(lengths) + gap * (len(pieces) - 1)) // 2
     devices = []
-    for piece, length in zip(pieces, lengths):
-        devices.append(device(x + length // 2, piece["w"], piece["gate"], piece["left"], piece["right"], piece["l"]))
+    for part, length in zip(pieces, lengths):
+        devices.append(placed(x + length // 2, part))
         x += length + gap
     return devices
 
@@ -214,7 +223,22 @@ def piece(part, left, right):
 
 
 def dummy(part, net):
-    return {"w": part["w"], "l": part["l"], "gate": net, "left": net, "right": net}
+    """A dummy of a device's size, its source and drain tied to its gate beside it."""
+    return {"w": part["w"], "l": part["l"], "gate": net, "left": net, "right": net, "tie": True}
+
+
+def joined(pair_of_pieces):
+    """A mirrored pair whose inner pins join the dummies inside them on Metal1 instead of a track."""
+    left, right = pair_of_pieces
+    return (dict(left, join="right"), dict(right, join="left"))
+
+
+def stub_pins(drawing, kind, entry):
+    """The pins of a device that reach a track."""
+    if entry.get("tie"):
+        return ()
+    pins = drawing.pins(kind, entry)
+    return tuple(pin for pin, side in zip(pins, ("left", "right")) if entry.get("join") != side)
 
 
 class Drawing:
@@ -342,7 +366,15 @@ def family(net):
     return match.group(1) + (match.group(2) or "") if match else net
 
 
-def track_y(item, net):
+def track_y(item, net, x=None):
+    """Height of a net's track in a channel; a net of a twisted pair holds the upper track on its own side."""
+    pair = item.get("twisted")
+    if pair and net in pair:
+        if x is None:
+            raise ValueError(f"{net} is twisted in channel {item['name']}, so its track depends on the side")
+        upper = item["tracks"].index([pair[0]])
+        first_on_left = net == pair[0]
+        return item["y"][upper if first_on_left == (x < CENTER) else upper + 1]
     for index, track in enumerate(item["tracks"]):
         if family(net) in track:
             return item["y"][index]
@@ -372,15 +404,15 @@ def draw_stack(layout, name, stack, joints, well_groups):
 
     def stub(channel_item, net, x, y_from):
         # A via closer than the via space to another on the same track is left out, and its pad joins that one.
-        target = track_y(channel_item, net)
+        target = track_y(channel_item, net, x)
         drawing.box("metal1", x - 80, y_from, x + 80, target)
-        placed = vias.setdefault((channel_item["name"], target), [])
-        near = [other for other in placed if abs(other - x) < 410]
+        existing = vias.setdefault((channel_item["name"], target), [])
+        near = [other for other in existing if abs(other - x) < 410]
         if near:
             drawing.box("metal1", min(x, near[0]) - 105, target - VIA_HALF, max(x, near[0]) + 105, target + VIA_HALF)
         else:
             drawing.via1(x, target)
-            placed.append(x)
+            existing.append(x)
         attach(channel_item, net, x)
         stubs.setdefault(channel_item["name"], []).append((x, min(y_from, target), max(y_from, target), net))
 
@@ -409,25 +441,47 @@ def draw_stack(layout, name, stack, joints, well_groups):
         for entry in item["devices"]:
             height = micron(entry["w"])
             y0 = item["top"] - height if sd_down else item["bottom"]
-            placed = drawing.transistor(item["kind"], entry["x"], y0, entry["w"], entry["l"])
-            item["active"] += list(placed["active"])
-            for pin_x, net in ((placed["left"], entry["left"]), (placed["right"], entry["right"])):
+            shape = drawing.transistor(item["kind"], entry["x"], y0, entry["w"], entry["l"])
+            item["active"] += list(shape["active"])
+            for pin_x, net in stub_pins(drawing, item["kind"], entry):
                 stub(sd_channel, net, pin_x, y0 + height - 100 if sd_down else y0 + 100)
+
+            # A dummy's source and drain meet its gate pad across the gate's end, and a joined pin meets the
+            # dummy beside it halfway up the shorter of the two.
+            edge = y0 + height if sd_down else y0
+            band = (edge, edge + 440) if sd_down else (edge - 440, edge)
+            if entry.get("tie"):
+                drawing.box("metal1", shape["left"] - 80, band[0], shape["right"] + 80, band[1])
+            if entry.get("join"):
+                pin_x = shape[entry["join"]]
+                others = [other for other in item["devices"] if other is not entry]
+                if entry["join"] == "right":
+                    beside = min((other for other in others if other["x"] > entry["x"]), key=lambda d: d["x"])
+                    target = drawing.pins(item["kind"], beside)[0][0]
+                else:
+                    beside = max((other for other in others if other["x"] < entry["x"]), key=lambda d: d["x"])
+                    target = drawing.pins(item["kind"], beside)[1][0]
+                if not beside.get("tie"):
+                    raise ValueError(f"a joined pin in row {item['name']} has no dummy beside it")
+                shorter = min(height, micron(beside["w"]))
+                middle = (item["top"] - shorter // 2) if sd_down else (item["bottom"] + shorter // 2)
+                band = (middle - 150, middle + 150)
+                drawing.box("metal1", min(pin_x, target) - 80, band[0], max(pin_x, target) + 80, band[1])
 
             # The PCell of a narrow device ends its gate 0.1 um short of the widened ends, and under a long gate
             # the gap left a GatPoly notch (Gat.b), so the pad is drawn up to the gate there.
             long_gate = micron(entry["l"]) > 300
+            gate_x = entry.get("gate_x", entry["x"])
             if sd_down:
-                drawing.gate_contact(entry["x"], y0 + height, True)
-                if long_gate and placed["gate_top"] < y0 + height + 160:
-                    drawing.box("gatpoly", entry["x"] - 150, placed["gate_top"] - 10, entry["x"] + 150,
-                                y0 + height + 160)
-                stub(gate_channel, entry["gate"], entry["x"], y0 + height + 300)
+                drawing.gate_contact(gate_x, y0 + height, True)
+                if long_gate and shape["gate_top"] < y0 + height + 160:
+                    drawing.box("gatpoly", gate_x - 150, shape["gate_top"] - 10, gate_x + 150, y0 + height + 160)
+                stub(gate_channel, entry["gate"], gate_x, y0 + height + 300)
             else:
-                drawing.gate_contact(entry["x"], y0, False)
-                if long_gate and placed["gate_bottom"] > y0 - 160:
-                    drawing.box("gatpoly", entry["x"] - 150, y0 - 160, entry["x"] + 150, placed["gate_bottom"] + 10)
-                stub(gate_channel, entry["gate"], entry["x"], y0 - 300)
+                drawing.gate_contact(gate_x, y0, False)
+                if long_gate and shape["gate_bottom"] > y0 - 160:
+                    drawing.box("gatpoly", gate_x - 150, y0 - 160, gate_x + 150, shape["gate_bottom"] + 10)
+                stub(gate_channel, entry["gate"], gate_x, y0 - 300)
 
         for x in item["taps"]:
             if item["kind"] == "pmos":
@@ -445,7 +499,7 @@ def draw_stack(layout, name, stack, joints, well_groups):
         ys = []
         for stop in joint["stops"]:
             channel_item = by_name[stop]
-            y = track_y(channel_item, net)
+            y = track_y(channel_item, net, x)
             drawing.via2(x, y)
             if joint["layer"] == "metal4":
                 drawing.via3(x, y)
@@ -461,12 +515,28 @@ def draw_stack(layout, name, stack, joints, well_groups):
         drawing.risers.setdefault(net, []).append({"x": x, "low": y0, "high": y1, "layer": joint["layer"],
                                                    "top": joint["top"], "bottom": joint["bottom"]})
 
+    # Taps in a channel sit on their supply's track, where a row has no room for them.
+    for item in stack:
+        if item["type"] != "channel":
+            continue
+        for x, net in item["taps"]:
+            y = track_y(item, net, x)
+            if net == "vss":
+                drawing.pcell("ptap1", x - 390, y - 390, w="0.78u", l="0.78u")
+            else:
+                drawing.pcell("ntap1", x - 500, y - 500, w="1u", l="1u")
+            drawing.via1(x, y)
+            attach(item, net, x)
+
     # Metal2 tracks, one segment a net
     for item in stack:
         if item["type"] != "channel":
             continue
+        pair = item.get("twisted")
+        if pair:
+            draw_twist(drawing, item, pair, attachments)
         for track, y in zip(item["tracks"], item["y"]):
-            if not track:
+            if not track or (pair and track[0] in pair):
                 continue
             spans = []
             nets = [key[1] for key in attachments if key[0] == item["name"] and family(key[1]) in track]
@@ -499,8 +569,19 @@ def draw_stack(layout, name, stack, joints, well_groups):
     for group in well_groups:
         rows = [by_name[row_name] for row_name in group]
         first, last = rows[0], rows[-1]
-        drawing.box("nwell", -WELL_OVERHANG, well_edge(stack, first, True), WIDTH + WELL_OVERHANG,
-                    well_edge(stack, last, False))
+        high, low = well_edge(stack, first, True), well_edge(stack, last, False)
+        drawing.box("nwell", -WELL_OVERHANG, high, WIDTH + WELL_OVERHANG, low)
+
+        # The well reaches past the taps in the channels beside it, so that the buried layer that the deck derives
+        # from it meets theirs (NBL.b).
+        for index in (stack.index(first) - 1, stack.index(last) + 1):
+            for x, net in stack[index]["taps"] if 0 <= index < len(stack) else ():
+                if net != "vss":
+                    y = track_y(stack[index], net, x)
+                    if index > stack.index(first):
+                        drawing.box("nwell", -WELL_OVERHANG, low, WIDTH + WELL_OVERHANG, y - 1800)
+                    else:
+                        drawing.box("nwell", -WELL_OVERHANG, y + 1800, WIDTH + WELL_OVERHANG, high)
     for item in stack:
         if item["type"] == "row" and item["kind"] == "pmos" and item["devices"]:
             margin = item.get("implant_margin", 180)
@@ -528,10 +609,64 @@ def planned_stubs(drawing, stack):
             continue
         gate_channel = stack[index + (-1 if sd_down else 1)]["name"]
         for entry in item["devices"]:
-            planned[sd_channel] += [(x, net, sd_down) for x, net in drawing.pins(item["kind"], entry)]
-            planned[gate_channel].append((entry["x"], entry["gate"], not sd_down))
+            planned[sd_channel] += [(x, net, sd_down) for x, net in stub_pins(drawing, item["kind"], entry)]
+            planned[gate_channel].append((entry.get("gate_x", entry["x"]), entry["gate"], not sd_down, entry))
         planned[sd_channel] += [(x, supply, sd_down) for x in item["taps"]]
     return planned
+
+
+def track_index(item, net, x):
+    """Position of a net's track in a channel, counted from the top, on the side of x."""
+    pair = item.get("twisted")
+    if pair and net in pair:
+        upper = item["tracks"].index([pair[0]])
+        return upper if (net == pair[0]) == (x < CENTER) else upper + 1
+    for index, track in enumerate(item["tracks"]):
+        if family(net) in track:
+            return index
+    return None
+
+
+def meetings(item, stubs):
+    """Stubs of different nets that come from opposite sides within the Metal1 space of each other and cross."""
+    found = []
+    for x, net, above, *_ in stubs:
+        for other_x, other_net, other_above, *_ in stubs:
+            if above and not other_above and net != other_net and abs(x - other_x) < 390:
+                first, second = track_index(item, net, x), track_index(item, other_net, other_x)
+                if first is not None and second is not None and first >= second:
+                    found.append((net, other_net, x))
+    return found
+
+
+def nudge_gates(item, stubs):
+    """Move gate contacts of long gates along their gates, away from stubs that they would cross.
+
+    A gate and its mirror image move alike, so that the channel stays symmetric about the axis."""
+    moves = {}
+    for x, net, above, *rest in stubs:
+        if not rest:
+            continue
+        entry = rest[0]
+        reach = micron(entry["l"]) // 2 - 150
+        others = [other for other in stubs if other[2] != above and other[1] != net]
+        if reach <= 0 or not any(abs(other[0] - x) < 390 for other in others):
+            continue
+
+        def clearance(place):
+            return min([abs(other[0] - place) for other in others] + [10 ** 6])
+
+        best = max(range(x - reach, x + reach + 1, 10), key=lambda place: (clearance(place), -abs(place - x)))
+        moves[x] = best - x
+
+    # each move also applies to the mirrored gate, outward on both sides when the two disagree
+    for x, net, above, *rest in stubs:
+        if not rest:
+            continue
+        own, mirrored = moves.get(x, 0), -moves.get(2 * CENTER - x, 0)
+        move = own if abs(own) >= abs(mirrored) else mirrored
+        if move:
+            rest[0]["gate_x"] = x + move
 
 
 def order_tracks(drawing, stack):
@@ -541,14 +676,25 @@ def order_tracks(drawing, stack):
     above must have the higher track. The given order is kept wherever these constraints allow it."""
     planned = planned_stubs(drawing, stack)
     for item in stack:
-        if item["type"] != "channel" or item.get("fixed"):
+        if item["type"] == "channel" and item.get("twisted"):
+            nudge_gates(item, planned[item["name"]])
+    planned = planned_stubs(drawing, stack)
+    for item in stack:
+        if item["type"] != "channel":
+            continue
+        if item.get("twisted") and meetings(item, planned[item["name"]]):
+            # A twisted pair whose nets meet across the channel is drawn untwisted and balanced instead.
+            print(f"channel {item['name']}: {meetings(item, planned[item['name']])[0][:2]} meet, drawn untwisted")
+            item["balanced"].append(item["twisted"])
+            item["twisted"], item["fixed"] = None, False
+        if item.get("fixed"):
             continue
         tracks = item["tracks"]
         index_of = {net: index for index, track in enumerate(tracks) for net in track}
         after = {index: set() for index in range(len(tracks))}
         stubs = planned[item["name"]]
-        for x, net, above in stubs:
-            for other_x, other_net, other_above in stubs:
+        for x, net, above, *_ in stubs:
+            for other_x, other_net, other_above, *_ in stubs:
                 if above and not other_above and net != other_net and abs(x - other_x) < 390:
                     if family(net) not in index_of or family(other_net) not in index_of:
                         continue
@@ -567,6 +713,41 @@ def order_tracks(drawing, stack):
             order.append(ready[0])
             waiting.remove(ready[0])
         item["tracks"] = [tracks[index] for index in order]
+
+
+def draw_twist(drawing, item, pair, attachments):
+    """The two tracks of a twisted pair, each net on the upper track on its own side.
+
+    The first net crosses to the lower track on Metal3 and the second steps up on Metal2 beside it, so that each
+    net's surroundings are the mirror image of the other's. The step stands as near the axis as the pins allow."""
+    first, second = pair
+    upper = item["y"][item["tracks"].index([first])]
+    lower = upper - item["pitch"]
+
+    def pins(net, side):
+        return [x for x in attachments.get((item["name"], net), []) if (x < CENTER) == (side == "left")]
+
+    if not all(pins(net, side) for net in pair for side in ("left", "right")):
+        raise ValueError(f"the twisted pair of channel {item['name']} needs pins of both nets on both sides")
+    low = (max(max(pins(second, "left")) + 45, max(pins(first, "left")) + 455) + 9) // 10 * 10
+    high = min(min(pins(second, "right")) - 45, min(pins(first, "right")) - 455) // 10 * 10
+    if low > high:
+        raise ValueError(f"the pins of the twisted pair of channel {item['name']} leave no room to cross")
+    step = min(max(CENTER, low), high)
+    xs = [x for net in pair for x in attachments.get((item["name"], net), [])]
+    low_x, high_x = min(xs) - VIA_HALF, max(xs) + VIA_HALF
+    cross = step - 455, step + 455
+
+    drawing.box("metal2", low_x, upper - 100, cross[0] + VIA_HALF, upper + 100)
+    drawing.box("metal2", cross[1] - VIA_HALF, lower - 100, high_x, lower + 100)
+    drawing.via2(cross[0], upper)
+    drawing.via2(cross[1], lower)
+    drawing.box("metal3", cross[0] - 150, upper - 100, cross[1] + 100, upper + 100)
+    drawing.box("metal3", cross[1] - 100, lower - 150, cross[1] + 100, upper + 100)
+
+    drawing.box("metal2", low_x, lower - 100, step + 100, lower + 100)
+    drawing.box("metal2", step - 100, lower - 100, step + 100, upper + 100)
+    drawing.box("metal2", step - 100, upper - 100, high_x, upper + 100)
 
 
 def well_edge(stack, item, upper):
@@ -757,17 +938,18 @@ SENSE_GAP = 300
 # derives from the well covers its own, since two taps of one well nearer the edge left a notch between their
 # nBuLay under 1.5 um (NBL.b).
 NTAP_X = (1500, WIDTH - 1500)
+CHANNEL_TAP_X = 750
 PTAP_X = (640, WIDTH - 640)
 
 # riser offsets from the axis
 DATA_OFFSET = DATA_RISER
-GATE_OFFSET = 1050
 FIRST_OFFSET = 2310
 RESET_OFFSET = 3570
 BIAS_OFFSET = 3150
 SECOND_OFFSET = 3150
 BUFFER_OFFSET = 3780
 LATCH_OFFSET = 1680
+SAE_OFFSET = CENTER - 900
 SENSE_VDD_X = 300
 SENSE_VSS_X = WIDTH - 300
 
@@ -800,35 +982,40 @@ def sense_stack(sizes):
     def sense_row(*args, **keywords):
         return row(*args, sd_margin=SENSE_SD_MARGIN, **keywords)
 
-    # bias and the reset inverter
+    # bias, the reset inverter and the data-line equalizer, which sits on the axis
     bias_n = sense_row("bias_n", "nmos", sequence([
         piece(sizes.device("xreleasen"), "drain", "source"),
         piece(sizes.device("xbiasswitch"), "source", "drain"),
         piece(sizes.device("xbiasdiode"), "source", "drain"),
     ], gap), flip=True, taps=PTAP_X)
-    bias_p = sense_row("bias_p", "pmos", sequence([
-        piece(sizes.device("xreleasep"), "drain", "source"),
-        piece(sizes.device("xbiasfeed"), "source", "drain"),
-    ], gap), taps=NTAP_X)
+    equalizer = piece(sizes.device("xequalize"), "drain", "source")
+    release = piece(sizes.device("xreleasep"), "drain", "source")
+    feed = piece(sizes.device("xbiasfeed"), "source", "drain")
+    half = active_length(equalizer["l"], equalizer["w"]) // 2 + gap
+    bias_p = sense_row("bias_p", "pmos", [
+        placed(CENTER - half - active_length(release["l"], release["w"]) // 2, release),
+        placed(CENTER, equalizer),
+        placed(CENTER + half + active_length(feed["l"], feed["w"]) // 2, feed),
+    ], taps=NTAP_X[:1])
 
     # level shift
-    # The gate equalizers are split into halves mirrored about the axis, each half between gatep and gaten.
-    # The NMOS row leaves the data-line equalizer's place empty, so that each pin meets its own net across the
-    # channel between the rows.
-    equalizer = piece(sizes.device("xequalize"), "drain", "source")
+    # The gate equalizers are split into halves mirrored about the axis, each half between gatep and gaten. The
+    # two rows have the same order, so that each pin meets its own net across the channel between them, and
+    # their wells and substrate are tied in the bias rows.
     shift_p = sense_row("shift_p", "pmos", mirrored([
         halves(sizes, "xgateequalp", "drain", "source"),
         pair(sizes, "xclamppp", "xclamppn", "source", "source"),
-    ], gap, centre=equalizer), flip=True, taps=NTAP_X)
+    ], gap), flip=True)
     shift_n = sense_row("shift_n", "nmos", mirrored([
         halves(sizes, "xgateequaln", "drain", "source"),
         pair(sizes, "xclampp", "xclampn", "source", "source"),
-    ], gap, hole=equalizer), taps=PTAP_X)
+    ], gap))
 
     # first stage
     # The tail is split in two halves at the ends of the input row, which loads di and dib alike and leaves the
-    # latch rows room to grow.
-    tail = halves(sizes, "xtail", "source", "source")
+    # latch rows room to grow. Their sources meet the dummies beside them, so that di, tail and dib alone share
+    # the channel below.
+    tail = joined(halves(sizes, "xtail", "drain", "drain"))
     input_pair = sense_row("input", "nmos", mirrored(matched(sizes, "xinp", "xinn", "vss") + [tail], gap),
                            flip=True)
     latch_n = sense_row("latch_n", "nmos", mirrored(matched(sizes, "xlatchnp", "xlatchnn", "vss"), gap))
@@ -839,15 +1026,15 @@ def sense_stack(sizes):
         [pair(sizes, "xprep", "xpren", "source", "source")] + matched(sizes, "xlatchpp", "xlatchpn", "vdd"),
         gap))
 
-    # second stage
-    second_p = sense_row("second_p", "pmos", mirrored([
-        pair(sizes, "xsetp", "xsetn", "source", "source"),
-        halves(sizes, "xtail2", "source", "source"),
-    ], gap), flip=True, taps=NTAP_X)
+    # second stage, its reset devices facing the PMOS latch's gates across one channel
     second_n = sense_row("second_n", "nmos", mirrored([
         pair(sizes, "xholdp", "xholdn", "drain", "drain"),
         pair(sizes, "xresetp", "xresetn", "source", "source"),
     ], gap), flip=True, taps=PTAP_X)
+    second_p = sense_row("second_p", "pmos", mirrored([
+        pair(sizes, "xsetp", "xsetn", "source", "source"),
+        halves(sizes, "xtail2", "source", "source"),
+    ], gap), taps=NTAP_X)
 
     # output latch, buffers of sp and sn, and the dout driver in the middle
     output_p = sense_row("output_p", "pmos", mirrored([
@@ -863,29 +1050,32 @@ def sense_stack(sizes):
 
     sizes.check_sense_amp()
 
+    # The PMOS latch's row has no room for a well tap, so its taps sit at the ends of the channel below it.
     wide = WIDE_TRACK
     return [
         channel("bias_gate", [["pre_n"], ["reset"], ["bias"]], pitch=wide),
         bias_n,
-        channel("bias_sd", [["vss"], ["diode_source"], ["reset"], ["bias"], ["vdd"]], pitch=wide,
+        channel("bias_sd", [["vss"], ["diode_source"], ["reset"], ["bias"], ["inp", "inn"], ["vdd"]], pitch=wide,
                 crossing=["vss", "vdd"]),
         bias_p,
         channel("shift_gate", [["pre_n"]], pitch=wide, crossing=["pre_n"]),
         shift_p,
-        channel("shift_sd", [["vdd"], ["inp", "inn"], ["gatep"], ["bias"], ["gaten"], ["vss"]], pitch=wide),
+        channel("shift_sd", [["gatep"], ["gaten"], ["bias"]], pitch=wide, twisted=("gatep", "gaten")),
         shift_n,
-        channel("input_gate", [["reset"], ["gatep"], ["gaten"], ["vss"], ["sae"]], pitch=wide, crossing=["sae"]),
+        channel("input_gate", [["reset"], ["gatep"], ["gaten"], ["vss"], ["sae"]], pitch=wide, crossing=["sae"],
+                twisted=("gatep", "gaten")),
         input_pair,
-        channel("first_sd", [["vss"], ["di"], ["tail"], ["dib"]], pitch=wide, balanced=[("di", "dib")]),
+        channel("first_sd", [["dib"], ["di"], ["tail"]], pitch=wide, twisted=("dib", "di")),
         latch_n,
-        channel("latch_gate", [["dib"], ["vss"], ["di"], ["vdd"]], pitch=wide, balanced=[("di", "dib")]),
+        channel("latch_gate", [["vss"], ["di"], ["dib"], ["vdd"]], pitch=wide, twisted=("di", "dib")),
         latch_p,
-        channel("latch_p_gate", [["di"], ["vdd"], ["dib"], ["sae"], ["sp"], ["saeb"], ["sn"]], pitch=wide,
-                crossing=["saeb"], balanced=[("di", "dib")]),
-        second_p,
-        channel("second_sd", [["vdd"], ["top"], ["sp"], ["sn"], ["di", "dib"]], pitch=wide),
+        channel("latch_p_gate", [["dib"], ["di"], ["vdd"], ["sae"], ["sp"], ["sn"]], pitch=wide, crossing=["sae"],
+                twisted=("dib", "di"), taps=[(CHANNEL_TAP_X, "vdd"), (WIDTH - CHANNEL_TAP_X, "vdd")]),
         second_n,
-        channel("output_gate", [["vss"], ["sp", "sn"], ["sp_n", "sn_n"], ["q"], ["qb"]], pitch=wide),
+        channel("second_sd", [["vss"], ["sp"], ["sn"], ["top"], ["vdd"]], pitch=wide),
+        second_p,
+        channel("output_gate", [["saeb"], ["sp"], ["sn"], ["sp_n", "sn_n"], ["q"], ["qb"]], pitch=wide,
+                crossing=["saeb"]),
         output_p,
         channel("output_sd", [["vdd"], ["q", "qb"], ["sp_n", "sn_n"], ["dout"], ["mid_q", "mid_qb"], ["vss"]],
                 pitch=wide),
@@ -901,11 +1091,9 @@ def sense_risers():
         joints.append(riser(left, CENTER - offset, stops, **keywords))
         joints.append(riser(right, CENTER + offset, stops, **keywords))
 
-    mirrored_pair("inp", "inn", DATA_OFFSET, ["shift_sd"], top=True)
+    mirrored_pair("inp", "inn", DATA_OFFSET, ["bias_sd"], top=True)
 
-    # Each gate rises on the side of its own data line's lower plate.
-    mirrored_pair("gaten", "gatep", GATE_OFFSET, ["shift_sd", "input_gate"])
-    mirrored_pair("di", "dib", FIRST_OFFSET, ["first_sd", "latch_gate", "latch_p_gate", "second_sd"])
+    mirrored_pair("di", "dib", FIRST_OFFSET, ["first_sd", "latch_gate", "latch_p_gate"])
     mirrored_pair("sp", "sn", SECOND_OFFSET, ["latch_p_gate", "second_sd", "output_gate", "output_n_gate"])
     mirrored_pair("sp_n", "sn_n", BUFFER_OFFSET, ["output_gate", "output_sd", "output_n_gate"])
     mirrored_pair("q", "qb", LATCH_OFFSET, ["output_gate", "output_sd", "output_n_gate"])
@@ -916,13 +1104,13 @@ def sense_risers():
         mirrored_pair(net, net, offset, stops)
 
     joints.append(riser("pre_n", CENTER, ["bias_gate", "shift_gate"], top=True, layer="metal4"))
-    joints.append(riser("sae", CENTER, ["input_gate", "latch_p_gate"]))
+    # sae reaches the precharge gates at both edges, far from the first stage's matched nets.
+    mirrored_pair("sae", "sae", SAE_OFFSET, ["input_gate", "latch_p_gate"])
     joints.append(riser("dout", CENTER + 630, ["output_sd"], bottom=True))
 
-    joints.append(riser("vdd", SENSE_VDD_X, ["bias_sd", "shift_sd", "latch_gate", "latch_p_gate", "second_sd",
-                                                   "output_sd"]))
-    joints.append(riser("vss", SENSE_VSS_X, ["bias_sd", "shift_sd", "input_gate", "first_sd", "latch_gate",
-                                             "output_gate", "output_sd"], top=True))
+    joints.append(riser("vdd", SENSE_VDD_X, ["bias_sd", "latch_gate", "latch_p_gate", "second_sd", "output_sd"]))
+    joints.append(riser("vss", SENSE_VSS_X, ["bias_sd", "input_gate", "latch_gate", "second_sd", "output_sd"],
+                        top=True))
     return joints
 
 
@@ -936,8 +1124,10 @@ def draw_sense_amp(layout, sizes, name="sense_amp"):
 
     # Metal4 drops from the islands of the coupling capacitors' top plates to the gate tracks
     plan = coupling_plan(layout, sizes)
-    joints = sense_risers() + [riser(net, x, ["shift_sd"], layer="metal4") for net, x, _ in plan["islands"]]
-    drawing = draw_stack(layout, name, stack, joints, [["bias_p", "shift_p"], ["latch_p", "second_p"], ["output_p"]])
+    # The drops from the lower islands go on to the input pair's gates, each under its own data line's lower half.
+    joints = sense_risers() + [riser(net, x, ["shift_sd"] + (["input_gate"] if level == "lower" else []),
+                                     layer="metal4") for net, x, level in plan["islands"]]
+    drawing = draw_stack(layout, name, stack, joints, [["bias_p", "shift_p"], ["latch_p"], ["second_p", "output_p"]])
     draw_capacitors(drawing, sizes, plan)
     return drawing
 
@@ -1000,8 +1190,11 @@ def draw_capacitors(drawing, sizes, plan):
     upper = drawing.items["shift_sd"]["y"][0] + 500 - plan["lower_island"]
     lower = upper + plan["lower_top"] - l
     left, right = MIM_EDGE, WIDTH - MIM_EDGE - w
-    for x, y in ((left, upper), (right, upper), (left, lower), (right, lower)):
+    drawing.capacitors = {}
+    for place, x, y in (("upper_left", left, upper), ("upper_right", right, upper), ("lower_left", left, lower),
+                        ("lower_right", right, lower)):
         drawing.pcell("cmim", x, y, w=size(w), l=size(l))
+        drawing.capacitors[HALVES[place]] = (x, y)
 
     # top plates: TopMetal1 from each half to a Metal5 island beside its bottom plate, and Metal4 down to the gates
     for net, x, level in plan["islands"]:
@@ -1041,6 +1234,7 @@ def draw_capacitors(drawing, sizes, plan):
     bias_x = MIM_EDGE
     bias_y = upper + l + 2 * PLATE_MARGIN + METAL5_SPACE
     drawing.pcell("cmim", bias_x, bias_y, w=size(bias["w"]), l=size(bias["l"]))
+    drawing.capacitors["xbiascap"] = (bias_x, bias_y)
     island_x = bias_x + bias["w"] + PLATE_MARGIN + METAL5_SPACE + ISLAND_HALF
     island_y = bias_y + bias["l"] // 2
     island(drawing, island_x, island_y)
@@ -1170,6 +1364,19 @@ def new_layout():
     return layout
 
 
+def print_plan(section, shift=0):
+    """Heights of each row's devices and each channel's tracks, in um of the core."""
+    for name, item in section.items.items():
+        if item["type"] == "row":
+            low, high = item["bottom"] + shift, item["top"] + shift
+            extent = f"x {min(item['active']) / 1000:.2f} to {max(item['active']) / 1000:.2f}" if item["active"] else ""
+            print(f"row {name}: y {low / 1000:.2f} to {high / 1000:.2f} {extent}")
+        else:
+            tracks = ", ".join(f"{'/'.join(track) or '-'} {(y + shift) / 1000:.2f}"
+                               for track, y in zip(item["tracks"], item["y"]))
+            print(f"channel {name}: {tracks}")
+
+
 def main():
     # core.gds holds the whole core. The columns and the sense amplifier are also written alone beside it,
     # each with its own port labels, for their own checks, and core_pair.gds holds two abutted cores.
@@ -1181,7 +1388,12 @@ def main():
     layout.write(output)
     width = WIDTH / 1000
     height = (core.top - core.bottom) / 1000
-    print(f"core: {width:.2f} um by {height:.2f} um, cap top {(core.sense.cap_top + core.shift) / 1000:.2f} um")
+    print(f"core: {width:.2f} um by {height:.2f} um")
+    if "plan" in globals():
+        print_plan(core.columns)
+        print_plan(core.sense, core.shift)
+        for name, (x, y) in sorted(core.sense.capacitors.items()):
+            print(f"capacitor {name}: x {x / 1000:.2f}, y {(y + core.shift) / 1000:.2f}")
 
     columns = new_layout()
     drawing = draw_columns(columns, Sizes(globals().get("cells", "cells")))
