@@ -85,8 +85,10 @@ build/model/parameters.json: build/extracted/core_groups.spice $(wildcard cells/
 		|| echo "model: signoff sim reported a missed row or a failed run; every figure is checked next"
 	$(PYTHON) -m model.parameters build/model/blocks $@
 
+# The picture names the last commit of the layout script, so it is drawn after the script is committed.
 picture: build/gds/core.gds
-	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core.png
+	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core.png \
+		-rd commit=$$(git log -1 --format=%h -- layout/core.py)
 
 # setup and hold of the inputs for the datasheet, both corners in one call, since each call empties the run folder
 hold: setup extracted
