@@ -199,6 +199,15 @@ def instances(lines):
     return found
 
 
+def couplings(lines):
+    """The coupling capacitors on gatep, one line each; a capacitor drawn in halves has one line a half."""
+    found = [" ".join(words) for words in instances(lines)
+             if len(words) >= 4 and words[1] == "gatep" and words[3] == "cap_cmim"]
+    if not found:
+        raise NoiseError("the amplifier has no coupling capacitor on gatep")
+    return found
+
+
 def first_stage(lines):
     """Transistors whose drain or source lies on di, dib or the first-stage tail."""
     names = [words[0] for words in instances(lines)
@@ -273,9 +282,10 @@ def run_spice(deck, log):
     return said
 
 
-def access_deck(header, netlist, couple_line):
-    """Bias level, coupling and sense window, in one transient, and the coupling capacitor alone in .ac."""
-    size = " ".join(word for word in couple_line.split("$")[0].split()[3:])
+def access_deck(header, netlist, couple_lines):
+    """Bias level, coupling and sense window, in one transient, and the coupling capacitors of gatep alone in .ac."""
+    measured = "\n".join(f"xcapmeasure{index} cap_top cap_bottom " + " ".join(line.split("$")[0].split()[3:])
+                         for index, line in enumerate(couple_lines))
     return f"""* noise bench, bias level, coupling and sense window
 .include {header}
 .include {netlist}
@@ -304,9 +314,9 @@ vloaddl load_dl 0 {{vdd-0.045}}
 vloaddlb load_dlb 0 {{vdd-0.055}}
 xload sae saeb vdd load_dl load_dlb load_out vdd 0 sense_amp mm_input=0 mm_load=0 mm_second=0
 
-* coupling capacitor alone
+* coupling capacitors alone
 vcapdrive cap_bottom 0 dc 0 ac 1
-xcapmeasure cap_top cap_bottom {size}
+{measured}
 vcapsense cap_top 0 dc 0
 
 .control
@@ -366,9 +376,9 @@ write {prefix}differential.raw
 """
 
 
-def access(folder, header, netlist, couple_line, vdd):
+def access(folder, header, netlist, couple_lines, vdd):
     deck = folder / "noise_access.sp"
-    deck.write_text(access_deck(header, netlist, couple_line))
+    deck.write_text(access_deck(header, netlist, couple_lines))
     said = run_spice(deck, folder / "noise_access.log")
     coupling = printed_values(said).get("coupling_f")
     if coupling is None or not coupling > 0:
@@ -438,9 +448,7 @@ def estimate(folder, header, netlist):
     vdd = float(os.environ["SIGNOFF_VDD"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     lines = subcircuit(Path(netlist).read_text(), "sense_amp")
-    couple = next((" ".join(words) for words in instances(lines) if words[0] == "xcouplep"), None)
-    if couple is None:
-        raise NoiseError("the amplifier has no coupling capacitor xcouplep")
+    couple = couplings(lines)
     required = first_stage(lines) + poly_resistors(lines)
 
     found = access(folder, header, netlist, couple, vdd)

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from howlatch.noise import (NoiseError, band_integral, device_densities, first_stage, gates_brought_out,
-                            poly_resistors, printed_values, read_raw, silent, subcircuit, window_integral)
+from howlatch.noise import (NoiseError, access_deck, band_integral, couplings, device_densities, first_stage,
+                            gates_brought_out, poly_resistors, printed_values, read_raw, silent, subcircuit,
+                            window_integral)
 
 CASES = Path(__file__).parent / "cases" / "noise"
 CELLS = Path(__file__).parent.parent / "cells"
@@ -124,6 +125,23 @@ def test_the_first_stage_is_found_by_its_nets():
     assert set(first_stage(lines)) == {"xtail", "xinp", "xinn", "xprep", "xpren",
                                        "xlatchnp", "xlatchnn", "xlatchpp", "xlatchpn"}
     assert poly_resistors(lines) == []
+
+
+def test_both_halves_of_the_coupling_capacitor_are_measured_together():
+    lines = subcircuit((CELLS / "sense_amp.spice").read_text(), "sense_amp")
+    found = couplings(lines)
+    assert [line.split()[0] for line in found] == ["xcouplep_upper", "xcouplep_lower"]
+    deck = access_deck("header.spice", "cells.spice", found)
+    measured = [line.split() for line in deck.splitlines() if line.startswith("xcapmeasure")]
+    assert measured == [["xcapmeasure0", "cap_top", "cap_bottom", "cap_cmim", "w=4.5u", "l=15.9u"],
+                        ["xcapmeasure1", "cap_top", "cap_bottom", "cap_cmim", "w=4.5u", "l=15.9u"]]
+
+
+def test_a_whole_coupling_capacitor_is_one_line_and_none_fails():
+    lines = subcircuit((CASES / "amplifier_with_resistor.spice").read_text(), "amplifier")
+    assert [line.split()[0] for line in couplings(lines)] == ["xcouplep"]
+    with pytest.raises(NoiseError, match="gatep"):
+        couplings([".subckt plain gatep b", "xn gatep b 0 0 sg13_lv_nmos w=1u l=0.13u", ".ends plain"])
 
 
 def test_a_poly_resistor_is_required_as_well():
