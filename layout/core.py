@@ -444,7 +444,16 @@ def draw_stack(layout, name, stack, joints, well_groups):
             shape = drawing.transistor(item["kind"], entry["x"], y0, entry["w"], entry["l"])
             item["active"] += list(shape["active"])
             for pin_x, net in stub_pins(drawing, item["kind"], entry):
-                stub(sd_channel, net, pin_x, y0 + height - 100 if sd_down else y0 + 100)
+                partner = sd_channel.get("jogs", {}).get((pin_x, net)) if sd_down else None
+                if partner is None:
+                    stub(sd_channel, net, pin_x, y0 + height - 100 if sd_down else y0 + 100)
+                    continue
+                jog_y = item["bottom"] - 200
+                if sd_channel["y"][0] > item["bottom"] - 630:
+                    raise ValueError(f"row {item['name']} leaves no room for a jog above channel {sd_channel['name']}")
+                drawing.box("metal1", pin_x - 80, y0 + height - 100, pin_x + 80, jog_y - 80)
+                drawing.box("metal1", min(pin_x, partner) - 80, jog_y - 80, max(pin_x, partner) + 80, jog_y + 80)
+                stub(sd_channel, net, partner, jog_y)
 
             # A dummy's source and drain meet its gate pad across the gate's end, and a joined pin meets the
             # dummy beside it halfway up the shorter of the two.
@@ -669,6 +678,26 @@ def nudge_gates(item, stubs):
             rest[0]["gate_x"] = x + move
 
 
+def jog_to_partners(item, stubs):
+    """Stubs from above that would cross a stub of the twisted pair's other net from below go, at the top of the
+    channel, to a stub of their own net from below instead, on both sides of the axis alike."""
+    jogs = {}
+    for net, other_net, x in meetings(item, stubs):
+        partners = [stub[0] for stub in stubs if not stub[2] and stub[1] == net and abs(stub[0] - x) <= 1000]
+        for partner in sorted(partners, key=lambda place: abs(place - x)):
+            low, high = min(x, partner), max(x, partner)
+            blocked = any(stub[2] and stub[1] != net and low - 390 < stub[0] < high + 390 for stub in stubs)
+            if not blocked:
+                jogs[(x, net)] = partner
+                break
+    pair = item["twisted"]
+    for (x, net), partner in list(jogs.items()):
+        mirror = pair[1] if net == pair[0] else pair[0]
+        if any(stub[2] and stub[1] == mirror and stub[0] == 2 * CENTER - x for stub in stubs):
+            jogs.setdefault((2 * CENTER - x, mirror), 2 * CENTER - partner)
+    return jogs
+
+
 def order_tracks(drawing, stack):
     """Order the tracks of each channel so that no stub from the row above crosses a stub from the row below.
 
@@ -682,6 +711,14 @@ def order_tracks(drawing, stack):
     for item in stack:
         if item["type"] != "channel":
             continue
+        if item.get("twisted") and meetings(item, planned[item["name"]]):
+            item["jogs"] = jog_to_partners(item, planned[item["name"]])
+            moved = [(item["jogs"].get((stub[0], stub[1]), stub[0]),) + tuple(stub[1:]) if stub[2] else stub
+                     for stub in planned[item["name"]]]
+            if not meetings(item, moved):
+                planned[item["name"]] = moved
+            else:
+                item["jogs"] = {}
         if item.get("twisted") and meetings(item, planned[item["name"]]):
             # A twisted pair whose nets meet across the channel is drawn untwisted and balanced instead.
             print(f"channel {item['name']}: {meetings(item, planned[item['name']])[0][:2]} meet, drawn untwisted")
@@ -1016,8 +1053,9 @@ def sense_stack(sizes):
     # latch rows room to grow. Their sources meet the dummies beside them, so that di, tail and dib alone share
     # the channel below.
     tail = joined(halves(sizes, "xtail", "drain", "drain"))
-    input_pair = sense_row("input", "nmos", mirrored(matched(sizes, "xinp", "xinn", "vss") + [tail], gap),
-                           flip=True)
+    # The input row stands 0.63 um above its source and drain tracks, where a stub can jog to its partner.
+    input_pair = row("input", "nmos", mirrored(matched(sizes, "xinp", "xinn", "vss") + [tail], gap), flip=True,
+                     sd_margin=630)
     latch_n = sense_row("latch_n", "nmos", mirrored(matched(sizes, "xlatchnp", "xlatchnn", "vss"), gap))
 
     # The precharge devices sit inside the matched pair with their drains inward, where no gate of the NMOS latch
