@@ -1172,8 +1172,10 @@ def draw_sense_amp(layout, sizes, name="sense_amp"):
 
 # coupling capacitors, split into halves in common centroid: gatep's halves upper left and lower right, gaten's
 # upper right and lower left, each top plate on its gate and bottom plate on its data line
+# The halves stand as far out as TopMetal1 and the Metal5 spacing to the next core allow, 0.96 um apart, where
+# the bottom plates of dl and dlb face each other.
 PLATE_MARGIN = 600
-MIM_EDGE = 860
+MIM_EDGE = 720
 ISLAND_HALF = 310
 TOP_PAD_HALF = 820
 TOP_PAD_REACH = 630
