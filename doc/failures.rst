@@ -463,3 +463,48 @@ Gate contact pad left a notch on long gates
 Reset riser coupled to one gate
    A reset riser beside gatep gave it 1 fF from reset that gaten lacked.
    reset and bias now rise on both sides of the axis.
+
+Core twice as wide as its columns
+   The first drawn core was 27.2 um wide against the 12.6 um of its four
+   columns, because the two 12 um coupling capacitors sat side by side and
+   the sense amplifier's rows ran up to 22 um wide. The capacitors are now
+   two halves each, 4.5 um by 15.9 um, in common centroid on the axis,
+   and the rows share channels so that each fits the width.
+
+Rows whose pins met across a shared channel
+   Where two rows face one channel, a stub from the row above and one from
+   the row below, of different nets and closer than the Metal1 space,
+   crossed wherever the lower one's track lay higher. The script orders
+   each channel's tracks so that the net from above lies higher, aligns
+   the level shift's two rows, moves long gate contacts along their gates,
+   and jogs a stub over to its own net where a twisted pair allows no
+   order.
+
+Two vias made one oversize via
+   Stubs of one net from two rows landed 50 nm apart on the same track,
+   and their vias merged into a shape wider than 0.19 um (V1.a, V2.a). A
+   via near another on the same track is now left out and its pad joined
+   to that one.
+
+Well taps near the edge left an nBuLay notch
+   Two ntaps of one well, 0.25 um inside the boundary, left a notch of
+   nBuLay under 1.5 um between them beside the buried layer that the deck
+   derives from the well (NBL.b). The row taps now stand 1 um inside, and
+   the well reaches 1.8 um past the PMOS latch's taps in the channel below
+   it, which in the abutted pair left the same notch across the boundary.
+
+Offset of the redrawn core
+   The first redraw had -2.9 mV of offset without mismatch. Equalizing
+   single couplings in its extracted netlist showed about 9 mV for each
+   femtofarad between di or dib and a supply and 28 mV for each
+   femtofarad to sae. di and dib, and gatep and gaten, now each run as a
+   pair twisted about the axis, so that their surroundings are mirror
+   images, and sae reaches the precharge devices at the edges. The core
+   reads 0.29 mV.
+
+Input gates over their wire budget
+   gatep and gaten extract at 17.2 and 17.0 fF against 8 fF. The four
+   capacitor halves alone carry 3.2 fF each on their top plates, 6.4 fF a
+   gate, and the gate equalizers' strips and the two twisted channels add
+   the rest. No fix was found within the split capacitors; the budget stays
+   missed.

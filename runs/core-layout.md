@@ -1,103 +1,107 @@
-# Core, DRC, LVS and extraction
+# Core, drawn at the four-column width
 
-This is the record of the checks on the drawn cell `core`, run on 2026-12-25 in the worktree of branch explore/redraw, on the layout that `make layout` wrote from `layout/core.py` as committed with this record. The sense amplifier is the capacitive level shift of `cells/sense_amp.spice` as of commit 43027cd on main, with the gate equalizers and the bias that runs only in the precharge. core_columns is unchanged from the first cut.
+This is the record of the core as `layout/core.py` draws it at commit f7a4a83 (picture of commit c794092), run on 2026-12-26 in the worktree of branch explore/layout. The sense amplifier is that of `cells/sense_amp.spice` at the same commit: the sizes of commit c83848f on main, with each coupling capacitor split into two halves. Every figure below is from the extracted core unless a row says otherwise.
+
+The drawing before this one was 27.20 um wide. Its record is in the history of this file at commit c83848f.
 
 ## Floor plan
 
-The sense amplifier sits 1 um below the columns on the same axis (x = 6.3 um). The two 12 um by 12 um coupling capacitors lie over the level shift rows, one on each side of the axis, and the 8 um by 8 um bias capacitor lies over the right end of the input pair. The bias capacitor is the one part that is not mirrored.
+The cell is 12.60 um wide and 107.53 um tall, between its prBoundary (189/4) from x = 0 to 12.60 um and from y = 0 down to -107.53 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The figures are from `klayout -zz -r layout/core.py -rd output=... -rd plan=1`, which prints the height of every row and track.
 
-| Section | x in core (um) | y in core (um) |
+| Section | y in core (um) | Content |
 |---|---|---|
-| core | -7.30 to 19.90 | -113.14 to 0.30 |
-| core_columns | -4.49 to 15.15 | -41.92 to 0.30 |
-| sense_amp | -7.30 to 19.90 | -113.14 to -42.50 |
-| coupling capacitors, Metal5 plates (couplep, couplen) | -7.30 to 5.90, 6.70 to 19.90 | -57.43 to -44.23 |
-| bias capacitor, Metal5 plate | 9.26 to 18.46 | -69.14 to -59.94 |
-| shift_p: data-line equalizer, PMOS gate equalizer halves, PMOS clamps, reset pull-up, bias feed | 1.90 to 14.63 | -51.70 to -47.08 |
-| shift_n: NMOS gate equalizer halves, NMOS clamps, reset pull-down, bias switch and diode | 3.44 to 15.55 | -59.04 to -56.68 |
-| input: input pair ABBA with dummies | 1.41 to 11.19 | -67.01 to -64.15 |
-| latch_n: NMOS latch ABBA with dummies, tail halves | -0.12 to 12.72 | -73.48 to -72.12 |
-| latch_p: PMOS latch ABBA with dummies, di and dib precharge | 0.17 to 12.43 | -81.08 to -78.46 |
-| second_n, second_p | 3.31 to 9.29, 3.62 to 8.98 | -87.79 to -85.43, -94.76 to -92.14 |
-| output_p, output_n | 1.90 to 10.71, 2.21 to 10.39 | -102.23 to -99.61, -109.83 to -108.47 |
+| core_columns | 0 to -43.0 | precharge, pass_p, pass_n, select_n, select_p, write_p, write_n, with an ntap strip in each of the two wells and a ptap strip below pass_n |
+| bias rows | -44.6 to -53.7 | reset inverter, bias feed, switch and diode, data-line equalizer on the axis |
+| level shift | -54.5 to -65.4 | shift_p and shift_n, the gate equalizer halves and the clamps, facing each other across the gate tracks |
+| first stage | -66.2 to -84.3 | input pair (ABBA, tail halves at the ends), NMOS latch, PMOS latch with the di and dib precharge inside |
+| second stage | -85.1 to -92.5 | reset and hold devices facing the PMOS latch's gates, set latch and saeb tail |
+| output | -93.3 to -106.9 | output latch, sp and sn buffers, dout driver on the axis |
+| coupling capacitors, upper halves | -55.06 to -39.16 | xcouplep_upper left, xcouplen_upper right, MIM 4.5 um by 15.9 um at x 0.72 and 7.38 |
+| coupling capacitors, lower halves | -76.22 to -60.32 | xcouplen_lower left, xcouplep_lower right |
+| bias capacitor | -37.72 to -29.72 | MIM 8 um by 8 um at x 0.72, over the write driver |
 
-The x and y figures of the rows are those of their devices, without tracks and taps. The 8u PMOS and 2u NMOS gate equalizers are drawn as halves mirrored about the axis, each half between gatep and gaten, and the taps sit 10.8 um from the axis to leave room for the bias switch and diode. Each row has its source and drain tracks above it and its gate tracks below it, on Metal2 at a 0.63 um pitch in the sense amplifier, with Metal3 risers across the rows. The top plates (TopMetal1) reach the gate risers through a TopVia1 island on Metal5 beside the bottom plate, and the bottom plates take inp, inn and vss through Via3 and Via4. pre_n comes down the axis from the write driver's pre_n track.
+The four halves stand in common centroid about the point (6.3, -57.7). Their top plates reach Metal4 through Metal5 islands in the 5.3 um gap between the upper and lower halves, and drop to the gate tracks of the level shift below. dl reaches its upper half from the columns at x = 4.725 um and crosses to its lower half in the gap on Metal5, and dlb does the same from x = 7.875 um, on Metal4 where it passes under dl.
 
 ## Checks
 
-`layout/drawn.toml` holds three cells: core_columns, the sense amplifier alone (`build/gds/sense_amp.gds`, with its own port labels) and core. It stays outside `signoff/`, so CI does not run it.
+| Command | Result |
+|---|---|
+| `signoff run signoff/core.toml -j 2` | SIGNOFF PASS in 38.3 s of wall time and 60.0 s of CPU: DRC and LVS of core and core_pair, pex, offset without mismatch 0.292 mV at tt_1p20V_27C, planted fault caught by LVS |
+| `signoff run layout/drawn.toml --only drc,lvs -j 2` | DRC and LVS passed for core_columns, sense_amp and core |
+| `python3 layout/rules.py build/gds/core.gds core` | 0 violations |
+| `python3 -m pytest -q tests` | 162 passed |
 
-`signoff run layout/drawn.toml --only drc,lvs -j 2` ended in SIGNOFF PARTIAL, with both checks passed for all three cells.
-
-| Cell | DRC, the kit's KLayout deck | LVS, Magic and netgen | Area |
-|---|---|---|---|
-| core_columns | 0 errors | circuits match uniquely | 828.99 um2 |
-| sense_amp | 0 errors | circuits match uniquely | 1921.4 um2 |
-| core | 0 errors | circuits match uniquely | 3085.6 um2 (27.20 um by 113.44 um) |
-
-The three capacitors are extracted as cap_cmim with w and l of 12u, 12u and 8u, top plate first. `python3 layout/rules.py build/gds/core.gds core` printed 0 for LU.b and for each wide-line class.
-
-`signoff run signoff/core.toml -j 2` ended in SIGNOFF PASS: DRC, LVS (123 devices and 20 ports), pex (305.8 fF of wiring), the offset without mismatch, 0.70 mV at tt_1p20V_27C, and the planted fault below.
+core_pair is two cores abutted at x = 0 and 12.6 um, written by the same run of `layout/core.py` to `build/gds/core_pair.gds`, against `cells/core_pair.spice`. The planted fault `tests/faults/latch_gate_crossed.patch` drops the latch gate channel from the di and dib risers, and LVS of core and of core_pair then finds di and dib split in two.
 
 ## Extracted capacitance
 
-`make extracted` wrote `build/extracted/core.spice` and, through `layout/groups.py`, `build/extracted/core_groups.spice` (126 transistors grouped, 6 dummies). The figures are the sums of every capacitor on each net, to the supplies, the substrate and other nets. Device capacitance is in the models and not included.
+Each figure is the sum of every capacitor on the net in `build/extracted/core_groups.spice` of commit f7a4a83, without the devices' own capacitance. The old core's figures are those of the same sums on the extraction of commit c83848f, built again here.
 
-| Net | Wire capacitance | Partner | Wire capacitance | Difference | Between the two |
-|---|---|---|---|---|---|
-| dl | 29.64 fF | dlb | 29.34 fF | +0.30 fF | 4.88 fF |
-| di | 11.88 fF | dib | 12.27 fF | -0.38 fF | 4.18 fF |
-| gatep | 15.44 fF | gaten | 15.66 fF | -0.22 fF | 4.29 fF |
-| sp | 6.99 fF | sn | 7.05 fF | -0.05 fF | 0.50 fF |
-| bias | 19.26 fF | | | | |
-| tail | 8.11 fF | | | | |
+| Net | Wire | Partner | Wire | Apart | Between the two | Old core | Budget |
+|---|---|---|---|---|---|---|---|
+| di | 10.96 fF | dib | 10.95 fF | 0.1 % | 4.79 fF | 11.88 / 12.24 fF | 6 fF each, within 2 % |
+| gatep | 17.16 fF | gaten | 16.96 fF | 1.2 % | 6.99 fF | 16.66 / 16.88 fF | 8 fF each, within 2 % |
+| dl | 36.54 fF | dlb | 35.76 fF | 2.2 % | 6.63 fF | 29.62 / 29.32 fF | matched |
+| sp | 7.40 fF | sn | 6.77 fF | | | 6.99 / 7.05 fF | |
+| bias | 21.2 fF | | | | | 20.6 fF | |
+| tail | 5.04 fF | | | | | 8.10 fF | |
+| pre_n | 14.84 fF | | | | | 21.96 fF | |
 
-di and dib carry 12 fF each against 24 fF in the first cut, but not the few femtofarads aimed at. The rest is spread over the three first-stage rows: the Metal1 stubs from the drains and gates to their tracks, the tracks themselves, and the 25 um riser down to the second stage's reset gates. The gates carry 15 fF each, of which 4.3 fF lies between them, since the gate equalizers put a gatep and a gaten track across the axis in both level-shift rows. Before the equalizers they carried 9.6 fF and 10.6 fF.
+The di, dib and gate budgets are missed. The four capacitor halves alone, cut out of the layout with their islands and Metal4 pads and extracted by `signoff extract` with a schematic of four capacitors, gave 3.25, 3.20, 3.26 and 3.17 fF on their top plates, so each gate carries 6.4 fF before any device or track. The gate equalizers' 4 um strips face a gaten strip across each gate, and the twisted gate tracks run side by side in two channels, which together leave 7.0 fF between gatep and gaten. di and dib touch three channels, each crossed by both rows beside it, and the riser between them. A layout in which each of the two pairs stood two track pitches apart took di to 10.68 fF and the gates by 0.06 fF, and was not kept because it moved the offset of the larger-latch variant to -1.36 mV.
 
-The offset without mismatch depends on how di and dib couple to the nets that switch, and much less on their totals. Measured on extracted netlists with single groups of capacitors removed or made equal on both sides, the first draw's 8.6 mV came mostly from the di and dib couplings, and about 3 mV of it from 0.37 fF more from tail to dib than to di. In each single-finger ABBA row the B drain faced the A device's source. The A devices were turned so that the two drains face each other, which brought the tail difference to 0.04 fF. Of two orders of the latch_p tracks, both with di and dib within 0.5 fF of each other, one gave -0.20 mV and the other 1.59 mV before the gate equalizers, and the first was kept. With the equalizers the offset is 0.70 mV.
+dl and dlb carry 7 fF more than in the old core. Their bottom plates face each other over 17 um at the axis, and pre_n comes down the axis between them on Metal4 (1.16 fF to dl against 0.59 fF before). A vss strip on Metal5 between the plates took dl and dlb apart from 7.4 to 4.8 fF but added 7 fF to vss, and was not kept.
+
+## Attempts
+
+Each row is one drawing, its offset from `signoff run signoff/core.toml --only spec` (or the same check through the offset bench on the extracted netlist) and its wire from `make extracted`.
+
+| Drawing | Offset without mismatch | di / dib | gatep / gaten | dl / dlb |
+|---|---|---|---|---|
+| 1. Rows of the old sense amplifier stacked in 12.6 um, commit 110b09d | -2.90 mV | 10.97 / 10.61 fF | 17.26 / 16.89 fF | 38.41 / 37.75 fF |
+| 2. Rows facing each other across shared channels, resets facing the PMOS latch, dummies tied beside their gates | -1.43 mV | 10.08 / 10.65 fF | 16.08 / 16.22 fF | |
+| 3. Gate tracks twisted about the axis, first_sd and latch_p_gate twisted | -2.30 mV | 10.84 / 11.54 fF | 16.99 / 16.83 fF | |
+| 4. Lower islands' drops carried on to the input gates | +2.69 mV | 11.55 / 11.59 fF | 17.38 / 17.15 fF | |
+| 5. sae risers moved to the edges, sae track crossing | +1.30 mV | 10.81 / 10.87 fF | 17.35 / 17.12 fF | |
+| 6. latch_gate twisted, long gate contacts moved clear | +1.73 mV | 10.99 / 11.00 fF | | |
+| 7. first_sd crossing taken by dib instead of di, commit 6411a77 | +0.28 mV | 10.94 / 10.92 fF | 17.35 / 17.15 fF | 37.43 / 36.71 fF |
+| 8. Stub jogs for the larger latch, input row 0.63 um above its tracks, commit e46f2c5 | +0.26 mV | 10.98 / 10.97 fF | 17.35 / 17.14 fF | 37.42 / 36.69 fF |
+| 9. Halves out to 0.72 um from the edges, commit f7a4a83 | +0.29 mV | 10.96 / 10.95 fF | 17.16 / 16.96 fF | 36.54 / 35.76 fF |
+
+The offset follows the balance of di and dib far more than their totals. Equalizing one coupling at a time in the extracted netlist of drawing 2 and rerunning the offset gave the following, and the same test on drawing 6 took it from +1.73 mV to +0.26 mV with sae alone equalized and to 0.00 mV with sae and tail.
+
+| Couplings equalized in the netlist of drawing 2 | Imbalance removed | Offset |
+|---|---|---|
+| none | | -1.43 mV |
+| di and dib to vss | 1.06 fF | +7.59 mV |
+| di and dib to vdd_sense | 0.21 fF | -3.18 mV |
+| di and dib to sae | 0.16 fF | -5.87 mV |
+| di and dib to tail | 0.03 fF | -1.15 mV |
+| every coupling of di and dib | | +1.75 mV |
+| every coupling of di, dib, gatep and gaten | | +0.64 mV |
+
+About 9 mV a femtofarad to a supply and 28 mV a femtofarad to sae. The drawing therefore twists each matched pair about the axis, so that each net holds the upper track on its own side and the two nets' surroundings are mirror images, and keeps sae away from them. The remaining 0.06 fF more sae on di than on dib in drawing 9 was not traced, and the choice of which net takes the crossing in first_sd balances it against the tail.
+
+## Variant with the NMOS latch at 1.0u/1.0u
+
+`cells/sense_amp.spice` was copied with xlatchnp and xlatchnn at w=2u l=1u, drawn as two 1.0u/1.0u halves a side, and the unchanged `layout/core.py` of commit f7a4a83 drew it. The latch row spans x = 0.51 to 12.09 um, and in first_sd the input pair's di stub on one side comes within 0.2 um of the latch's dib stub, so the script jogs each such stub over to its own net's stub from the latch, on both sides.
+
+| Check on the variant | Result |
+|---|---|
+| `signoff run signoff/core.toml --only drc,lvs,pex,spec -j 2` | DRC and LVS passed for core and core_pair, offset without mismatch -0.79 mV |
+| `python3 layout/rules.py` | 0 violations |
+| wire, di / dib, gatep / gaten, dl / dlb | 11.59 / 11.53, 17.19 / 16.97, 36.55 / 35.77 fF |
 
 ## Simulations on the extracted core
 
-The deck benches named the amplifier's nets as on the schematic (xsa.q, xsa.di), which do not exist in the flat extracted core, so the read could not start. They now use the extracted names (xsa_q, xsa_di), as do the gate residue of the checkerboard and bias_startup, and `howlatch/stimulus.py` writes its includes with them. A run with `--schematic` needs the old names.
-
-| Command | Figures |
-|---|---|
-| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C -j 2` | energy_fast_pj 1.107 (amplifier 0.253), energy_robust_pj 1.091 (amplifier 0.243), errors 0, access 1.870 ns fast and 1.993 ns robust |
-| `signoff sim signoff/howlatch.toml sense_amp_block --corner tt_1p20V_27C -j 2` | gain_first -51.2, decision_errors 0 |
-| `signoff run signoff/core.toml -j 2` | SIGNOFF PASS, offset without mismatch 0.70 mV |
-
-The read misses both energy rows of 1.0 pJ. sense_amp_block made all four decisions, but gain_first was negative, and the split that it measures at sae came out as -10.07 mV and +7.84 mV for the two 10 mV cases. The same bench on the schematic (`--schematic`, with the old net names) gave gain_first 50.6 and a split of -9.75 mV and +9.75 mV. The split at sae carries the drawn core's own offset and an unequal sae kick of about 1 mV, which the bench then divided by. It now takes the gain between the +1 and -1 mV cycles, which gave 31.5 on this draw.
-
-Before the gate equalizers were taken from main, the same draw without them read 1.083 pJ fast and 1.075 pJ robust, with gain_first 16.4 and no decision errors, and the read on the schematic core of that time gave 0.932 pJ fast and 0.955 pJ robust.
-
-The wire capacitance that costs the energy was found by removing the capacitors of one group of nets from the extracted netlist and running the read again. This was done on an earlier draw, without the gate equalizers, which read 1.086 pJ fast and 1.077 pJ robust, with di and dib at 14.7 fF and 14.5 fF.
-
-| Nets without wire capacitance | energy_fast_pj | energy_robust_pj |
+| Run | Figures | Old core, same bench on this machine |
 |---|---|---|
-| none | 1.086 | 1.077 |
-| every net inside the amplifier | 1.006 | 1.001 |
-| di, dib | 1.057 | 1.046 |
-| sp, sn | 1.064 | 1.054 |
-| sp_n, sn_n, q, qb, top, mid_q, mid_qb | 1.063 | 1.054 |
-| gatep, gaten, bias, reset, tail | 1.064 | 1.058 |
-| col0, col1, their complements, col_en | 1.027 | 1.058 |
-| the select lines of the mux | 1.065 | 1.059 |
-| pre_n | 1.053 | 1.047 |
-| sae, saeb | 1.067 | 1.055 |
-| dl, dlb | 1.071 | 1.063 |
-| the bitlines | 1.069 | 1.057 |
+| `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C,ss_1p08V_105C --out build/sab_layout -j 2`, commit f7a4a83, 54 s | gain_first 20.98 at ff_1p32V_m40C, 40.12 at ss_1p08V_105C, no decision errors | 19.6 at ff, 35.2 at ss (README) |
+| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_layout`, commit f7a4a83, 2 min 13 s | energy_fast_pj 1.0585, energy_robust_pj 1.0474, bitline_over_vdd_mv 56.42, split_fast_mv 109.7, access_fast_ns 1.800, no errors | 1.0816, 1.0535, 49.46, 127.9, 1.802 (commit c83848f, build/read_main) |
 
-No single wire holds the excess. Even with no wire capacitance inside the amplifier the read stays at 1.0 pJ, so the columns' address lines and pre_n, and the second stage and output latch, would have to shrink as well. pre_n was moved from the left edge to the axis (25.4 fF to 19.8 fF, now 21.8 fF with the bias feed on it), and di and dib came down from 14.7 fF to 12 fF.
+By block the fast read took 0.360 pJ in control, 0.243 pJ in the timer, 0.166 pJ in the columns and 0.265 pJ in the sense amplifier, against 0.374, 0.243, 0.183 and 0.260 pJ on the old core. The shorter pre_n, col_en and address lines save more than the heavier data lines cost.
 
-## Planted fault
-
-`tests/faults/latch_gate_crossed.patch` ties the gate of the NMOS latch device on di to its own drain. `signoff run signoff/core.toml --only lvs,faults -j 2` caught it in LVS of core and took 5.0 s in all, 4 s of it for the fault.
+The split is 18 mV smaller, since dl and dlb carry 7 fF more. The highest bitline rises above vdd as pre_n rises at the start of each access: bl1 reaches 1.2560 V at 15.91 ns against 1.2495 V on the old core, and the row of 50 mV, met at tt_1p20V_27C before, is missed there by 6.4 mV.
 
 ## Not run
 
-The read and sense_amp_block at the other corners, the offset benches with mismatch, the checkerboard and its gate residue, bias_startup, read_slow and hold were not run on this draw, nor `signoff run signoff/howlatch.toml`, nor the read on the schematic of main. `python3 -m pytest -q tests` passed 81 tests.
-
-## Later changes to the drawing
-
-After this record the NMOS gate equalizer was widened from 2u to 8u, as wide as the PMOS, so that their channel charge cancels on the floating data lines, and the reset inverter from 0.5u and 1u to 1u and 2u. `signoff run layout/drawn.toml --only drc,lvs -j 3` then found no DRC error and matched all three cells, and `signoff run signoff/core.toml -j 2` ended in SIGNOFF PASS with the offset row and the planted fault. The cell grew to 27.20 um by 115.44 um (3140 um2), and the README gives the extracted wire capacitance of that draw.
-
+The offset benches with mismatch, the checkerboard, read_slow, the hold bench, the crossings and `signoff run signoff/howlatch.toml` were not run on this drawing, nor any bench on the variant. The datasheet's figures and its layout section are those of the run of commit 320530a and the old core.
