@@ -4,7 +4,7 @@ howlatch is the read and write periphery of one four-column slice of a packet-bu
 
 Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The core, that is the precharge, column mux, write driver and sense amplifier, is drawn in `layout/core.py`, passes DRC and LVS, and every bench of the slice simulates its extracted netlist. The row decoder, array, control and sense timer stay schematic.
 
-The sense amplifier's first stage sees the data lines through a capacitive level shift. Each data line is coupled to its input gate by a 12 um by 12 um MIM capacitor, and the gates are reset to a bias about 0.15 V above an NMOS threshold and shorted together while pre_n is low. They float during the access, so the input pair works in saturation near 0.6 V while the split forms, and the load latch regenerates beside it in the parallel connection. Thirteen designs of the amplifier are recorded in `runs/sense-amplifier-offset-attempts.md`, the last two on the extracted core.
+The sense amplifier's first stage sees the data lines through a capacitive level shift. Each data line is coupled to its input gate by a MIM capacitor of 218 fF, drawn as two halves in common centroid, and the gates are reset to a bias about 0.15 V above an NMOS threshold and shorted together while pre_n is low. They float during the access, so the input pair works in saturation near 0.6 V while the split forms, and the load latch regenerates beside it in the parallel connection. Thirteen designs of the amplifier are recorded in `runs/sense-amplifier-offset-attempts.md`, the last two on the extracted core.
 
 ## Block diagram
 
@@ -241,76 +241,90 @@ When `build/model/parameters.json` is present, the offset benches use it in two 
 
 ## Layout
 
-The core is drawn as the cell `core` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. It holds two cells, `core_columns` above and `sense_amp` below, on one vertical axis at x = 6.3 um. `make layout` writes `build/gds/core.gds`, and beside it `core_columns.gds` and `sense_amp.gds`, each cell alone with its own port labels. `make extracted` extracts core with `signoff extract` and adds the mismatch groups, and `make picture` draws `doc/core.png`. In `cells/core.spice` the subcircuit `core` holds the same two instances and no ideal element, so that LVS compares it with the drawn core and the extraction carries every wire load.
+The core is drawn as the cell `core` by `layout/core.py`, which places the kit's PCells and wires them with explicit shapes. It holds two cells, `core_columns` above and `sense_amp` below, on one vertical axis at x = 6.3 um, and tiles: it is as wide as its four columns, and every line that cores share crosses it from edge to edge. `make layout` writes `build/gds/core.gds`, and beside it `core_columns.gds` and `sense_amp.gds`, each cell alone with its own port labels, and `core_pair.gds`, two cores abutted. `make extracted` extracts core with `signoff extract` and adds the mismatch groups, and `make picture` draws `doc/core.png`, with a scale bar and the last commit of the script. In `cells/core.spice` the subcircuit `core` holds the same two instances and no ideal element, so that LVS compares it with the drawn core and the extraction carries every wire load.
 
 ![core](doc/core.png)
 
-The cell measures 27.20 um by 115.44 um (3140 um2). Its origin lies on the left edge of column 0, 0.3 um below the top edge. The places of the sense amplifier's rows are those of their devices, from the record of the drawing (`runs/core-layout.md`), which the rows below the level shift follow about 2 um lower since the gate equalizer's NMOS was widened.
+The cell measures 12.60 um by 107.53 um inside its prBoundary, from x = 0 to 12.60 um and from its top edge at y = 0 down to -107.53 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The places below are from the record of the drawing (`runs/core-layout.md`).
 
 | Section | Cell | Place in core (um) |
 |---|---|---|
-| precharge, column mux and select, write driver | core_columns | x -4.49 to 15.15, y -41.92 to 0.30 |
-| level shift: clamps, gate and data-line equalizers, reset inverter, bias | sense_amp | y -59 to -47 |
-| coupling capacitors, over the level shift | sense_amp | x -7.30 to 5.90 and 6.70 to 19.90, y -57.43 to -44.23 |
-| first stage: input pair, load latch, precharge and tail | sense_amp | y -83 to -64 |
-| second stage, sp and sn buffers, output latch and dout driver | sense_amp | y -112 to -85 |
+| precharge, column mux and select, write driver | core_columns | y 0 to -43.0 |
+| bias, reset inverter and data-line equalizer | sense_amp | y -44.6 to -53.7 |
+| level shift: clamps and gate equalizers | sense_amp | y -54.5 to -65.4 |
+| first stage: input pair, load latch, precharge and tail | sense_amp | y -66.2 to -84.3 |
+| second stage, output latch, sp and sn buffers and dout driver | sense_amp | y -85.1 to -106.9 |
+| coupling capacitors, four halves over the bias, level shift and first stage | sense_amp | x 0.72 to 5.22 and 7.38 to 11.88, y -76.22 to -39.16 |
+| bias capacitor, over the write driver | sense_amp | x 0.72 to 8.72, y -37.72 to -29.72 |
+
+Every device size comes from the schematics in `cells/`, which the script reads when it runs, so a change of size redraws the core. The sense amplifier's rows name their devices by instance, and the script stops if a transistor of `sense_amp` is left out or drawn to another width. A new device needs a place in a row.
 
 ### Core columns
 
-The columns are 3.15 um apart, three device slots of 1.05 um, which a 6T cell drawn under the kit's logic rules (about 2.96 um wide) fits. The bitlines enter at the top on Metal3, and dl and dlb leave at the bottom on Metal3, mirrored about the middle. The cell measures 19.64 um by 42.22 um.
+The columns are 3.15 um apart, three device slots of 1.05 um, which a 6T cell drawn under the kit's logic rules (about 2.96 um wide) fits. The bitlines enter at the top on Metal3, and dl and dlb leave at the bottom on Metal3, mirrored about the middle. The rows fill the width, so the wells are tied by ntap strips and the substrate by a ptap strip across the cell.
 
 | Rows, top to bottom | Devices in each column |
 |---|---|
 | precharge | pull-up of bl, equalizer, pull-up of blb |
 | pass_p | PMOS pass gate of bl, select driver pull-up, PMOS pass gate of blb |
 | pass_n | NMOS pass gate of bl, select driver pull-down, NMOS pass gate of blb |
-| select_p | the three pull-ups of the select NAND |
 | select_n | the three-high stack of the select NAND |
-| write_n, write_p | the write driver, the data-line precharge and the column address complements, across all four columns |
+| select_p | the three pull-ups of the select NAND |
+| write_p, write_n | the write driver, the data-line precharge and the column address complements, across all four columns |
 
-dl and dlb are mirror images in the write driver, the data-line precharge and their risers, and in the mux rows their tracks change places between the PMOS and NMOS channels, so that alone they extract at 20.93 and 20.99 fF (`runs/core-columns-layout.md`).
+dl and dlb are mirror images in the write driver, the data-line precharge and their risers, and in the mux rows their tracks change places between the PMOS and NMOS channels.
 
 ### Sense amplifier
 
-The sense amplifier is drawn in rows of single-finger devices. Each row has its source and drain tracks on Metal2 above the devices and its gate tracks on Metal2 below them, and Metal3 risers join the rows. Every row is mirrored about the axis, with di, inp, gatep, sp, sp_n and q on the left and dib, inn, gaten, sn, sn_n and qb on the right. Each section is a function of `layout/core.py` that returns its rows, and `matched_pair` draws a common-centroid pair for any device size.
+The sense amplifier is drawn in rows of single-finger devices with Metal2 tracks in the channels between them and Metal3 risers across. A row turns its source and drain pins to one channel and its gates to the other, so that two rows facing one channel share its tracks. The script orders each channel's tracks so that no stub from the row above crosses one from the row below. Mirrored devices carry inp, gatep, sp, sp_n and q on the left and their complements on the right, and the ABBA rows of the first stage hold each net on both sides.
 
-| Rows, top to bottom | Devices |
-|---|---|
-| shift_p | data-line equalizer in the middle, the halves of the PMOS gate equalizer, the PMOS clamps, the reset pull-up and the bias feed |
-| shift_n | reset pull-down in the middle, the halves of the NMOS gate equalizer, the NMOS clamps, the bias switch and diode |
-| input | input pair as ABBA, halves of 2.5u/0.6u, a dummy at each end |
-| latch_n | NMOS load latch as ABBA, halves of 0.7u/0.7u, a dummy at each end, and the two halves of the sae tail outside them |
-| latch_p | PMOS load latch as ABBA, halves of 2u/0.5u, a dummy at each end, and the di and dib precharge devices outside them |
-| second_n, second_p | hold latch and reset devices, set latch and the two halves of the saeb tail |
-| output_p, output_n | dout driver in the middle, then the NAND latch and the buffers of sp and sn |
+| Rows, top to bottom | Devices | Channel below |
+|---|---|---|
+| bias_n | reset pull-down, bias switch and diode | shared with bias_p |
+| bias_p | reset pull-up, data-line equalizer on the axis, bias feed | pre_n, shared with shift_p |
+| shift_p | halves of the PMOS gate equalizer, PMOS clamps | gatep, gaten, bias, shared with shift_n |
+| shift_n | halves of the NMOS gate equalizer, NMOS clamps | reset, shared with the input pair's gates |
+| input | input pair as ABBA, halves of 2.5u/0.6u, a dummy at each end and the two halves of the sae tail outside them | di, dib, tail, shared with latch_n |
+| latch_n | NMOS load latch as ABBA, halves of 0.7u/0.7u, a dummy at each end | its gates, shared with latch_p's drains |
+| latch_p | di and dib precharge on the axis, PMOS load latch as ABBA, halves of 2u/0.5u, a dummy at each end | its gates, shared with the reset and hold devices' gates |
+| second_n, second_p | hold latch and reset devices, set latch and the two halves of the saeb tail | sp and sn, shared |
+| output_p, output_n | dout driver in the middle, then the NAND latch and the buffers of sp and sn | shared |
 
-The two 12 um by 12 um coupling capacitors lie over the level-shift rows, one on each side of the axis, with the gate on the top plate and the data line on the bottom plate. The 8 um by 8 um bias capacitor lies over the right end of the input pair and is the one part that is not mirrored. The dummies have gate, source and drain on the row's supply, and LVS drops them. Each NMOS row has a substrate tie at each end and each PMOS row a 1 um well tie at each end. The well of the sense amplifier is its own supply, which is vdd_sense in core.
+di and dib, and gatep and gaten, run in each of their channels as a pair twisted about the axis: each net holds the upper track on its own side and crosses at the middle, one on Metal3 and the other on Metal2, so that the two nets' surroundings are mirror images. The offset without mismatch follows their balance closely, about 9 mV for each femtofarad that one of di and dib carries to a supply and not the other, and 28 mV for each femtofarad to sae. sae therefore reaches the precharge devices from both edges. In each ABBA row the drains of the A and B devices face each other. The dummies tie their source and drain to their gate pad beside them, and the tail halves join the input row's dummies there, so that only di, tail and dib share the channel below the input pair.
 
-In each ABBA row the drains of the A and B devices face each other, because a drain that faced the other device's source coupled the tail to di and dib unequally and moved the offset by about 3 mV. The di and dib tracks are drawn to the same length, and their order was chosen from the extraction. The wire capacitance below is the sum of every capacitor on each net in the extraction that the final signoff run simulated (`make extracted`), without the devices' own capacitance.
+Each coupling capacitor is two halves of 4.5 um by 15.9 um, 217.9 fF together, in common centroid: gatep's halves upper left and lower right of the axis, gaten's upper right and lower left. The top plates, on the gates, reach Metal4 through Metal5 islands in the gap between the upper and lower halves and drop to the gate tracks of the level shift. The bottom plates carry the data lines, which reach the upper halves from above and cross to the lower halves in the gap, dl on Metal5 and dlb on Metal4 under it. The 8 um by 8 um bias capacitor lies above them, left of the axis, with its island on the right. The well of the PMOS latch is tied by taps at the ends of the channel below it, because its row has no room for them. The well of the sense amplifier is its own supply, which is vdd_sense in core.
 
-| Net | Wire capacitance | Partner | Wire capacitance | Between the two |
-|---|---|---|---|---|
-| dl | 29.62 fF | dlb | 29.32 fF | 4.88 fF |
-| di | 11.88 fF | dib | 12.24 fF | 4.18 fF |
-| gatep | 16.66 fF | gaten | 16.88 fF | 4.74 fF |
-| sp | 6.99 fF | sn | 7.05 fF | |
-| bias | 20.6 fF | | | |
-| tail | 8.1 fF | | | |
-| pre_n | 21.96 fF | | | |
+The wire capacitance below is the sum of every capacitor on each net in `build/extracted/core_groups.spice`, without the devices' own capacitance. The budgets of di, dib and the gates are missed. The four capacitor halves alone carry 6.4 fF on each gate, and the record of the drawing gives the rest.
+
+| Net | Wire capacitance | Partner | Wire capacitance | Between the two | Budget |
+|---|---|---|---|---|---|
+| dl | 36.54 fF | dlb | 35.76 fF | 6.63 fF | matched |
+| di | 10.96 fF | dib | 10.95 fF | 4.79 fF | at most 6 fF, within 2 % |
+| gatep | 17.16 fF | gaten | 16.96 fF | 6.99 fF | at most 8 fF, within 2 % |
+| sp | 7.40 fF | sn | 6.77 fF | | |
+| bias | 21.2 fF | | | | |
+| tail | 5.04 fF | | | | |
+| pre_n | 14.84 fF | | | | |
 
 ### Ports and checks
 
-Every port of core is labelled on Metal3 in the top cell, on the riser that carries it.
+Every port of core is labelled in the top cell. A shared line is labelled at the left end of the track on which it crosses the cell, and abutted cores join there.
 
 | Port | Place and layer |
 |---|---|
-| bl0 to bl3, blb0 to blb3 | top edge, Metal3 |
-| vdd, vss, pre_n, col_en, col0, col1 | Metal3 risers left of the columns |
-| wen, din | Metal3 risers beside the write driver |
-| vdd_sense, sae, saeb | Metal3 risers left of the sense amplifier |
-| dout | bottom edge, Metal3 |
+| bl0 to bl3, blb0 to blb3 | top edge, Metal3, at x = 1.05 and 2.10 um in each column of 3.15 um |
+| dout | bottom edge, Metal3, at x = 6.93 um |
+| din | Metal3 riser beside the write driver, at x = 10.50 um from y = -35.08 to -42.13 um |
+| vdd | crosses on Metal2 at y = -0.60 um |
+| pre_n | crosses on Metal2 at y = -3.42 and -54.45 um |
+| vss | crosses on Metal2 at y = -10.94 and -48.08 um |
+| col_en, col1, col0 | cross on Metal2 at y = -20.66, -21.50 and -22.34 um |
+| wen | crosses on Metal2 at y = -41.56 um |
+| vdd_sense | crosses on Metal2 at y = -51.23 um |
+| sae | crosses on Metal2 at y = -68.67 and -83.08 um |
+| saeb | crosses on Metal2 at y = -93.30 um |
 
-dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, and the two vss risers are joined across the gap between the cells. `layout/drawn.toml` holds the DRC, LVS and extraction of core_columns, sense_amp and core while drawing, outside `signoff/`, and `make extracted` takes its extraction of core. `signoff/core.toml` checks core alone in CI: DRC, LVS, extraction, the planted layout fault and the offset without mismatch.
+dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, pre_n on Metal4 down the axis, and the two cells' vss risers are joined across the gap between them. `layout/drawn.toml` holds the DRC, LVS and extraction of core_columns, sense_amp and core while drawing, outside `signoff/`, and `make extracted` takes its extraction of core. `signoff/core.toml` checks core and the abutted pair `core_pair` (schematic `cells/core_pair.spice`) in CI: DRC, LVS, extraction, the planted layout fault and the offset without mismatch.
 
 ### Layout rules
 
@@ -375,6 +389,7 @@ The figures below were measured on the chip machine of this workplace, which had
 | whole `.ci/run` | 146.8 min, in 21.5 min of wall time | /usr/bin/time around the CI run of commit 320530a |
 | whole `.ci/run`, nothing beside the clone | 164.0 min, in 24.1 min of wall time | /usr/bin/time around the CI run of commit 3a03e97, which differs from 320530a in documents and one local name of the sensitivity bench |
 | whole `.ci/run`, last run | 167.4 min, in 24.3 min of wall time | /usr/bin/time around the CI run of commit 912d54f |
+| `signoff run signoff/core.toml`, core and core_pair | 60.0 s, in 38.3 s of wall time | the shell's time around the run of commit f7a4a83, `runs/core-layout.md` |
 
 The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 75 to 85 minutes. The three whole runs of the same design took 146.8 to 167.4 CPU-minutes, most of the spread in the offset benches' CPU time a sample. The first whole run with the model, of commit 8006b5a, took 192.9 CPU-minutes. In it the sensitivity bench altered every finger and every periphery device on the data lines, and each offset sample loaded its deck twice and solved its operating point from zero. Both were cut (`doc/failures.rst`). The offset search takes 6 to 8 trials a sample at the median from the model's start, and offset_second 8 to 10 from 0.
 
