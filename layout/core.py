@@ -54,8 +54,11 @@ VSS_X = WIDTH - DATA_RISER
 COLUMN_RISER_X = {"col_en": 1050, "col1": 260, "col0": 2100, "col1_n": 3410, "col0_n": 4200,
                   "wen_n": 9190, "wen": 9710, "din": 10500, "din_n": 11550}
 
-# the shared lines, which cross the cell from edge to edge so that abutted cores join them
-SHARED = ["vdd", "vss", "vdd_sense", "pre_n", "col_en", "col0", "col1", "wen", "sae", "saeb"]
+# the shared lines, which cross the cell from edge to edge so that abutted cores join them, with the section
+# that holds the crossing and the net's name there
+SHARED = {"vdd": ("columns", "vdd"), "vss": ("columns", "vss"), "vdd_sense": ("sense", "vdd"),
+          "pre_n": ("columns", "pre_n"), "col_en": ("columns", "col_en"), "col0": ("columns", "col0"),
+          "col1": ("columns", "col1"), "wen": ("columns", "wen"), "sae": ("sense", "sae"), "saeb": ("sense", "saeb")}
 
 
 def micron(text):
@@ -1096,7 +1099,7 @@ def sense_stack(sizes):
         channel("bias_sd", [["vss"], ["diode_source"], ["reset"], ["bias"], ["inp", "inn"], ["vdd"]], pitch=wide,
                 crossing=["vss", "vdd"]),
         bias_p,
-        channel("shift_gate", [["pre_n"]], pitch=wide, crossing=["pre_n"]),
+        channel("shift_gate", [["pre_n"]], pitch=wide),
         shift_p,
         channel("shift_sd", [["gatep"], ["gaten"], ["bias"]], pitch=wide, twisted=("gatep", "gaten")),
         shift_n,
@@ -1141,7 +1144,8 @@ def sense_risers():
                                ("bias", BIAS_OFFSET, ["bias_gate", "bias_sd", "shift_sd"])):
         mirrored_pair(net, net, offset, stops)
 
-    joints.append(riser("pre_n", CENTER, ["bias_gate", "shift_gate"], top=True, layer="metal4"))
+    # pre_n comes down the axis on Metal3, two layers below the data lines' plates on either side of it.
+    joints.append(riser("pre_n", CENTER, ["bias_gate", "shift_gate"], top=True))
     # sae reaches the precharge gates at both edges, far from the first stage's matched nets.
     mirrored_pair("sae", "sae", SAE_OFFSET, ["input_gate", "latch_p_gate"])
     joints.append(riser("dout", CENTER + 630, ["output_sd"], bottom=True))
@@ -1341,8 +1345,10 @@ def draw_core(layout, sizes, name="core", labels=True):
     # data lines, ground and pre_n across the gap
     for column_net, sense_net, x in (("dl", "inp", DL_X), ("dlb", "inn", DLB_X), ("pre_n", "pre_n", CENTER)):
         entry = columns.riser(column_net, x)
-        layer = entry["layer"]
-        drawing.box(layer, x - 100, sense.riser(sense_net, x)["high"] + shift - 100, x + 100, entry["low"] + 100)
+        top = sense.riser(sense_net, x)["high"] + shift
+        drawing.box(entry["layer"], x - 100, top - 100, x + 100, entry["low"] + 100)
+        if entry["layer"] == "metal4":
+            drawing.via3(x, top - M3_MIN_LENGTH // 2)
 
     column_vss = columns.riser("vss", VSS_X)
     sense_vss = sense.riser("vss", SENSE_VSS_X)
@@ -1353,6 +1359,10 @@ def draw_core(layout, sizes, name="core", labels=True):
 
     drawing.top, drawing.bottom = columns.top, sense.bottom + shift
     drawing.columns, drawing.sense, drawing.shift = columns, sense, shift
+    for port, (section, net) in SHARED.items():
+        part = columns if section == "columns" else sense
+        if not any(item["type"] == "channel" and net in item["crossing"] for item in part.items.values()):
+            raise ValueError(f"{port} crosses no track of core")
     boundary(drawing, drawing.top, drawing.bottom)
     if labels:
         label_core(drawing, drawing)
