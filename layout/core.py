@@ -189,14 +189,10 @@ def active_length(l, w="1u"):
     return micron(l) + (740 if micron(w) < 300 else 680)
 
 
-def mirrored(pairs, gap, centre=None, hole=None):
-    """Devices outward from the axis: each pair (left device, right device), each device as from piece().
-
-    A hole leaves the centre device's place empty, so that the row lines up with one that has it."""
+def mirrored(pairs, gap, centre=None):
+    """Devices outward from the axis: each pair (left device, right device), each device as from piece()."""
     devices = []
     edge = gap // 2
-    if hole:
-        edge = active_length(hole["l"], hole["w"]) // 2 + gap
     if centre:
         devices.append(placed(CENTER, centre))
         edge = active_length(centre["l"], centre["w"]) // 2 + gap
