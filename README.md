@@ -298,13 +298,13 @@ The wire capacitance below is the sum of every capacitor on each net in `build/e
 
 | Net | Wire capacitance | Partner | Wire capacitance | Between the two | Budget |
 |---|---|---|---|---|---|
-| dl | 36.54 fF | dlb | 35.76 fF | 6.63 fF | matched |
+| dl | 36.27 fF | dlb | 35.50 fF | 6.51 fF | matched |
 | di | 10.96 fF | dib | 10.95 fF | 4.79 fF | at most 6 fF, within 2 % |
-| gatep | 17.16 fF | gaten | 16.96 fF | 6.99 fF | at most 8 fF, within 2 % |
+| gatep | 17.17 fF | gaten | 16.96 fF | 6.99 fF | at most 8 fF, within 2 % |
 | sp | 7.40 fF | sn | 6.77 fF | | |
 | bias | 21.2 fF | | | | |
 | tail | 5.04 fF | | | | |
-| pre_n | 14.84 fF | | | | |
+| pre_n | 13.69 fF | | | | |
 
 ### Ports and checks
 
@@ -316,7 +316,7 @@ Every port of core is labelled in the top cell. A shared line is labelled at the
 | dout | bottom edge, Metal3, at x = 6.93 um |
 | din | Metal3 riser beside the write driver, at x = 10.50 um from y = -35.08 to -42.13 um |
 | vdd | crosses on Metal2 at y = -0.60 um |
-| pre_n | crosses on Metal2 at y = -3.42 and -54.45 um |
+| pre_n | crosses on Metal2 at y = -3.42 um |
 | vss | crosses on Metal2 at y = -10.94 and -48.08 um |
 | col_en, col1, col0 | cross on Metal2 at y = -20.66, -21.50 and -22.34 um |
 | wen | crosses on Metal2 at y = -41.56 um |
@@ -324,7 +324,7 @@ Every port of core is labelled in the top cell. A shared line is labelled at the
 | sae | crosses on Metal2 at y = -68.67 and -83.08 um |
 | saeb | crosses on Metal2 at y = -93.30 um |
 
-dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, pre_n on Metal4 down the axis, and the two cells' vss risers are joined across the gap between them. `layout/drawn.toml` holds the DRC, LVS and extraction of core_columns, sense_amp and core while drawing, outside `signoff/`, and `make extracted` takes its extraction of core. `signoff/core.toml` checks core and the abutted pair `core_pair` (schematic `cells/core_pair.spice`) in CI: DRC, LVS, extraction, the planted layout fault and the offset without mismatch.
+dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, pre_n down the axis on Metal4 through the columns and Metal3 through the sense amplifier, and the two cells' vss risers are joined across the gap between them. `layout/drawn.toml` holds the DRC, LVS and extraction of core_columns, sense_amp and core while drawing, outside `signoff/`, and `make extracted` takes its extraction of core. `signoff/core.toml` checks core and the abutted pair `core_pair` (schematic `cells/core_pair.spice`) in CI: DRC, LVS, extraction, the planted layout fault and the offset without mismatch.
 
 ### Layout rules
 
@@ -389,7 +389,7 @@ The figures below were measured on the chip machine of this workplace, which had
 | whole `.ci/run` | 146.8 min, in 21.5 min of wall time | /usr/bin/time around the CI run of commit 320530a |
 | whole `.ci/run`, nothing beside the clone | 164.0 min, in 24.1 min of wall time | /usr/bin/time around the CI run of commit 3a03e97, which differs from 320530a in documents and one local name of the sensitivity bench |
 | whole `.ci/run`, last run | 167.4 min, in 24.3 min of wall time | /usr/bin/time around the CI run of commit 912d54f |
-| `signoff run signoff/core.toml`, core and core_pair | 60.0 s, in 38.3 s of wall time | the shell's time around the run of commit f7a4a83, `runs/core-layout.md` |
+| `signoff run signoff/core.toml`, core and core_pair | 67.7 s, in 49.2 s of wall time | the shell's time around the run of commit c078547, `runs/core-layout.md` |
 
 The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 75 to 85 minutes. The three whole runs of the same design took 146.8 to 167.4 CPU-minutes, most of the spread in the offset benches' CPU time a sample. The first whole run with the model, of commit 8006b5a, took 192.9 CPU-minutes. In it the sensitivity bench altered every finger and every periphery device on the data lines, and each offset sample loaded its deck twice and solved its operating point from zero. Both were cut (`doc/failures.rst`). The offset search takes 6 to 8 trials a sample at the median from the model's start, and offset_second 8 to 10 from 0.
 

@@ -1,6 +1,6 @@
 # Core, drawn at the four-column width
 
-This is the record of the core as `layout/core.py` draws it at commit f7a4a83 (picture of commit c794092), run on 2026-12-26 in the worktree of branch explore/layout. The sense amplifier is that of `cells/sense_amp.spice` at the same commit: the sizes of commit c83848f on main, with each coupling capacitor split into two halves. Every figure below is from the extracted core unless a row says otherwise.
+This is the record of the core as `layout/core.py` draws it at commit c078547 (picture of commit fe7524e), run on 2026-12-26 in the worktree of branch explore/layout. The sense amplifier is that of `cells/sense_amp.spice` at the same commit: the sizes of commit c83848f on main, with each coupling capacitor split into two halves. Every figure below is from the extracted core unless a row says otherwise.
 
 The drawing before this one was 27.20 um wide. Its record is in the history of this file at commit c83848f.
 
@@ -26,7 +26,7 @@ The four halves stand in common centroid about the point (6.3, -57.7). Their top
 
 | Command | Result |
 |---|---|
-| `signoff run signoff/core.toml -j 2` | SIGNOFF PASS in 38.3 s of wall time and 60.0 s of CPU: DRC and LVS of core and core_pair, pex, offset without mismatch 0.292 mV at tt_1p20V_27C, planted fault caught by LVS |
+| `signoff run signoff/core.toml -j 2` | SIGNOFF PASS in 49.2 s of wall time and 67.7 s of CPU: DRC and LVS of core and core_pair, pex, offset without mismatch 0.368 mV at tt_1p20V_27C, planted fault caught by LVS |
 | `signoff run layout/drawn.toml --only drc,lvs -j 2` | DRC and LVS passed for core_columns, sense_amp and core |
 | `python3 layout/rules.py build/gds/core.gds core` | 0 violations |
 | `python3 -m pytest -q tests` | 162 passed |
@@ -35,21 +35,21 @@ core_pair is two cores abutted at x = 0 and 12.6 um, written by the same run of 
 
 ## Extracted capacitance
 
-Each figure is the sum of every capacitor on the net in `build/extracted/core_groups.spice` of commit f7a4a83, without the devices' own capacitance. The old core's figures are those of the same sums on the extraction of commit c83848f, built again here.
+Each figure is the sum of every capacitor on the net in `build/extracted/core_groups.spice` of commit c078547, without the devices' own capacitance. The old core's figures are those of the same sums on the extraction of commit c83848f, built again here.
 
 | Net | Wire | Partner | Wire | Apart | Between the two | Old core | Budget |
 |---|---|---|---|---|---|---|---|
 | di | 10.96 fF | dib | 10.95 fF | 0.1 % | 4.79 fF | 11.88 / 12.24 fF | 6 fF each, within 2 % |
-| gatep | 17.16 fF | gaten | 16.96 fF | 1.2 % | 6.99 fF | 16.66 / 16.88 fF | 8 fF each, within 2 % |
-| dl | 36.54 fF | dlb | 35.76 fF | 2.2 % | 6.63 fF | 29.62 / 29.32 fF | matched |
+| gatep | 17.17 fF | gaten | 16.96 fF | 1.2 % | 6.99 fF | 16.66 / 16.88 fF | 8 fF each, within 2 % |
+| dl | 36.27 fF | dlb | 35.50 fF | 2.2 % | 6.51 fF | 29.62 / 29.32 fF | matched |
 | sp | 7.40 fF | sn | 6.77 fF | | | 6.99 / 7.05 fF | |
 | bias | 21.2 fF | | | | | 20.6 fF | |
 | tail | 5.04 fF | | | | | 8.10 fF | |
-| pre_n | 14.84 fF | | | | | 21.96 fF | |
+| pre_n | 13.69 fF | | | | | 21.96 fF | |
 
 The di, dib and gate budgets are missed. The four capacitor halves alone, cut out of the layout with their islands and Metal4 pads and extracted by `signoff extract` with a schematic of four capacitors, gave 3.25, 3.20, 3.26 and 3.17 fF on their top plates, so each gate carries 6.4 fF before any device or track. The gate equalizers' 4 um strips face a gaten strip across each gate, and the twisted gate tracks run side by side in two channels, which together leave 7.0 fF between gatep and gaten. di and dib touch three channels, each crossed by both rows beside it, and the riser between them. A layout in which each of the two pairs stood two track pitches apart took di to 10.68 fF and the gates by 0.06 fF, and was not kept because it moved the offset of the larger-latch variant to -1.36 mV.
 
-dl and dlb carry 7 fF more than in the old core. Their bottom plates face each other over 17 um at the axis, and pre_n comes down the axis between them on Metal4 (1.16 fF to dl against 0.59 fF before). A vss strip on Metal5 between the plates took dl and dlb apart from 7.4 to 4.8 fF but added 7 fF to vss, and was not kept.
+dl and dlb carry 7 fF more than in the old core. Their bottom plates face each other over 17 um at the axis, and pre_n comes down the axis between them, on Metal4 through the columns and on Metal3 through the sense amplifier (1.04 fF to dl against 0.59 fF before, and 1.16 fF when it ran on Metal4 throughout). A vss strip on Metal5 between the plates took dl and dlb apart from 7.4 to 4.8 fF but added 7 fF to vss, and was not kept.
 
 ## Attempts
 
@@ -66,6 +66,7 @@ Each row is one drawing, its offset from `signoff run signoff/core.toml --only s
 | 7. first_sd crossing taken by dib instead of di, commit 6411a77 | +0.28 mV | 10.94 / 10.92 fF | 17.35 / 17.15 fF | 37.43 / 36.71 fF |
 | 8. Stub jogs for the larger latch, input row 0.63 um above its tracks, commit e46f2c5 | +0.26 mV | 10.98 / 10.97 fF | 17.35 / 17.14 fF | 37.42 / 36.69 fF |
 | 9. Halves out to 0.72 um from the edges, commit f7a4a83 | +0.29 mV | 10.96 / 10.95 fF | 17.16 / 16.96 fF | 36.54 / 35.76 fF |
+| 10. pre_n on Metal3 through the sense amplifier, crossing the core only in the columns, commit 0e868dd (c078547 draws the same shapes) | +0.37 mV | 10.96 / 10.95 fF | 17.17 / 16.96 fF | 36.27 / 35.50 fF |
 
 The offset follows the balance of di and dib far more than their totals. Equalizing one coupling at a time in the extracted netlist of drawing 2 and rerunning the offset gave the following, and the same test on drawing 6 took it from +1.73 mV to +0.26 mV with sae alone equalized and to 0.00 mV with sae and tail.
 
@@ -79,28 +80,28 @@ The offset follows the balance of di and dib far more than their totals. Equaliz
 | every coupling of di and dib | | +1.75 mV |
 | every coupling of di, dib, gatep and gaten | | +0.64 mV |
 
-About 9 mV a femtofarad to a supply and 28 mV a femtofarad to sae. The drawing therefore twists each matched pair about the axis, so that each net holds the upper track on its own side and the two nets' surroundings are mirror images, and keeps sae away from them. The remaining 0.06 fF more sae on di than on dib in drawing 9 was not traced, and the choice of which net takes the crossing in first_sd balances it against the tail.
+About 9 mV a femtofarad to a supply and 28 mV a femtofarad to sae. The drawing therefore twists each matched pair about the axis, so that each net holds the upper track on its own side and the two nets' surroundings are mirror images, and keeps sae away from them. The remaining 0.06 fF more sae on di than on dib in drawings 9 and 10 was not traced, and the choice of which net takes the crossing in first_sd balances it against the tail.
 
 ## Variant with the NMOS latch at 1.0u/1.0u
 
-`cells/sense_amp.spice` was copied with xlatchnp and xlatchnn at w=2u l=1u, drawn as two 1.0u/1.0u halves a side, and the unchanged `layout/core.py` of commit f7a4a83 drew it. The latch row spans x = 0.51 to 12.09 um, and in first_sd the input pair's di stub on one side comes within 0.2 um of the latch's dib stub, so the script jogs each such stub over to its own net's stub from the latch, on both sides.
+`cells/sense_amp.spice` was copied with xlatchnp and xlatchnn at w=2u l=1u, drawn as two 1.0u/1.0u halves a side, and the unchanged `layout/core.py` of commit 0e868dd drew it. The latch row spans x = 0.51 to 12.09 um, and in first_sd the input pair's di stub on one side comes within 0.2 um of the latch's dib stub, so the script jogs each such stub over to its own net's stub from the latch, on both sides.
 
 | Check on the variant | Result |
 |---|---|
-| `signoff run signoff/core.toml --only drc,lvs,pex,spec -j 2` | DRC and LVS passed for core and core_pair, offset without mismatch -0.79 mV |
+| `signoff run signoff/core.toml --only drc,lvs,pex,spec -j 2` | DRC and LVS passed for core and core_pair, offset without mismatch -0.73 mV |
 | `python3 layout/rules.py` | 0 violations |
-| wire, di / dib, gatep / gaten, dl / dlb | 11.59 / 11.53, 17.19 / 16.97, 36.55 / 35.77 fF |
+| wire, di / dib, gatep / gaten, dl / dlb | 11.59 / 11.53, 17.20 / 16.96, 36.28 / 35.51 fF |
 
 ## Simulations on the extracted core
 
 | Run | Figures | Old core, same bench on this machine |
 |---|---|---|
-| `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C,ss_1p08V_105C --out build/sab_layout -j 2`, commit f7a4a83, 54 s | gain_first 20.98 at ff_1p32V_m40C, 40.12 at ss_1p08V_105C, no decision errors | 19.6 at ff, 35.2 at ss (README) |
-| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_layout`, commit f7a4a83, 2 min 13 s | energy_fast_pj 1.0585, energy_robust_pj 1.0474, bitline_over_vdd_mv 56.42, split_fast_mv 109.7, access_fast_ns 1.800, no errors | 1.0816, 1.0535, 49.46, 127.9, 1.802 (commit c83848f, build/read_main) |
+| `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C,ss_1p08V_105C --out build/sab_layout -j 2`, commit 0e868dd, 57 s | gain_first 21.00 at ff_1p32V_m40C, 40.02 at ss_1p08V_105C, no decision errors | 19.6 at ff, 35.2 at ss (README) |
+| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_layout`, commit 0e868dd, 2 min 19 s | energy_fast_pj 1.0562, energy_robust_pj 1.0454, bitline_over_vdd_mv 56.23, split_fast_mv 110.2, access_fast_ns 1.800, no errors | 1.0816, 1.0535, 49.46, 127.9, 1.802 (commit c83848f, build/read_main) |
 
-By block the fast read took 0.360 pJ in control, 0.243 pJ in the timer, 0.166 pJ in the columns and 0.265 pJ in the sense amplifier, against 0.374, 0.243, 0.183 and 0.260 pJ on the old core. The shorter pre_n, col_en and address lines save more than the heavier data lines cost.
+By block the fast read took 0.359 pJ in control, 0.244 pJ in the timer, 0.166 pJ in the columns and 0.265 pJ in the sense amplifier, against 0.374, 0.243, 0.183 and 0.260 pJ on the old core. The shorter pre_n, col_en and address lines save more than the heavier data lines cost.
 
-The split is 18 mV smaller, since dl and dlb carry 7 fF more. The highest bitline rises above vdd as pre_n rises at the start of each access: bl1 reaches 1.2560 V at 15.91 ns against 1.2495 V on the old core, and the row of 50 mV, met at tt_1p20V_27C before, is missed there by 6.4 mV.
+The split is 18 mV smaller, since dl and dlb carry 7 fF more. The highest bitline rises above vdd as pre_n rises at the start of each access, when the floating data lines are kicked through the mux: on commit f7a4a83 bl1 reached 1.2564 V at 15.91 ns against 1.2495 V on the old core. The row of 50 mV, met at tt_1p20V_27C before, is missed there by 6.2 mV. Setting dl's and dlb's coupling to pre_n back to the old core's 0.59 fF in that extracted netlist gave 53.6 mV, and setting the gates' coupling to reset back to the old 1.66 fF gave 55.7 mV, so the heavier data lines carry most of the rest.
 
 ## Not run
 
