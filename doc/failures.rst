@@ -500,7 +500,7 @@ Offset of the redrawn core
    femtofarad to sae. di and dib, and gatep and gaten, now each run as a
    pair twisted about the axis, so that their surroundings are mirror
    images, and sae reaches the precharge devices at the edges. The core
-   reads 0.29 mV.
+   reads 0.37 mV.
 
 Input gates over their wire budget
    gatep and gaten extract at 17.2 and 17.0 fF against 8 fF. The four
