@@ -97,7 +97,7 @@ About 9 mV a femtofarad to a supply and 28 mV a femtofarad to sae. The drawing t
 | Run | Figures | Old core, same bench on this machine |
 |---|---|---|
 | `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C,ss_1p08V_105C --out build/sab_layout -j 2`, commit 0e868dd, 57 s | gain_first 21.00 at ff_1p32V_m40C, 40.02 at ss_1p08V_105C, no decision errors | 19.6 at ff, 35.2 at ss (README) |
-| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_layout`, commit 0e868dd, 2 min 19 s | energy_fast_pj 1.0562, energy_robust_pj 1.0454, bitline_over_vdd_mv 56.23, split_fast_mv 110.2, access_fast_ns 1.800, no errors | 1.0816, 1.0535, 49.46, 127.9, 1.802 (commit c83848f, build/read_main) |
+| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_layout`, commit 0e868dd, 2 min 19 s | energy_fast_pj 1.0562, energy_robust_pj 1.0454, bitline_over_vdd_mv 56.23, split_fast_mv 110.2, access_fast_ns 1.800, no errors | 1.0816, 1.0535, 49.46, 127.9, 1.802 (the same command on a copy of commit c83848f) |
 
 By block the fast read took 0.359 pJ in control, 0.244 pJ in the timer, 0.166 pJ in the columns and 0.265 pJ in the sense amplifier, against 0.374, 0.243, 0.183 and 0.260 pJ on the old core. The shorter pre_n, col_en and address lines save more than the heavier data lines cost.
 
