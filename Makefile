@@ -55,16 +55,17 @@ read_slow: setup extracted
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) read_slow --corner $$corner || exit 1; done
 
 # drawn core, with the kit's PCells
-# One run of layout/core.py writes core.gds and, beside it, the columns and the sense amplifier alone.
+# One run of layout/core.py writes core.gds and, beside it, the columns and the sense amplifier alone and two
+# abutted cores. It takes every device size from the schematics in cells/.
 KLAYOUT_ENV := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py
+build/gds/core.gds: layout/core.py $(wildcard cells/*.spice)
 	mkdir -p build/gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/core.py -rd output=$@
 
-build/gds/core_columns.gds build/gds/sense_amp.gds: build/gds/core.gds
+build/gds/core_columns.gds build/gds/sense_amp.gds build/gds/core_pair.gds: build/gds/core.gds
 
 # the extracted core, with the schematic's mismatch groups, which every bench of the slice simulates
 extracted: build/extracted/core_groups.spice
@@ -84,8 +85,10 @@ build/model/parameters.json: build/extracted/core_groups.spice $(wildcard cells/
 		|| echo "model: signoff sim reported a missed row or a failed run; every figure is checked next"
 	$(PYTHON) -m model.parameters build/model/blocks $@
 
+# The picture names the last commit of the layout script, so it is drawn after the script is committed.
 picture: build/gds/core.gds
-	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core.png
+	$(KLAYOUT_ENV) klayout -zz -r layout/picture.py -rd input=$< -rd output=doc/core.png \
+		-rd commit=$$(git log -1 --format=%h -- layout/core.py)
 
 # setup and hold of the inputs for the datasheet, both corners in one call, since each call empties the run folder
 hold: setup extracted
