@@ -5,8 +5,10 @@ vdd vdd 0 {vdd}
 * drivers
 vgo go_source 0 pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0 6n 0 6.05n {vdd} 8.5n {vdd} 8.55n 0)
 vrobust robust_source 0 pwl(0 0 5n 0 5.05n {vdd})
+vprecharge precharge_source 0 pwl(0 0 0.9n 0 0.95n {vdd} 3.7n {vdd} 3.75n 0 5.9n 0 5.95n {vdd} 8.7n {vdd} 8.75n 0)
 xdrivego sense_go go_source vdd 0 sg13g2_buf_2
 xdriverobust robust robust_source vdd 0 sg13g2_buf_2
+xdriveprecharge pre_n precharge_source vdd 0 sg13g2_buf_2
 
 xtimer sense_go robust sae saeb vdd 0 sense_timer
 
@@ -18,14 +20,15 @@ rdl dl_source dl 2k
 rdlb dlb_source dlb 2k
 xcdl dl 0 cparasitic c=15f
 xcdlb dlb 0 cparasitic c=15f
-xsense sae saeb dl dlb dout vdd 0 sense_amp
+* The input reset is released just before sense_go rises and set again after it falls, as control does.
+xsense sae saeb pre_n dl dlb dout vdd 0 sense_amp
 xcdout dout 0 cparasitic c=5f
 xflop q q_n sense_go dout vdd vdd 0 sg13g2_dfrbp_1
 
 .tran 5p 10n
 
 .control
-save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.skew1) v(xtimer.skew_tap) v(xtimer.robust1) v(dout)
+save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.skew1) v(xtimer.skew_tap) v(xtimer.robust1) v(xtimer.bias) v(dout)
 run
 let half = v(vdd)[0]/2
 
@@ -39,6 +42,8 @@ meas tran stage_start when v(xtimer.skew1)=$&half rise=1
 meas tran stage_end when v(xtimer.skew_tap)=$&half rise=1
 meas tran idle_max max v(xtimer.robust1) from=0.5n to=5n
 meas tran idle_min min v(xtimer.robust1) from=0.5n to=5n
+meas tran replica find v(xtimer.bias) at=0.9n
+meas tran replica_low min v(xtimer.bias) from=1n to=3.5n
 
 * robust setting
 meas tran go_robust when v(sense_go)=$&half rise=2
@@ -60,6 +65,8 @@ let lead_robust = (sae_fall_robust - saeb_rise_robust)*1e12
 let stage = (stage_end - stage_start)*1e12
 let idle_swing = (idle_max - idle_min)*1e3
 let active_swing = (active_max - active_min)*1e3
+let replica_mv = replica*1e3
+let replica_drop = (replica - replica_low)*1e3
 echo "sae_fast_ps = $&sae_fast"
 echo "sae_robust_ps = $&sae_robust"
 echo "skew_ps = $&skew"
@@ -71,6 +78,8 @@ echo "saeb_rise_before_sae_fall_robust_ps = $&lead_robust"
 echo "stage_ps = $&stage"
 echo "robust_idle_swing_mv = $&idle_swing"
 echo "robust_active_swing_mv = $&active_swing"
+echo "replica_mv = $&replica_mv"
+echo "replica_drop_mv = $&replica_drop"
 .endc
 
 .end
