@@ -64,7 +64,7 @@ xrestoren out slow vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_timer} $ restor
 xrestorep out slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_timer} $ restores a sharp edge
 .ends sense_timer_tracking
 
-.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 skew_scale=1 end_length=1u
+.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 skew_scale=1.04 end_length=1u
 
 * robust section
 * Its input is gated by robust, so the section stays idle in the fast setting.
