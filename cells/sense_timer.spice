@@ -40,13 +40,14 @@ xrunp run hold vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_timer} $ minimum
 
 * replica of the amplifier's input bias
 * Two feeds and two diodes of the amplifier's geometry give its level at twice its current, so the level
-* follows the same threshold, supply and temperature. One pair alone spread the skew by 3.8 % in sigma
-* over eight mismatch samples at ss_1p08V_105C, against 1.2 % with two. The feeds' long gates stay on vss
-* and a small switch opens them, because switching the long gates put their channel charge on the bias
-* at each read, the diode drew it off, and the level settled 40 to 60 mV low after a few reads.
+* follows the same threshold, supply and temperature, 7 to 13 mV below the amplifier's. With one pair the
+* skew at ss_1p08V_105C spread by 3.6 to 3.8 % in sigma over eight mismatch samples, with two by 2.2 %
+* over sixteen. The feeds' long gates stay on vss and a small switch opens them, because switching the
+* long gates put their channel charge on the level at each read, the diode drew it off, and the level
+* fell 40 to 60 mV over four reads.
 xfeed1 feed vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_timer} $ as the amplifier's bias feed
 xfeed2 feed vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_timer} $ as the amplifier's bias feed
-xfeedswitch bias hold feed vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_timer} $ minimum, its drop puts the level about 10 mV below the amplifier's
+xfeedswitch bias hold feed vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_timer} $ minimum
 xdiode1 bias bias diode_source vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_timer} $ as the amplifier's bias diode
 xdiode2 bias bias diode_source vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_timer} $ as the amplifier's bias diode
 xdiodeswitch diode_source run vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_timer} $ minimum, little charge to draw off the bias as it opens
@@ -82,7 +83,7 @@ xfire fast_select_n robust_tap_n fire vdd vss sense_timer_nand2 mm_timer={mm_tim
 * The skew stages are starved by NMOS at the input pair's length with their gates on a replica of the
 * amplifier's input bias, so that their current follows the first stage's over supply, temperature and
 * process. The replica runs while fire is low and holds its level through the read. The starved gates
-* pull the held level down by 3 to 4 % of the supply in the first stage and 8 to 10 % in the second, and
+* pull the held level down by 3 to 4 % of the supply in the first stage and 7 to 10 % in the second, and
 * more at 1.32 V, which lengthens the skew there. A level held stiff by dummy devices left the skew
 * about 10 % longer at ss_1p08V_105C than elsewhere for the first stage's time. The kick is taken back
 * when the stages reset, so the level does not move from read to read.

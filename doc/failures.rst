@@ -347,6 +347,41 @@ Column address slower than its enable on the extracted core
    (5,2). No circuit was changed, and the datasheet gives the measured
    setup of 0.1 ns.
 
+Skew stages starved from vdd did not follow the first stage
+   On the extracted core the skew from sae to saeb was 0.54 ns at
+   ff_1p32V_m40C and 1.45 ns at ss_1p08V_105C, while the first stage takes
+   0.68 ns and 1.56 ns there to reach a gain of 50. The stages' long NMOS
+   have their gates on vdd, so their current grows with the supply, while
+   the first stage's input is reset to a level that does not. The skew
+   stages are now starved from a replica of the amplifier's input bias.
+
+Replica bias fell from read to read
+   With the replica's feed switched at its long gate and its level held on
+   a 54 fF capacitor through the read, the skew grew from 1.63 to 1.82 ns
+   over four reads at ss_1p08V_105C on the extracted core. Each time the
+   feed turned off, its channel charge lifted the held level, the diode
+   drew the excess off into its source node, and the feed, about 0.7 uA
+   there, could not restore the charge within the precharge. The replica
+   alone fell 43 mV over four reads. The feeds' gates now stay on vss
+   behind a small series switch, and each stage returns its tail to vdd,
+   so the level moves by 2 mV or less over four reads.
+
+Replica held stiff left the skew long at the slow corner
+   With dummy devices cancelling the starved gates' kicks on the held
+   level, the skew was about 10 % longer against the first stage's time
+   at ss_1p08V_105C than at the other corners, so a gain of 30 at every
+   corner needed more than 3.0 ns of access there. Without the dummies the
+   kicks lower the level in proportion to the supply during the second
+   stage, and the ratio of skew to first-stage time at ss_1p08V_105C came
+   within 4 % of the least over the other corners.
+
+Replica mismatch spread the skew
+   With one feed and one diode of the amplifier's 0.15 um by 4 um, the skew
+   at ss_1p08V_105C spread by 3.6 to 5.2 % in sigma over eight mismatch
+   samples, 3.0 % of it from the replica alone. Two feeds and two diodes
+   in parallel, at twice the current, brought it to 2.2 % over sixteen
+   samples, against 1.3 % for the stages starved from vdd.
+
 Benches
 -------
 

@@ -1,0 +1,153 @@
+# Sense timer skew, design attempts
+
+This record lists the designs of the sense timer's skew from sae to saeb that were simulated, with the runs that gave their figures. Every figure comes from the extracted core, built by `make extracted` from the layout of commit c83848f, with the timer, control and decoder on the schematic.
+
+Two kinds of run appear. Runs of `signoff sim signoff/howlatch.toml BENCH --corner ...` (or the crossings configuration) are named by bench, corner and commit. Trial designs were simulated by hand: the decks that `signoff sim` wrote for sense_amp_block and read on commit c83848f were rerun by ngspice with the timer's subcircuits in cells.spice replaced by the trial, and read's waveforms were passed through `python3 -m howlatch.post`. Where a figure says "first read", the sense_amp_block deck was stopped at 9 ns, after its first decision. Mismatch samples of the timer were drawn by loading the kit's `mos_*_mismatch` library into the same deck with seeds 2 to 9 (or 2 to 17), so every device of the bench draws, and the skew from sae to saeb is taken.
+
+## The first stage's time at each corner
+
+With the release's timer and skew stages 5 um long, saeb falls long after the first stage has regenerated, so the first stage's differential after sae, for the +1 and -1 mV cycles of sense_amp_block, gives the gain that any skew would reach. The table gives the time from sae at vdd/2 at which that gain reaches 30 and 50, and the release's skew and gain (sense_amp_block, extracted core, commit c83848f).
+
+| Corner | gain 30 at | gain 50 at | Skew of the release | gain_first of the release |
+|---|---|---|---|---|
+| tt_1p20V_27C | 0.896 ns | 1.018 ns | 0.852 ns | 24.4 |
+| ss_1p08V_105C | 1.377 ns | 1.561 ns | 1.452 ns | 35.2 |
+| ff_1p32V_m40C | 0.598 ns | 0.677 ns | 0.536 ns | 19.6 |
+| sf_1p08V_m40C | 0.925 ns | 1.053 ns | 0.901 ns | 26.6 |
+| fs_1p32V_105C | 0.912 ns | 1.030 ns | 0.881 ns | 25.5 |
+| ss_1p08V_m40C | 1.015 ns | 1.153 ns | 1.088 ns | 38.1 |
+| ff_1p08V_105C | 1.109 ns | 1.248 ns | 0.987 ns | 18.5 |
+
+The first stage is slowest hot at the low supply, ss_1p08V_105C and then ff_1p08V_105C, and fastest at ff_1p32V_m40C. The time to a gain of 30 is 0.88 of the time to 50 at every corner, within 1 %.
+
+In the read at ss_1p08V_105C, clock to valid data in the fast setting followed the skew about one for one: skew stages of 2.0, 2.2 and 2.6 um gave 2.859, 2.979 and 3.218 ns (hand runs of the read deck). Only that corner binds the access, so the skew there cannot grow, while at every other corner it may.
+
+## How the designs were compared
+
+For each design the skew at each corner was divided by the first stage's time to a gain of 50 there. A tracking skew makes that ratio the same everywhere. Because the access binds only at ss_1p08V_105C, the figure that decides is the least ratio over the six other corners divided by the ratio at ss_1p08V_105C, called the tracking margin below. A gain of 30 at every corner needs a ratio of at least 0.88 everywhere, and 3.0 ns of access allows a ratio of about 0.94 at ss_1p08V_105C, so a margin of at least 0.93 is needed to meet the gain row within the access limit. Meeting it within 2.85 ns needs about 1.05 with today's first stage. The release's stages give 0.85 (ratios 0.79 at ff_1p32V_m40C and ff_1p08V_105C, 0.93 at ss_1p08V_105C).
+
+## Attempt 1: a held replica and starved stages without load
+
+A replica of the amplifier's bias, one feed of 0.15u by 4u with its gate switched by sense_go and one diode of 0.15u by 4u with a source switch, ran while sense_go was low and held its level on a 6 um by 6 um MIM capacitor (54 fF) through the read. Each stage was starved by a 0.6u by 0.6u NMOS (the input pair's length) with its gate on the replica.
+
+- The ratio spread 17 % over the seven corners and the tracking margin was 0.89 (first read, seven corners).
+- The held level fell by 29 to 44 mV during the read, mostly as each starved device entered triode at the end of its fall.
+
+## Attempt 2: wider starved devices with a gate-capacitor load
+
+A 1u by 0.6u starved NMOS and an NMOS and a PMOS gate capacitor of 0.6u by 1u on each stage's node. A MIM load was tried as well, and spread the ratio by 38 %, since the cap corner moves the MIM apart from the transistors.
+
+- The tracking margin was 0.92 (first read).
+- Over the four reads of sense_amp_block, 8 ns apart, the skew grew from 0.684 to 0.731 ns at ff_1p32V_m40C and from 1.630 to 1.818 ns at ss_1p08V_105C. The held level lost charge at every read and the 0.7 uA feed of ss_1p08V_105C could not restore it within 4 ns.
+
+## Attempt 3: finding the loss
+
+- A PMOS that returns each stage's tail to vdd between reads, so that the starved gates take back their kicks, left the drift at 1.730 to 1.961 ns (ss_1p08V_105C, four reads).
+- A sampling switch between a running replica and the hold capacitor left it at 1.840 to 2.119 ns.
+- The replica alone, with nothing on its output, fell from 617 to 574 mV over four reads at ss_1p08V_105C with the 54 fF capacitor. Switching the feed's 0.6 um2 gate put its channel charge on the level at each read, the diode drew it off, and the feed could not return it.
+- A replica that kept running through the skew and stopped only at skew_tap drifted as well, 1.826 to 2.065 ns with the capacitor and 1.895 to 2.261 ns without it, because the running diode took off part of each kick before the reset gave it back.
+
+## Attempt 4: the feed behind a small switch, with dummies
+
+The feed's gate was tied to vss and a 0.15u to 0.3u PMOS in series opens it, the diode's source switch was cut to 0.15u, each stage returns its tail to vdd, and NMOS dummies with their gates on the level and their channels on each stage's input and output cancelled the kicks, on a 3u by 3u capacitor (13.5 fF).
+
+- The replica alone fell by 2 to 5 mV over four reads at ss_1p08V_105C, ff_1p32V_m40C, tt and ss_1p08V_m40C, and the skew at ss_1p08V_105C drifted from 1.761 to 1.797 ns.
+- The tracking margin was 0.90. The ratio at ss_1p08V_105C stayed about 10 % above the other corners.
+- A restoring inverter skewed to a low threshold gave 0.90, one skewed high 0.89, three restoring inverters 0.90, and starved devices 0.4 um long 0.88. None was kept.
+- The stages' input added 27 ps to sense_go to sae at ss_1p08V_105C. A buffer in front of the first stage removed it. The release drives the first stage from fire directly with smaller switches, which costs 6 ps there.
+
+## Attempt 5: the kicks left in
+
+The dummies were removed. The starved gates then pull the held level down during the read by a few per cent of the supply in the first stage and about twice that in the second, more at 1.32 V, and give it back when the stages reset.
+
+- The tracking margin rose to 0.96, with the least ratio at ff_1p08V_105C and fs_1p32V_105C. With the dummies and the same sizes it was 0.90.
+- The skew moved from 1.713 to 1.718 ns over four reads at ss_1p08V_105C, and from 0.789 to 0.790 ns at ff_1p32V_m40C.
+- A 3u by 3u capacitor and a 0.75u by 0.6u starved device gave a margin of 0.98. Centred for the release's access, with skew_scale 0.8, sense_amp_block gave 58.5 at ff_1p32V_m40C, 35.3 at ss_1p08V_105C, 31.9 at fs_1p32V_105C, 30.8 at ff_1p08V_105C, 39.0 at tt, 49.5 at sf_1p08V_m40C and 95.4 at ss_1p08V_m40C, with 2.973 ns of access at ss_1p08V_105C, but the skew at ss_1p08V_105C spread by 5.2 % in sigma over eight mismatch samples, against 1.6 % for the release's stages. The second stage ran with its gate 0.14 V below the held level at ss_1p08V_105C and 0.20 V below it at ff_1p32V_m40C.
+
+## Attempt 6: more capacitor, larger devices and two replicas
+
+| Capacitor | Starved NMOS | Replica pairs | Tracking margin | Skew sigma, 8 samples, ss_1p08V_105C |
+|---|---|---|---|---|
+| 5u by 5u | 1u by 0.6u | 1 | 0.95 | 3.8 % (3.0 % with only the replica drawing, 1.8 % with only the stages) |
+| 5u by 5u | 1.5u by 0.6u | 1 | 0.97 | 3.6 % |
+| 5u by 5u | 1.5u by 0.6u | 2 | 0.96 | 1.1 % |
+| 5u by 5u | 1u by 0.6u | 2 | 0.96 | 1.2 % |
+
+Two feeds and two diodes of the amplifier's geometry in parallel set the same level at twice the current, and average the replica's own mismatch. Restoring inverters of 0.15u in the last row saved 3 fJ and took the margin to 0.93, and were not kept.
+
+## Design in this release
+
+Commit 3d25675, and the commit after it, which changes only comments and the records. Two feeds and two diodes of the amplifier's 0.15u by 4u, the feeds behind a 0.15u switch, run while fire is low and hold their level on 37.5 fF during the read. Each of the two skew stages is starved by a 1u by 0.6u NMOS on that level, returns its tail to vdd between reads, and carries 0.4u gate capacitors whose length is 0.6 um times skew_scale. skew_scale is 1.04, set so that ff_1p08V_105C reaches a gain of 30 at about today's access. From 1.0 (commit 6e4d4e6) to 1.04 (commit 3d25675) the skew at ss_1p08V_105C grew by 27 ps and the access by 27 ps. That is about 0.68 ns for each unit of skew_scale, so about half of the skew at ss_1p08V_105C scales with it.
+
+sense_amp_block, extracted core, commit 3d25675 (`signoff sim signoff/howlatch.toml sense_amp_block` and the crossings configuration). The skew is that of the first decision, from the bench's sae and saeb.
+
+| Corner | gain_first | Release's gain | decision_errors | Skew | energy_fj |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 35.0 | 24.4 | 0 | 0.928 ns | 381.0 |
+| ss_1p08V_105C | 36.2 | 35.2 | 0 | 1.441 ns | 307.3 |
+| ff_1p32V_m40C | 45.2 | 19.6 | 0 | 0.661 ns | 476.0 |
+| sf_1p08V_m40C | 41.3 | 26.6 | 0 | 0.999 ns | 299.8 |
+| fs_1p32V_105C | 32.4 | 25.5 | 1 | 0.924 ns | 481.5 |
+| ss_1p08V_m40C | 77.5 | 38.1 | 2 | 1.261 ns | 291.3 |
+| ff_1p08V_105C | 30.5 | 18.5 | 1 | 1.110 ns | 312.5 |
+
+The gain row is met at the five corners and at both crossings. Over sixteen mismatch samples the skew spread by 2.2 % in sigma at ss_1p08V_105C (mean 1.428 ns) and at tt (mean 0.921 ns), against 1.3 % for the release's stages at ss_1p08V_105C, so the timer's own mismatch takes about 31 ps of the access margin for each sigma. The release's sense_amp_block took 371.7 fJ a decision at tt. The decisions that still miss are the -1 mV cycle at fs_1p32V_105C and ff_1p08V_105C and the +1 and -1 mV cycles at ss_1p08V_m40C, as in the release. In each the split at sae already has the wrong sign or sits at the amplifier's own offset (the +1 mV cycle reaches sae as -0.79 mV at ss_1p08V_m40C, and the -1 mV cycle at fs_1p32V_105C leaves the first stage at -0.8 mV at saeb), so a longer skew does not mend them. The two misses at sf_1p08V_m40C are gone.
+
+read, extracted core, commit 3d25675, five corners:
+
+| Figure | tt_1p20V_27C | ss_1p08V_105C | ff_1p32V_m40C | sf_1p08V_m40C | fs_1p32V_105C |
+|---|---|---|---|---|---|
+| access_fast_ns | 1.890 | 2.983 | 1.266 | 2.173 | 1.779 |
+| access_robust_ns | 2.017 | 3.193 | 1.349 | 2.343 | 1.902 |
+| split_fast_mv | 130.3 | 111.4 | 136.9 | 102.5 | 139.7 |
+| energy_fast_pj | 1.116 | 0.887 | 1.407 | 0.887 | 1.406 |
+| energy_fast_timer_pj | 0.278 | 0.211 | 0.363 | 0.218 | 0.351 |
+| errors | 0 | 0 | 0 | 0 | 0 |
+
+Clock to valid data at ss_1p08V_105C is 2.983 ns fast, against 2.979 ns in the release and the 2.85 ns that the margin asks for. The fast split is least at sf_1p08V_m40C, 102.5 mV against 100.8 mV in the release. robust_extra_split is 51.9 mV at ss_1p08V_105C and the robust read at 1.0 V has no errors.
+
+At tt the timer took 0.278 pJ of the fast read and 0.296 pJ of the robust one, against 0.243 and 0.259 pJ in the release and a 0.20 pJ budget, and the read 1.116 and 1.091 pJ against 1.082 and 1.054 pJ. A timer-only deck at tt (the timer driven from a kit buffer with 20 fF on sae and 12 fF on saeb, hand run) split the increase: the timer took 247 fJ against 222 fJ, of which the two skew stages took 40 fJ against 27 fJ and the replica 10.5 fJ, most of it the feeds' current while fire is low.
+
+read_slow, commit 3d25675, gave 1.147 pJ fast at tt (0.297 pJ in the timer) and 0.903 pJ at ss_1p08V_105C, 2.7 % and 1.8 % above the 12.5 ns read. The same 25 ns deck with the release's timer (hand run) gave 1.091 pJ at tt, 0.9 % above its 12.5 ns read, with 0.243 pJ in the timer. The feeds run while fire is low, so like the amplifier's own bias feed they draw current through the whole precharge and while the slice is idle, about 19 fJ more for each 12.5 ns of clock at tt. That is within the 5 % that the 25 ns read allows, but it is more than leakage.
+
+sense_timer_block, commit 3d25675, five corners and the two crossings. The bench had stopped at its sense_amp instance, which lacked pre_n, and now drives pre_n from a kit buffer around each access. Its sense_amp is the schematic without wire loads, so its skew differs from the slice's by a few per cent.
+
+| Corner | sense_go to sae, fast | skew | sae width | saeb rises before sae falls | Replica level | Lowest replica level during the read, below its level |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 183 ps | 936 ps | 1537 ps | 93 ps | 651 mV | 126 mV |
+| ss_1p08V_105C | 291 ps | 1452 ps | 2379 ps | 103 ps | 604 mV | 100 mV |
+| ff_1p32V_m40C | 124 ps | 666 ps | 1055 ps | 64 ps | 678 mV | 156 mV |
+| sf_1p08V_m40C | 236 ps | 1004 ps | 1702 ps | 115 ps | 666 mV | 112 mV |
+| fs_1p32V_105C | 160 ps | 932 ps | 1510 ps | 82 ps | 643 mV | 145 mV |
+| ss_1p08V_m40C | 295 ps | 1270 ps | 2150 ps | 142 ps | 657 mV | 97 mV |
+| ff_1p08V_105C | 189 ps | 1115 ps | 1761 ps | 95 ps | 534 mV | 127 mV |
+
+The robust section's node moved by at most 0.8 mV in the fast setting, and the skew of the robust setting is within 8 ps of the fast one. The replica sits 7 to 13 mV below the amplifier's bias at the same corner (bias_startup, below).
+
+control_block, commit 3d25675, five corners: end_order_ok 1, wlen_reopen 0 and col_en_reopen 0 at each.
+
+bias_startup, commit 3d25675, five corners, with the slice idle from the start of the 100 ns supply ramp. replica_ready_ns is the time from the start of the ramp after which the replica stays within 10 mV of its final level. The supply is up at 110 ns.
+
+| Corner | replica_ready_ns | replica_mv | bias_ready_ns | bias_mv |
+|---|---|---|---|---|
+| tt_1p20V_27C | 105.1 | 650.9 | 373.6 | 660.5 |
+| ss_1p08V_105C | 122.9 | 604.3 | 615.6 | 616.9 |
+| ff_1p32V_m40C | 101.0 | 677.8 | 254.4 | 685.1 |
+| sf_1p08V_m40C | 102.8 | 666.0 | 286.7 | 672.8 |
+| fs_1p32V_105C | 108.7 | 642.5 | 483.3 | 653.8 |
+
+The new row replica_startup holds replica_ready_ns to 1000 ns, as bias_startup does for the amplifier's bias.
+
+checkerboard, commit 3d25675: no errors in either setting at tt and ss_1p08V_105C, and gate_residue_mv 0.186 and 0.375.
+
+## What the tracking skew gives, and what is left
+
+The replica-starved skew meets the gain row at every corner of the lock and both crossings, with the least gain 30.5 at ff_1p08V_105C, with clock to valid data at 2.983 ns at ss_1p08V_105C, 4 ps over the release's. It does not give the 0.15 ns margin. To reach 2.85 ns the skew at ss_1p08V_105C must fall by about 0.13 ns to 1.31 ns, and because it tracks, every other corner's skew falls by the same 9 %, which, read off the curves of the first section and not run, would leave the gain near 24 at ss_1p08V_105C and about 20 to 30 at the other corners but ss_1p08V_m40C.
+
+The first stage must get faster at ss_1p08V_105C, where the access binds. There it must reach a gain of 30 within 1.31 ns of sae instead of 1.38 ns, 5 % sooner, and 50 within 1.31 ns instead of 1.56 ns, 16 % sooner. Since the skew follows the first stage, the other corners need the same in proportion, the most at ff_1p08V_105C and fs_1p32V_105C: 8 to 9 % for a gain of 30 and 18 to 19 % for 50. skew_scale then re-centres the skew on the faster first stage.
+
+The timer spends 35 fJ more a read at tt than the release, and the read energy rows move further from 1.0 pJ.
+
+## Not run
+
+The offset, offset_second, model, noise, sensitivity and hold benches were not run on this timer, nor `signoff run` on the whole configuration, nor the read, checkerboard, bias_startup and control_block benches at the crossings. The planted faults were not run. `patch -p1 --dry-run` applies saeb_early_tap, robust_tap_tied_to_fast and robust_tap_open to commit 3d25675, the last two with a fuzz of 1, because their trailing context holds the comment of the old skew stages.
