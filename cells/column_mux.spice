@@ -19,10 +19,10 @@ xpass_blb_p blb select_n dlb vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_periphery} 
 .subckt column_mux col0 col1 col_en bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 dl dlb vdd vss mm_periphery=1
 
 * address complements
-xcol0_up col0_n col0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_periphery} $ two select inputs
-xcol0_down col0_n col0 vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_periphery} $ two select inputs
-xcol1_up col1_n col1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_periphery} $ two select inputs
-xcol1_down col1_n col1 vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_periphery} $ two select inputs
+xcol0_up col0_n col0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u mm_ok={mm_periphery} $ two select inputs and a wire across the columns, settled before col_en rises
+xcol0_down col0_n col0 vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_periphery} $ two select inputs and a wire across the columns, settled before col_en rises
+xcol1_up col1_n col1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u mm_ok={mm_periphery} $ two select inputs and a wire across the columns, settled before col_en rises
+xcol1_down col1_n col1 vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_periphery} $ two select inputs and a wire across the columns, settled before col_en rises
 
 * select decode
 xselect0 col_en col1_n col0_n select0 select0_n vdd vss column_mux_select mm_periphery={mm_periphery}
