@@ -5,49 +5,61 @@
 * during the access, so the split that forms on the data lines after the wordline rises reaches them
 * through the coupling capacitors. The top plates are the gates and the bottom plates the data lines,
 * so the bottom plate's parasitic loads the lines and not the input gates.
-xcouplep gatep inp cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
-xcouplen gaten inn cap_cmim w=12u l=12u $ 216 fF, so the gates follow the data lines by 0.96 while the input pair is off
-xreleasen reset pre_n vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises, 12 um of clamp and equalizer gates
-xreleasep reset pre_n vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ releases the reset a gate after pre_n rises, 12 um of clamp and equalizer gates
-xclampp gatep reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge
-xclampn gaten reset bias vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ settles the last decision out of the gate within the precharge
-* The NMOS clamps have little overdrive at ss_1p08V_105C, where 1u clamps left 4 to 7 mV of the last read on
-* the gates, so PMOS clamps on pre_n are placed beside them and both are 2u wide. Their channel charge
-* steps the gates in common by a few millivolts.
-xclamppp gatep pre_n bias vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ carries the reset where the NMOS clamp is nearly off
-xclamppn gaten pre_n bias vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_input} $ carries the reset where the NMOS clamp is nearly off
-* A write swings one data line to ground, which drives its gate below vss, and the clamps alone left
-* about 10 mV between the gates at the release of the next read at ss_1p08V_105C. The gates are shorted
-* together while pre_n is low, so no differential of the last access reaches the next one. Near 0.6 V
-* the PMOS has the larger gate drive, and 2u devices still left 3 mV. The NMOS is as wide as the PMOS,
-* so that their channel charge, which the rise of pre_n and the fall of reset send onto the gates and
-* through the coupling capacitors onto the floating data lines, cancels. An 8u PMOS alone lifted the
-* bitlines 55 mV above vdd at the start of a read at tt_1p20V_27C.
-xgateequalp gatep pre_n gaten vdd sg13_lv_pmos w=8u l=0.13u mm_ok={mm_input} $ with the NMOS, leaves 0.3 mV of a write at ss_1p08V_105C
-xgateequaln gatep reset gaten vss sg13_lv_nmos w=8u l=0.13u mm_ok={mm_input} $ as wide as the PMOS, so that their channel charge cancels
-* The coupling capacitors load the data-line precharge about eight times over, so the lines settled
-* slowly and their differential reached the clamped gates. The lines are equalized here as well.
+xcouplep gatep inp cap_cmim w=12u l=12u $ 216 fF, about 0.85 of the split reaches the gates with the input pair on
+xcouplen gaten inn cap_cmim w=12u l=12u $ 216 fF, about 0.85 of the split reaches the gates with the input pair on
+
+* release buffer
+* Only the small clamps, the data-line equalizer and the bias feed hang on pre_n. The gate equalizer
+* and the bias switch are driven from here, and reset is the first stage's output.
+xreleasen reset pre_n vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ strong pull-down, switches low on the rising pre_n
+xreleasep reset pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_input} $ rises through the precharge, where it has nanoseconds
+xequaloffn equalize_p reset vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_input} $ turns the equalizer on through the precharge
+xequaloffp equalize_p reset vdd vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_input} $ opens the 8u equalizer before the wordline rises at ff
+
+* clamps
+* The gates are switched by PMOS alone. A write drives one gate about 0.3 V below ground, where an
+* NMOS clamp or equalizer whose gate is at ground conducts and moves the charge on the coupling
+* capacitor, and that charge was still on the gates when the next read started (ss_1p08V_m40C).
+xclamppp gatep pre_n bias vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ restores the common level, off first as pre_n rises
+xclamppn gaten pre_n bias vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ restores the common level, off first as pre_n rises
+
+* gate equalizer
+* At ss_1p08V_m40C the gates sit only about 0.1 V above the PMOS threshold, and the equalizer clears
+* the charge that a write leaves across the coupling capacitors within the precharge only at 8u.
+xgateequalp1 gatep equalize_p gaten vdd sg13_lv_pmos w=4u l=0.13u mm_ok={mm_input} $ half, source on gatep
+xgateequalp2 gaten equalize_p gatep vdd sg13_lv_pmos w=4u l=0.13u mm_ok={mm_input} $ mirrored half, source on gaten
+
+* release compensation
+* The PMOS switches release positive charge onto the floating gates, which the coupling capacitors
+* pass to the data lines and the selected bitlines. reset falls with the release, and these capacitors
+* take about as much back, which cut the highest bitline at sf_1p08V_m40C from 51 to 25 mV.
+xcompp gatep reset cap_cmim w=1.25u l=1.25u $ 2.5 fF, with about 0.8 fF of wire beside it
+xcompn gaten reset cap_cmim w=1.25u l=1.25u $ 2.5 fF, with about 0.8 fF of wire beside it
+
+* data-line equalizer
 xequalize inp pre_n inn vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ clears the data-line differential within the precharge
+
+* bias
 * The feed and the diode run only while pre_n is low, when the clamps take their charge from the bias,
 * and the capacitor holds the level through the access. A feed that ran all the time made the read
 * energy grow with the clock period, past 1.0 pJ at 50 ns.
 xbiasfeed bias pre_n vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_input} $ weak feed, about 1.3 uA during the precharge
-xbiasdiode bias bias diode_source vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_input} $ diode, puts the input gates about 0.15 V above an NMOS threshold, 0.62 to 0.68 V at the five corners and 0.54 V at ff_1p08V_105C
+xbiasdiode bias bias diode_source vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_input} $ diode, puts the input gates about 0.15 V above an NMOS threshold
 xbiasswitch diode_source reset vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_input} $ opens the diode during the access, about 10 mV of drop
 xbiascap bias vss cap_cmim w=8u l=8u $ holds the bias while the gates take their reset charge
 
 * first stage
-xtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_input} $ strong, holds the tail near ground
-xinp di gatep tail vss sg13_lv_nmos w=5u l=0.6u mm_ok={mm_input} $ input pair, saturated down to di near 0.1 V with its gate at the bias
-xinn dib gaten tail vss sg13_lv_nmos w=5u l=0.6u mm_ok={mm_input} $ input pair, saturated down to di near 0.1 V with its gate at the bias
-xprep di sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets di within the precharge phase
-xpren dib sae vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_input} $ resets dib within the precharge phase
+xtail tail sae vss vss sg13_lv_nmos w=6u l=0.13u mm_ok={mm_input} $ stiff, holds the tail near 25 mV so that the NMOS latch keeps its gate drive
+xinp di gatep tail vss sg13_lv_nmos w=7u l=0.6u mm_ok={mm_input} $ halves of 3.5u, 2.1 um2 each for the 3.5 mV input share
+xinn dib gaten tail vss sg13_lv_nmos w=7u l=0.6u mm_ok={mm_input} $ halves of 3.5u, 2.1 um2 each for the 3.5 mV input share
+xprep di sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_input} $ resets di within the precharge phase, light on di
+xpren dib sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_input} $ resets dib within the precharge phase, light on dib
 
 * load latch
-xlatchnp di dib tail vss sg13_lv_nmos w=1.4u l=0.7u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
-xlatchnn dib di tail vss sg13_lv_nmos w=1.4u l=0.7u mm_ok={mm_load} $ latch pair beside the input pair, regenerates while the input pair is saturated
-xlatchpp di dib vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
-xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ cross-coupled load, holds the high node against its input device
+xlatchnp di dib tail vss sg13_lv_nmos w=2u l=1u mm_ok={mm_load} $ fingers of 1u/1u, two a side, 2 um2 against the mismatch of gates that start at vdd
+xlatchnn dib di tail vss sg13_lv_nmos w=2u l=1u mm_ok={mm_load} $ fingers of 1u/1u, two a side, 2 um2 against the mismatch of gates that start at vdd
+xlatchpp di dib vdd vdd sg13_lv_pmos w=6u l=0.5u mm_ok={mm_load} $ halves of 3u, holds the common mode up where the NMOS latch conducts
+xlatchpn dib di vdd vdd sg13_lv_pmos w=6u l=0.5u mm_ok={mm_load} $ halves of 3u, holds the common mode up where the NMOS latch conducts
 
 * second stage
 xtail2 top saeb vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ sets the second-stage regeneration speed
@@ -55,8 +67,8 @@ xsetp sp sn top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage l
 xsetn sn sp top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
 xholdp sp sn vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
 xholdn sn sp vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
-xresetp sp di vss vss sg13_lv_nmos w=2u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 1 um2 since its gate compares di with dib
-xresetn sn dib vss vss sg13_lv_nmos w=2u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 1 um2 since its gate compares di with dib
+xresetp sp di vss vss sg13_lv_nmos w=1.4u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.7 um2, light on di
+xresetn sn dib vss vss sg13_lv_nmos w=1.4u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.7 um2, light on dib
 
 * output buffers
 * sp and sn reach the latch through inverters, because a latch gate on sp and sn kicked its flip back

@@ -347,6 +347,65 @@ Column address slower than its enable on the extracted core
    (5,2). No circuit was changed, and the datasheet gives the measured
    setup of 0.1 ns.
 
+Larger NMOS latch slowed the first stage
+   On trial netlists of the extracted core with the wire budget of the
+   redrawn core, growing the NMOS latch to fingers of 1u/1u, two a side,
+   lowered the gain at saeb at ff_1p32V_m40C from 30.3 to 25.0. Each finger
+   puts about 8.9 fF of gate on di or dib, and at L = 1 um it regenerates
+   slowly, so the PMOS latch does most of the work. A 6u tail, a 6u/0.5u
+   PMOS latch, a 0.5u precharge of di and dib and a 1.4u/0.5u second-stage
+   reset pair bring it to 36.7 (runs/sense-amplifier-offset-attempts.md,
+   attempts 14 and 16).
+
+Release buffer opened the gates late
+   A buffer of four inverters that released the NMOS clamps, the PMOS
+   clamps and the two halves of the gate equalizer in turn opened the last
+   switch after the split had started to move at ff_1p32V_m40C, and the
+   gates took 0.83 of the line split instead of 0.89. The buffer now has two
+   stages, and only the equalizer hangs on its output.
+
+Decision stop did not save read energy
+   A stop that opened the input pair's source once di and dib were a PMOS
+   threshold apart raised the read's amplifier share from 0.310 to
+   0.346 pJ at tt_1p20V_27C and lost a sixth of the gain. The first stage
+   reaches the rails only about 0.7 ns after sae even at a 150 mV split,
+   and the current after that charges the second stage and the output
+   latch. It was not kept (attempt 15).
+
+Small reset switches left a write on the gates
+   With a 2u PMOS and 2u NMOS gate equalizer and 1u clamps, gate_residue
+   of the checkerboard was 18.85 mV at ss_1p08V_105C on the trial netlist.
+   A write drives one gate about 0.3 V below ground, where the NMOS clamp
+   and equalizer, whose gates are at ground, conduct and move charge
+   across the coupling capacitors. The charge then has to return through
+   the data-line equalizer and the gate equalizer in series within the
+   precharge, with a time constant of about 1.2 ns. The equalizer was
+   grown back to 8u (attempt 17).
+
+NMOS release switches leaked at the slow cold crossing
+   With an 8u + 8u gate equalizer, 0.5u clamps and a 4u data-line
+   equalizer, gate_residue was 0.14 mV at ss_1p08V_105C over the first 20
+   cycles of the checkerboard, but 0.79 mV at ss_1p08V_m40C over all 96,
+   and 2.2 mV over the first 20 with the bias started at the 0.62 V that it
+   falls to. The gates at 0.62 V leave the NMOS halves below threshold,
+   so they only leak during writes. The clamps and the equalizer are now
+   PMOS alone, and the design of attempt 18 gave 0.23 mV at ss_1p08V_m40C
+   and 0.43 mV at ss_1p08V_105C over the whole checkerboard.
+
+PMOS release switches lifted the bitlines
+   Without NMOS halves the release puts positive charge on the floating
+   gates, and the coupling capacitors pass it to the data lines and the
+   selected bitlines, 50.8 mV above vdd at sf_1p08V_m40C. A 2.5 fF MIM
+   capacitor from reset, which falls with the release, to each gate takes
+   about as much back and gives 24.7 mV (attempt 18).
+
+Lighter PMOS latch left the second stage undecided at sf
+   With a 4u PMOS latch and the 1.4u reset pair, sense_amp_block missed the
+   +1 and -1 mV decisions at sf_1p08V_m40C at a gain of 68. The first
+   stage's common mode sat at 0.32 V, where the reset pair is nearly off,
+   and the second stage decided on its own. The PMOS latch is 6u, which
+   holds the common mode higher.
+
 Benches
 -------
 

@@ -1,6 +1,6 @@
 # Sense amplifier offset, design attempts
 
-This record lists the designs of the sense amplifier that were simulated, with the runs that gave their figures. Attempts 1 to 11 come from the schematic and attempts 12 and 13 from the extracted core, each as its section says, through `signoff sim signoff/howlatch.toml offset` (or `offset_second`) with the number of samples given, on the kit's mismatch models with the sample number as seed. A few samples are not a sigma, so the figures only rank the designs. Samples of different designs are different draws, because a change in the device count changes the draw order. In this release the offset_second_stage row is met at every corner and offset_sigma is missed at two, on the extracted core.
+This record lists the designs of the sense amplifier that were simulated, with the runs that gave their figures. Attempts 1 to 11 come from the schematic, attempts 12 and 13 from the extracted core and attempts 14 to 18 from trial netlists of the extracted core, each as its section says, through `signoff sim signoff/howlatch.toml offset` (or `offset_second`) with the number of samples given, on the kit's mismatch models with the sample number as seed. A few samples are not a sigma, so the figures only rank the designs. Samples of different designs are different draws, because a change in the device count changes the draw order. In the release of commit c83848f the offset_second_stage row is met at every corner and offset_sigma is missed at two, on the extracted core.
 
 ## Attempt 1: the plan's sizes
 
@@ -237,6 +237,143 @@ In the read at tt the energy was 1.109 pJ fast and 1.095 pJ robust, of which the
 - The +1 mV cycle of sense_amp_block reaches the gates as about +0.2 mV at tt and about 0 mV at sf_1p08V_m40C, since the release of pre_n leaves about -1 mV between the gates. Any systematic offset of the amplifier above that flips the cycle, which is why attempt 11 drawn already misses at sf and this attempt misses at four corners.
 - Swapping the di and dib tracks of the latch_n or latch_p row moved the systematic offset to 16 and 23 mV. A 1.7u/0.6u NMOS latch gave 1.01 mV of systematic offset and a gain of 29.2 at ff_1p32V_m40C. A 3u/0.6u input pair gave 1.63 mV. None of these was kept.
 
+## Trial netlists for attempts 14 to 18
+
+Attempts 14 to 18 were simulated on trial copies of the extracted core, not on a new drawing. Each copy starts from `build/extracted/core_groups.spice` of commit c83848f and is edited in three ways.
+
+- Devices that change are replaced by fingers of the new size, with junction areas from the drawn diffusion length (0.34 um), and each new net gets 3 fF to vss.
+- The wire capacitors on di and dib are scaled to 6 fF a net and those on gatep and gaten to 8 fF a net, the budget of the core that is being redrawn 12.6 um wide. A capacitor on two of these nets takes the smaller factor.
+- Every pair of wire capacitors that mirror each other about the axis (dl and dlb, bl and blb, di and dib, gatep and gaten, sp and sn, sp_n and sn_n, q and qb, and the write driver's two sinks) is set to the mean of the two, as a mirrored drawing would give. Where a capacitor has no mirror, half of it is moved to the mirrored nets.
+
+The schematic was changed the same way for every run through `signoff sim`, so that its netlist check passed. The other figures come from decks of signoff runs (sense_amp_block, read, checkerboard) rerun by hand with the edited core in their cells.spice and more nodes saved. Those are marked "by hand". A figure named "signoff" is the bench's own output. Energy a decision is sense_amp_block's energy_fj, and the read's amplifier share is energy_fast_sense_pj of the read bench at tt_1p20V_27C.
+
+## Attempt 14: the wire budget, a stiffer tail and the larger NMOS latch
+
+The design of this release was rerun with the trial parasitics, then with a wider tail and with the NMOS latch grown to fingers of 1.0u/1.0u, two a side (2u/1u a device, 2 um2 against 0.98 um2), at unchanged W/L. Gain at saeb, by hand, sense_amp_block decks of the signoff runs of the release:
+
+| Variant | ff_1p32V_m40C | ss_1p08V_105C | Energy a decision at ff |
+|---|---|---|---|
+| release as drawn (signoff) | 19.56 | 35.24 | 451 fJ |
+| wires at the budget, drawn asymmetry kept | 30.29 | 62.63 (2 decisions missed) | 443 fJ |
+| wires at the budget, mirrored | 30.29 | 62.82 | 443 fJ |
+| as above, tail 4u | 41.77 | 90.78 | 481 fJ |
+| as above, NMOS latch 2u/1u | 24.95 | 54.62 | 492 fJ |
+| NMOS latch 2u/1u, tail 6u | 27.58 | 61.54 | 511 fJ |
+| NMOS latch 2u/1u, tail 8u | 28.87 | 65.14 | 522 fJ |
+| NMOS latch 2u/1u, tail 4u, PMOS latch 2u/0.5u | 16.74 | 28.11 (3 missed) | 443 fJ |
+| NMOS latch 2u/1u, tail 4u, PMOS latch 6u/0.5u | 27.16 | 55.01 | 529 fJ |
+| NMOS latch 2u/1u, tail 4u, PMOS latch 8u/0.5u | 25.46 | 50.58 | 559 fJ |
+| NMOS latch 2u/1u, tail 4u, 3 fF from di to gaten and dib to gatep | 23.30 | 44.96 | 475 fJ |
+
+- The wire budget alone raises the gain at ff from 19.6 to 30.3. With the drawn asymmetry kept, the data lines carry -0.79 mV of systematic split at sae and the release leaves +0.71 mV between the gates against the lines at ff. With the mirrored pairs averaged both fall below 0.02 mV, so the systematic split of the release is a matter of the drawing, not of the switches.
+- The larger NMOS latch costs a fifth of the gain. Each 1u/1u finger puts about 8.9 fF of gate on di or dib (AC measurement of one finger at 0.5 V, ff_1p32V_m40C), and at L = 1 um it regenerates slowly, so the PMOS latch does most of the regenerating. A tail beyond 4u adds little, because the tail already sits at 25 to 30 mV.
+- The gate difference falls from 0.86 of the line split before sae to 0.57 at sae + 0.3 ns, because di and dib kick back through the input pair and the wire beside it. Cross capacitors from di to gaten and dib to gatep hold the gate difference at 0.71, but the gain fell. The cause was not traced, and they were not kept.
+
+## Attempt 15: a release buffer, a wider input pair and a decision stop
+
+The reset switches were driven from a buffer in the amplifier, so that pre_n no longer carries them, and the input pair was widened to 7u/0.6u (halves of 3.5u) for its offset share. The gate equalizer was cut to 2u PMOS and 2u NMOS and the clamps to 1u. Figures by hand, mirrored trial parasitics, NMOS latch 2u/1u, PMOS latch 6u/0.5u, tail 6u.
+
+| Variant | Gain ff | Gain ss | Gates' share of the line split at sae, ff | Read at tt, amplifier share |
+|---|---|---|---|---|
+| four inverters: NMOS clamps, PMOS clamps, NMOS equalizer, PMOS equalizer in turn | 28.37 | 66.44 | 0.831 | not run |
+| three inverters, equalizer last | 30.22 | 67.03 | 0.887 | 0.310 pJ |
+| as above, with a stop of the input pair's current once di and dib are a PMOS threshold apart (6u) | 25.42 | not run | 0.887 | 0.346 pJ |
+| three inverters, input pair 5u/0.6u | 30.46 | not run | 0.899 | not run |
+| three inverters, input pair 4.2u/1u | 15.75 | not run | 0.896 | not run |
+
+Offset, `signoff sim ... offset --samples 8`, three-inverter design (cA): 3.78 mV at ff_1p32V_m40C and 3.56 mV at fs_1p32V_105C, against 10.65 and 9.71 mV for the release on its own draws of the same sample numbers. The sensitivity bench at ff gave the shares input 3.30 mV, load 2.42 mV, second stage 0.60 mV and periphery 0.22 mV.
+
+- With four inverters the last switch opens after the bench's split has started to move at ff, so a tenth of the split is lost before the gates float. Three inverters release in time at ff and ss.
+- The stop did not lower the read energy. The read's first stage takes about 0.7 ns after sae to reach the rails even at a 150 mV split, and the current after that is the second stage and the output latch charging, not the input pair. Its series device also lifts the input pair's source by about 16 mV, which cost a sixth of the gain at tt. It was not kept.
+- A longer input pair cuts the current but loses the gain of the first 0.2 ns, where the input pair sets the imbalance.
+
+## Attempt 16: lighter nodes on di and dib, and small reset switches
+
+The di and dib precharge was cut to 0.5u and the second stage's reset pair to 1.4u/0.5u, which take about 4 fF off each of di and dib. The clamps were 1u, and the gate equalizer 2u PMOS and 2u NMOS in mirrored halves. Figures by hand, except where signoff is named. Sizes as attempt 15 with the input pair 6u/0.6u (design q4).
+
+| Figure | tt | ss | ff | sf | fs | ss_1p08V_m40C | ff_1p08V_105C |
+|---|---|---|---|---|---|---|---|
+| gain_first | 46.43 | 76.86 | 35.30 (signoff) | 57.42 | 44.53 | 101.47 | 31.08 |
+| decision_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The checkerboard at ss_1p08V_105C (signoff) read without errors, but gate_residue was 18.85 mV against 0.5 mV. With the PMOS latch at 4u the gain at sf_1p08V_m40C stayed at 68, but the +1 and -1 mV decisions missed, because the first stage's common mode sat at 0.32 V, where the 1.4u reset pair is nearly off and the second stage decides on its own. The read at tt gave 1.096 pJ, of which the amplifier 0.286 pJ, and the offset at ff over 8 samples 5.58 mV (signoff).
+
+- A write drives its data line to ground, which drives its gate about 0.3 V below ground. The NMOS clamp and the NMOS half of the equalizer, whose gates sit at ground through the access, then conduct, and move charge across the coupling capacitors (about 0.4 V of difference between the two capacitors after a write at ss_1p08V_105C with a 4u + 4u equalizer). That charge has to flow back through the data-line equalizer and the gate equalizer in series within the 3.8 ns of precharge, and 2u devices at 0.6 V have a time constant of about 1.2 ns there.
+
+## Attempt 17: the equalizers sized to their settling
+
+Short checkerboard runs by hand, the first 20 of the 96 cycles (16 writes and 4 reads), gate residue as the bench measures it. At ss_1p08V_m40C the bias node was started at 0.62 V, the level that it reaches late in the full run, because the residue grows as the bias falls.
+
+| Gate equalizer | Clamps | Data-line equalizer | ss_1p08V_105C | ss_1p08V_m40C |
+|---|---|---|---|---|
+| 6u PMOS + 6u NMOS | 1u + 1u | 1u | 1.23 mV | not run |
+| 8u + 8u | 1u + 1u | 1u | 0.585 mV | not run |
+| 4u + 4u | 1u + 1u | 3u | 1.84 mV | not run |
+| 8u + 8u | 1u + 1u | 3u | 0.171 mV | not run |
+| 6u + 6u | 1u + 1u | 5u | 0.286 mV | not run |
+| 8u + 8u | 0.5u + 0.5u | 4u | 0.139 mV | 2.21 mV |
+| 12u PMOS + 8u NMOS | 0.5u + 0.5u | 4u | not run | 0.41 mV |
+| 16u PMOS + 8u NMOS | 0.5u + 0.5u | 4u | not run | 0.15 mV |
+| 8u PMOS only | 1u PMOS only | 4u | not run | 0.24 mV |
+| 4u PMOS only | 1u PMOS only | 4u | not run | 0.48 mV |
+| 8u PMOS only | 1u PMOS only | 1u | not run | 0.37 mV |
+
+The full checkerboard at ss_1p08V_m40C (signoff) with 8u + 8u, 0.5u clamps and a 4u data-line equalizer gave 0.79 mV, 0.15 to 0.2 mV in the first write set and up to 0.84 mV in the second, after the bias had fallen from 0.68 to 0.63 V.
+
+- At ss_1p08V_m40C the gates at 0.62 V leave an NMOS with its gate at 1.08 V below threshold and a PMOS with its gate at ground about 0.1 V above it, so only the PMOS halves equalize, and the NMOS halves only leak during writes.
+- With PMOS switches alone nothing on the gates conducts below ground: the PMOS junctions sit in the well at vdd, and a PMOS whose gate is at vdd stays off. The difference across the coupling capacitors after a write at ss_1p08V_m40C fell from 0.41 V to 0.11 V. The rest builds up while the write pulls its line down and pre_n is still rising.
+
+## Attempt 18: PMOS release switches with a compensating capacitor
+
+The gates are switched by PMOS alone: clamps of 1u on pre_n and an 8u equalizer in mirrored halves on equalize_p, which a two-inverter buffer in the amplifier makes from pre_n. The buffer's first stage is reset, which opens the bias diode. Without NMOS halves the release puts positive charge on the floating gates, and the coupling capacitors pass it to the data lines and the selected bitlines. A 2.5 fF MIM capacitor from reset to each gate takes about as much back as reset falls. Highest bitline above vdd in the read, by hand (sf and tt) or signoff (ff):
+
+| Variant | tt | sf | ff |
+|---|---|---|---|
+| buffer with a 1.5u output, 4u data-line equalizer | 45.6 mV | 54.7 mV | not run |
+| as above, 1u data-line equalizer | not run | 40.8 mV | not run |
+| all switches on pre_n, no buffer | 57.9 mV | 66.4 mV | not run |
+| buffer with a 3u output, 1u data-line equalizer | 44.4 mV | 50.8 mV | not run |
+| as above, 2.5 fF from reset to each gate (this design) | 22.6 mV | 24.7 mV | 23.2 mV |
+
+This is the design in `cells/sense_amp.spice` on this branch. Its figures from `signoff sim signoff/howlatch.toml` (and `signoff/crossings/howlatch_crossings.toml` for the crossings) on the trial netlist, run folders build/F2_*:
+
+| Figure | tt | ss | ff | sf | fs | ss_1p08V_m40C | ff_1p08V_105C |
+|---|---|---|---|---|---|---|---|
+| gain_first | 49.45 | 85.21 | 36.70 | 67.73 | 47.34 | 129.47 | 33.70 |
+| decision_errors of 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| decision_ps | 1399 | 2305 | 888 | 1654 | 1374 | 2027 | 1567 |
+| energy_fj a decision | 491 | 411 | 590 | 402 | 630 | 404 | 399 |
+| skew sae to saeb for a gain of 50, by hand, second stage held off | 0.85 ns | 1.28 ns | 0.58 ns | 0.84 ns | 0.89 ns | 0.88 ns | 1.08 ns |
+| skew of the present timer in the same runs | 0.83 ns | 1.42 ns | 0.52 ns | 0.88 ns | 0.86 ns | 1.06 ns | 0.96 ns |
+| time constant of the regeneration, by hand | 195 ps | 289 ps | 130 ps | 195 ps | 195 ps | 195 ps | 231 ps |
+| offset sigma, 8 samples | not run | not run | 5.21 mV | not run | 5.42 mV | not run | not run |
+| offset mean, 8 samples | not run | not run | -2.85 mV | not run | -3.08 mV | not run | not run |
+| offset_second sigma, 8 samples | not run | not run | not run | not run | 0.46 mV | not run | not run |
+| undecided window, widest of 8 samples | not run | not run | 0.095 mV | not run | 0.095 mV | not run | not run |
+| gate_residue, checkerboard | not run | 0.433 mV | not run | not run | not run | 0.232 mV | not run |
+| highest bitline above vdd, read | 22.6 mV | 24.5 mV | 23.2 mV | 24.7 mV | 16.8 mV | not run | not run |
+| clock to valid data, fast, read | 1.796 ns | 2.978 ns | 1.133 ns | 2.063 ns | 1.724 ns | not run | not run |
+
+The sensitivity bench gave these shares, with the ratio of the gates' difference to the data lines' split taken from the input fingers' threshold weights:
+
+| Figure | ff_1p32V_m40C | fs_1p32V_105C |
+|---|---|---|
+| input pair and level shift | 3.40 mV | 3.48 mV |
+| load latch | 2.25 mV | 2.26 mV |
+| second stage | 0.50 mV | 0.51 mV |
+| periphery | 0.12 mV | 0.11 mV |
+| root sum (the model's equation) | 4.10 mV | 4.18 mV |
+| offset without mismatch | -0.083 mV | -0.058 mV |
+| share of the split at the gates | 0.820 | 0.822 |
+
+The read at tt_1p20V_27C gave 1.117 pJ fast and 1.087 pJ robust, of which control 0.357 pJ, timer 0.248 pJ, core columns 0.184 pJ and the amplifier 0.303 pJ. The release's read on the same trial parasitics gave 1.064 pJ, of which control 0.373 pJ and the amplifier 0.244 pJ.
+
+- With the mirrored parasitics the release leaves less than 0.01 mV between the gates against the lines, and less than 0.03 mV of split on the lines, at each of the seven corners (sense_amp_block by hand, second stage held off). With the drawn asymmetry at the budget it leaves +0.91 mV at ff and +1.14 mV at sf, and the -1 mV decision at sf misses. Setting the pre_n capacitors of dl and dlb (0.59 and 1.38 fF in the extraction) to their mean alone brings it to -0.26 and -0.17 mV, so the redrawn core has to match them within about 0.15 fF. The sae capacitors of di and dib (0.19 and 0.08 fF) put -0.7 mV on di - dib at the sae edge, With both pairs set to their means, the remaining drawn differences between di and dib (2.29 and 2.75 fF to vdd_sense, 2.46 and 2.20 fF to vss before scaling) still flip the -1 mV decision at ff and sf, so those pairs need the same care.
+- At 0.82 of the split at the gates about 47 fF sit beside each 216 fF capacitor, against about 68 fF in the release. The input pair's gate is the largest part, 2.1 um2 a device for the 3.5 mV share (a 2.5u/0.6u finger measured about 14 fF when on, by AC at ff_1p32V_m40C). With this pair 0.85 would take coupling capacitors of about 270 fF.
+- The eight samples read higher than the model's sigma (5.2 to 5.4 mV against 4.1 to 4.2 mV), with sample 2 at -11.3 and -11.6 mV, and their mean is about -3 mV. Eight samples only rank designs. The offset without mismatch is under 0.1 mV.
+- In the full checkerboard at ss_1p08V_105C (by hand) the bias falls from 0.62 to 0.54 V over the 1.2 us and is still falling at the end, and the residue grows with it, from 0.3 mV in the first write set to 0.49 mV in the second. The gate residue row is met, but with little margin.
+- The amplifier's supply in the read at tt, by window (by hand): clk to sae 16 fJ (equalize_p rising), sae to saeb 102 fJ (the first stage regenerating through the PMOS latch), saeb to the fall of sae 65 fJ (second stage, output latch and driver), the next 1 ns 62 fJ (precharge of the low one of di and dib), and the rest of the cycle 48 fJ (reset rising, about 30 fJ, and the bias feed). reset still carries the 11 fF of wire of the drawn reset line, which ran to every NMOS switch.
+
  ## What attempts 4 to 9 show
 
 With the data lines 50 mV below vdd, no sizing or biasing of the shared tail lets the first stage regenerate while its input pair is saturated. The exponent 2 dV (gm/I) I_latch / I_tail assumes a constant latch share that this connection cannot hold. The input common mode has to move down toward the 0.6 V of the reference, which is what a level shift does, and a level shift that turns on at the sense costs its channel charge on the data lines, its own mismatch at the input and its bias energy, against each other.
@@ -245,10 +382,38 @@ With the data lines 50 mV below vdd, no sizing or biasing of the shared tail let
 
 A capacitive level shift passes the split without a bias current during the sense and without a follower's mismatch, and on the schematic it met every row of the sense amplifier at tt and fs. On the extracted core the wires of di and dib (12 fF each) and of the gates (17 fF each) slow the first stage, whose common mode settles near 0.4 V, where the NMOS latch is barely on, so the gain at saeb fell by about a third and the read energy rose by 0.1 pJ. Neither a tail stop (attempt 12) nor a stronger NMOS latch (attempt 13) recovered both.
 
+## What attempts 14 to 18 show
+
+With the wires of the redrawn core the gain at saeb comes back without a new topology, and the larger NMOS latch that the offset needs costs about a fifth of it, which a 6u tail, a 6u PMOS latch and lighter loads on di and dib return. The systematic split that the release left came from the drawing: with mirrored parasitics it is below 0.03 mV on the lines and 0.01 mV between the gates, and the redrawn core has to match pre_n against dl and dlb, sae against di and dib, and the other neighbours of di and dib. The reset switches cannot be small. A write's charge across the coupling capacitors has to leave through both equalizers within the precharge, and at ss_1p08V_m40C only a PMOS conducts at the gates' level, so the switches are PMOS, the equalizer 8u, and a small capacitor from reset cancels their release charge on the bitlines. The amplifier's read energy went up, not down: the larger latch and input pair and the stiffer tail put more charge on di and dib and more current into the regeneration.
+
 ## Design in this release
 
-The capacitive input of attempt 11 is kept, with the gate equalizer of the review (8u PMOS and 8u NMOS), the bias feed and diode switched with pre_n, and skew stages 2.2 um long, which keep clock to valid data at ss_1p08V_105C under 3.0 ns on the extracted core. Its sizes are in `cells/sense_amp.spice`, and the figures of the extracted core at every corner are in the signoff run that the README names.
+The release of commit c83848f keeps the capacitive input of attempt 11, with the gate equalizer of the review (8u PMOS and 8u NMOS), the bias feed and diode switched with pre_n, and skew stages 2.2 um long, which keep clock to valid data at ss_1p08V_105C under 3.0 ns on the extracted core. The figures of the extracted core at every corner are in the signoff run that the README names. On this branch `cells/sense_amp.spice` holds attempt 18, which has not been drawn.
+
+## Sizes for the redrawn core
+
+Attempt 18 against the release. The layout draws each device in the fingers given.
+
+| Device | Release | Attempt 18 |
+|---|---|---|
+| xtail | 2u/0.13u | 6u/0.13u |
+| xinp, xinn | 5u/0.6u, halves of 2.5u | 7u/0.6u, halves of 3.5u |
+| xlatchnp, xlatchnn | 1.4u/0.7u, halves of 0.7u | 2u/1u, fingers of 1u/1u, two a side |
+| xlatchpp, xlatchpn | 4u/0.5u, halves of 2u | 6u/0.5u, halves of 3u |
+| xprep, xpren | 1u/0.13u | 0.5u/0.13u |
+| xresetp, xresetn | 2u/0.5u | 1.4u/0.5u |
+| xreleasen, xreleasep (pre_n to reset) | 1u and 2u | 2u and 0.3u |
+| xequaloffn, xequaloffp (reset to equalize_p) | none | 0.5u and 3u |
+| xclampp, xclampn (NMOS clamps on reset) | 2u | removed |
+| xclamppp, xclamppn (PMOS clamps on pre_n) | 2u | 1u |
+| xgateequalp1, xgateequalp2 (PMOS equalizer) | 8u on pre_n, drawn in halves | two mirrored halves of 4u on equalize_p |
+| xgateequaln (NMOS equalizer on reset) | 8u | removed |
+| xcompp, xcompn (MIM from reset to each gate) | none | 1.25u by 1.25u, about 2.5 fF |
+| xequalize, xbiasfeed, xbiasdiode, xbiasswitch, xbiascap, xcouplep, xcouplen | | unchanged |
+| second stage, output buffers, output latch and driver, except the reset pair | | unchanged |
+
+equalize_p is a new net. reset keeps its name and now drives only the bias switch, the buffer's second stage and the two compensation capacitors, so its wire can be far shorter than the 11 fF that the drawn reset line carries. The wire budget assumed in the trials is 6 fF on di and on dib and 8 fF on each gate, with each mirrored pair equal. The compensation capacitors were sized with about 0.8 fF of wire from reset to each gate beside them.
 
 ## What is left
 
-The first stage must regenerate faster from the common mode that the drawn core gives it, with less capacitance on di and dib or more latch gain there, so that the skew can be shortened for access time and the current stopped after the decision for energy. The data lines' restore against the clamped gates, the column address lines and pre_n take the rest of the energy that the extraction adds.
+The skew from sae to saeb must grow to about 0.58 ns at ff_1p32V_m40C, 0.85 ns at tt_1p20V_27C, 0.89 ns at fs_1p32V_105C and 1.08 ns at ff_1p08V_105C for a gain of 50 with attempt 18, and may shrink at ss and at ss_1p08V_m40C. The amplifier's share of the read at tt is 0.30 pJ against a budget of 0.15 to 0.20 pJ, and its largest items are the precharge of di and dib and the regeneration current, both set by the latch and input pair that the offset needs. The bias falls by about 80 mV over the checkerboard at ss_1p08V_105C, which takes the gate residue to 0.43 mV, and its level under a long run of writes is not known. The 50-sample offset of attempt 18 was not run.
