@@ -23,13 +23,5 @@ meas tran bias_settled when bias_error=0.01 cross=last
 let bias_ready_ns = (bias_settled - 10e-9) * 1e9
 let bias_mv = bias_final * 1e3
 print bias_ready_ns bias_mv
-
-* the sense timer's replica of the bias, which runs whenever no read is under way
-meas tran replica_final find v(xtop.xslice.xtimer.bias) at=3u
-let replica_error = abs(v(xtop.xslice.xtimer.bias) - replica_final)
-meas tran replica_settled when replica_error=0.01 cross=last
-let replica_ready_ns = (replica_settled - 10e-9) * 1e9
-let replica_mv = replica_final * 1e3
-print replica_ready_ns replica_mv
 .endc
 .end

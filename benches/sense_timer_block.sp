@@ -28,7 +28,7 @@ xflop q q_n sense_go dout vdd vdd 0 sg13g2_dfrbp_1
 .tran 5p 10n
 
 .control
-save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.skew1) v(xtimer.skew_tap) v(xtimer.robust1) v(xtimer.bias) v(dout)
+save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.skew1) v(xtimer.skew_tap) v(xtimer.robust1) v(dout)
 run
 let half = v(vdd)[0]/2
 
@@ -42,8 +42,6 @@ meas tran stage_start when v(xtimer.skew1)=$&half rise=1
 meas tran stage_end when v(xtimer.skew_tap)=$&half rise=1
 meas tran idle_max max v(xtimer.robust1) from=0.5n to=5n
 meas tran idle_min min v(xtimer.robust1) from=0.5n to=5n
-meas tran replica find v(xtimer.bias) at=0.9n
-meas tran replica_low min v(xtimer.bias) from=1n to=3.5n
 
 * robust setting
 meas tran go_robust when v(sense_go)=$&half rise=2
@@ -65,8 +63,6 @@ let lead_robust = (sae_fall_robust - saeb_rise_robust)*1e12
 let stage = (stage_end - stage_start)*1e12
 let idle_swing = (idle_max - idle_min)*1e3
 let active_swing = (active_max - active_min)*1e3
-let replica_mv = replica*1e3
-let replica_drop = (replica - replica_low)*1e3
 echo "sae_fast_ps = $&sae_fast"
 echo "sae_robust_ps = $&sae_robust"
 echo "skew_ps = $&skew"
@@ -78,8 +74,6 @@ echo "saeb_rise_before_sae_fall_robust_ps = $&lead_robust"
 echo "stage_ps = $&stage"
 echo "robust_idle_swing_mv = $&idle_swing"
 echo "robust_active_swing_mv = $&active_swing"
-echo "replica_mv = $&replica_mv"
-echo "replica_drop_mv = $&replica_drop"
 .endc
 
 .end

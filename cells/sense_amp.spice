@@ -74,6 +74,32 @@ xholdn sn sp vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage l
 xresetp sp di vss vss sg13_lv_nmos w=1.4u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.7 um2, light on di
 xresetn sn dib vss vss sg13_lv_nmos w=1.4u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.7 um2, light on dib
 
+* early start
+* The second stage's tail also opens once one of di and dib has fallen well below the other, so that a
+* read's split does not wait for saeb. saeb stays the latest start, for inputs near the offset whose first
+* stage is still resolving. The detector's first inverters switch at 0.51 to 0.63 V over the corners, and
+* the gate that joins them answers only to one of di and dib high and the other low, so the fall of both
+* together at the start of the decision does not open the tail.
+xdetectp di_n di vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_second} $ strong against the long NMOS, raises the switching point
+xdetectn di_n di vss vss sg13_lv_nmos w=0.15u l=0.5u mm_ok={mm_second} $ long and narrow, little load on di
+xdetectbp dib_n dib vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_second} $ strong against the long NMOS, raises the switching point
+xdetectbn dib_n dib vss vss sg13_lv_nmos w=0.15u l=0.5u mm_ok={mm_second} $ long and narrow, little load on dib
+xrestorep di_high di_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_second} $ drives two gates of the ready gate
+xrestoren di_high di_n vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_second} $ minimum
+xrestorebp dib_high dib_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_second} $ drives two gates of the ready gate
+xrestorebn dib_high dib_n vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_second} $ minimum
+xreadyn1 ready_n di_high ready_mid1 vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ di high and dib low
+xreadyn2 ready_mid1 dib_n ready_foot vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ di high and dib low
+xreadyn3 ready_n di_n ready_mid2 vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ di low and dib high
+xreadyn4 ready_mid2 dib_high ready_foot vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ di low and dib high
+xreadyfoot ready_foot sae vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ only while sae is high
+xreadyp1 ready_top di_high vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ pull-up of the ready gate
+xreadyp2 ready_top dib_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ pull-up of the ready gate
+xreadyp3 ready_n di_n ready_top vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ pull-up of the ready gate
+xreadyp4 ready_n dib_high ready_top vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ pull-up of the ready gate
+xreadyreset ready_n sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_second} $ holds the early start off through the reset
+xearly top ready_n vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ as strong as the saeb tail, so the access gains its full time
+
 * output buffers
 * sp and sn reach the latch through inverters, because a latch gate on sp and sn kicked its flip back
 * into the second stage and moved the flip by 0.8 mV with the data of the previous read.

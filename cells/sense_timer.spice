@@ -34,38 +34,7 @@ xpb y b vdd vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $ holds y betwee
 xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ the timed rise at the end of the pulse
 .ends sense_timer_nand3
 
-.subckt sense_timer_replica hold bias vdd vss mm_timer=1
-xrunn run hold vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_timer} $ minimum
-xrunp run hold vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_timer} $ minimum
-
-* replica of the amplifier's input bias
-* Two feeds and two diodes of the amplifier's geometry give its level at twice its current, so the level
-* follows the same threshold, supply and temperature, 7 to 13 mV below the amplifier's. With one pair the
-* skew at ss_1p08V_105C spread by 3.6 to 3.8 % in sigma over eight mismatch samples, with two by 2.2 %
-* over sixteen. The feeds' long gates stay on vss and a small switch opens them, because switching the
-* long gates put their channel charge on the level at each read, the diode drew it off, and the level
-* fell 40 to 60 mV over four reads.
-xfeed1 feed vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_timer} $ as the amplifier's bias feed
-xfeed2 feed vss vdd vdd sg13_lv_pmos w=0.15u l=4u mm_ok={mm_timer} $ as the amplifier's bias feed
-xfeedswitch bias hold feed vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_timer} $ minimum
-xdiode1 bias bias diode_source vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_timer} $ as the amplifier's bias diode
-xdiode2 bias bias diode_source vss sg13_lv_nmos w=0.15u l=4u mm_ok={mm_timer} $ as the amplifier's bias diode
-xdiodeswitch diode_source run vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_timer} $ minimum, little charge to draw off the bias as it opens
-xhold bias vss cap_cmim w=5u l=5u $ 37.5 fF, sets the kick of the first stage on the second, see sense_timer
-.ends sense_timer_replica
-
-.subckt sense_timer_tracking in out bias vdd vss mm_timer=1 scale=1
-xrecover slow in vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_timer} $ resets the stage within the precharge
-xtailreset tail in vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_timer} $ returns the tail to vdd, so the starved gate takes back its kick each read
-xswitch tail in vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_timer} $ starts the fall
-xstarve slow bias tail vss sg13_lv_nmos w=1u l=0.6u mm_ok={mm_timer} $ the input pair's length at the amplifier's bias
-xloadn vss slow vss vss sg13_lv_nmos w=0.4u l={0.6u*scale} mm_ok={mm_timer} $ load, sets the skew with scale
-xloadp vdd slow vdd vdd sg13_lv_pmos w=0.4u l={0.6u*scale} mm_ok={mm_timer} $ load, sets the skew with scale
-xrestoren out slow vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_timer} $ restores a sharp edge
-xrestorep out slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_timer} $ restores a sharp edge
-.ends sense_timer_tracking
-
-.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 skew_scale=1.04 end_length=1u
+.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 skew_length=2.5u end_length=1u
 
 * robust section
 * Its input is gated by robust, so the section stays idle in the fast setting.
@@ -80,18 +49,13 @@ xselect sense_go robust_n fast_select_n vdd vss sense_timer_nand2 mm_timer={mm_t
 xfire fast_select_n robust_tap_n fire vdd vss sense_timer_nand2 mm_timer={mm_timer}
 
 * skew and pulse end
-* The skew stages are starved by NMOS at the input pair's length with their gates on a replica of the
-* amplifier's input bias, so that their current follows the first stage's over supply, temperature and
-* process. The replica runs while fire is low and holds its level through the read. The starved gates
-* pull the held level down by 3 to 4 % of the supply in the first stage and 7 to 10 % in the second, and
-* more at 1.32 V, which lengthens the skew there. A level held stiff by dummy devices left the skew
-* about 10 % longer at ss_1p08V_105C than elsewhere for the first stage's time. The kick is taken back
-* when the stages reset, so the level does not move from read to read.
-* skew_scale sets the length of the stages' load gates and scales the skew, for re-centring it on the
-* first stage.
-xreplica fire bias vdd vss sense_timer_replica mm_timer={mm_timer}
-xskew1 fire skew1 bias vdd vss sense_timer_tracking mm_timer={mm_timer} scale={skew_scale}
-xskew2 skew1 skew_tap bias vdd vss sense_timer_tracking mm_timer={mm_timer} scale={skew_scale}
+* Each stage discharges through a long NMOS whose gate is tied to vdd, which gives the delay for little
+* switched charge. The long device sits between the node and the switch, so that its own channel
+* charge does not short the delay.
+* The second skew stage restores through a longer PMOS. skew_tap carries only the small hold device of
+* saeb, and the weaker pull-up keeps the skew from sae to saeb at about 0.9 ns at tt.
+xskew1 fire skew1 vdd vss sense_timer_slow mm_timer={mm_timer} length={skew_length}
+xskew2 skew1 skew_tap vdd vss sense_timer_slow mm_timer={mm_timer} length={skew_length} restore_length=0.23u
 xend1 skew_tap end1 vdd vss sense_timer_slow mm_timer={mm_timer} length={end_length}
 xend2 end1 end_tap vdd vss sense_timer_slow mm_timer={mm_timer} length={end_length}
 xendn end_tap end_n vdd vss sense_timer_inverter mm_timer={mm_timer}
