@@ -169,6 +169,20 @@ nor the column select rises again.
 Setup and hold
 ~~~~~~~~~~~~~~
 
+The hold bench (``howlatch/hold.py``) runs one sequence of eight writes and eight reads on the whole slice, with four reads in each setting, once for each value of a fixed setup list and a fixed hold list. In a setup run all inputs move the given time before the rising clock edge, and in a hold run the given time after the falling edge. The sequence is chosen so that a change of any input at the wrong time shows as an error: row and column change at every boundary, each write flips its cell, every read expects the complement of the value that dout holds, and all 64 cells are compared with their expected state at the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - errors_setup_V, errors_hold_V
+     - Read errors plus the cells whose final state is wrong, in the run at V ns (m marks a negative value)
+   * - setup_ns, hold_ns
+     - The smallest value in the list from which every larger value ran without error
+   * - end_order_ok
+     - 1 when, in every cycle of each clean run, the selected wordline is below 0.35 V before pre_n falls through vdd/2, and in a write wen and col_en fall before the wordline
+
 The hold bench runs eight writes and eight reads on the whole slice once for
 each value of a setup list and a hold list, with every input moved the given
 time from the clock edge. Setup is counted before the rising edge of clk and
@@ -483,6 +497,70 @@ less than 1 % to the offset's variance.
      - 231
      - 891
 
+Offset model
+~~~~~~~~~~~~
+
+The model in ``model/`` gives the offset sigma of the sense amplifier at the data lines from four group sigmas and the first-stage gain,
+
+::
+
+   sigma^2 = sigma_input^2 + sigma_load^2 + (sigma_second / A_first)^2 + sigma_periphery^2
+
+where sigma_input covers the input pair and its level shift (group mm_input), sigma_load both latch pairs of the first stage (mm_load), sigma_second the second stage at di and dib (mm_second), and sigma_periphery the precharge, column mux and write driver on the data path (mm_periphery). A_first is gain_first of sense_amp_block at the same corner.
+
+Each group sigma is the root sum of its devices' weights. A weight is the input-referred offset of a one-sigma draw of one of the kit's four draws on a device: its threshold (3.9 mV um for the NMOS and 2.2 mV um for the PMOS over the root of the gate area), its current factor (0.5 % um and 0.33 % um), its width (4 nm) and its length (2 nm), all read from the kit's mismatch library. The sensitivity bench (``howlatch/sensitivity.py``) finds the weights on the offset fixture without mismatch. It first searches the fixture's own offset, and then, at that input, alters one draw of one device at a time in a transient. A device of the first stage or the periphery is altered by half its sigma and read on di - dib at the fall of saeb. A device of the second stage is altered by a quarter of its sigma and read on sp - sn at the time when a run 0.5 mV above the balance point has reached vdd/4 between them, about 500 ps after saeb. Each reading is referred to the input by the gain of the same differential for a small input step. The width and length draws are altered on their own, because they move each device's capacitance on di, dib, sp and sn as well as its current. On the reset pair of the second stage, whose gates hang on di and dib, the length draw weighs about twice the threshold. Fingers of one device, on the same nets, are altered once and share their weights. Of the periphery, only the devices of the selected column and the data lines' precharge and equalizer are altered. The pass gates of the other columns and the write driver are off through the read, and when all 26 periphery devices on dl, dlb, bl0 and blb0 were altered, in the run of commit 8006b5a, those sixteen weighed 2.2 uV at the most. The output latch, which acts only after the decision, and the dummies are not altered either, and all these weights are taken as zero.
+
+``make model`` runs sense_amp_block, the sensitivity bench and the noise bench at the five corners with one ``signoff sim`` and gathers their figures in ``build/model/parameters.json`` (``model/parameters.py``), which stops with an error on any figure that is missing or not a number. ``make signoff`` makes it first.
+
+The model bench (``model/bench.py``, bench model) pairs its draws with the offset bench. For each sample it writes the offset fixture's deck with the same function as the offset bench, with the same header from signoff, so that every device carries the same draw, and reads each device's drawn threshold, current factor, width and length from its OSDI instance (for example ``@n.xdut.x9.nsg13_lv_nmos[delvto]``). It forms the score
+
+::
+
+   score = sum_ij w_ij z_ij / sqrt(sum_ij w_ij^2)
+
+from the draws z of each device i and draw j, in sigmas, and the weights w, which has unit variance over samples, and prints sigma times the score as offset_mv. The row offset_sigma_model and the goal model_agreement then compare the model with the extracted core on the same draws. Both benches print draw_mv, the drawn threshold of the first input device on gatep, and ``python3 -m model.agreement build/signoff/howlatch``, run by ``make signoff`` after the configurations, requires it to be equal in every pair of samples and prints the two sigmas at each corner. The model bench also prints each group's share (row offset_share_input holds the input group to 3.5 mV), the second stage's sigma at di and dib, gain_first and the noise estimate. It takes about 1 s of CPU a sample and no search.
+
+When ``build/model/parameters.json`` is present, the offset benches use it in two ways that save CPU time and change no result beyond the search's resolution. They load their deck once, with the node voltages of the fixture without mismatch at the same corner as nodesets, where they would otherwise solve the operating point and load the deck again. The offset bench also starts its search at the model's offset for the sample, the fixture's own offset plus the weighted draws, with a step of 0.5 mV. offset_second, whose flip lies within a few millivolts of 0, and a run without mismatch start at 0 with a 2 mV step. The start is printed as start_mv. The search still closes on the decisions.
+
+Noise estimate
+~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the noise of the clocked amplifier is estimated from .noise by the noise bench (``howlatch/noise.py``). Every figure that it prints is such an estimate, on the schematic.
+
+The bench first runs one transient. The amplifier is reset with pre_n low and sae low, and the mean of its input gates at the end of the reset gives the bias level. After pre_n rises the data lines are moved 20 mV apart around vdd - 50 mV, and the change of the gates' difference over that of the lines gives the coupling ratio. The same transient runs the sense timer in the fast setting, loaded by a second amplifier, and the time from the rise of sae to the fall of saeb at vdd/2 gives the window T. The coupling capacitor alone is measured in .ac, and the gate's total capacitance is taken as that capacitance over the coupling ratio.
+
+The noise deck holds a copy of the amplifier that the bench types out with gatep and gaten as ports, and drives the gates differentially at the bias level through controlled sources. sae, saeb and pre_n are high and the data lines sit at vdd - 50 mV, so di and dib sit at the balance point of the load latch. .noise runs from 1 Hz to 100 GHz with the output v(di, dib) on Sparse 1.3 (``.option sparse``), so that KLU is off, and the bench fails unless the log shows that solver. The input-referred density is divided by the coupling ratio and integrated over ``|sinc(pi f T)|^2``, which for a white density gives the density over 2T. The sampled reset noise of the two gates, kT/C on each, is referred to the data lines in the same way and added in quadrature.
+
+A second sweep takes v(di) alone, in which the tail's noise, which cancels in the differential, shows as well. The bench fails when any transistor with its drain or source on di, dib or tail, or any poly resistor of the amplifier, gives no noise there. Each device's share of the window integral is written to ``noise_contributors.txt`` in the run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - noise_uv
+     - first_stage_noise_uv and reset_noise_uv in quadrature, RMS at the data lines
+   * - first_stage_noise_uv
+     - the first stage's density integrated over the window, from 1 Hz
+   * - reset_noise_uv
+     - the reset noise of the two gates, referred to the data lines
+   * - noise_density_nv
+     - the input-referred density at the data lines at 1 GHz, in nV per root hertz
+   * - below_1mhz_noise_uv
+     - the part of first_stage_noise_uv below 1 MHz, mostly flicker noise
+   * - window_ps, noise_bandwidth_mhz
+     - T, and the equivalent noise bandwidth 1/(2T)
+   * - di_balance_v, dib_balance_v, gain_dc
+     - the balance point, and the gain from the gates' difference to that of di and dib at 1 Hz
+   * - gate_bias_v, coupling_ratio, coupling_ff, gate_capacitance_ff
+     - the bias level, the coupling ratio, the coupling capacitor and the gate's total capacitance
+   * - gate_access_v, first_stage_noise_access_gates_uv, di_access_v
+     - the gates' level once the data lines have fallen 50 mV, and the first stage's noise and balance point with the gates there
+   * - input_pair_share, load_pmos_share, load_nmos_share
+     - shares of the first stage's window integral
+
+The figures at the five corners are recorded in ``runs/noise-estimate.md``.
+
 Read-failure probability
 ------------------------
 
@@ -496,6 +574,8 @@ each reading both values among its bits. The table gives the split at which
 one read of all 65536 bits fails with a probability of 1e-6 and 1e-9, and
 the probability that one read of each value fails at a 30 mV split (model,
 from the extracted mean and sigma and the noise estimate).
+
+``python3 -m model.failure build/signoff/howlatch`` takes the mean and sigma of the extracted core from the run's offset rows and the noise from its model bench, and tabulates the split at which the buffer fails with a probability of 1e-6 and 1e-9 at each corner. The model bench prints the same splits from the model's own sigma and the fixture's offset without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -584,14 +664,244 @@ circuits are those of commit 320530a). Every read returned the right data,
 Layout
 ------
 
+The core is drawn as the cell ``core`` by ``layout/core.py``, which places the kit's PCells and wires them with explicit shapes. It holds two cells, ``core_columns`` above and ``sense_amp`` below, on one vertical axis at x = 6.3 um, and tiles: it is as wide as its four columns, and every line that cores share crosses it from edge to edge. ``make layout`` writes ``build/gds/core.gds``, and beside it ``core_columns.gds`` and ``sense_amp.gds``, each cell alone with its own port labels, and ``core_pair.gds``, two cores abutted. ``make extracted`` extracts core with ``signoff extract`` and adds the mismatch groups, and ``make picture`` draws ``doc/core.png``, with a scale bar and the last commit of the script. In ``cells/core.spice`` the subcircuit ``core`` holds the same two instances and no ideal element, so that LVS compares it with the drawn core and the extraction carries every wire load.
+
 .. image:: core.png
 
-The core measures 27.20 um by 115.44 um, 3140 um2. The columns lie above at
-a pitch of 3.15 um, and the sense amplifier below, with its rows mirrored
-about one vertical axis and the input pair and both latch pairs of the first
-stage drawn as common-centroid rows with dummies. Every port is labelled on
-Metal3 in the top cell. The core passes the kit's DRC and LVS in
-``signoff/core.toml``.
+The cell measures 12.60 um by 107.53 um inside its prBoundary, from x = 0 to 12.60 um and from its top edge at y = 0 down to -107.53 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The places below are from the record of the drawing (``runs/core-layout.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Cell
+     - Place in core (um)
+   * - precharge, column mux and select, write driver
+     - core_columns
+     - y 0 to -43.0
+   * - bias, reset inverter and data-line equalizer
+     - sense_amp
+     - y -44.6 to -53.7
+   * - level shift: clamps and gate equalizers
+     - sense_amp
+     - y -54.5 to -65.4
+   * - first stage: input pair, load latch, precharge and tail
+     - sense_amp
+     - y -66.2 to -84.3
+   * - second stage, output latch, sp and sn buffers and dout driver
+     - sense_amp
+     - y -85.1 to -106.9
+   * - coupling capacitors, four halves over the bias, level shift and first stage
+     - sense_amp
+     - x 0.72 to 5.22 and 7.38 to 11.88, y -76.22 to -39.16
+   * - bias capacitor, over the write driver
+     - sense_amp
+     - x 0.72 to 8.72, y -37.72 to -29.72
+
+Every device size comes from the schematics in ``cells/``, which the script reads when it runs, so a change of size redraws the core. The sense amplifier's rows name their devices by instance, and the script stops if a transistor of ``sense_amp`` is left out or drawn to another width. A new device needs a place in a row.
+
+Core columns
+~~~~~~~~~~~~
+
+The columns are 3.15 um apart, three device slots of 1.05 um, which a 6T cell drawn under the kit's logic rules (about 2.96 um wide) fits. The bitlines enter at the top on Metal3, and dl and dlb leave at the bottom on Metal3, mirrored about the middle. The rows fill the width, so the wells are tied by ntap strips and the substrate by a ptap strip across the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows, top to bottom
+     - Devices in each column
+   * - precharge
+     - pull-up of bl, equalizer, pull-up of blb
+   * - pass_p
+     - PMOS pass gate of bl, select driver pull-up, PMOS pass gate of blb
+   * - pass_n
+     - NMOS pass gate of bl, select driver pull-down, NMOS pass gate of blb
+   * - select_n
+     - the three-high stack of the select NAND
+   * - select_p
+     - the three pull-ups of the select NAND
+   * - write_p, write_n
+     - the write driver, the data-line precharge and the column address complements, across all four columns
+
+dl and dlb are mirror images in the write driver, the data-line precharge and their risers, and in the mux rows their tracks change places between the PMOS and NMOS channels.
+
+Sense amplifier
+~~~~~~~~~~~~~~~
+
+The sense amplifier is drawn in rows of single-finger devices with Metal2 tracks in the channels between them and Metal3 risers across. A row turns its source and drain pins to one channel and its gates to the other, so that two rows facing one channel share its tracks. The script orders each channel's tracks so that no stub from the row above crosses one from the row below. Mirrored devices carry inp, gatep, sp, sp_n and q on the left and their complements on the right, and the ABBA rows of the first stage hold each net on both sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows, top to bottom
+     - Devices
+     - Channel below
+   * - bias_n
+     - reset pull-down, bias switch and diode
+     - shared with bias_p
+   * - bias_p
+     - reset pull-up, data-line equalizer on the axis, bias feed
+     - pre_n, shared with shift_p
+   * - shift_p
+     - halves of the PMOS gate equalizer, PMOS clamps
+     - gatep, gaten, bias, shared with shift_n
+   * - shift_n
+     - halves of the NMOS gate equalizer, NMOS clamps
+     - reset, shared with the input pair's gates
+   * - input
+     - input pair as ABBA, halves of 2.5u/0.6u, a dummy at each end and the two halves of the sae tail outside them
+     - di, dib, tail, shared with latch_n
+   * - latch_n
+     - NMOS load latch as ABBA, halves of 0.7u/0.7u, a dummy at each end
+     - its gates, shared with latch_p's drains
+   * - latch_p
+     - di and dib precharge on the axis, PMOS load latch as ABBA, halves of 2u/0.5u, a dummy at each end
+     - its gates, shared with the reset and hold devices' gates
+   * - second_n, second_p
+     - hold latch and reset devices, set latch and the two halves of the saeb tail
+     - sp and sn, shared
+   * - output_p, output_n
+     - dout driver in the middle, then the NAND latch and the buffers of sp and sn
+     - shared
+
+di and dib, and gatep and gaten, run in each of their channels as a pair twisted about the axis: each net holds the upper track on its own side and crosses at the middle, one on Metal3 and the other on Metal2, so that the two nets' surroundings are mirror images. The offset without mismatch follows their balance closely, about 9 mV for each femtofarad that one of di and dib carries to a supply and not the other, and 28 mV for each femtofarad to sae. sae therefore reaches the precharge devices from both edges. In each ABBA row the drains of the A and B devices face each other. The dummies tie their source and drain to their gate pad beside them, and the tail halves join the input row's dummies there, so that only di, tail and dib share the channel below the input pair.
+
+Each coupling capacitor is two halves of 4.5 um by 15.9 um, 217.9 fF together, in common centroid: gatep's halves upper left and lower right of the axis, gaten's upper right and lower left. The top plates, on the gates, reach Metal4 through Metal5 islands in the gap between the upper and lower halves and drop to the gate tracks of the level shift. The bottom plates carry the data lines, which reach the upper halves from above and cross to the lower halves in the gap, dl on Metal5 and dlb on Metal4 under it. The 8 um by 8 um bias capacitor lies above them, left of the axis, with its island on the right. The well of the PMOS latch is tied by taps at the ends of the channel below it, because its row has no room for them. The well of the sense amplifier is its own supply, which is vdd_sense in core.
+
+The wire capacitance below is the sum of every capacitor on each net in ``build/extracted/core_groups.spice``, without the devices' own capacitance. The budgets of di, dib and the gates are missed. The four capacitor halves alone carry 6.4 fF on each gate, and the record of the drawing gives the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wire capacitance
+     - Partner
+     - Wire capacitance
+     - Between the two
+     - Budget
+   * - dl
+     - 36.27 fF
+     - dlb
+     - 35.50 fF
+     - 6.51 fF
+     - matched
+   * - di
+     - 10.96 fF
+     - dib
+     - 10.95 fF
+     - 4.79 fF
+     - at most 6 fF, within 2 %
+   * - gatep
+     - 17.17 fF
+     - gaten
+     - 16.96 fF
+     - 6.99 fF
+     - at most 8 fF, within 2 %
+   * - sp
+     - 7.40 fF
+     - sn
+     - 6.77 fF
+     - 
+     - 
+   * - bias
+     - 21.2 fF
+     - 
+     - 
+     - 
+     - 
+   * - tail
+     - 5.04 fF
+     - 
+     - 
+     - 
+     - 
+   * - pre_n
+     - 13.69 fF
+     - 
+     - 
+     - 
+     - 
+
+Ports and checks
+~~~~~~~~~~~~~~~~
+
+Every port of core is labelled in the top cell. A shared line is labelled at the left end of the track on which it crosses the cell, and abutted cores join there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Place and layer
+   * - bl0 to bl3, blb0 to blb3
+     - top edge, Metal3, at x = 1.05 and 2.10 um in each column of 3.15 um
+   * - dout
+     - bottom edge, Metal3, at x = 6.93 um
+   * - din
+     - Metal3 riser beside the write driver, at x = 10.50 um from y = -35.08 to -42.13 um
+   * - vdd
+     - crosses on Metal2 at y = -0.60 um
+   * - pre_n
+     - crosses on Metal2 at y = -3.42 um
+   * - vss
+     - crosses on Metal2 at y = -10.94 and -48.08 um
+   * - col_en, col1, col0
+     - cross on Metal2 at y = -20.66, -21.50 and -22.34 um
+   * - wen
+     - crosses on Metal2 at y = -41.56 um
+   * - vdd_sense
+     - crosses on Metal2 at y = -51.23 um
+   * - sae
+     - crosses on Metal2 at y = -68.67 and -83.08 um
+   * - saeb
+     - crosses on Metal2 at y = -93.30 um
+
+dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, pre_n down the axis on Metal4 through the columns and Metal3 through the sense amplifier, and the two cells' vss risers are joined across the gap between them. ``layout/drawn.toml`` holds the DRC, LVS and extraction of core_columns, sense_amp and core while drawing, outside ``signoff/``, and ``make extracted`` takes its extraction of core. ``signoff/core.toml`` checks core and the abutted pair ``core_pair`` (schematic ``cells/core_pair.spice``) in CI: DRC, LVS, extraction, the planted layout fault and the offset without mismatch.
+
+Layout rules
+~~~~~~~~~~~~
+
+``layout/rules.py`` measures two of the kit's rules, as the specification states them, on the flattened layout of a GDS file and a top cell. It is the project's own script on the klayout.db module and does not use the kit's DRC deck. The bench layout_rules runs it on core, and the row layout_rules requires a total of zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rule
+     - Wider than
+     - Run above
+     - Least space
+   * - lu_b
+     - every part of an N+ area outside a well within 20 um of a substrate tie
+     - 
+     - 
+     - 
+   * - space_metal1_wide
+     - Metal1 beside a wide line
+     - 0.3 um
+     - 1 um
+     - 0.22 um
+   * - space_metal2_to_metal5_wide
+     - Metal2 to Metal5 beside a wide line
+     - 0.39 um
+     - 1 um
+     - 0.24 um
+   * - space_metal1_to_metal5_10um
+     - Metal1 to Metal5 beside a wide line
+     - 10 um
+     - 10 um
+     - 0.6 um
+   * - space_topmetal2_wide
+     - TopMetal2 beside a wide line
+     - 5 um
+     - 50 um
+     - 5 um
+   * - violations
+     - the sum of the five
+     - 
+     - 
+     - 
+
+The N+ area, the well and the substrate tie are derived as in the kit's KLayout deck. The reach of a tie is the tie grown by a circle of 20 um, and one LU.b violation is counted for each N+ area with any part beyond it. A line is wide where an opening by half the width leaves metal, and each gap under the least space is counted once, whichever lines border it. The kit's deck judges the same rules differently in places: its LU.b flags an N+ area only when no part of it is within reach, it grows the ties by an octagon, and its wide-line checks do not flag a gap between two wide lines. The specification's statement is what is measured here. The script stops with exit code 2 when the file is missing or unreadable, when the top cell is not in it, or when Activ is drawn without any pSD.
 
 Open items
 ----------
