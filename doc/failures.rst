@@ -382,6 +382,16 @@ Replica mismatch spread the skew
    in parallel, at twice the current, brought it to 2.2 % over sixteen
    samples, against 1.3 % for the stages starved from vdd.
 
+Tracking skew left no access margin
+   The replica-starved skew met a gain of 30 at every corner, but the
+   access at ss_1p08V_105C stayed at 2.983 ns against 3.0 ns, because a
+   skew that follows the first stage can be no shorter than the first
+   stage's time to that gain at the slowest corner, and a read's split
+   waited for it like a 1 mV input. The second stage is now started by a
+   detector on di and dib as soon as the first stage has split, with saeb
+   as the latest start, and the replica was removed. The access at
+   ss_1p08V_105C fell to 2.28 ns on a trial netlist.
+
 Larger NMOS latch slowed the first stage
    On trial netlists of the extracted core with the wire budget of the
    redrawn core, growing the NMOS latch to fingers of 1u/1u, two a side,

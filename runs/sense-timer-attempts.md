@@ -1,6 +1,6 @@
 # Sense timer skew, design attempts
 
-This record lists the designs of the sense timer's skew from sae to saeb that were simulated, with the runs that gave their figures. Every figure comes from the extracted core, built by `make extracted` from the layout of commit c83848f, with the timer, control and decoder on the schematic.
+This record lists the designs of the sense timer's skew from sae to saeb that were simulated, with the runs that gave their figures. The figures of attempts 1 to 7 come from the extracted core, built by `make extracted` from the layout of commit c83848f, and those of attempt 8 from trial netlists, as its section says. The timer, control and decoder are schematic throughout.
 
 Two kinds of run appear. Runs of `signoff sim signoff/howlatch.toml BENCH --corner ...` (or the crossings configuration) are named by bench, corner and commit. Trial designs were simulated by hand: the decks that `signoff sim` wrote for sense_amp_block and read on commit c83848f were rerun by ngspice with the timer's subcircuits in cells.spice replaced by the trial, and read's waveforms were passed through `python3 -m howlatch.post`. Where a figure says "first read", the sense_amp_block deck was stopped at 9 ns, after its first decision. Mismatch samples of the timer were drawn by loading the kit's `mos_*_mismatch` library into the same deck with seeds 2 to 9 (or 2 to 17), so every device of the bench draws, and the skew from sae to saeb is taken.
 
@@ -75,7 +75,7 @@ The dummies were removed. The starved gates then pull the held level down during
 
 Two feeds and two diodes of the amplifier's geometry in parallel set the same level at twice the current, and average the replica's own mismatch. Restoring inverters of 0.15u in the last row saved 3 fJ and took the margin to 0.93, and were not kept.
 
-## Design in this release
+## Attempt 7: the replica-starved skew, not kept
 
 Commit 3d25675, and the commit after it, which changes only comments and the records. Two feeds and two diodes of the amplifier's 0.15u by 4u, the feeds behind a 0.15u switch, run while fire is low and hold their level on 37.5 fF during the read. Each of the two skew stages is starved by a 1u by 0.6u NMOS on that level, returns its tail to vdd between reads, and carries 0.4u gate capacitors whose length is 0.6 um times skew_scale. skew_scale is 1.04, set so that ff_1p08V_105C reaches a gain of 30 at about today's access. From 1.0 (commit 6e4d4e6) to 1.04 (commit 3d25675) the skew at ss_1p08V_105C grew by 27 ps and the access by 27 ps. That is about 0.68 ns for each unit of skew_scale, so about half of the skew at ss_1p08V_105C scales with it.
 
@@ -140,13 +140,42 @@ The new row replica_startup holds replica_ready_ns to 1000 ns, as bias_startup d
 
 checkerboard, commit 3d25675: no errors in either setting at tt and ss_1p08V_105C, and gate_residue_mv 0.186 and 0.375.
 
-## What the tracking skew gives, and what is left
+## What the replica-starved skew gave, and what was left
 
 The replica-starved skew meets the gain row at every corner of the lock and both crossings, with the least gain 30.5 at ff_1p08V_105C, with clock to valid data at 2.983 ns at ss_1p08V_105C, 4 ps over the release's. It does not give the 0.15 ns margin. To reach 2.85 ns the skew at ss_1p08V_105C must fall by about 0.13 ns to 1.31 ns, and because it tracks, every other corner's skew falls by the same 9 %, which, read off the curves of the first section and not run, would leave the gain near 24 at ss_1p08V_105C and about 20 to 30 at the other corners but ss_1p08V_m40C.
 
 The first stage must get faster at ss_1p08V_105C, where the access binds. There it must reach a gain of 30 within 1.31 ns of sae instead of 1.38 ns, 5 % sooner, and 50 within 1.31 ns instead of 1.56 ns, 16 % sooner. Since the skew follows the first stage, the other corners need the same in proportion, the most at ff_1p08V_105C and fs_1p32V_105C: 8 to 9 % for a gain of 30 and 18 to 19 % for 50. skew_scale then re-centres the skew on the faster first stage.
 
 The timer spends 35 fJ more a read at tt than the release, and the read energy rows move further from 1.0 pJ.
+
+## Attempt 8: the second stage started by the first
+
+Instead of a skew that follows the first stage, the first stage itself starts the second. A detector on di and dib (an inverter on each whose long, narrow NMOS puts its switching point at 0.51 to 0.63 V over the corners, a restoring inverter, and an AOI22 gate enabled by sae) pulls ready_n low once one of the two has fallen below that level while the other has not, and ready_n opens a 2u PMOS beside the saeb tail. saeb stays the latest start, for inputs that leave the first stage unresolved, and is made again by the stages starved from vdd of the release, 2.5 um long instead of 2.2 um. The sense amplifier was that of attempt 18 of the record of the amplifier's attempts.
+
+First it was tried by hand on the trial netlist of attempt 18 (the old drawing's columns with the amplifier as schematic and wires at budget), the detector added to the deck that signoff sim had written. Clock to valid data in the fast setting at ss_1p08V_105C fell from 2.978 to 2.289 ns, and at tt to 1.42 ns, and the fast read at tt grew from 1.117 to 1.142 pJ. With the skew stages at 2.5 um, sense_amp_block gave a first-stage gain at saeb of 72.8 at tt_1p20V_27C, 136 at ss_1p08V_105C, 51.9 at ff_1p32V_m40C, 99.8 at sf_1p08V_m40C, 73.8 at fs_1p32V_105C, 209 at the crossing ss_1p08V_m40C and 50.4 at ff_1p08V_105C, with every decision in its cycle.
+
+The design was then written into `cells/sense_amp.spice` and `cells/sense_timer.spice` (commit c7c9d1a) and simulated by `signoff sim` on the same trial netlist with the detector's devices added to it by hand. The trial netlist is not committed.
+
+| Run, commit c7c9d1a, trial netlist | gain_first | decision_errors | decision_ps | energy_fj |
+|---|---|---|---|---|
+| sense_amp_block, ss_1p08V_105C | 138.9 | 0 | 2423 | 451.5 |
+| sense_amp_block, ff_1p32V_m40C | 52.9 | 0 | 932 | 655.1 |
+| sense_amp_block, crossing ff_1p08V_105C | 51.2 | 0 | 1658 | 448.8 |
+
+| read, commit c7c9d1a, trial netlist | tt_1p20V_27C | ss_1p08V_105C | ff_1p32V_m40C | sf_1p08V_m40C | fs_1p32V_105C |
+|---|---|---|---|---|---|
+| access_fast_ns | 1.414 | 2.282 | 0.926 | 1.679 | 1.302 |
+| access_robust_ns | 1.532 | 2.475 | 0.998 | 1.841 | 1.389 |
+| split_fast_mv | 144.2 | 122.9 | 158.7 | 111.9 | 160.3 |
+| robust_extra_split_mv | 72.9 | 59.8 | 80.9 | 64.3 | 84.0 |
+| energy_fast_pj | 1.120 | 0.899 | 1.395 | 0.888 | 1.427 |
+| energy_robust_pj | 1.089 | 0.868 | 1.368 | 0.857 | 1.386 |
+| bitline_over_vdd_mv | 15.9 | 15.5 | 16.7 | 18.4 | 12.1 |
+| errors | 0 | 0 | 0 | 0 | 0 |
+
+## Choice between the two
+
+The replica-starved skew (attempt 7) and the early start (attempt 8) were not run on the same first stage: attempt 7 on the release's amplifier and the drawn core, attempt 8 on the amplifier of attempt 18 and the trial netlist. What decides between them does not depend on that. A skew that tracks the first stage can only be as short as the first stage's time to a gain of 30 at the slowest corner, and the access at ss_1p08V_105C then stays within a few picoseconds of 3.0 ns (attempt 7 gave 2.983 ns). The early start lets a read's split, tens of millivolts, start the second stage as soon as the first has resolved it, which took 0.7 ns off the access at ss_1p08V_105C. The timer's skew then only bounds the small inputs of sense_amp_block, for which the stages starved from vdd have room to be long at every corner. The early start draws no static current, where the replica drew about 19 fJ for each 12.5 ns of clock, and needs no start-up row. It costs about 25 fJ a read at tt, and it was kept.
 
 ## Not run
 
