@@ -533,7 +533,12 @@ def draw_stack(layout, name, stack, joints, well_groups):
                 drawing.pcell("ptap1", x - 390, y - 390, w="0.78u", l="0.78u")
             else:
                 drawing.pcell("ntap1", x - 500, y - 500, w="1u", l="1u")
-            drawing.via1(x, y)
+            # A stub's via within the via space on the same track serves the tap as well.
+            near = [other for other in vias.get((item["name"], y), []) if abs(other - x) < 410]
+            if near:
+                drawing.box("metal1", min(x, near[0]) - 105, y - VIA_HALF, max(x, near[0]) + 105, y + VIA_HALF)
+            else:
+                drawing.via1(x, y)
             attach(item, net, x)
 
     # Metal2 tracks, one segment a net
@@ -969,6 +974,7 @@ def draw_columns(layout, sizes):
 # Mirrored devices carry inp, gatep, sp, sp_n and q on the left and their complements on the right. The ABBA rows
 # of the first stage are symmetric in themselves instead, each net on both sides.
 SENSE_GAP = 300
+LATCH_P_GAP = 220
 
 # The taps sit at the row ends. A well tap stands 1 um inside the boundary, where the buried layer that the deck
 # derives from the well covers its own, since two taps of one well nearer the edge left a notch between their
@@ -986,6 +992,9 @@ SECOND_OFFSET = 3150
 BUFFER_OFFSET = 3780
 LATCH_OFFSET = 1680
 SAE_OFFSET = CENTER - 900
+DETECT_OFFSET = 1260
+RESTORE_OFFSET = 4410
+EQUALIZE_X = 2100
 SENSE_VDD_X = 300
 SENSE_VSS_X = WIDTH - 300
 
@@ -1018,34 +1027,34 @@ def sense_stack(sizes):
     def sense_row(*args, **keywords):
         return row(*args, sd_margin=SENSE_SD_MARGIN, **keywords)
 
-    # bias, the reset inverter and the data-line equalizer, which sits on the axis
+    # release buffer, equalizer driver and bias, with the data-line equalizer on the axis
     bias_n = sense_row("bias_n", "nmos", sequence([
+        piece(sizes.device("xequaloffn"), "source", "drain"),
         piece(sizes.device("xreleasen"), "drain", "source"),
         piece(sizes.device("xbiasswitch"), "source", "drain"),
         piece(sizes.device("xbiasdiode"), "source", "drain"),
     ], gap), flip=True, taps=PTAP_X)
     equalizer = piece(sizes.device("xequalize"), "drain", "source")
     release = piece(sizes.device("xreleasep"), "drain", "source")
+    equaloff = piece(sizes.device("xequaloffp"), "drain", "source")
     feed = piece(sizes.device("xbiasfeed"), "source", "drain")
     half = active_length(equalizer["l"], equalizer["w"]) // 2 + gap
+    release_x = CENTER - half - active_length(release["l"], release["w"]) // 2
     bias_p = sense_row("bias_p", "pmos", [
-        placed(CENTER - half - active_length(release["l"], release["w"]) // 2, release),
+        placed(release_x - active_length(release["l"]) // 2 - gap - active_length(equaloff["l"]) // 2, equaloff),
+        placed(release_x, release),
         placed(CENTER, equalizer),
         placed(CENTER + half + active_length(feed["l"], feed["w"]) // 2, feed),
     ], taps=NTAP_X[:1])
 
     # level shift
-    # The gate equalizers are split into halves mirrored about the axis, each half between gatep and gaten. The
-    # two rows have the same order, so that each pin meets its own net across the channel between them, and
-    # their wells and substrate are tied in the bias rows.
+    # The clamps stand on the axis with their bias pins inward, and the gate equalizer halves outside them, each
+    # between gatep and gaten. Their pins meet the input pair's gates across one channel, in which the bias track
+    # lies above the gate tracks, and no pin of one gate comes down beside a gate stub of the other.
     shift_p = sense_row("shift_p", "pmos", mirrored([
-        halves(sizes, "xgateequalp", "drain", "source"),
-        pair(sizes, "xclamppp", "xclamppn", "source", "source"),
+        pair(sizes, "xclamppp", "xclamppn", "drain", "drain"),
+        pair(sizes, "xgateequalp1", "xgateequalp2", "drain", "drain"),
     ], gap), flip=True)
-    shift_n = sense_row("shift_n", "nmos", mirrored([
-        halves(sizes, "xgateequaln", "drain", "source"),
-        pair(sizes, "xclampp", "xclampn", "source", "source"),
-    ], gap))
 
     # first stage
     # The tail is split in two halves at the ends of the input row, which loads di and dib alike and leaves the
@@ -1058,20 +1067,44 @@ def sense_stack(sizes):
     latch_n = sense_row("latch_n", "nmos", mirrored(matched(sizes, "xlatchnp", "xlatchnn", "vss"), gap))
 
     # The precharge devices sit inside the matched pair with their drains inward, where no gate of the NMOS latch
-    # faces them across the channel.
+    # faces them across the channel, and the detector's first inverters stand between them and the latch, so that
+    # di and dib meet their gates in the same channel as the latch's own. The row is packed at the least active
+    # space to hold them.
     latch_p = sense_row("latch_p", "pmos", mirrored(
-        [pair(sizes, "xprep", "xpren", "source", "source")] + matched(sizes, "xlatchpp", "xlatchpn", "vdd"),
-        gap))
+        [pair(sizes, "xprep", "xpren", "source", "source"), pair(sizes, "xdetectp", "xdetectbp", "drain", "drain")]
+        + matched(sizes, "xlatchpp", "xlatchpn", "vdd"), LATCH_P_GAP))
 
-    # second stage, its reset devices facing the PMOS latch's gates across one channel
+    # second stage, its reset devices and the detector's NMOS facing the PMOS latch's gates across one channel
     second_n = sense_row("second_n", "nmos", mirrored([
         pair(sizes, "xholdp", "xholdn", "drain", "drain"),
         pair(sizes, "xresetp", "xresetn", "source", "source"),
+        pair(sizes, "xdetectn", "xdetectbn", "drain", "drain"),
     ], gap), flip=True, taps=PTAP_X)
     second_p = sense_row("second_p", "pmos", mirrored([
         pair(sizes, "xsetp", "xsetn", "source", "source"),
         halves(sizes, "xtail2", "source", "source"),
+        halves(sizes, "xearly", "source", "source"),
     ], gap), taps=NTAP_X)
+
+    # early start: the restoring inverters and the ready gate, with the devices on sae at the left end
+    ready_p = sense_row("ready_p", "pmos", sequence([
+        piece(sizes.device("xreadyreset"), "source", "drain"),
+        piece(sizes.device("xreadyp3"), "drain", "source"),
+        piece(sizes.device("xreadyp1"), "drain", "source"),
+        piece(sizes.device("xrestorep"), "source", "drain"),
+        piece(sizes.device("xrestorebp"), "drain", "source"),
+        piece(sizes.device("xreadyp2"), "source", "drain"),
+        piece(sizes.device("xreadyp4"), "source", "drain"),
+    ], gap), flip=True, taps=NTAP_X)
+    ready_n = sense_row("ready_n", "nmos", sequence([
+        piece(sizes.device("xreadyfoot"), "source", "drain"),
+        piece(sizes.device("xreadyn2"), "source", "drain"),
+        piece(sizes.device("xreadyn1"), "source", "drain"),
+        piece(sizes.device("xreadyn3"), "drain", "source"),
+        piece(sizes.device("xreadyn4"), "drain", "source"),
+        piece(sizes.device("xrestoren"), "drain", "source"),
+        piece(sizes.device("xrestorebn"), "source", "drain"),
+    ], gap), taps=PTAP_X)
 
     # output latch, buffers of sp and sn, and the dout driver in the middle
     output_p = sense_row("output_p", "pmos", mirrored([
@@ -1092,27 +1125,32 @@ def sense_stack(sizes):
     return [
         channel("bias_gate", [["pre_n"], ["reset"], ["bias"]], pitch=wide),
         bias_n,
-        channel("bias_sd", [["vss"], ["diode_source"], ["reset"], ["bias"], ["inp", "inn"], ["vdd"]], pitch=wide,
-                crossing=["vss", "vdd"]),
+        channel("bias_sd", [["vss"], ["diode_source"], ["reset"], ["equalize_p"], ["bias"], ["inp", "inn"], ["vdd"]],
+                pitch=wide, crossing=["vss", "vdd"]),
         bias_p,
-        channel("shift_gate", [["pre_n"]], pitch=wide),
+        channel("shift_gate", [["reset"], ["pre_n"], ["equalize_p"]], pitch=wide),
         shift_p,
-        channel("shift_sd", [["gatep"], ["gaten"], ["bias"]], pitch=wide, twisted=("gatep", "gaten")),
-        shift_n,
-        channel("input_gate", [["reset"], ["gatep"], ["gaten"], ["vss"], ["sae"]], pitch=wide, crossing=["sae"],
+        channel("input_gate", [["bias"], ["gatep"], ["gaten"], ["vss"], ["sae"]], pitch=wide, crossing=["sae"],
                 twisted=("gatep", "gaten")),
         input_pair,
         channel("first_sd", [["dib"], ["di"], ["tail"]], pitch=wide, twisted=("dib", "di")),
         latch_n,
-        channel("latch_gate", [["vss"], ["di"], ["dib"], ["vdd"]], pitch=wide, twisted=("di", "dib")),
+        channel("latch_gate", [["vss"], ["di"], ["dib"], ["vdd"], ["di_n", "dib_n"]], pitch=wide,
+                twisted=("di", "dib")),
         latch_p,
         channel("latch_p_gate", [["dib"], ["di"], ["vdd"], ["sae"], ["sp"], ["sn"]], pitch=wide, crossing=["sae"],
                 twisted=("dib", "di"), taps=[(CHANNEL_TAP_X, "vdd"), (WIDTH - CHANNEL_TAP_X, "vdd")]),
         second_n,
-        channel("second_sd", [["vss"], ["sp"], ["sn"], ["top"], ["vdd"]], pitch=wide),
+        channel("second_sd", [["vss"], ["sp"], ["sn"], ["di_n", "dib_n"], ["top"], ["vdd"]], pitch=wide),
         second_p,
-        channel("output_gate", [["saeb"], ["sp"], ["sn"], ["sp_n", "sn_n"], ["q"], ["qb"]], pitch=wide,
-                crossing=["saeb"]),
+        channel("second_gate", [["saeb"], ["ready_n"], ["sp"], ["sn"], ["di_n", "dib_n"], ["di_high", "dib_high"],
+                                ["sae"]], pitch=wide, crossing=["saeb"]),
+        ready_p,
+        channel("ready_sd", [["vdd"], ["di_high"], ["dib_high"], ["ready_top"], ["ready_n"],
+                             ["ready_mid1", "ready_mid2"], ["ready_foot"], ["vss"]], pitch=wide),
+        ready_n,
+        channel("output_gate", [["di_n"], ["dib_n"], ["di_high", "dib_high"], ["sae"], ["sp"], ["sn"],
+                                ["sp_n", "sn_n"], ["q"], ["qb"]], pitch=wide),
         output_p,
         channel("output_sd", [["vdd"], ["q", "qb"], ["sp_n", "sn_n"], ["dout"], ["mid_q", "mid_qb"], ["vss"]],
                 pitch=wide),
@@ -1131,24 +1169,35 @@ def sense_risers():
     mirrored_pair("inp", "inn", DATA_OFFSET, ["bias_sd"], top=True)
 
     mirrored_pair("di", "dib", FIRST_OFFSET, ["first_sd", "latch_gate", "latch_p_gate"])
-    mirrored_pair("sp", "sn", SECOND_OFFSET, ["latch_p_gate", "second_sd", "output_gate", "output_n_gate"])
+    mirrored_pair("sp", "sn", SECOND_OFFSET, ["latch_p_gate", "second_sd", "second_gate", "output_gate",
+                                              "output_n_gate"])
     mirrored_pair("sp_n", "sn_n", BUFFER_OFFSET, ["output_gate", "output_sd", "output_n_gate"])
     mirrored_pair("q", "qb", LATCH_OFFSET, ["output_gate", "output_sd", "output_n_gate"])
 
+    # early start
+    mirrored_pair("di_n", "dib_n", DETECT_OFFSET, ["latch_gate", "second_sd", "second_gate", "output_gate"])
+    mirrored_pair("di_high", "dib_high", RESTORE_OFFSET, ["second_gate", "ready_sd", "output_gate"])
+    joints.append(riser("ready_n", CENTER, ["second_gate", "ready_sd"]))
+
     # reset and bias each rise on both sides of the axis, so that their tracks pass under gatep and gaten alike.
-    for net, offset, stops in (("reset", RESET_OFFSET, ["bias_gate", "bias_sd", "input_gate"]),
-                               ("bias", BIAS_OFFSET, ["bias_gate", "bias_sd", "shift_sd"])):
+    # reset goes on up to the bottom plates of the release compensation capacitors.
+    for net, offset, stops in (("reset", RESET_OFFSET, ["bias_gate", "bias_sd", "shift_gate"]),
+                               ("bias", BIAS_OFFSET, ["bias_gate", "bias_sd", "input_gate"])):
         mirrored_pair(net, net, offset, stops)
+    joints.append(riser("equalize_p", EQUALIZE_X, ["bias_sd", "shift_gate"]))
 
     # pre_n comes down the axis on Metal3, two layers below the data lines' plates on either side of it.
     joints.append(riser("pre_n", CENTER, ["bias_gate", "shift_gate"], top=True))
     # sae reaches the precharge gates at both edges, far from the first stage's matched nets.
-    mirrored_pair("sae", "sae", SAE_OFFSET, ["input_gate", "latch_p_gate"])
+    # The left one goes on to the ready gate's devices on sae.
+    joints.append(riser("sae", CENTER - SAE_OFFSET, ["input_gate", "latch_p_gate", "second_gate", "output_gate"]))
+    joints.append(riser("sae", CENTER + SAE_OFFSET, ["input_gate", "latch_p_gate"]))
     joints.append(riser("dout", CENTER + 630, ["output_sd"], bottom=True))
 
-    joints.append(riser("vdd", SENSE_VDD_X, ["bias_sd", "latch_gate", "latch_p_gate", "second_sd", "output_sd"]))
-    joints.append(riser("vss", SENSE_VSS_X, ["bias_sd", "input_gate", "latch_gate", "second_sd", "output_sd"],
-                        top=True))
+    joints.append(riser("vdd", SENSE_VDD_X, ["bias_sd", "latch_gate", "latch_p_gate", "second_sd", "ready_sd",
+                                             "output_sd"]))
+    joints.append(riser("vss", SENSE_VSS_X, ["bias_sd", "input_gate", "latch_gate", "second_sd", "ready_sd",
+                                             "output_sd"], top=True))
     return joints
 
 
@@ -1162,10 +1211,9 @@ def draw_sense_amp(layout, sizes, name="sense_amp"):
 
     # Metal4 drops from the islands of the coupling capacitors' top plates to the gate tracks
     plan = coupling_plan(layout, sizes)
-    # The drops from the lower islands go on to the input pair's gates, each under its own data line's lower half.
-    joints = sense_risers() + [riser(net, x, ["shift_sd"] + (["input_gate"] if level == "lower" else []),
-                                     layer="metal4") for net, x, level in plan["islands"]]
-    drawing = draw_stack(layout, name, stack, joints, [["bias_p", "shift_p"], ["latch_p"], ["second_p", "output_p"]])
+    joints = sense_risers() + [riser(net, x, ["input_gate"], layer="metal4") for net, x, level in plan["islands"]]
+    drawing = draw_stack(layout, name, stack, joints,
+                         [["bias_p", "shift_p"], ["latch_p"], ["second_p", "ready_p"], ["output_p"]])
     draw_capacitors(drawing, sizes, plan)
     return drawing
 
@@ -1180,6 +1228,7 @@ ISLAND_HALF = 310
 TOP_PAD_HALF = 820
 TOP_PAD_REACH = 630
 TOP_METAL_SPACE = 1700
+TOP_BRIDGE_HALF = 820
 METAL5_SPACE = 240
 HALVES = {"upper_left": "xcouplep_upper", "upper_right": "xcouplen_upper",
           "lower_left": "xcouplen_lower", "lower_right": "xcouplep_lower"}
@@ -1227,7 +1276,7 @@ def island(drawing, x, y):
 def draw_capacitors(drawing, sizes, plan):
     # the lower islands sit 0.5 um above the channel that holds the gate tracks
     w, l, plate = plan["w"], plan["l"], plan["plate"]
-    upper = drawing.items["shift_sd"]["y"][0] + 500 - plan["lower_island"]
+    upper = drawing.items["input_gate"]["y"][0] + 500 - plan["lower_island"]
     lower = upper + plan["lower_top"] - l
     left, right = MIM_EDGE, WIDTH - MIM_EDGE - w
     drawing.capacitors = {}
@@ -1268,11 +1317,32 @@ def draw_capacitors(drawing, sizes, plan):
     drawing.box("via4", 5355, crossing - 95, 5545, crossing + 95)
     drawing.box("metal5", 5200, crossing + 250, 5700, plate_top - 100)
 
-    # bias capacitor, above the coupling halves and left of the axis, with its island on the right
+    # release compensation, one capacitor above each upper half, joined to it on TopMetal1 and to the reset riser
+    # below by Metal4 from the margin of its bottom plate
+    compensation_y = upper + l + 2 * PLATE_MARGIN + METAL5_SPACE
+    compensation_top = compensation_y
+    for instance, net, x in (("xcompp", "gatep", CENTER - RESET_OFFSET), ("xcompn", "gaten", CENTER + RESET_OFFSET)):
+        entry = sizes.cells["sense_amp"][instance]
+        if entry["nets"][:2] != [net, "reset"]:
+            raise ValueError(f"sense_amp {instance} must join {net} to reset")
+        x0 = x - entry["w"] // 2
+        drawing.pcell("cmim", x0, compensation_y, w=size(entry["w"]), l=size(entry["l"]))
+        drawing.capacitors[instance] = (x0, compensation_y)
+        compensation_top = max(compensation_top, compensation_y + entry["l"])
+        own = top_plate(drawing.layout, entry["w"], entry["l"])
+        drawing.box("topmetal1", x - TOP_BRIDGE_HALF, upper + plate.top - 500, x + TOP_BRIDGE_HALF,
+                    compensation_y + own.top)
+        via_y = compensation_y - PLATE_MARGIN // 2
+        drawing.via4(x, via_y)
+        reset_y = track_y(drawing.items["bias_gate"], "reset")
+        drawing.via3(x, reset_y)
+        drawing.box("metal4", x - 100, reset_y, x + 100, via_y)
+
+    # bias capacitor, above the compensation capacitors and left of the axis, with its island on the right
     bias = sizes.cells["sense_amp"]["xbiascap"]
     bias_plate = top_plate(drawing.layout, bias["w"], bias["l"])
     bias_x = MIM_EDGE
-    bias_y = upper + l + 2 * PLATE_MARGIN + METAL5_SPACE
+    bias_y = compensation_top + 2 * PLATE_MARGIN + METAL5_SPACE
     drawing.pcell("cmim", bias_x, bias_y, w=size(bias["w"]), l=size(bias["l"]))
     drawing.capacitors["xbiascap"] = (bias_x, bias_y)
     island_x = bias_x + bias["w"] + PLATE_MARGIN + METAL5_SPACE + ISLAND_HALF
