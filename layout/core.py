@@ -1069,10 +1069,11 @@ def sense_stack(sizes):
     # The precharge devices sit inside the matched pair with their drains inward, where no gate of the NMOS latch
     # faces them across the channel, and the detector's first inverters stand between them and the latch, so that
     # di and dib meet their gates in the same channel as the latch's own. The row is packed at the least active
-    # space to hold them.
+    # space to hold them. Here xlatchpp stands inside, unlike the other two pairs, because with xlatchpn inside the
+    # extracted core showed -1.3 mV of offset without mismatch.
     latch_p = sense_row("latch_p", "pmos", mirrored(
         [pair(sizes, "xprep", "xpren", "source", "source"), pair(sizes, "xdetectp", "xdetectbp", "drain", "drain")]
-        + matched(sizes, "xlatchpp", "xlatchpn", "vdd"), LATCH_P_GAP))
+        + matched(sizes, "xlatchpn", "xlatchpp", "vdd"), LATCH_P_GAP))
 
     # second stage, its reset devices and the detector's NMOS facing the PMOS latch's gates across one channel
     second_n = sense_row("second_n", "nmos", mirrored([
@@ -1133,13 +1134,13 @@ def sense_stack(sizes):
         channel("input_gate", [["bias"], ["gatep"], ["gaten"], ["vss"], ["sae"]], pitch=wide, crossing=["sae"],
                 twisted=("gatep", "gaten")),
         input_pair,
-        channel("first_sd", [["dib"], ["di"], ["tail"]], pitch=wide, twisted=("dib", "di")),
+        channel("first_sd", [["di"], ["dib"], ["tail"]], pitch=wide, twisted=("di", "dib")),
         latch_n,
-        channel("latch_gate", [["vss"], ["di"], ["dib"], ["vdd"], ["di_n", "dib_n"]], pitch=wide,
-                twisted=("di", "dib")),
+        channel("latch_gate", [["vss"], ["dib"], ["di"], ["vdd"], ["di_n", "dib_n"]], pitch=wide,
+                twisted=("dib", "di")),
         latch_p,
-        channel("latch_p_gate", [["dib"], ["di"], ["vdd"], ["sae"], ["sp"], ["sn"]], pitch=wide, crossing=["sae"],
-                twisted=("dib", "di"), taps=[(CHANNEL_TAP_X, "vdd"), (WIDTH - CHANNEL_TAP_X, "vdd")]),
+        channel("latch_p_gate", [["di"], ["dib"], ["vdd"], ["sae"], ["sp"], ["sn"]], pitch=wide, crossing=["sae"],
+                twisted=("di", "dib"), taps=[(CHANNEL_TAP_X, "vdd"), (WIDTH - CHANNEL_TAP_X, "vdd")]),
         second_n,
         channel("second_sd", [["vss"], ["sp"], ["sn"], ["di_n", "dib_n"], ["top"], ["vdd"]], pitch=wide),
         second_p,
