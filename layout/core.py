@@ -1028,20 +1028,25 @@ def sense_stack(sizes):
         return row(*args, sd_margin=SENSE_SD_MARGIN, **keywords)
 
     # release buffer, equalizer driver and bias, with the data-line equalizer on the axis
+    # The wide pull-downs and pull-ups are drawn in halves, so that the rows stay as low as their other devices.
     bias_n = sense_row("bias_n", "nmos", sequence([
         piece(sizes.device("xequaloffn"), "source", "drain"),
-        piece(sizes.device("xreleasen"), "drain", "source"),
+        piece(sizes.device("xreleasen", 0.5), "drain", "source"),
+        piece(sizes.device("xreleasen", 0.5), "source", "drain"),
         piece(sizes.device("xbiasswitch"), "source", "drain"),
         piece(sizes.device("xbiasdiode"), "source", "drain"),
     ], gap), flip=True, taps=PTAP_X)
     equalizer = piece(sizes.device("xequalize"), "drain", "source")
     release = piece(sizes.device("xreleasep"), "drain", "source")
-    equaloff = piece(sizes.device("xequaloffp"), "drain", "source")
+    equaloff = [piece(sizes.device("xequaloffp", 0.5), "source", "drain"),
+                piece(sizes.device("xequaloffp", 0.5), "drain", "source")]
     feed = piece(sizes.device("xbiasfeed"), "source", "drain")
     half = active_length(equalizer["l"], equalizer["w"]) // 2 + gap
     release_x = CENTER - half - active_length(release["l"], release["w"]) // 2
+    step = active_length(release["l"]) + gap
     bias_p = sense_row("bias_p", "pmos", [
-        placed(release_x - active_length(release["l"]) // 2 - gap - active_length(equaloff["l"]) // 2, equaloff),
+        placed(release_x - 2 * step, equaloff[0]),
+        placed(release_x - step, equaloff[1]),
         placed(release_x, release),
         placed(CENTER, equalizer),
         placed(CENTER + half + active_length(feed["l"], feed["w"]) // 2, feed),
