@@ -51,7 +51,9 @@ VDD_X = DATA_RISER
 VSS_X = WIDTH - DATA_RISER
 
 # risers of the select and write rows, in slots that the bitline and select risers leave free below the pass rows
-COLUMN_RISER_X = {"col_en": 1050, "col1": 260, "col0": 2100, "col1_n": 3410, "col0_n": 4200,
+# col0_n stands on the far side of dl from the other address lines. Beside it at 4.2 um it carried 2.25 fF to dl
+# and 0.06 fF to dlb.
+COLUMN_RISER_X = {"col_en": 1050, "col1": 260, "col0": 2100, "col1_n": 3410, "col0_n": 5460,
                   "wen_n": 9190, "wen": 9710, "din": 10500, "din_n": 11550}
 
 # the shared lines, which cross the cell from edge to edge so that abutted cores join them, with the section
@@ -1141,8 +1143,8 @@ def sense_stack(sizes):
         input_pair,
         channel("first_sd", [["di"], ["dib"], ["tail"]], pitch=wide, twisted=("di", "dib")),
         latch_n,
-        channel("latch_gate", [["vss"], ["dib"], ["di"], ["vdd"], ["di_n", "dib_n"]], pitch=wide,
-                twisted=("dib", "di")),
+        channel("latch_gate", [["vss"], ["di"], ["dib"], ["vdd"], ["di_n", "dib_n"]], pitch=wide,
+                twisted=("di", "dib")),
         latch_p,
         channel("latch_p_gate", [["di"], ["dib"], ["vdd"], ["sae"], ["sp"], ["sn"]], pitch=wide, crossing=["sae"],
                 twisted=("di", "dib"), taps=[(CHANNEL_TAP_X, "vdd"), (WIDTH - CHANNEL_TAP_X, "vdd")]),
