@@ -597,8 +597,61 @@ Offset of the redrawn core
    reads 0.37 mV.
 
 Input gates over their wire budget
-   gatep and gaten extract at 17.2 and 17.0 fF against 8 fF. The four
-   capacitor halves alone carry 3.2 fF each on their top plates, 6.4 fF a
-   gate, and the gate equalizers' strips and the two twisted channels add
-   the rest. No fix was found within the split capacitors; the budget stays
-   missed.
+   gatep and gaten extracted at 17.2 and 17.0 fF against 8 fF in the
+   drawing of the release's sense amplifier. With the NMOS half of the level
+   shift gone they extract at 14.2 and 13.9 fF, of which 2.1 fF each is
+   the capacitance to the gate's own data line, in parallel with the
+   coupling capacitor, and 5.4 fF lies between the two gates, along the
+   equalizer halves' strips and the twisted tracks. gatep, outside gaten
+   in the input row, carries 0.30 fF more, 2.1 % against 2 %. The budget
+   stays missed.
+
+First-stage outputs over their wire budget
+   di and dib extract at 15.0 and 14.9 fF against 6 fF, up from 11.0 fF,
+   of which 6.3 fF lies between the two. The larger input pair and PMOS
+   latch lengthen the drain strips that stand side by side in the ABBA
+   rows, and the detector adds its gates and wire. No drawing within the
+   ABBA rows and the twisted channels was found that halves the coupling;
+   the budget stays missed.
+
+Equalizer pins beside the other gate's stubs
+   With the NMOS clamps and equalizer gone, the PMOS row of the level shift
+   faces the input pair's gate channel directly. With the equalizer halves
+   on the axis, a gatep pin came down 0.34 um from a gaten gate stub of the
+   input pair, and the script drew the gates untwisted. The clamps now
+   stand on the axis with their bias pins inward, the equalizer halves
+   outside them, and the bias track above the gate tracks.
+
+A tap's via merged with a stub's via
+   The PMOS latch's row, packed to hold the detector, reaches 0.15 um from
+   the edges, and its dummy's gate stub landed on the well tap's via in the
+   channel below, so that the two vias made one wider than 0.19 um (V1.a). A
+   channel tap now uses a stub's via within the via space on its track.
+
+Narrow TopMetal1 on the compensation capacitors
+   The kit's PCell draws the TopMetal1 of a 1.25 um MIM 1.26 um wide,
+   under the 1.64 um of TM1.a. Each compensation capacitor's TopMetal1 is
+   covered by a bridge 1.64 um wide that joins it to its gate's upper half.
+
+Offset of the drawing with the early start
+   The first drawing of the resized amplifier had -3.21 mV of offset
+   without mismatch. Equalizing couplings in its extraction showed the tail
+   (0.2 fF more on di), the detector's nets and the supplies as the causes.
+   Of the eight choices of which net holds the upper left track in the three
+   twisted channels of di and dib, the best left -1.31 mV, and putting
+   xlatchpp instead of xlatchpn inside the PMOS latch's ABBA row took it to
+   -0.11 mV. Moving col0_n off dl later balanced dl and dlb and moved the
+   offset to +0.83 mV, and turning the NMOS latch's gate channel twist
+   brought it to +0.27 mV.
+
+reset coupled to bias
+   reset extracted at 17.4 fF, 6.6 fF of it to bias, while the two nets'
+   risers stood 0.22 um apart over the bias and level shift rows. The bias
+   risers now stand 2.73 um from the axis, and reset carries 13.9 fF, 2.9 fF
+   of it to bias.
+
+sae beside the vdd riser
+   sae's left riser, carried down to the ready gate, ran 0.4 um from the vdd
+   riser at the edge, and sae extracted at 16.4 fF, 7.1 fF of it to
+   vdd_sense. The sae risers now stand 1.35 um in from the edges, and sae
+   carries 14.0 fF.

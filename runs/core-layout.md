@@ -1,108 +1,183 @@
 # Core, drawn at the four-column width
 
-This is the record of the core as `layout/core.py` draws it at commit c078547 (picture of commit fe7524e), run on 2026-12-26 in the worktree of branch explore/layout. The sense amplifier is that of `cells/sense_amp.spice` at the same commit: the sizes of commit c83848f on main, with each coupling capacitor split into two halves. Every figure below is from the extracted core unless a row says otherwise.
+This is the record of the core as `layout/core.py` draws it at commit 31295e1 (picture and planted fault of commit 62fa356), run on 2026-12-26 in the worktree of branch explore/layout. The sense amplifier is that of `cells/sense_amp.spice` on main at commit c7c9d1a: attempt 18 of the offset record with the early start, the release buffer, the PMOS-only clamps and gate equalizer on equalize_p, and the two compensation capacitors. The column mux is that of the same commit, with its 1.2u/0.6u address complements. Every figure below is from the extracted core unless a row says otherwise.
 
-The drawing before this one was 27.20 um wide. Its record is in the history of this file at commit c83848f.
+The drawing before this one, of commit c078547, held the sense amplifier of commit c83848f. Its record is in the history of this file.
 
 ## Floor plan
 
-The cell is 12.60 um wide and 107.53 um tall, between its prBoundary (189/4) from x = 0 to 12.60 um and from y = 0 down to -107.53 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The figures are from `klayout -zz -r layout/core.py -rd output=... -rd plan=1`, which prints the height of every row and track.
+The cell is 12.60 um wide and 119.62 um tall, between its prBoundary (189/4) from x = 0 to 12.60 um and from y = 0 down to -119.62 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The figures are from `klayout -zz -r layout/core.py -rd output=... -rd plan=1`, which prints the height of every row and track.
 
 | Section | y in core (um) | Content |
 |---|---|---|
-| core_columns | 0 to -43.0 | precharge, pass_p, pass_n, select_n, select_p, write_p, write_n, with an ntap strip in each of the two wells and a ptap strip below pass_n |
-| bias rows | -44.6 to -53.7 | reset inverter, bias feed, switch and diode, data-line equalizer on the axis |
-| level shift | -54.5 to -65.4 | shift_p and shift_n, the gate equalizer halves and the clamps, facing each other across the gate tracks |
-| first stage | -66.2 to -84.3 | input pair (ABBA, tail halves at the ends), NMOS latch, PMOS latch with the di and dib precharge inside |
-| second stage | -85.1 to -92.5 | reset and hold devices facing the PMOS latch's gates, set latch and saeb tail |
-| output | -93.3 to -106.9 | output latch, sp and sn buffers, dout driver on the axis |
-| coupling capacitors, upper halves | -55.06 to -39.16 | xcouplep_upper left, xcouplen_upper right, MIM 4.5 um by 15.9 um at x 0.72 and 7.38 |
-| coupling capacitors, lower halves | -76.22 to -60.32 | xcouplen_lower left, xcouplep_lower right |
-| bias capacitor | -37.72 to -29.72 | MIM 8 um by 8 um at x 0.72, over the write driver |
+| core_columns | 0 to -43.0 | precharge, pass_p, pass_n, select_n, select_p, write_p, write_n, unchanged but for the col0_n riser |
+| bias rows | -44.6 to -53.8 | equalizer driver, release buffer in halves, bias switch and diode, data-line equalizer on the axis, bias feed |
+| level shift | -54.6 to -63.6 | PMOS clamps on the axis and the gate equalizer halves outside them, facing the input pair's gates across one channel |
+| first stage | -64.4 to -81.9 | input pair (ABBA, tail halves at the ends), NMOS latch, PMOS latch with the di and dib precharge and the detector's PMOS inside |
+| second stage | -82.7 to -94.7 | reset, hold and detector NMOS facing the PMOS latch's gates, set latch, saeb tail and early-start halves |
+| early start | -95.5 to -102.7 | restoring inverters and the ready gate, the devices on sae at the left end |
+| output | -103.5 to -119.0 | output latch, sp and sn buffers, dout driver on the axis |
+| coupling capacitors, upper halves | -56.45 to -40.55 | xcouplep_upper left, xcouplen_upper right, MIM 4.5 um by 15.9 um at x 0.72 and 7.38 |
+| coupling capacitors, lower halves | -77.61 to -61.71 | xcouplen_lower left, xcouplep_lower right |
+| compensation capacitors | -39.11 to -37.86 | xcompp at x 2.10 and xcompn at x 9.24, MIM 1.25 um square, each above the upper half of its own gate |
+| bias capacitor | -36.42 to -28.42 | MIM 8 um by 8 um at x 0.72, over the write driver |
 
-The four halves stand in common centroid about the point (6.3, -57.7). Their top plates reach Metal4 through Metal5 islands in the 5.3 um gap between the upper and lower halves, and drop to the gate tracks of the level shift below. dl reaches its upper half from the columns at x = 4.725 um and crosses to its lower half in the gap on Metal5, and dlb does the same from x = 7.875 um, on Metal4 where it passes under dl.
+The rows of the sense amplifier, top to bottom, with the channel below each:
+
+| Row | Devices, left to right or outward from the axis | Channel below |
+|---|---|---|
+| bias_n | xequaloffn, two halves of xreleasen, xbiasswitch, xbiasdiode | vss, diode_source, reset, equalize_p, bias, inp/inn, vdd |
+| bias_p | two halves of xequaloffp, xreleasep, xequalize on the axis, xbiasfeed | reset, pre_n, equalize_p |
+| shift_p | xclamppp and xclamppn on the axis, xgateequalp1 and xgateequalp2 outside them | bias, gatep and gaten twisted, vss, sae |
+| input | xinn inside, xinp outside (halves of 3.5u/0.6u), a dummy at each end, the halves of xtail beyond | di and dib twisted, tail |
+| latch_n | xlatchnn inside, xlatchnp outside (fingers of 1u/1u), a dummy at each end | vss, di and dib twisted, vdd, di_n/dib_n |
+| latch_p | xprep and xpren on the axis, xdetectp and xdetectbp, xlatchpp inside, xlatchpn outside (halves of 3u/0.5u), a dummy at each end, at 0.22 um of active space | di and dib twisted, vdd, sae, sp, sn |
+| second_n | xholdp and xholdn, xresetp and xresetn, xdetectn and xdetectbn | vss, sp, sn, di_n/dib_n, top, vdd |
+| second_p | xsetp and xsetn, halves of xtail2, halves of xearly | saeb, ready_n, sp, sn, di_n/dib_n, di_high/dib_high, sae |
+| ready_p | xreadyreset, xreadyp3, xreadyp1, xrestorep, xrestorebp, xreadyp2, xreadyp4 | vdd, di_high, ready_top, ready_n, dib_high, ready_mid1/ready_mid2, ready_foot, vss |
+| ready_n | xreadyfoot, xreadyn2, xreadyn1, xreadyn3, xreadyn4, xrestoren, xrestorebn | di_n, dib_n, di_high/dib_high, sae, sp, sn, sp_n/sn_n, q, qb |
+| output_p, output_n | dout driver on the axis, then the NAND latch and the buffers of sp and sn | as before |
+
+The NMOS half of the level shift is gone with the NMOS clamps and equalizer, so the PMOS row's pins reach the input pair's gate channel directly. The detector's first inverters load di and dib in mirrored places: the PMOS inside the PMOS latch and the NMOS at the outer ends of the second stage's NMOS row, both with their gates in the channel of the latch's own gates. Each compensation capacitor's top plate joins the TopMetal1 of its gate's upper half, and its bottom plate drops on Metal4 from the margin of the plate to the reset track of the bias rows.
 
 ## Checks
 
 | Command | Result |
 |---|---|
-| `signoff run signoff/core.toml -j 2` | SIGNOFF PASS in 49.2 s of wall time and 67.7 s of CPU: DRC and LVS of core and core_pair, pex, offset without mismatch 0.368 mV at tt_1p20V_27C, planted fault caught by LVS |
+| `signoff run signoff/core.toml -j 2` on commit 62fa356 | SIGNOFF PASS in 39.5 s of wall time and 62.8 s of user CPU: DRC and LVS of core and core_pair, pex, offset without mismatch 0.274 mV at tt_1p20V_27C, planted fault caught by LVS |
 | `signoff run layout/drawn.toml --only drc,lvs -j 2` | DRC and LVS passed for core_columns, sense_amp and core |
 | `python3 layout/rules.py build/gds/core.gds core` | 0 violations |
-| `python3 -m pytest -q tests` | 162 passed |
-
-core_pair is two cores abutted at x = 0 and 12.6 um, written by the same run of `layout/core.py` to `build/gds/core_pair.gds`, against `cells/core_pair.spice`. The planted fault `tests/faults/latch_gate_crossed.patch` drops the latch gate channel from the di and dib risers, and LVS of core and of core_pair then finds di and dib split in two.
+| `git apply --check tests/faults/latch_gate_crossed.patch` | applies without fuzz |
+| `python3 -m pytest -q tests` | 161 passed, 1 failed: `test_noise.py::test_both_halves_of_the_coupling_capacitor_are_measured_together`, which fails the same way on main at commit c7c9d1a, since xcompp also ties a capacitor to gatep |
 
 ## Extracted capacitance
 
-Each figure is the sum of every capacitor on the net in `build/extracted/core_groups.spice` of commit c078547, without the devices' own capacitance. The old core's figures are those of the same sums on the extraction of commit c83848f, built again here.
+Each figure is the sum of every capacitor on the net in `build/extracted/core_groups.spice` of commit 31295e1, without the devices' own capacitance. The old core's figures are those of the record of commit c078547.
 
-| Net | Wire | Partner | Wire | Apart | Between the two | Old core | Budget |
+| Net | Wire | Partner | Wire | Apart | Between the two | Drawing of c078547 | Budget |
 |---|---|---|---|---|---|---|---|
-| di | 10.96 fF | dib | 10.95 fF | 0.1 % | 4.79 fF | 11.88 / 12.24 fF | 6 fF each, within 2 % |
-| gatep | 17.17 fF | gaten | 16.96 fF | 1.2 % | 6.99 fF | 16.66 / 16.88 fF | 8 fF each, within 2 % |
-| dl | 36.27 fF | dlb | 35.50 fF | 2.2 % | 6.51 fF | 29.62 / 29.32 fF | matched |
-| sp | 7.40 fF | sn | 6.77 fF | | | 6.99 / 7.05 fF | |
-| bias | 21.2 fF | | | | | 20.6 fF | |
-| tail | 5.04 fF | | | | | 8.10 fF | |
-| pre_n | 13.69 fF | | | | | 21.96 fF | |
+| di | 15.01 fF | dib | 14.88 fF | 0.9 % | 6.34 fF | 10.96 / 10.95 fF | 6 fF each, within 2 % |
+| gatep | 14.17 fF | gaten | 13.87 fF | 2.1 % | 5.37 fF | 17.17 / 16.96 fF | 8 fF each, within 2 % |
+| dl | 35.40 fF | dlb | 35.44 fF | 0.1 % | 6.26 fF | 36.27 / 35.50 fF | matched |
+| sp | 9.15 fF | sn | 8.54 fF | | 0.97 fF | 7.40 / 6.77 fF | |
+| di_n | 6.47 fF | dib_n | 6.89 fF | | 0.89 fF | | |
 
-The di, dib and gate budgets are missed. The four capacitor halves alone, cut out of the layout with their islands and Metal4 pads and extracted by `signoff extract` with a schematic of four capacitors, gave 3.25, 3.20, 3.26 and 3.17 fF on their top plates, so each gate carries 6.4 fF before any device or track. The gate equalizers' 4 um strips face a gaten strip across each gate, and the twisted gate tracks run side by side in two channels, which together leave 7.0 fF between gatep and gaten. di and dib touch three channels, each crossed by both rows beside it, and the riser between them. A layout in which each of the two pairs stood two track pitches apart took di to 10.68 fF and the gates by 0.06 fF, and was not kept because it moved the offset of the larger-latch variant to -1.36 mV.
+The budgets of di, dib and the gates are missed, and gatep and gaten stand 0.30 fF apart, 2.1 % against 2 %.
 
-dl and dlb carry 7 fF more than in the old core. Their bottom plates face each other over 17 um at the axis, and pre_n comes down the axis between them, on Metal4 through the columns and on Metal3 through the sense amplifier (1.04 fF to dl against 0.59 fF before, and 1.16 fF when it ran on Metal4 throughout). A vss strip on Metal5 between the plates took dl and dlb apart from 7.4 to 4.8 fF but added 7 fF to vss, and was not kept.
+### di and dib by neighbour
+
+| Neighbour | To di | Neighbour | To dib |
+|---|---|---|---|
+| dib | 6.337 fF | di | 6.337 fF |
+| vdd_sense | 3.440 fF | vdd_sense | 3.450 fF |
+| vss | 2.226 fF | vss | 2.341 fF |
+| tail | 1.108 fF | tail | 1.022 fF |
+| dlb | 0.479 fF | dl | 0.464 fF |
+| sae | 0.435 fF | sae | 0.446 fF |
+| di_n | 0.325 fF | dib_n | 0.293 fF |
+| gatep | 0.224 fF | gaten | 0.183 fF |
+| dl | 0.179 fF | dlb | 0.153 fF |
+| dib_n | 0.089 fF | di_n | 0.033 fF |
+| sp | 0.083 fF | sn | 0.071 fF |
+| gaten | 0.060 fF | gatep | 0.044 fF |
+| sn | 0.028 fF | sp | 0.042 fF |
+| total | 15.014 fF | total | 14.879 fF |
+
+The coupling between di and dib alone exceeds the 6 fF budget. The two nets' drain strips stand side by side at one device space in the three ABBA rows, over the devices' full width (3.5 um in the input row, 1 um in the NMOS latch, 3 um in the PMOS latch), and the nets run as adjacent twisted tracks in three channels. The same sum was 4.79 fF at the smaller devices of the drawing of c078547. The supplies add 5.7 fF and the tail 1.1 fF. The detector adds its gates and 0.4 fF of wire to its own nets.
+
+### gatep and gaten by neighbour
+
+| Neighbour | To gatep | Neighbour | To gaten |
+|---|---|---|---|
+| gaten | 5.367 fF | gatep | 5.367 fF |
+| vss | 3.330 fF | vss | 3.235 fF |
+| dl, its own data line | 2.134 fF | dlb, its own data line | 2.152 fF |
+| bias | 1.106 fF | bias | 1.037 fF |
+| vdd_sense | 0.827 fF | vdd_sense | 0.767 fF |
+| dlb | 0.470 fF | dl | 0.412 fF |
+| di | 0.224 fF | dib | 0.183 fF |
+| reset | 0.196 fF | reset | 0.195 fF |
+| tail | 0.187 fF | tail | 0.176 fF |
+| sae | 0.101 fF | sae | 0.113 fF |
+| equalize_p | 0.101 fF | equalize_p | 0.075 fF |
+| pre_n | 0.045 fF | pre_n | 0.048 fF |
+| dib | 0.044 fF | di | 0.060 fF |
+| total | 14.165 fF | total | 13.868 fF |
+
+The capacitance between each gate and its own data line, 2.13 fF on gatep and 2.15 fF on gaten, is the capacitors' own fringe and the islands and drops under their bottom plates, and lies in parallel with the 218 fF coupling capacitor. It is 15.1 % of gatep's figure and 15.5 % of gaten's, and without it the gates carry 12.03 and 11.72 fF. The two gates' own coupling, 5.4 fF, is the larger part of the rest. Each equalizer half joins a gatep and a gaten pin 4 um long, and the two nets run as adjacent twisted tracks. Laying gatep's shapes mirrored over gaten's (KLayout netlist probe of `build/gds/sense_amp.gds`) leaves only the input row's gates and the twist's crossing, so the 0.30 fF that gatep carries more comes from its place outside gaten in the ABBA row, next to the dummies tied to vss. The compensation capacitors' MIM is a device and does not appear here. The wire between each gate and reset is 0.20 fF, against about 0.8 fF assumed when they were sized.
+
+### Matching that the sense amplifier needs
+
+| Pair | Figures | Aim | Met |
+|---|---|---|---|
+| pre_n to dl and to dlb | 0.932 and 0.849 fF | within 0.15 fF | yes, 0.083 fF |
+| sae to di and to dib | 0.435 and 0.446 fF | within 0.1 fF | yes, 0.011 fF |
+| vdd_sense to di and to dib | 3.440 and 3.450 fF | within 0.2 fF | yes, 0.010 fF |
+| vss to di and to dib | 2.226 and 2.341 fF | within 0.2 fF | yes, 0.115 fF |
+| reset to gatep and to gaten | 0.196 and 0.195 fF | alike | yes |
+| equalize_p to gatep and to gaten | 0.101 and 0.075 fF | alike | 0.026 fF apart |
+| di against dib, whole | 15.014 and 14.879 fF | within 2 % | yes, 0.9 % |
+
+### Switched nets
+
+| Net | Wire | Largest neighbours | Drawing of c078547 |
+|---|---|---|---|
+| pre_n | 14.28 fF | vdd 3.32, vss 3.07, vdd_sense 1.48, reset 1.26, dl 0.93, dlb 0.85 fF | 13.69 fF |
+| reset | 13.92 fF | vss 3.67, bias 2.91, dl 1.50, dlb 1.31, pre_n 1.26, vdd_sense 1.18, equalize_p 1.08 fF | about 11 fF |
+| equalize_p | 4.15 fF | vdd_sense 1.35, reset 1.08, vss 0.58, pre_n 0.43 fF | new net |
+| sae | 14.00 fF | vdd_sense 4.69, vss 4.02, di_high 1.72, sp 0.85 fF | |
+| saeb | 2.04 fF | vdd_sense 0.86, ready_n 0.73 fF | |
+| col_en | 7.04 fF | col1 1.61, col1_n 1.61, vdd 1.56, vss 0.91 fF | |
+| col0 | 11.02 fF | vdd 3.21, col0_n 3.01, vss 1.44, col1 1.26 fF | |
+| col1 | 10.99 fF | col0_n 3.08, vss 1.93, col_en 1.61, col1_n 1.56 fF | |
+| col0_n | 12.76 fF | col1 3.08, col0 3.01, vss 1.52, dl 1.46 fF | 13.37 fF at commit 9b80c69 |
+| col1_n | 8.29 fF | col_en 1.61, col1 1.56, vss 1.51, vdd 1.05 fF | |
+| dl | 35.40 fF | dlb 6.26, vss 4.19, vdd 4.04, gatep 2.13, bl1 1.71, reset 1.50, col0_n 1.46 fF | 36.27 fF |
+| dlb | 35.44 fF | vss 7.24, dl 6.26, gaten 2.15, vdd 2.08, blb2 1.62, bias 1.49, vdd_sense 1.38 fF | 35.50 fF |
+
+reset now reaches the compensation capacitors above the upper halves, on Metal4 under the data lines' bottom plates, and carries 1.50 and 1.31 fF to dl and dlb. Its coupling to bias was 6.6 fF while the bias and reset risers stood 0.22 um apart, and is 2.9 fF with the bias risers 2.73 um from the axis. sae was 16.4 fF while its left riser ran down to the ready gate 0.4 um from the vdd riser at the edge. The bottom plates of dl and dlb still face each other over the length of the halves at the axis, and dl and dlb carry 6.3 fF between them. dlb's 7.24 fF to vss against dl's 4.19 fF was not traced.
 
 ## Attempts
 
-Each row is one drawing, its offset from `signoff run signoff/core.toml --only spec` (or the same check through the offset bench on the extracted netlist) and its wire from `make extracted`.
+Each row is one drawing, with its offset without mismatch from `signoff sim signoff/core.toml offset --corner tt_1p20V_27C` on its extraction, or from the spec row of `signoff run signoff/core.toml` where named. The twists name the net that holds the upper track on the left in first_sd, latch_gate and latch_p_gate.
 
-| Drawing | Offset without mismatch | di / dib | gatep / gaten | dl / dlb |
-|---|---|---|---|---|
-| 1. Rows of the old sense amplifier stacked in 12.6 um, commit 110b09d | -2.90 mV | 10.97 / 10.61 fF | 17.26 / 16.89 fF | 38.41 / 37.75 fF |
-| 2. Rows facing each other across shared channels, resets facing the PMOS latch, dummies tied beside their gates | -1.43 mV | 10.08 / 10.65 fF | 16.08 / 16.22 fF | |
-| 3. Gate tracks twisted about the axis, first_sd and latch_p_gate twisted | -2.30 mV | 10.84 / 11.54 fF | 16.99 / 16.83 fF | |
-| 4. Lower islands' drops carried on to the input gates | +2.69 mV | 11.55 / 11.59 fF | 17.38 / 17.15 fF | |
-| 5. sae risers moved to the edges, sae track crossing | +1.30 mV | 10.81 / 10.87 fF | 17.35 / 17.12 fF | |
-| 6. latch_gate twisted, long gate contacts moved clear | +1.73 mV | 10.99 / 11.00 fF | | |
-| 7. first_sd crossing taken by dib instead of di, commit 6411a77 | +0.28 mV | 10.94 / 10.92 fF | 17.35 / 17.15 fF | 37.43 / 36.71 fF |
-| 8. Stub jogs for the larger latch, input row 0.63 um above its tracks, commit e46f2c5 | +0.26 mV | 10.98 / 10.97 fF | 17.35 / 17.14 fF | 37.42 / 36.69 fF |
-| 9. Halves out to 0.72 um from the edges, commit f7a4a83 | +0.29 mV | 10.96 / 10.95 fF | 17.16 / 16.96 fF | 36.54 / 35.76 fF |
-| 10. pre_n on Metal3 through the sense amplifier, crossing the core only in the columns, commit 0e868dd (c078547 draws the same shapes) | +0.37 mV | 10.96 / 10.95 fF | 17.17 / 16.96 fF | 36.27 / 35.50 fF |
+| Drawing | Offset without mismatch | di / dib | gatep / gaten |
+|---|---|---|---|
+| 1. New rows, twists dib, di, dib, commit a931f16 | -3.21 mV (spec row) | 14.61 / 14.69 fF | 14.17 / 13.88 fF |
+| 2. The eight combinations of the three twists | -3.21 to -1.31 mV, best di, dib, di | 14.50 to 14.80 fF | |
+| 3. Best twists, PMOS latch with xlatchpp inside, commit 8922e1f | -0.11 mV | 14.93 / 14.69 fF | 14.18 / 13.89 fF |
+| 4. Release pull-down and equalizer driver's pull-up in halves, commit 9a763a1 | +0.150 mV (spec row) | 14.93 / 14.69 fF | 14.19 / 13.89 fF |
+| 5. Bias risers 2.73 um from the axis, commit a759ebc | +0.21 mV | 14.93 / 14.69 fF | 14.16 / 13.86 fF |
+| 6. sae risers 1.35 um from the edges, commit 9b80c69 | +0.283 mV (spec row) | 14.94 / 14.70 fF | 14.17 / 13.87 fF |
+| 7. col0_n riser off dl | +0.83 mV | | |
+| 8. as 7, twists di, di, di (kept, commit 31295e1) | +0.274 mV (spec row) | 15.01 / 14.88 fF | 14.17 / 13.87 fF |
+| 8a. as 7, twists dib, dib, di (not kept) | +0.10 mV | 14.88 / 14.60 fF | |
 
-The offset follows the balance of di and dib far more than their totals. Equalizing one coupling at a time in the extracted netlist of drawing 2 and rerunning the offset gave the following, and the same test on drawing 6 took it from +1.73 mV to +0.26 mV with sae alone equalized and to 0.00 mV with sae and tail.
+Equalizing single couplings in the extracted netlist of drawing 1 and rerunning the offset gave the following, and in drawing 2's best the same test with vdd_sense took -1.31 mV to -0.51 mV.
 
-| Couplings equalized in the netlist of drawing 2 | Imbalance removed | Offset |
-|---|---|---|
-| none | | -1.43 mV |
-| di and dib to vss | 1.06 fF | +7.59 mV |
-| di and dib to vdd_sense | 0.21 fF | -3.18 mV |
-| di and dib to sae | 0.16 fF | -5.87 mV |
-| di and dib to tail | 0.03 fF | -1.15 mV |
-| every coupling of di and dib | | +1.75 mV |
-| every coupling of di, dib, gatep and gaten | | +0.64 mV |
-
-About 9 mV a femtofarad to a supply and 28 mV a femtofarad to sae. The drawing therefore twists each matched pair about the axis, so that each net holds the upper track on its own side and the two nets' surroundings are mirror images, and keeps sae away from them. The remaining 0.06 fF more sae on di than on dib in drawings 9 and 10 was not traced, and the choice of which net takes the crossing in first_sd balances it against the tail.
-
-## Variant with the NMOS latch at 1.0u/1.0u
-
-`cells/sense_amp.spice` was copied with xlatchnp and xlatchnn at w=2u l=1u, drawn as two 1.0u/1.0u halves a side, and the unchanged `layout/core.py` of commit 0e868dd drew it. The latch row spans x = 0.51 to 12.09 um, and in first_sd the input pair's di stub on one side comes within 0.2 um of the latch's dib stub, so the script jogs each such stub over to its own net's stub from the latch, on both sides.
-
-| Check on the variant | Result |
+| Couplings equalized in the netlist of drawing 1 with first_sd's twist turned, twists di, di, dib | Offset |
 |---|---|
-| `signoff run signoff/core.toml --only drc,lvs,pex,spec -j 2` | DRC and LVS passed for core and core_pair, offset without mismatch -0.73 mV |
-| `python3 layout/rules.py` | 0 violations |
-| wire, di / dib, gatep / gaten, dl / dlb | 11.59 / 11.53, 17.20 / 16.96, 36.28 / 35.51 fF |
+| none | -2.49 mV |
+| tail to di and dib (0.10 fF apart) | -2.08 mV |
+| di_n and dib_n to di and dib | -1.89 mV |
+| vdd_sense and vss to di and dib | -1.43 mV |
+
+A gate twist with gaten on the upper left track put a gaten gate stub 0.34 um from a gatep pin of the equalizer and was drawn untwisted, with 3.74 fF of vss on gaten against 2.79 fF on gatep, and was not kept. A detector riser at the detector's pin and a detector turned with its source outward moved the offset by under 0.3 mV. Swapping the inner device of the input row, instead of the PMOS latch's, moved drawing 2's best by +0.47 mV and that of the NMOS latch by +2.14 mV.
 
 ## Simulations on the extracted core
 
-| Run | Figures | Old core, same bench on this machine |
-|---|---|---|
-| `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C,ss_1p08V_105C --out build/sab_layout -j 2`, commit 0e868dd, 57 s | gain_first 21.00 at ff_1p32V_m40C, 40.02 at ss_1p08V_105C, no decision errors | 19.6 at ff, 35.2 at ss (README) |
-| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_layout`, commit 0e868dd, 2 min 19 s | energy_fast_pj 1.0562, energy_robust_pj 1.0454, bitline_over_vdd_mv 56.23, split_fast_mv 110.2, access_fast_ns 1.800, no errors | 1.0816, 1.0535, 49.46, 127.9, 1.802 (the same command on a copy of commit c83848f) |
+Each ran from the worktree on commit 62fa356 with the extraction above.
 
-By block the fast read took 0.359 pJ in control, 0.244 pJ in the timer, 0.166 pJ in the columns and 0.265 pJ in the sense amplifier, against 0.374, 0.243, 0.183 and 0.260 pJ on the old core. The shorter pre_n, col_en and address lines save more than the heavier data lines cost.
+| Run | Figures |
+|---|---|
+| `signoff sim signoff/howlatch.toml sense_amp_block --corner ss_1p08V_105C --out build/sab_ss -j 1` | gain_first 75.68, decision_errors 0, decision_ps 2626.5, energy_fj 503.1 |
+| `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C --out build/sab_ff -j 1`, 44 s | gain_first 33.42, decision_errors 0, decision_ps 979.5, energy_fj 735.7 |
+| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_tt -j 1`, 153 s | energy_fast_pj 1.1623, energy_robust_pj 1.1431, bitline_over_vdd_mv 25.89, access_fast_ns 1.678, split_fast_mv 113.8, no errors |
+| `signoff sim signoff/howlatch.toml offset --corner ff_1p32V_m40C --samples 8 --out build/off_ff -j 2`, 140 s | sigma 4.27 mV, mean -3.25 mV, widest undecided window 0.1 mV |
+| `signoff sim signoff/core.toml offset --corner ff_1p32V_m40C` on commit 9b80c69, no mismatch | 0.23 mV |
 
-The split is 18 mV smaller, since dl and dlb carry 7 fF more. The highest bitline rises above vdd as pre_n rises at the start of each access, when the floating data lines are kicked through the mux: on commit f7a4a83 bl1 reached 1.2564 V at 15.91 ns against 1.2495 V on the old core. The row of 50 mV, met at tt_1p20V_27C before, is missed there by 6.2 mV. Setting dl's and dlb's coupling to pre_n back to the old core's 0.59 fF in that extracted netlist gave 53.6 mV, and setting the gates' coupling to reset back to the old 1.66 fF gave 55.7 mV, so the heavier data lines carry most of the rest.
+By block the fast read took 0.328 pJ in control, 0.254 pJ in the timer, 0.171 pJ in the columns and 0.383 pJ in the sense amplifier. The eight samples of the trial netlists in the offset record gave means of -2.85 to -3.08 mV, and the offset without mismatch at ff is 0.23 mV, so the mean of -3.25 mV comes from the draws and not from the drawing. The sense amplifier's share stands about 0.08 pJ above the 0.30 pJ of the trial netlists, which assumed 6 fF on di and dib and 8 fF on the gates.
 
 ## Not run
 
-The offset benches with mismatch, the checkerboard, read_slow, the hold bench, the crossings and `signoff run signoff/howlatch.toml` were not run on this drawing, nor any bench on the variant. The datasheet's figures and its layout section are those of the run of commit 320530a and the old core.
+The offset rows with 50 samples, offset_second, the checkerboard, read_slow, the hold bench, the crossings, the model and `signoff run signoff/howlatch.toml` were not run on this drawing. sense_amp_block ran only at ss_1p08V_105C and ff_1p32V_m40C, and the read only at tt_1p20V_27C.
