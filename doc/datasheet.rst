@@ -668,7 +668,7 @@ The core is drawn as the cell ``core`` by ``layout/core.py``, which places the k
 
 .. image:: core.png
 
-The cell measures 12.60 um by 107.53 um inside its prBoundary, from x = 0 to 12.60 um and from its top edge at y = 0 down to -107.53 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The places below are from the record of the drawing (``runs/core-layout.md``).
+The cell measures 12.60 um by 119.62 um inside its prBoundary, from x = 0 to 12.60 um and from its top edge at y = 0 down to -119.62 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The places below are from the record of the drawing (``runs/core-layout.md``).
 
 .. list-table::
    :header-rows: 1
@@ -679,24 +679,33 @@ The cell measures 12.60 um by 107.53 um inside its prBoundary, from x = 0 to 12.
    * - precharge, column mux and select, write driver
      - core_columns
      - y 0 to -43.0
-   * - bias, reset inverter and data-line equalizer
+   * - bias, release buffer, equalizer driver and data-line equalizer
      - sense_amp
-     - y -44.6 to -53.7
-   * - level shift: clamps and gate equalizers
+     - y -44.6 to -53.8
+   * - level shift: clamps and gate equalizer
      - sense_amp
-     - y -54.5 to -65.4
-   * - first stage: input pair, load latch, precharge and tail
+     - y -54.6 to -63.6
+   * - first stage: input pair, load latch, precharge, tail and the detector's first inverters
      - sense_amp
-     - y -66.2 to -84.3
-   * - second stage, output latch, sp and sn buffers and dout driver
+     - y -64.4 to -81.9
+   * - second stage with the early-start tail
      - sense_amp
-     - y -85.1 to -106.9
+     - y -82.7 to -94.7
+   * - early start: restoring inverters and ready gate
+     - sense_amp
+     - y -95.5 to -102.7
+   * - output latch, sp and sn buffers and dout driver
+     - sense_amp
+     - y -103.5 to -119.0
    * - coupling capacitors, four halves over the bias, level shift and first stage
      - sense_amp
-     - x 0.72 to 5.22 and 7.38 to 11.88, y -76.22 to -39.16
+     - x 0.72 to 5.22 and 7.38 to 11.88, y -77.61 to -40.55
+   * - compensation capacitors, above the upper halves
+     - sense_amp
+     - x 2.10 to 3.35 and 9.24 to 10.49, y -39.11 to -37.86
    * - bias capacitor, over the write driver
      - sense_amp
-     - x 0.72 to 8.72, y -37.72 to -29.72
+     - x 0.72 to 8.72, y -36.42 to -28.42
 
 Every device size comes from the schematics in ``cells/``, which the script reads when it runs, so a change of size redraws the core. The sense amplifier's rows name their devices by instance, and the script stops if a transistor of ``sense_amp`` is left out or drawn to another width. A new device needs a place in a row.
 
@@ -737,38 +746,38 @@ The sense amplifier is drawn in rows of single-finger devices with Metal2 tracks
      - Devices
      - Channel below
    * - bias_n
-     - reset pull-down, bias switch and diode
+     - equalizer driver pull-down, halves of the release pull-down, bias switch and diode
      - shared with bias_p
    * - bias_p
-     - reset pull-up, data-line equalizer on the axis, bias feed
-     - pre_n, shared with shift_p
+     - halves of the equalizer driver pull-up, release pull-up, data-line equalizer on the axis, bias feed
+     - reset, pre_n and equalize_p, shared with shift_p
    * - shift_p
-     - halves of the PMOS gate equalizer, PMOS clamps
-     - gatep, gaten, bias, shared with shift_n
-   * - shift_n
-     - halves of the NMOS gate equalizer, NMOS clamps
-     - reset, shared with the input pair's gates
+     - PMOS clamps on the axis, the two mirrored halves of the gate equalizer outside them
+     - bias, gatep, gaten, shared with the input pair's gates
    * - input
-     - input pair as ABBA, halves of 2.5u/0.6u, a dummy at each end and the two halves of the sae tail outside them
+     - input pair as ABBA, halves of 3.5u/0.6u, a dummy at each end and the two halves of the sae tail outside them
      - di, dib, tail, shared with latch_n
    * - latch_n
-     - NMOS load latch as ABBA, halves of 0.7u/0.7u, a dummy at each end
-     - its gates, shared with latch_p's drains
+     - NMOS load latch as ABBA, fingers of 1u/1u, a dummy at each end
+     - its gates, shared with latch_p's drains and the detector's outputs
    * - latch_p
-     - di and dib precharge on the axis, PMOS load latch as ABBA, halves of 2u/0.5u, a dummy at each end
-     - its gates, shared with the reset and hold devices' gates
+     - di and dib precharge on the axis, the detector's PMOS, PMOS load latch as ABBA, halves of 3u/0.5u, a dummy at each end
+     - its gates, shared with the reset, hold and detector devices' gates
    * - second_n, second_p
-     - hold latch and reset devices, set latch and the two halves of the saeb tail
-     - sp and sn, shared
+     - hold latch, reset devices and the detector's NMOS, set latch and the halves of the saeb tail and of the early-start tail
+     - sp, sn and the detector's outputs, shared
+   * - ready_p, ready_n
+     - restoring inverters and the ready gate, with its devices on sae at the left end
+     - shared
    * - output_p, output_n
      - dout driver in the middle, then the NAND latch and the buffers of sp and sn
      - shared
 
-di and dib, and gatep and gaten, run in each of their channels as a pair twisted about the axis: each net holds the upper track on its own side and crosses at the middle, one on Metal3 and the other on Metal2, so that the two nets' surroundings are mirror images. The offset without mismatch follows their balance closely, about 9 mV for each femtofarad that one of di and dib carries to a supply and not the other, and 28 mV for each femtofarad to sae. sae therefore reaches the precharge devices from both edges. In each ABBA row the drains of the A and B devices face each other. The dummies tie their source and drain to their gate pad beside them, and the tail halves join the input row's dummies there, so that only di, tail and dib share the channel below the input pair.
+di and dib, and gatep and gaten, run in each of their channels as a pair twisted about the axis: each net holds the upper track on its own side and crosses at the middle, one on Metal3 and the other on Metal2, so that the two nets' surroundings are mirror images. The offset without mismatch follows their balance closely, about 9 mV for each femtofarad that one of di and dib carries to a supply and not the other, and 28 mV for each femtofarad to sae. sae therefore reaches the precharge devices from risers 1.35 um inside both edges, and which net of each pair holds the upper left track, and which device stands inside in each ABBA row, were chosen on the extracted core (``runs/core-layout.md``). In each ABBA row the drains of the A and B devices face each other. The dummies tie their source and drain to their gate pad beside them, and the tail halves join the input row's dummies there, so that only di, tail and dib share the channel below the input pair.
 
-Each coupling capacitor is two halves of 4.5 um by 15.9 um, 217.9 fF together, in common centroid: gatep's halves upper left and lower right of the axis, gaten's upper right and lower left. The top plates, on the gates, reach Metal4 through Metal5 islands in the gap between the upper and lower halves and drop to the gate tracks of the level shift. The bottom plates carry the data lines, which reach the upper halves from above and cross to the lower halves in the gap, dl on Metal5 and dlb on Metal4 under it. The 8 um by 8 um bias capacitor lies above them, left of the axis, with its island on the right. The well of the PMOS latch is tied by taps at the ends of the channel below it, because its row has no room for them. The well of the sense amplifier is its own supply, which is vdd_sense in core.
+Each coupling capacitor is two halves of 4.5 um by 15.9 um, 217.9 fF together, in common centroid: gatep's halves upper left and lower right of the axis, gaten's upper right and lower left. The top plates, on the gates, reach Metal4 through Metal5 islands in the gap between the upper and lower halves and drop to the gate tracks above the input pair. The bottom plates carry the data lines, which reach the upper halves from above and cross to the lower halves in the gap, dl on Metal5 and dlb on Metal4 under it. Each 1.25 um compensation capacitor stands above the upper half of its own gate, joined to it on TopMetal1, and its bottom plate drops on Metal4 to the reset track of the bias rows. The 8 um by 8 um bias capacitor lies above them, left of the axis, with its island on the right. The well of the PMOS latch is tied by taps at the ends of the channel below it, because its row has no room for them. The well of the sense amplifier is its own supply, which is vdd_sense in core.
 
-The wire capacitance below is the sum of every capacitor on each net in ``build/extracted/core_groups.spice``, without the devices' own capacitance. The budgets of di, dib and the gates are missed. The four capacitor halves alone carry 6.4 fF on each gate, and the record of the drawing gives the rest.
+The wire capacitance below is the sum of every capacitor on each net in ``build/extracted/core_groups.spice`` of commit 31295e1, without the devices' own capacitance. The budgets of di, dib and the gates are missed, and gatep and gaten stand 2.1 % apart. About 2.1 fF of each gate's figure is its capacitance to its own data line, in parallel with the coupling capacitor, and the record of the drawing gives every net by neighbour.
 
 .. list-table::
    :header-rows: 1
@@ -780,43 +789,55 @@ The wire capacitance below is the sum of every capacitor on each net in ``build/
      - Between the two
      - Budget
    * - dl
-     - 36.27 fF
+     - 35.40 fF
      - dlb
-     - 35.50 fF
-     - 6.51 fF
+     - 35.44 fF
+     - 6.26 fF
      - matched
    * - di
-     - 10.96 fF
+     - 15.01 fF
      - dib
-     - 10.95 fF
-     - 4.79 fF
+     - 14.88 fF
+     - 6.34 fF
      - at most 6 fF, within 2 %
    * - gatep
-     - 17.17 fF
+     - 14.17 fF
      - gaten
-     - 16.96 fF
-     - 6.99 fF
+     - 13.87 fF
+     - 5.37 fF
      - at most 8 fF, within 2 %
    * - sp
-     - 7.40 fF
+     - 9.15 fF
      - sn
-     - 6.77 fF
-     - 
+     - 8.54 fF
+     - 0.97 fF
      - 
    * - bias
-     - 21.2 fF
+     - 14.08 fF
      - 
      - 
      - 
      - 
    * - tail
-     - 5.04 fF
+     - 6.12 fF
      - 
      - 
      - 
      - 
    * - pre_n
-     - 13.69 fF
+     - 14.28 fF
+     - 
+     - 
+     - 
+     - 
+   * - reset
+     - 13.92 fF
+     - 
+     - 
+     - 
+     - 
+   * - sae
+     - 14.00 fF
      - 
      - 
      - 
@@ -849,11 +870,11 @@ Every port of core is labelled in the top cell. A shared line is labelled at the
    * - wen
      - crosses on Metal2 at y = -41.56 um
    * - vdd_sense
-     - crosses on Metal2 at y = -51.23 um
+     - crosses on Metal2 at y = -51.86 um
    * - sae
-     - crosses on Metal2 at y = -68.67 and -83.08 um
+     - crosses on Metal2 at y = -63.58 and -80.62 um
    * - saeb
-     - crosses on Metal2 at y = -93.30 um
+     - crosses on Metal2 at y = -90.87 um
 
 dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, pre_n down the axis on Metal4 through the columns and Metal3 through the sense amplifier, and the two cells' vss risers are joined across the gap between them. ``layout/drawn.toml`` holds the DRC, LVS and extraction of core_columns, sense_amp and core while drawing, outside ``signoff/``, and ``make extracted`` takes its extraction of core. ``signoff/core.toml`` checks core and the abutted pair ``core_pair`` (schematic ``cells/core_pair.spice``) in CI: DRC, LVS, extraction, the planted layout fault and the offset without mismatch.
 

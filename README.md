@@ -217,7 +217,7 @@ The figures below were measured on the chip machine of this workplace, which had
 | whole `.ci/run` | 146.8 min, in 21.5 min of wall time | /usr/bin/time around the CI run of commit 320530a |
 | whole `.ci/run`, nothing beside the clone | 164.0 min, in 24.1 min of wall time | /usr/bin/time around the CI run of commit 3a03e97, which differs from 320530a in documents and one local name of the sensitivity bench |
 | whole `.ci/run`, last run | 167.4 min, in 24.3 min of wall time | /usr/bin/time around the CI run of commit 912d54f |
-| `signoff run signoff/core.toml`, core and core_pair | 67.7 s, in 49.2 s of wall time | the shell's time around the run of commit c078547, `runs/core-layout.md` |
+| `signoff run signoff/core.toml`, core and core_pair | 62.8 s of user CPU, in 39.5 s of wall time | /usr/bin/time around the run of commit 62fa356, `runs/core-layout.md` |
 
 The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 75 to 85 minutes. The three whole runs of the same design took 146.8 to 167.4 CPU-minutes, most of the spread in the offset benches' CPU time a sample. The first whole run with the model, of commit 8006b5a, took 192.9 CPU-minutes. In it the sensitivity bench altered every finger and every periphery device on the data lines, and each offset sample loaded its deck twice and solved its operating point from zero. Both were cut (`doc/failures.rst`). The offset search takes 6 to 8 trials a sample at the median from the model's start, and offset_second 8 to 10 from 0.
 
