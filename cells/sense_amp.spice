@@ -60,10 +60,10 @@ xprep di sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_input} $ resets di wi
 xpren dib sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_input} $ resets dib within the precharge phase, light on dib
 
 * load latch
-xlatchnp di dib tail vss sg13_lv_nmos w=2u l=1u mm_ok={mm_load} $ fingers of 1u/1u, two a side, 2 um2 against the mismatch of gates that start at vdd
-xlatchnn dib di tail vss sg13_lv_nmos w=2u l=1u mm_ok={mm_load} $ fingers of 1u/1u, two a side, 2 um2 against the mismatch of gates that start at vdd
-xlatchpp di dib vdd vdd sg13_lv_pmos w=6u l=0.5u mm_ok={mm_load} $ halves of 3u, holds the common mode up where the NMOS latch conducts
-xlatchpn dib di vdd vdd sg13_lv_pmos w=6u l=0.5u mm_ok={mm_load} $ halves of 3u, holds the common mode up where the NMOS latch conducts
+xlatchnp di dib tail vss sg13_lv_nmos w=0.7u l=1u mm_ok={mm_load} $ fingers of 0.35u/1u, two a side, 0.73 mV a finger at ff, light on di
+xlatchnn dib di tail vss sg13_lv_nmos w=0.7u l=1u mm_ok={mm_load} $ fingers of 0.35u/1u, two a side, 0.73 mV a finger at ff, light on dib
+xlatchpp di dib vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ halves of 2u, at 3u the 1 mV decisions missed at sf_1p08V_m40C
+xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ halves of 2u, at 3u the 1 mV decisions missed at sf_1p08V_m40C
 
 * second stage
 xtail2 top saeb vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ sets the second-stage regeneration speed
@@ -71,8 +71,8 @@ xsetp sp sn top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage l
 xsetn sn sp top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
 xholdp sp sn vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
 xholdn sn sp vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
-xresetp sp di vss vss sg13_lv_nmos w=1.4u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.7 um2, light on di
-xresetn sn dib vss vss sg13_lv_nmos w=1.4u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.7 um2, light on dib
+xresetp sp di vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.5 um2, light on di
+xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.5 um2, light on dib
 
 * early start
 * The second stage's tail also opens once one of di and dib has fallen well below the other, so that a

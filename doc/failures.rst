@@ -441,6 +441,23 @@ Lighter PMOS latch left the second stage undecided at sf
    and the second stage decided on its own. The PMOS latch is 6u, which
    holds the common mode higher.
 
+Lighter PMOS latch alone lost the gain at ff
+   Cutting the PMOS latch from 6u to 4u saved 17 fJ of the read at tt,
+   but took gain_first from 52.9 to 42.8 at ff_1p32V_m40C and from 51.2
+   to 45.2 at ff_1p08V_105C, under the target of 50. The PMOS latch did
+   more of the regenerating than its gate added to di and dib, while the
+   NMOS latch at L = 1 um and the reset pair only loaded them. Both were
+   cut with it, to 0.7u by 1u and 1u by 0.5u, which gave 61.5 at ff.
+
+3u PMOS latch missed the 1 mV decisions at sf_1p08V_m40C
+   With the 0.7u NMOS latch and a 3u PMOS latch, the +1 and -1 mV
+   decisions did not move dout within their cycle at sf_1p08V_m40C,
+   although the first stage held 0.18 V of the right sign at saeb. The
+   high side was at 0.34 V at saeb, so both reset devices of the second
+   stage were nearly off when it started, as in the entry above. The PMOS
+   latch stays at 4u, where the high side is at 0.39 V at saeb and every
+   decision reaches dout.
+
 Benches
 -------
 

@@ -48,3 +48,66 @@ The same probes showed that each of the three unselected columns' bitlines falls
 ## Where it stands
 
 The rows are missed by 0.07 and 0.04 pJ and stand in `signoff/pending`. The extraction adds about 0.08 pJ in the amplifier's own wires, 0.08 pJ in the column address and select lines and 0.03 pJ in pre_n (`runs/core-layout.md`), and each precharge restores the data lines against the clamped input gates, which draws the coupling capacitors' charge. A first stage that finishes its decision early in the pulse, and clamps that close only once the data lines are back at vdd, are the next steps.
+
+## Sense amplifier
+
+The attempts below start from the amplifier of commit c7c9d1a, with the early start, on the trial netlist of the core: the old drawing's columns with the amplifier as schematic, its wires at budget. Its read at tt_1p20V_27C gave 1.1197 pJ fast and 1.0887 pJ robust, of which the amplifier 0.3249 and 0.3150 pJ (`signoff sim`, run folder /work/scratch/r/read_tt). A meter on every pull-up of the core in that read (/work/scratch/m_core.txt) put 133 fJ on the precharge of the low one of di and dib and 48 to 57 fJ on the PMOS latch.
+
+The waveforms of the same deck rerun by hand with more nodes saved (build/probe_e0) show where the first stage's charge goes. sae drops di and dib together to about 0.67 V within 0.2 ns, the low side then falls to ground and the high side climbs back to vdd through the PMOS latch by about 0.9 ns after sae. The amplifier's current after that is under 20 uA, because the input gates sit at 0.26 to 0.42 V through the decision, so the high side's input device hardly conducts. The charge is therefore that of about 90 fF on each of di and dib, taken once from vdd to ground on the low side and once back up from the dip on the high side. A stop of the first stage after the decision would save little, since the low side is already at about 0.2 V when the detector's output falls, 0.4 ns after sae. The attempts cut the capacitance instead, most of which is the gates of the two latches and of the second stage's reset pair.
+
+Unless a line names `signoff sim`, the figures come from the read deck of /work/scratch/r/read_tt and the sense_amp_block decks of /work/scratch/r/sab_ff and /work/scratch/r/sab_ffh, rerun by ngspice with the devices of the trial netlist edited (`build/trials/NAME_DECK` in the worktree), and the read's figures from `python3 -m howlatch.post read` on their waveforms. The same decks unedited gave a gain of 52.88 at ff_1p32V_m40C, the figure of their signoff run.
+
+### Attempt 7: a lighter PMOS latch
+
+| PMOS latch | Amplifier, fast | Read, fast | Read, robust | gain_first, ff_1p32V_m40C | gain_first, ff_1p08V_105C |
+|---|---|---|---|---|---|
+| 6u/0.5u (c7c9d1a) | 0.3249 pJ | 1.1197 pJ | 1.0887 pJ | 52.88 | 51.25 |
+| 5u/0.5u | 0.3162 pJ | 1.1110 pJ | 1.0797 pJ | 49.34 | not run |
+| 4u/0.5u | 0.3078 pJ | 1.1026 pJ | 1.0714 pJ | 42.77 | 45.23 |
+
+Each micron of the PMOS latch costs about 8.5 fJ a read, but the gain falls below its target of 50 with it.
+
+### Attempt 8: the NMOS latch and the reset pair lightened with the PMOS latch
+
+The NMOS latch at L = 1 um puts more gate on di and dib than it adds to the regeneration, and the reset pair of the second stage hangs on the same nodes, so both were cut with the 4u PMOS latch.
+
+| PMOS latch | NMOS latch | Reset pair | Amplifier, fast | Read, fast | Read, robust | gain_first, ff_1p32V_m40C |
+|---|---|---|---|---|---|---|
+| 4u/0.5u | 1.4u/1u | 1.4u/0.5u | 0.2939 pJ | 1.0883 pJ | 1.0569 pJ | 47.99 |
+| 4u/0.5u | 1u/1u | 1.4u/0.5u | 0.2845 pJ | 1.0793 pJ | 1.0479 pJ | 51.54 |
+| 4u/0.5u | 1.4u/1u | 1u/0.5u | 0.2902 pJ | 1.0846 pJ | 1.0530 pJ | 53.36 |
+| 4u/0.5u | 1u/1u | 1u/0.5u | 0.2804 pJ | 1.0752 pJ | 1.0435 pJ | 58.06 |
+| 3u/0.5u | 1u/1u | 1u/0.5u | 0.2727 pJ | 1.0675 pJ | 1.0360 pJ | 48.93 |
+| 4u/0.5u | 0.7u/1u | 1u/0.5u | 0.2734 pJ | 1.0681 pJ | 1.0368 pJ | 61.51 |
+| 3u/0.5u | 0.7u/1u | 1u/0.5u | 0.2659 pJ | 1.0606 pJ | 1.0287 pJ | 53.62 |
+
+Both cuts raise the gain as well as saving energy, so the gain that the PMOS latch gave up comes back. With the 4u, 1u and 1u sizes the gain at ff_1p08V_105C was 62.50, and the meter of the read put 98 to 99 fJ on the low side's precharge and 21 fJ on each PMOS latch half. The 3u PMOS latch with the 0.7u NMOS latch passed every corner but one: at sf_1p08V_m40C the +1 and -1 mV decisions did not reach dout (`signoff sim`, build/H1_sab), as in attempt 16 of the offset record. At the same corner a 3.5u PMOS latch decided all four (by hand, high node 0.71 V below vdd at saeb against 0.74 V with 3u and 0.69 V with 4u), which leaves too little margin for 4 fJ.
+
+### Attempt 9: the second stage, the output driver and the tail
+
+Each on top of the 4u, 1u and 1u sizes of attempt 8.
+
+| Variant | Amplifier, fast | Read, fast | Read, robust | Other figure |
+|---|---|---|---|---|
+| set latch 1.5u/0.25u, hold latch 0.7u/0.5u | 0.2753 pJ | 1.0702 pJ | 1.0385 pJ | decision 2494.7 ps at ss_1p08V_105C, 2498.3 ps without them (`signoff sim`, build/G1_sab) |
+| as above, dout driver 1u and 0.5u | 0.2729 pJ | 1.0677 pJ | 1.0358 pJ | decision 2496.4 ps at ss_1p08V_105C |
+| first-stage tail 4u, NMOS latch 0.7u/1u | 0.2703 pJ | 1.0602 pJ | 1.0284 pJ | gain 55.34 at ff_1p32V_m40C, against 61.51 with the 6u tail |
+
+The second stage and the driver save 5 and 2.5 fJ, and the second stage's pairs would move the offset of the second stage, whose row needs the 50 samples of offset_second, so neither was kept. The 4u tail saves its gate on sae in the timer's share but costs a tenth of the gain, and it was not kept either.
+
+### The design kept
+
+The 4u PMOS latch, the 0.7u NMOS latch and the 1u reset pair of attempt 8 are in `cells/sense_amp.spice`, with attempt 19 of the offset record giving their gain, decisions and offset at every corner. The read on the trial netlist with them (`signoff sim`, build/K1_read), against c7c9d1a on the same netlist (/work/scratch/r/read_*):
+
+| Figure | c7c9d1a | Attempt 8 kept |
+|---|---|---|
+| Read at tt_1p20V_27C, fast | 1.1197 pJ | 1.0680 pJ |
+| Read at tt_1p20V_27C, robust | 1.0887 pJ | 1.0368 pJ |
+| Amplifier at tt_1p20V_27C, fast | 0.3249 pJ | 0.2734 pJ |
+| Amplifier at tt_1p20V_27C, robust | 0.3150 pJ | 0.2619 pJ |
+| Amplifier, fast, at ss, ff, sf and fs | 0.265, 0.417, 0.259, 0.427 pJ | 0.227, 0.345, 0.223, 0.355 pJ |
+| Clock to valid data, fast, ss_1p08V_105C | 2.2815 ns | 2.2399 ns |
+| Highest bitline above vdd, worst corner | 18.38 mV (sf) | 18.38 mV (sf) |
+| Read errors, five corners and 1.0 V | 0 | 0 |
+
+The amplifier's read at tt fell by 52 fJ, and the read stays above 1.0 pJ by 0.068 and 0.037 pJ. Of the amplifier's remaining 0.27 pJ, about 100 fJ is the precharge of the low one of di and dib, 43 fJ the early start charging the second stage, 30 fJ the release buffer and 19 fJ equalize_p, as metered with the 1u NMOS latch of attempt 8 (build/trials/meter_B).

@@ -417,3 +417,44 @@ equalize_p is a new net. reset keeps its name and now drives only the bias switc
 ## What is left
 
 The skew from sae to saeb must grow to about 0.58 ns at ff_1p32V_m40C, 0.85 ns at tt_1p20V_27C, 0.89 ns at fs_1p32V_105C and 1.08 ns at ff_1p08V_105C for a gain of 50 with attempt 18, and may shrink at ss and at ss_1p08V_m40C. The amplifier's share of the read at tt is 0.30 pJ against a budget of 0.15 to 0.20 pJ, and its largest items are the precharge of di and dib and the regeneration current, both set by the latch and input pair that the offset needs. The bias falls by about 80 mV over the checkerboard at ss_1p08V_105C, which takes the gate residue to 0.43 mV, and its level under a long run of writes is not known. The 50-sample offset of attempt 18 was not run.
+
+## Attempt 19: lighter latches for the read energy
+
+The amplifier of commit c7c9d1a, with the early start, was lightened on di and dib to cut the read energy (attempts 7 to 9 of the read energy record). Three pairs changed, and no device was added or removed.
+
+| Device | c7c9d1a | Attempt 19 |
+|---|---|---|
+| xlatchnp, xlatchnn | 2u/1u, fingers of 1u/1u, two a side | 0.7u/1u, fingers of 0.35u/1u, two a side |
+| xlatchpp, xlatchpn | 6u/0.5u, halves of 3u | 4u/0.5u, halves of 2u |
+| xresetp, xresetn | 1.4u/0.5u | 1u/0.5u |
+
+Figures from `signoff sim signoff/howlatch.toml` (and `signoff/crossings/howlatch_crossings.toml` for the crossings) on the trial netlist with the same three changes, run folders build/K1_*. The c7c9d1a figures are those of /work/scratch/r/sab_*, on the same trial netlist before the change.
+
+| Figure | tt | ss | ff | sf | fs | ss_1p08V_m40C | ff_1p08V_105C |
+|---|---|---|---|---|---|---|---|
+| gain_first | 106.55 | 227.10 | 61.51 | 205.82 | 93.35 | 391.76 | 66.51 |
+| gain_first, c7c9d1a | not run | 138.95 | 52.88 | not run | not run | not run | 51.25 |
+| decision_errors of 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| decision_ps | 1520 | 2471 | 947 | 1713 | 1467 | 2016 | 1661 |
+| energy_fj a decision | 484 | 408 | 577 | 404 | 617 | 405 | 392 |
+| energy_fj a decision, c7c9d1a | not run | 452 | 655 | not run | not run | not run | 449 |
+| high_node_drop_end_mv | 346 | 227 | 554 | 225 | 463 | 216 | 382 |
+| gate_residue, checkerboard | not run | not run | not run | not run | not run | 0.227 mV | not run |
+
+The sensitivity bench and the model's equation, with gain_first of the same design at the same corner:
+
+| Figure | ff_1p32V_m40C | fs_1p32V_105C |
+|---|---|---|
+| input pair and level shift | 3.38 mV | 3.46 mV |
+| load latch | 1.49 mV | 1.60 mV |
+| second stage at di and dib | 26.76 mV | 44.22 mV |
+| periphery | 0.10 mV | 0.10 mV |
+| offset sigma by the model | 3.72 mV | 3.84 mV |
+| offset without mismatch | -0.031 mV | 0 mV |
+
+Each NMOS latch finger weighs 0.73 mV at ff and each PMOS latch half 0.16 mV. The load share was 2.25 mV in attempt 18 (build/F2_sens_ff), where the fixture's gain at ff was 38.86 against 64.55 here, so the lighter nodes took more off the latch's weight than the smaller area added to it. The offset bench at ff_1p32V_m40C gave a sigma of 2.74 mV and a mean of -0.82 mV over 8 samples, with the widest undecided window 0.078 mV (build/K1_off_ff). Its draws differ from those of attempt 18, whose netlist had other devices, so the two sets of eight are not paired.
+
+With the 4u, 1u and 1u sizes of attempt 8 of the read record (build/G1_*), the load share was 1.61 and 1.70 mV and the model's sigma 3.78 and 3.90 mV at ff and fs, and gain_first 58.06 at ff and 62.50 at ff_1p08V_105C.
+
+- The high node at the fall of sae, in the 1 mV cycles at ff_1p32V_m40C, is 0.55 V below vdd, against 0.47 V for c7c9d1a. The first stage has not finished its decision within the pulse there, and the second stage decides from the 55 to 60 mV that it holds at saeb.
+- offset_second and the 50-sample offset rows were not run on this design.
