@@ -457,4 +457,5 @@ Each NMOS latch finger weighs 0.73 mV at ff and each PMOS latch half 0.16 mV. Th
 With the 4u, 1u and 1u sizes of attempt 8 of the read record (build/G1_*), the load share was 1.61 and 1.70 mV and the model's sigma 3.78 and 3.90 mV at ff and fs, and gain_first 58.06 at ff and 62.50 at ff_1p08V_105C.
 
 - The high node at the fall of sae, in the 1 mV cycles at ff_1p32V_m40C, is 0.55 V below vdd, against 0.47 V for c7c9d1a. The first stage has not finished its decision within the pulse there, and the second stage decides from the 55 to 60 mV that it holds at saeb.
-- offset_second and the 50-sample offset rows were not run on this design.
+- offset_second at fs_1p32V_105C gave a sigma of 0.351 mV over 8 samples (build/K1_off2_fs), against 0.459 mV for attempt 18 on draws that are not paired with these.
+- The 50-sample offset rows, and the offset and offset_second benches at the other corners, were not run on this design.
