@@ -200,11 +200,11 @@ def instances(lines):
 
 
 def couplings(lines):
-    """The coupling capacitors on gatep, one line each; a capacitor drawn in halves has one line a half."""
+    """The coupling capacitors from inp to gatep, one line each; a capacitor drawn in halves has one line a half."""
     found = [" ".join(words) for words in instances(lines)
-             if len(words) >= 4 and words[1] == "gatep" and words[3] == "cap_cmim"]
+             if len(words) >= 4 and words[1] == "gatep" and words[2] == "inp" and words[3] == "cap_cmim"]
     if not found:
-        raise NoiseError("the amplifier has no coupling capacitor on gatep")
+        raise NoiseError("the amplifier has no coupling capacitor from inp to gatep")
     return found
 
 

@@ -129,7 +129,7 @@ def test_the_first_stage_is_found_by_its_nets():
 
 def test_both_halves_of_the_coupling_capacitor_are_measured_together():
     lines = subcircuit((CELLS / "sense_amp.spice").read_text(), "sense_amp")
-    found = [line for line in couplings(lines) if line.split()[2] == "inp"]
+    found = couplings(lines)
     assert [line.split()[0] for line in found] == ["xcouplep_upper", "xcouplep_lower"]
     deck = access_deck("header.spice", "cells.spice", found)
     measured = [line.split() for line in deck.splitlines() if line.startswith("xcapmeasure")]
