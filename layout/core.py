@@ -147,7 +147,7 @@ class Sizes:
 
 
 # rows, channels and risers
-def channel(name, tracks, pitch=TRACK, crossing=(), balanced=(), fixed=None, taps=(), twisted=None):
+def channel(name, tracks, pitch=TRACK, crossing=(), balanced=(), fixed=None, taps=(), twisted=None, twist_pitch=None):
     """Tracks of a channel from the top down. A twisted pair, two adjacent tracks, changes places at the axis."""
     nets = [net for track in tracks for net in track]
     if len(nets) != len(set(nets)):
@@ -156,7 +156,7 @@ def channel(name, tracks, pitch=TRACK, crossing=(), balanced=(), fixed=None, tap
         raise ValueError(f"the twisted pair of channel {name} needs two adjacent tracks")
     return {"type": "channel", "name": name, "tracks": tracks, "pitch": pitch, "crossing": set(crossing),
             "balanced": list(balanced), "fixed": bool(twisted) or pitch < 470 if fixed is None else fixed,
-            "taps": list(taps), "twisted": twisted}
+            "taps": list(taps), "twisted": twisted, "twist_pitch": twist_pitch or pitch}
 
 
 def row(name, kind, devices, flip=False, taps=(), sd_margin=SD_MARGIN):
@@ -199,6 +199,7 @@ def mirrored(pairs, gap, centre=None):
         devices.append(placed(CENTER, centre))
         edge = active_length(centre["l"], centre["w"]) // 2 + gap
     for left, right in pairs:
+        edge += left.get("space", 0)
         length = active_length(left["l"], left["w"])
         offset = edge + length // 2
         devices.append(placed(CENTER - offset, left))
@@ -349,7 +350,13 @@ def place(stack):
         if item["type"] == "channel":
             above = stack[index - 1] if index else None
             first = y - (side_margin(above, True) if above else EDGE_MARGIN)
-            item["y"] = [first - item["pitch"] * k for k in range(len(item["tracks"]))]
+            # the twisted pair's tracks may stand further apart than the channel's pitch
+            item["y"], y = [], first
+            for k, track in enumerate(item["tracks"]):
+                if k:
+                    twisted = item.get("twisted")
+                    y -= item["twist_pitch"] if twisted and item["tracks"][k - 1] == [twisted[0]] else item["pitch"]
+                item["y"].append(y)
             y = item["y"][-1] if item["y"] else first
         else:
             if index == 0 or stack[index - 1]["type"] != "channel":
@@ -765,7 +772,7 @@ def draw_twist(drawing, item, pair, attachments):
     net's surroundings are the mirror image of the other's. The step stands as near the axis as the pins allow."""
     first, second = pair
     upper = item["y"][item["tracks"].index([first])]
-    lower = upper - item["pitch"]
+    lower = item["y"][item["tracks"].index([first]) + 1]
 
     def pins(net, side):
         return [x for x in attachments.get((item["name"], net), []) if (x < CENTER) == (side == "left")]
@@ -977,6 +984,11 @@ def draw_columns(layout, sizes):
 # of the first stage are symmetric in themselves instead, each net on both sides.
 SENSE_GAP = 300
 LATCH_P_GAP = 220
+INPUT_SPACE = 300
+
+# The di and dib tracks stand 0.84 um apart, which took 0.57 fF off their coupling. At 1.05 um the coupling fell
+# by another 0.22 fF, but the longer risers gave back nearly all of it to the other nets.
+TWIST_PITCH = 840
 
 # The taps sit at the row ends. A well tap stands 1 um inside the boundary, where the buried layer that the deck
 # derives from the well covers its own, since two taps of one well nearer the edge left a notch between their
@@ -1012,14 +1024,15 @@ def halves(sizes, instance, outer_left, outer_right):
     return pair(sizes, instance, instance, outer_left, outer_right, fraction=0.5)
 
 
-def matched(sizes, a_name, b_name, dummy_net):
-    """Common-centroid pair ABBA with a dummy at each end, B inside, each half w/2."""
+def matched(sizes, a_name, b_name, dummy_net, space=0):
+    """Common-centroid pair ABBA with a dummy at each end, B inside, each half w/2, A a further space out."""
     # The drains of A and B face each other, so that each drain has the other beside it and the source or a
     # dummy on its far side. With both drains on the same side, one faced the other device's source, and the
     # tail coupled 0.4 fF more to dib than to di, which moved the offset by about 3 mV.
     b_left, b_right = halves(sizes, b_name, "drain", "drain")
     a_left, a_right = halves(sizes, a_name, "source", "source")
-    return [(b_left, b_right), (a_left, a_right), (dummy(a_left, dummy_net), dummy(a_right, dummy_net))]
+    return [(b_left, b_right), (dict(a_left, space=space), a_right),
+            (dummy(a_left, dummy_net), dummy(a_right, dummy_net))]
 
 
 def sense_stack(sizes):
@@ -1069,8 +1082,9 @@ def sense_stack(sizes):
     # the channel below.
     tail = joined(halves(sizes, "xtail", "drain", "drain"))
     # The input row stands 0.63 um above its source and drain tracks, where a stub can jog to its partner.
-    input_pair = row("input", "nmos", mirrored(matched(sizes, "xinp", "xinn", "vss") + [tail], gap), flip=True,
-                     sd_margin=630)
+    # xinp stands a further space out from xinn, since their drains face each other over the full 3.5 um.
+    input_pair = row("input", "nmos", mirrored(matched(sizes, "xinp", "xinn", "vss", INPUT_SPACE) + [tail], gap),
+                     flip=True, sd_margin=630)
     latch_n = sense_row("latch_n", "nmos", mirrored(matched(sizes, "xlatchnp", "xlatchnn", "vss"), gap))
 
     # The precharge devices sit inside the matched pair with their drains inward, where no gate of the NMOS latch
@@ -1141,13 +1155,16 @@ def sense_stack(sizes):
         channel("input_gate", [["bias"], ["gatep"], ["gaten"], ["vss"], ["sae"]], pitch=wide, crossing=["sae"],
                 twisted=("gatep", "gaten")),
         input_pair,
-        channel("first_sd", [["di"], ["dib"], ["tail"]], pitch=wide, twisted=("di", "dib")),
+        channel("first_sd", [["di"], ["dib"], ["tail"]], pitch=wide, twisted=("di", "dib"), twist_pitch=TWIST_PITCH),
         latch_n,
-        channel("latch_gate", [["vss"], ["di"], ["dib"], ["vdd"], ["di_n", "dib_n"]], pitch=wide,
-                twisted=("di", "dib")),
+        channel("latch_gate", [["vss"], ["dib"], ["di"], ["vdd"], ["di_n", "dib_n"]], pitch=wide,
+                twisted=("dib", "di"), twist_pitch=TWIST_PITCH),
         latch_p,
-        channel("latch_p_gate", [["di"], ["dib"], ["vdd"], ["sae"], ["sp"], ["sn"]], pitch=wide, crossing=["sae"],
-                twisted=("di", "dib"), taps=[(CHANNEL_TAP_X, "vdd"), (WIDTH - CHANNEL_TAP_X, "vdd")]),
+        # sn lies next to sae here, because sp does in output_gate. With sp here too, sae carried 0.84 fF to sp
+        # and 0.10 fF to sn.
+        channel("latch_p_gate", [["dib"], ["di"], ["vdd"], ["sae"], ["sn"], ["sp"]], pitch=wide, crossing=["sae"],
+                twisted=("dib", "di"), twist_pitch=TWIST_PITCH,
+                taps=[(CHANNEL_TAP_X, "vdd"), (WIDTH - CHANNEL_TAP_X, "vdd")]),
         second_n,
         channel("second_sd", [["vss"], ["sp"], ["sn"], ["di_n", "dib_n"], ["top"], ["vdd"]], pitch=wide),
         second_p,
