@@ -668,7 +668,7 @@ The core is drawn as the cell ``core`` by ``layout/core.py``, which places the k
 
 .. image:: core.png
 
-The cell measures 12.60 um by 119.62 um inside its prBoundary, from x = 0 to 12.60 um and from its top edge at y = 0 down to -119.62 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The places below are from the record of the drawing (``runs/core-layout.md``).
+The cell measures 12.60 um by 118.85 um inside its prBoundary, from x = 0 to 12.60 um and from its top edge at y = 0 down to -118.85 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The places below are from the record of the drawing (``runs/core-layout.md``).
 
 .. list-table::
    :header-rows: 1
@@ -687,16 +687,16 @@ The cell measures 12.60 um by 119.62 um inside its prBoundary, from x = 0 to 12.
      - y -54.6 to -63.6
    * - first stage: input pair, load latch, precharge, tail and the detector's first inverters
      - sense_amp
-     - y -64.4 to -81.9
+     - y -64.4 to -81.5
    * - second stage with the early-start tail
      - sense_amp
-     - y -82.7 to -94.7
+     - y -82.3 to -93.9
    * - early start: restoring inverters and ready gate
      - sense_amp
-     - y -95.5 to -102.7
+     - y -94.7 to -101.9
    * - output latch, sp and sn buffers and dout driver
      - sense_amp
-     - y -103.5 to -119.0
+     - y -102.7 to -118.3
    * - coupling capacitors, four halves over the bias, level shift and first stage
      - sense_amp
      - x 0.72 to 5.22 and 7.38 to 11.88, y -77.61 to -40.55
@@ -755,14 +755,14 @@ The sense amplifier is drawn in rows of single-finger devices with Metal2 tracks
      - PMOS clamps on the axis, the two mirrored halves of the gate equalizer outside them
      - bias, gatep, gaten, shared with the input pair's gates
    * - input
-     - input pair as ABBA, halves of 3.5u/0.6u, a dummy at each end and the two halves of the sae tail outside them
+     - input pair as ABBA, halves of 3.5u/0.6u with xinp's 0.6 um from xinn's, a dummy at each end and the two halves of the sae tail outside them
      - di, dib, tail, shared with latch_n
    * - latch_n
-     - NMOS load latch as ABBA, fingers of 1u/1u, a dummy at each end
+     - NMOS load latch as ABBA, fingers of 0.35u/1u, a dummy at each end
      - its gates, shared with latch_p's drains and the detector's outputs
    * - latch_p
-     - di and dib precharge on the axis, the detector's PMOS, PMOS load latch as ABBA, halves of 3u/0.5u, a dummy at each end
-     - its gates, shared with the reset, hold and detector devices' gates
+     - di and dib precharge on the axis, the detector's PMOS, PMOS load latch as ABBA, halves of 2u/0.5u, a dummy at each end
+     - its gates, shared with the reset, hold and detector devices' gates, and sae with sn below it
    * - second_n, second_p
      - hold latch, reset devices and the detector's NMOS, set latch and the halves of the saeb tail and of the early-start tail
      - sp, sn and the detector's outputs, shared
@@ -773,11 +773,11 @@ The sense amplifier is drawn in rows of single-finger devices with Metal2 tracks
      - dout driver in the middle, then the NAND latch and the buffers of sp and sn
      - shared
 
-di and dib, and gatep and gaten, run in each of their channels as a pair twisted about the axis: each net holds the upper track on its own side and crosses at the middle, one on Metal3 and the other on Metal2, so that the two nets' surroundings are mirror images. The offset without mismatch follows their balance closely, about 9 mV for each femtofarad that one of di and dib carries to a supply and not the other, and 28 mV for each femtofarad to sae. sae therefore reaches the precharge devices from risers 1.35 um inside both edges, and which net of each pair holds the upper left track, and which device stands inside in each ABBA row, were chosen on the extracted core (``runs/core-layout.md``). In each ABBA row the drains of the A and B devices face each other. The dummies tie their source and drain to their gate pad beside them, and the tail halves join the input row's dummies there, so that only di, tail and dib share the channel below the input pair.
+di and dib, and gatep and gaten, run in each of their channels as a pair twisted about the axis: each net holds the upper track on its own side and crosses at the middle, one on Metal3 and the other on Metal2, so that the two nets' surroundings are mirror images. The tracks of di and dib stand 0.84 um apart, against the channels' pitch of 0.63 um, and di holds the upper left track in the input pair's channel, dib in the two latch channels. The offset without mismatch follows their balance closely, about 9 mV for each femtofarad that one of di and dib carries to a supply and not the other, and 28 mV for each femtofarad to sae. sae therefore reaches the precharge devices from risers 1.35 um inside both edges, and which net of each pair holds the upper left track, and which device stands inside in each ABBA row, were chosen on the extracted core (``runs/core-layout.md``). In each ABBA row the drains of the A and B devices face each other, in the input row 0.6 um apart, in the NMOS latch 0.3 um and in the PMOS latch 0.22 um. The dummies tie their source and drain to their gate pad beside them, and the tail halves join the input row's dummies there, so that only di, tail and dib share the channel below the input pair.
 
 Each coupling capacitor is two halves of 4.5 um by 15.9 um, 217.9 fF together, in common centroid: gatep's halves upper left and lower right of the axis, gaten's upper right and lower left. The top plates, on the gates, reach Metal4 through Metal5 islands in the gap between the upper and lower halves and drop to the gate tracks above the input pair. The bottom plates carry the data lines, which reach the upper halves from above and cross to the lower halves in the gap, dl on Metal5 and dlb on Metal4 under it. Each 1.25 um compensation capacitor stands above the upper half of its own gate, joined to it on TopMetal1, and its bottom plate drops on Metal4 to the reset track of the bias rows. The 8 um by 8 um bias capacitor lies above them, left of the axis, with its island on the right. The well of the PMOS latch is tied by taps at the ends of the channel below it, because its row has no room for them. The well of the sense amplifier is its own supply, which is vdd_sense in core.
 
-The wire capacitance below is the sum of every capacitor on each net in ``build/extracted/core_groups.spice`` of commit 31295e1, without the devices' own capacitance. The budgets of di, dib and the gates are missed, and gatep and gaten stand 2.1 % apart. About 2.1 fF of each gate's figure is its capacitance to its own data line, in parallel with the coupling capacitor, and the record of the drawing gives every net by neighbour.
+The wire capacitance below is the sum of every capacitor on each net in ``build/extracted/core_groups.spice`` of commit e19eb7c, without the devices' own capacitance. The budgets of di, dib and the gates are missed, and gatep and gaten stand 1.8 % apart. sae carries 0.48 fF to sp and 0.45 fF to sn, because sn lies beside sae in the PMOS latch's gate channel and sp beside it in the output latch's. About 2.1 fF of each gate's figure is its capacitance to its own data line, in parallel with the coupling capacitor, and the record of the drawing gives every net by neighbour.
 
 .. list-table::
    :header-rows: 1
@@ -791,35 +791,35 @@ The wire capacitance below is the sum of every capacitor on each net in ``build/
    * - dl
      - 35.40 fF
      - dlb
-     - 35.44 fF
+     - 35.47 fF
      - 6.26 fF
      - matched
    * - di
-     - 15.01 fF
+     - 12.85 fF
      - dib
-     - 14.88 fF
-     - 6.34 fF
+     - 12.89 fF
+     - 4.70 fF
      - at most 6 fF, within 2 %
    * - gatep
-     - 14.17 fF
+     - 14.13 fF
      - gaten
-     - 13.87 fF
-     - 5.37 fF
+     - 13.88 fF
+     - 5.34 fF
      - at most 8 fF, within 2 %
    * - sp
-     - 9.15 fF
+     - 8.69 fF
      - sn
-     - 8.54 fF
+     - 8.85 fF
      - 0.97 fF
      - 
    * - bias
-     - 14.08 fF
+     - 14.09 fF
      - 
      - 
      - 
      - 
    * - tail
-     - 6.12 fF
+     - 6.05 fF
      - 
      - 
      - 
@@ -837,7 +837,7 @@ The wire capacitance below is the sum of every capacitor on each net in ``build/
      - 
      - 
    * - sae
-     - 14.00 fF
+     - 13.96 fF
      - 
      - 
      - 
@@ -872,9 +872,9 @@ Every port of core is labelled in the top cell. A shared line is labelled at the
    * - vdd_sense
      - crosses on Metal2 at y = -51.86 um
    * - sae
-     - crosses on Metal2 at y = -63.58 and -80.62 um
+     - crosses on Metal2 at y = -63.58 and -80.25 um
    * - saeb
-     - crosses on Metal2 at y = -90.87 um
+     - crosses on Metal2 at y = -90.10 um
 
 dl and dlb pass from the columns into the sense amplifier on Metal3 at x = 4.725 and 7.875 um, pre_n down the axis on Metal4 through the columns and Metal3 through the sense amplifier, and the two cells' vss risers are joined across the gap between them. ``layout/drawn.toml`` holds the DRC, LVS and extraction of core_columns, sense_amp and core while drawing, outside ``signoff/``, and ``make extracted`` takes its extraction of core. ``signoff/core.toml`` checks core and the abutted pair ``core_pair`` (schematic ``cells/core_pair.spice``) in CI: DRC, LVS, extraction, the planted layout fault and the offset without mismatch.
 

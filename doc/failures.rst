@@ -682,3 +682,15 @@ sae beside the vdd riser
    riser at the edge, and sae extracted at 16.4 fF, 7.1 fF of it to
    vdd_sense. The sae risers now stand 1.35 um in from the edges, and sae
    carries 14.0 fF.
+
+Offset of the drawing after the latches were lightened
+   With the NMOS latch at 0.7u/1u, the PMOS latch at 4u/0.5u and the reset
+   pair at 1u/0.5u, the drawing that had held +0.27 mV gave +1.475 mV of
+   offset without mismatch at tt_1p20V_27C, over the 1 mV limit. The
+   lighter devices changed the share of each track and pin in the balance
+   of di and dib, and the twist choices made for the heavier latches no
+   longer cancelled. The di and dib tracks were moved 0.84 um apart and
+   the input pair's halves 0.3 um apart to cut their coupling, sn was put
+   beside sae in the PMOS latch's gate channel, and the eight twist
+   choices were searched again on the extracted core. di, dib and dib on
+   the upper left track gave -0.025 mV.

@@ -1,8 +1,8 @@
 # Core, drawn at the four-column width
 
-This is the record of the core as `layout/core.py` draws it at commit 31295e1 (picture and planted fault of commit 62fa356), run on 2026-12-26 in the worktree of branch explore/layout. The sense amplifier is that of `cells/sense_amp.spice` on main at commit c7c9d1a: attempt 18 of the offset record with the early start, the release buffer, the PMOS-only clamps and gate equalizer on equalize_p, and the two compensation capacitors. The column mux is that of the same commit, with its 1.2u/0.6u address complements. Every figure below is from the extracted core unless a row says otherwise.
+The record holds two passes, both run on 2026-12-26 in the worktree of branch explore/layout. The last section, Drawing for the lighter latches, is the current one and describes the core as `layout/core.py` draws it at commit e19eb7c. The sections before it describe the drawing of commit 31295e1 (picture and planted fault of commit 62fa356), whose sense amplifier is that of `cells/sense_amp.spice` on main at commit c7c9d1a: attempt 18 of the offset record with the early start, the release buffer, the PMOS-only clamps and gate equalizer on equalize_p, and the two compensation capacitors. The column mux is that of the same commit, with its 1.2u/0.6u address complements. Every figure below is from the extracted core unless a row says otherwise.
 
-The drawing before this one, of commit c078547, held the sense amplifier of commit c83848f. Its record is in the history of this file.
+The drawing before the first pass, of commit c078547, held the sense amplifier of commit c83848f. Its record is in the history of this file.
 
 ## Floor plan
 
@@ -181,3 +181,136 @@ By block the fast read took 0.328 pJ in control, 0.254 pJ in the timer, 0.171 pJ
 ## Not run
 
 The offset rows with 50 samples, offset_second, the checkerboard, read_slow, the hold bench, the crossings, the model and `signoff run signoff/howlatch.toml` were not run on this drawing. sense_amp_block ran only at ss_1p08V_105C and ff_1p32V_m40C, and the read only at tt_1p20V_27C.
+
+## Drawing for the lighter latches
+
+The sense amplifier of main at commit 114751a lightened three pairs on di and dib: the NMOS load latch xlatchnp and xlatchnn to 0.7u/1u, drawn as fingers of 0.35u/1u, two a side, the PMOS load latch xlatchpp and xlatchpn to 4u/0.5u, drawn as halves of 2u, and the second stage's reset pair xresetp and xresetn to 1u/0.5u. The script of commit 31295e1 draws these sizes at 12.60 um by 118.22 um, and its extraction gave +1.475 mV of offset without mismatch at tt_1p20V_27C (`signoff sim signoff/core.toml offset --corner tt_1p20V_27C --out build/off0 -j 1` on commit 114751a), against the limit of 1 mV. This section describes the drawing of commit e19eb7c, which is 12.60 um by 118.85 um.
+
+### Changes
+
+| Change | Where | Reason |
+|---|---|---|
+| The two tracks of di and dib stand 0.84 um apart instead of 0.63 um, through a new parameter twist_pitch of a channel | first_sd, latch_gate, latch_p_gate | di and dib coupled over the full length of their twisted tracks |
+| The halves of xinp stand 0.3 um further out from those of xinn (INPUT_SPACE), and the row now spans x 0.30 to 12.30 um | input row | the drains of xinp and xinn face each other over 3.5 um |
+| The twists hold di, dib and dib on the upper left track, in that order | first_sd, latch_gate, latch_p_gate | offset without mismatch |
+| sn takes the track below sae, and sp the one below sn | latch_p_gate | sae ran beside sp here and in output_gate |
+
+The floor plan of the first pass holds above the first stage. The input row stands where it did, from y -64.38 to -67.88 um, and every row below it stands 0.21 um lower for each channel of di and dib above it, so that the first stage now ends at y -81.51 um with the sp track of latch_p_gate. The PMOS latch's row is 2.0 um high, against 3.0 um before the resize, and the NMOS latch's stays 1.0 um high. The capacitors keep their places.
+
+| Section | y in core (um) |
+|---|---|
+| core_columns | 0 to -43.0 |
+| bias rows | -44.6 to -53.8 |
+| level shift | -54.6 to -63.6 |
+| first stage, from the input row to the last track of latch_p_gate | -64.4 to -81.5 |
+| second stage, from second_n to the sae track of second_gate | -82.3 to -93.9 |
+| early start, ready_p and ready_n | -94.7 to -101.9 |
+| output, from output_gate to the last track | -102.7 to -118.3 |
+
+### Attempts
+
+Each row is one drawing, with its offset without mismatch from `signoff sim signoff/core.toml offset --corner tt_1p20V_27C --out build/var_NAME -j 1` on its own extraction, where NAME is given in the row. The twists name the net that holds the upper left track in first_sd, latch_gate and latch_p_gate. The offset search closes the flip to 0.05 mV, so smaller differences carry no weight.
+
+| Drawing | Run NAME | Offset without mismatch | di / dib | di to dib |
+|---|---|---|---|---|
+| 9. Script of 31295e1, twists di, di, di | build/off0 | +1.475 mV | 13.92 / 13.77 fF | 5.87 fF |
+| 10. twists di, di, dib | t_di_di_dib | +0.542 mV | 13.72 / 13.69 fF | 5.67 fF |
+| 11. twists di, dib, di | t_di_dib_di | +1.875 mV | 13.85 / 13.60 fF | 5.74 fF |
+| 12. twists di, dib, dib | t_di_dib_dib | +0.963 mV | 13.63 / 13.50 fF | 5.54 fF |
+| 13. twists dib, di, di | t_dib_di_di | +0.988 mV | 13.88 / 13.69 fF | 5.83 fF |
+| 14. twists dib, di, dib | t_dib_di_dib | +0.060 mV | 13.68 / 13.61 fF | 5.63 fF |
+| 15. twists dib, dib, di | t_dib_dib_di | +1.394 mV | 13.79 / 13.49 fF | 5.69 fF |
+| 16. twists dib, dib, dib | t_dib_dib_dib | +0.448 mV | 13.57 / 13.40 fF | 5.48 fF |
+| 17. as 14, di and dib tracks 0.84 um apart | p840 | -0.188 mV | 13.31 / 13.22 fF | 5.06 fF |
+| 18. as 14, di and dib tracks 1.05 um apart | p1050 | -0.325 mV | 13.29 / 13.19 fF | 4.84 fF |
+| 19. as 17, xinp 0.3 um further out | in300 | -0.538 mV | 12.92 / 13.02 fF | 4.83 fF |
+| 20. as 19, twists di, di, di | s_di_di_di | +0.975 mV | 13.22 / 13.25 fF | 5.12 fF |
+| 21. as 19, twists di, di, dib | s_di_di_dib | -0.063 mV | 12.97 / 13.13 fF | 4.88 fF |
+| 22. as 19, twists di, dib, di | s_di_dib_di | +1.438 mV | 13.11 / 13.02 fF | 4.96 fF |
+| 23. as 19, twists di, dib, dib | s_di_dib_dib | +0.422 mV | 12.84 / 12.89 fF | 4.70 fF |
+| 24. as 19, twists dib, di, di | s_dib_di_di | +0.491 mV | 13.17 / 13.13 fF | 5.07 fF |
+| 25. as 19, twists dib, dib, di | s_dib_dib_di | +0.975 mV | 13.05 / 12.89 fF | 4.89 fF |
+| 26. as 19, twists dib, dib, dib | s_dib_dib_dib | -0.063 mV | 12.78 / 12.76 fF | 4.64 fF |
+| 27. as 26, sae above vdd in latch_p_gate | sae_up | +0.363 mV | 12.78 / 12.76 fF | 4.64 fF |
+| 28. as 26, sn beside sae in latch_p_gate | sae_sn | -0.500 mV | 12.78 / 12.76 fF | 4.64 fF |
+| 29. as 28, twists di, di, di | u_di_di_di | +0.502 mV | 13.22 / 13.24 fF | 5.12 fF |
+| 30. as 28, twists di, di, dib | u_di_di_dib | -0.500 mV | 12.97 / 13.13 fF | 4.88 fF |
+| 31. as 28, twists di, dib, di | u_di_dib_di | +1.013 mV | 13.11 / 13.02 fF | 4.96 fF |
+| 32. as 28, twists di, dib, dib (kept, commit e19eb7c) | u_di_dib_dib | -0.025 mV | 12.85 / 12.89 fF | 4.70 fF |
+| 33. as 28, twists dib, di, di | u_dib_di_di | +0.025 mV | 13.17 / 13.13 fF | 5.07 fF |
+| 34. as 28, twists dib, dib, di | u_dib_dib_di | +0.515 mV | 13.05 / 12.89 fF | 4.89 fF |
+| 35. as 28, twists dib, di, dib | u_dib_di_dib | -0.975 mV | 12.92 / 13.02 fF | 4.83 fF |
+
+Drawing 18 took 0.22 fF more off the coupling between di and dib than drawing 17, but only 0.02 fF off di's whole figure, since its risers grew and the tracks came nearer their other neighbours, and it added 0.63 um of height. Drawing 27 put sae between the di and dib tracks and vdd in latch_p_gate. It took sae to sp from 0.84 fF to 0.40 fF and to sn to 0.003 fF, but doubled sae to di and dib, to 0.89 and 0.84 fF, and was not kept. Drawing 28 leaves sae beside sn in latch_p_gate and beside sp in output_gate, and balanced the two. Drawing 32 was kept over drawing 26 for its offset once sn lay beside sae, at 0.07 and 0.13 fF more on di and dib.
+
+### Checks
+
+| Command | Result |
+|---|---|
+| `signoff run signoff/core.toml -j 2` on commit e19eb7c, folder build/signoff/core | SIGNOFF PASS in 47.4 s of wall time and 77.6 s of user CPU: DRC and LVS of core and core_pair, pex, offset without mismatch -0.025 mV at tt_1p20V_27C, planted fault caught |
+| `python3 layout/rules.py build/gds/core.gds core` | 0 violations |
+| `python3 layout/groups.py` in `make extracted` | 151 transistors grouped, 6 dummies left at the kit's default |
+| `git apply --check tests/faults/latch_gate_crossed.patch` | applies, after its hunk was moved to the line where the di and dib risers now stand |
+| `python3 -m pytest -q tests` | 162 passed |
+| `make picture` | `doc/core.png` redrawn |
+
+`signoff run layout/drawn.toml` was not run on this drawing.
+
+### Extracted capacitance
+
+Each figure is the sum of every capacitor on the net in `build/extracted/core_groups.spice`, without the devices' own capacitance. The column Start is the script of commit 31295e1 with the lighter latches (drawing 9).
+
+| Net | Wire | Partner | Wire | Apart | Between the two | Start | Drawing of 31295e1 | Budget |
+|---|---|---|---|---|---|---|---|---|
+| di | 12.85 fF | dib | 12.89 fF | 0.35 % | 4.70 fF | 13.92 / 13.77 fF, 5.87 fF between | 15.01 / 14.88 fF, 6.34 fF between | 6 fF each, within 2 % |
+| gatep | 14.13 fF | gaten | 13.88 fF | 1.80 % | 5.34 fF | 14.16 / 13.87 fF, 2.09 % | 14.17 / 13.87 fF, 2.1 % | 8 fF each, within 2 % |
+| dl | 35.40 fF | dlb | 35.47 fF | 0.2 % | 6.26 fF | | 35.40 / 35.44 fF | matched |
+| sp | 8.69 fF | sn | 8.85 fF | 1.75 % | 0.97 fF | 9.08 / 8.47 fF | 9.15 / 8.54 fF | |
+| di_n | 6.14 fF | dib_n | 6.56 fF | | 0.87 fF | 6.11 / 6.53 fF | 6.47 / 6.89 fF | |
+
+The budgets of di, dib and the gates are still missed, di and dib by 6.8 and 6.9 fF. The gates now stand within 2 % of each other. Moving xinp outward took 0.03 fF off gatep and put 0.01 fF on gaten.
+
+| Neighbour | To di | Neighbour | To dib |
+|---|---|---|---|
+| dib | 4.701 fF | di | 4.701 fF |
+| vdd_sense | 3.194 fF | vdd_sense | 3.047 fF |
+| vss | 2.276 fF | vss | 2.330 fF |
+| tail | 0.933 fF | tail | 0.965 fF |
+| sae | 0.455 fF | sae | 0.451 fF |
+| dlb | 0.438 fF | dl | 0.448 fF |
+| di_n | 0.272 fF | dib_n | 0.338 fF |
+| dl | 0.188 fF | dlb | 0.209 fF |
+| gatep | 0.182 fF | gaten | 0.184 fF |
+| others | 0.21 fF | others | 0.22 fF |
+| total | 12.846 fF | total | 12.891 fF |
+
+| Pair | Figures | Aim | Met |
+|---|---|---|---|
+| pre_n to dl and to dlb | 0.932 and 0.849 fF | within 0.15 fF | yes, 0.083 fF |
+| sae to di and to dib | 0.455 and 0.451 fF | within 0.1 fF | yes, 0.004 fF |
+| vdd_sense to di and to dib | 3.194 and 3.047 fF | within 0.2 fF | yes, 0.147 fF |
+| vss to di and to dib | 2.276 and 2.330 fF | within 0.2 fF | yes, 0.054 fF |
+| sae to sp and to sn | 0.479 and 0.446 fF | | 0.84 and 0.10 fF before |
+| reset to gatep and to gaten | 0.195 and 0.195 fF | alike | yes |
+| equalize_p to gatep and to gaten | 0.100 and 0.075 fF | alike | 0.025 fF apart |
+
+The switched nets moved little: pre_n 14.28 fF, reset 13.92 fF, bias 14.09 fF, tail 6.05 fF, sae 13.96 fF, equalize_p 4.15 fF, saeb 2.04 fF.
+
+### Simulations on the extracted core
+
+Each ran from the worktree on commit e19eb7c with the extraction above. The two runs marked start ran on the script of commit 114751a, that is drawing 9, for comparison.
+
+| Run | Figures |
+|---|---|
+| `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C --out build/sab_ff -j 1`, 53 s | gain_first 40.27, decision_errors 0, decision_ps 977.4, energy_fj 652.9 |
+| `signoff sim signoff/crossings/howlatch_crossings.toml sense_amp_block --corner ff_1p08V_105C --out build/sab_ffh -j 1`, 46 s | gain_first 41.00, decision_errors 0, decision_ps 1694.7, energy_fj 444.7 |
+| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_tt -j 1`, 117 s | energy_fast_pj 1.1073, energy_robust_pj 1.0858, bitline_over_vdd_mv 25.89, access_fast_ns 1.637, split_fast_mv 113.7, no errors |
+| `signoff sim signoff/howlatch.toml offset --corner ff_1p32V_m40C --samples 8 --out build/off_ff -j 1`, 186 s | sigma 3.13 mV, mean +1.26 mV, widest undecided window 0.141 mV |
+| start: `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C --out build/base_sab_ff -j 1` | gain_first 36.57, decision_errors 2, energy_fj 638.1 |
+| start: `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/base_read_tt -j 1` | energy_fast_pj 1.1089, energy_robust_pj 1.0877, bitline_over_vdd_mv 25.89 |
+
+By block the fast read took 0.328 pJ in control, 0.043 pJ in the row decoder, 0.253 pJ in the timer, 0.171 pJ in the columns and 0.327 pJ in the sense amplifier, against 0.330 pJ in the sense amplifier on drawing 9. The 1.07 and 0.88 fF taken off di and dib saved 2.8 fJ of the sense amplifier's share and 1.6 fJ of the whole fast read, which stays 0.107 pJ over its limit of 1 pJ. The first stage's gain at ff_1p32V_m40C rose from 36.57 to 40.27. Drawing 9, with +1.475 mV of offset without mismatch at tt_1p20V_27C, missed two decisions at ff_1p32V_m40C, and the kept drawing none. Which two missed was not read. The offset bench was run with `-j 1` to hold two cores with the read beside it, and eight samples give the sigma and mean only roughly.
+
+### Not run
+
+The offset rows with 50 samples, offset_second, the checkerboard, read_slow, the hold bench, the model, the other corners and crossings of sense_amp_block, `signoff run layout/drawn.toml` and `signoff run signoff/howlatch.toml` were not run on this drawing. The read ran only at tt_1p20V_27C.
