@@ -28,7 +28,7 @@ xflop q q_n sense_go dout vdd vdd 0 sg13g2_dfrbp_1
 .tran 5p 10n
 
 .control
-save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.skew1) v(xtimer.skew_tap) v(xtimer.robust1) v(dout)
+save v(vdd) v(sense_go) v(sae) v(saeb) v(xtimer.skew1) v(xtimer.skew_tap) v(xtimer.robust_tap) v(dout)
 run
 let half = v(vdd)[0]/2
 
@@ -40,8 +40,8 @@ meas tran saeb_fall_fast when v(saeb)=$&half fall=1
 meas tran saeb_rise_fast when v(saeb)=$&half rise=1
 meas tran stage_start when v(xtimer.skew1)=$&half rise=1
 meas tran stage_end when v(xtimer.skew_tap)=$&half rise=1
-meas tran idle_max max v(xtimer.robust1) from=0.5n to=5n
-meas tran idle_min min v(xtimer.robust1) from=0.5n to=5n
+meas tran idle_max max v(xtimer.robust_tap) from=0.5n to=5n
+meas tran idle_min min v(xtimer.robust_tap) from=0.5n to=5n
 
 * robust setting
 meas tran go_robust when v(sense_go)=$&half rise=2
@@ -49,8 +49,8 @@ meas tran sae_rise_robust when v(sae)=$&half rise=2
 meas tran sae_fall_robust when v(sae)=$&half fall=2
 meas tran saeb_fall_robust when v(saeb)=$&half fall=2
 meas tran saeb_rise_robust when v(saeb)=$&half rise=2
-meas tran active_max max v(xtimer.robust1) from=5.5n to=10n
-meas tran active_min min v(xtimer.robust1) from=5.5n to=10n
+meas tran active_max max v(xtimer.robust_tap) from=5.5n to=10n
+meas tran active_min min v(xtimer.robust_tap) from=5.5n to=10n
 
 let sae_fast = (sae_rise_fast - go_fast)*1e12
 let sae_robust = (sae_rise_robust - go_robust)*1e12
