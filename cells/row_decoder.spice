@@ -9,10 +9,10 @@ xwire line vss cparasitic c=6f $ predecode line along sixteen cell heights
 .ends row_decoder_predecode
 
 .subckt row_decoder_driver wlen lower upper wl vdd vss
-xpull_wlen gate_n wlen vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ ends the wordline, no wider since wlen drives sixteen
+xpull_wlen gate_n wlen vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ ends the wordline, no wider since wlen drives sixteen
 xpull_lower gate_n lower vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ address settles during precharge
 xpull_upper gate_n upper vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ address settles during precharge
-xstack_wlen gate_n wlen stack_top vss sg13_lv_nmos w=0.8u l=0.13u $ three high with wlen nearest the output because it arrives last, no wider since wlen drives sixteen
+xstack_wlen gate_n wlen stack_top vss sg13_lv_nmos w=0.5u l=0.13u $ three high with wlen nearest the output because it arrives last, no wider since wlen drives sixteen
 xstack_lower stack_top lower stack_bottom vss sg13_lv_nmos w=1.2u l=0.13u $ three high stack
 xstack_upper stack_bottom upper vss vss sg13_lv_nmos w=1.2u l=0.13u $ three high stack
 xwl_up wl gate_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ four cells and wire, about 7 fF
