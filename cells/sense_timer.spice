@@ -30,12 +30,14 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_timer} $ minimum logic inve
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_timer} $ balanced edges
 .ends sense_timer_inverter
 
-.subckt sense_timer_nand2_hold a b y vdd vss mm_timer=1 wn=1u wp=1u whold=0.3u
-xna y a mid vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ two in series, the timed fall
-xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ two in series, the timed fall
-xpa y a vdd vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $ holds y between accesses, after b has raised it
-xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ the timed rise at the end of the pulse
-.ends sense_timer_nand2_hold
+.subckt sense_timer_nand3 late rise early y vdd vss mm_timer=1 wn=2.4u wearly=1.2u wp=2u whold=0.3u
+xnlate y late mid1 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three high, the timed fall
+xnrise mid1 rise mid2 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three high, the timed fall
+xnearly mid2 early vss vss sg13_lv_nmos w={wearly} l=0.13u mm_ok={mm_timer} $ on long before the timed fall, so it carries mid2's charge only
+xplate y late vdd vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $ holds y between accesses
+xprise y rise vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ the timed rise at the end of the pulse
+xpearly y early vdd vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $ raises y at once if the access ends before the pulse
+.ends sense_timer_nand3
 
 .subckt sense_timer_enable go robust_n tap end_n y vdd vss mm_timer=1 wn=1.5u wp=1u whold=0.3u
 xngo y go mid1 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three high, go nearest y because it arrives last in the fast setting
@@ -48,11 +50,13 @@ xpfast y robust_n mid_hold vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $
 xptap mid_hold tap vdd vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $ holds y in the robust setting until the tap
 .ends sense_timer_enable
 
-.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 fast_length=1.2u robust_length=0.13u skew_length=2.5u end_length=1u
+.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 fast_length=1.2u robust_length=0.13u skew_length=2u end_length=1u
 
 * taps
-* Both taps are stages starved by a long NMOS, so that they follow the cell current that forms the split.
-* The robust stage is gated by robust, so it stays idle in the fast setting.
+* Both taps discharge through an NMOS whose gate is tied to vdd, so that they follow the cell current
+* that forms the split. fast_length places the fast tap at about 80 mV of split at sf_1p08V_m40C. The
+* robust stage's device is at the least length, because its switch and its restoring inverter alone
+* add about 0.17 ns there. The robust stage is gated by robust, so it stays idle in the fast setting.
 xrobustn robust robust_n vdd vss sense_timer_inverter mm_timer={mm_timer}
 xfast sense_go fast_tap vdd vss sense_timer_slow mm_timer={mm_timer} length={fast_length}
 xrobust fast_tap robust robust_tap vdd vss sense_timer_slow_gated mm_timer={mm_timer} length={robust_length}
@@ -69,8 +73,10 @@ xcsae sae vss cparasitic c=5f
 * Each stage discharges through a long NMOS whose gate is tied to vdd, which gives the delay for little
 * switched charge. The long device sits between the node and the switch, so that its own channel
 * charge does not short the delay.
-* The second skew stage restores through a longer PMOS. skew_tap carries only the small hold device of
-* saeb, and the weaker pull-up keeps the skew from sae to saeb at about 0.9 ns at tt.
+* The skew starts at sae, and its first stage holds its state until the fast tap falls, so that the
+* end of the pulse does not start it again. The second stage restores through a longer PMOS. skew_tap
+* carries only the small hold device of saeb, and the weaker pull-up keeps the skew from sae to saeb at
+* about 1.1 ns at tt.
 xskew1 sae fast_tap skew1 vdd vss sense_timer_slow_held mm_timer={mm_timer} length={skew_length}
 xskew2 skew1 skew_tap vdd vss sense_timer_slow mm_timer={mm_timer} length={skew_length} restore_length=0.23u
 xend1 skew_tap end1 vdd vss sense_timer_slow mm_timer={mm_timer} length={end_length}
@@ -79,7 +85,9 @@ xendn end_tap end_n vdd vss sense_timer_inverter mm_timer={mm_timer}
 
 * second stage enable
 * saeb comes straight from its gate and sae through one more inverter, so saeb rises before sae falls.
-xsaeb skew_tap end_n saeb vdd vss sense_timer_nand2_hold mm_timer={mm_timer} wn=2.4u wp=2u
+* sense_go in the gate keeps that order when clk falls before the pulse has ended, since the skew
+* stages reset only after the fast tap has fallen.
+xsaeb skew_tap end_n sense_go saeb vdd vss sense_timer_nand3 mm_timer={mm_timer}
 xcsaeb saeb vss cparasitic c=5f
 
 .ends sense_timer

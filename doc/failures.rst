@@ -441,6 +441,39 @@ Lighter PMOS latch left the second stage undecided at sf
    and the second stage decided on its own. The PMOS latch is 6u, which
    holds the common mode higher.
 
+Fast tap fired sae as the wordline started
+   With both taps moved into the gate that makes sae, the fast setting
+   fired sae two gates after sense_go, 377 ps after clk at
+   sf_1p08V_m40C, when the selected wordline had only just passed vdd/2
+   at 337 ps, and the fast split was 0.02 mV. sense_go and wlen rise
+   together, and the wordline is two gates after wlen, so the fast path
+   needs a delay of its own. The fast tap is now a stage that discharges
+   through a long NMOS, 1.2 um at the release, and places sae at about
+   80 mV of split at that corner.
+
+Skew started at sae restarted itself
+   With the skew chain driven from sae, the end of the pulse pulled sae
+   low, which reset the skew stages and raised end_n again while the fast
+   tap was still high, so sae rose three times in one high phase at tt
+   and the timer took 0.60 pJ of the read. The first skew stage now
+   resets from the fast tap and holds its state with a weak NMOS on its
+   own output until the access ends.
+
+Narrower sense_go pull-ups delayed the fast tap
+   sense_go drives only the fast stage's input once the taps moved into
+   the enable gate, but with its two series pull-ups narrowed from 0.55u
+   to 0.3u sae came 62 ps later at tt than with the same fast stage and
+   the old pull-ups, and the fast split was 159 mV against 118 mV. The
+   fast stage starts from the sense_go edge, so that edge was kept at its
+   old speed.
+
+Weaker read stop latch slowed the wordline stop
+   Narrowing the read stop latch's set device from 2u to 0.6u and its
+   wlen pull-down from 1u to 0.5u saved 5 fJ a read at tt but moved the
+   wordline stop from 0.215 to 0.228 ns after sae, because done joins
+   the sae device in pulling wlen down. The stop already exceeds 0.3 ns
+   at ss_1p08V_105C, so the latch was left as it was.
+
 Benches
 -------
 

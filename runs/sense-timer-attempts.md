@@ -151,3 +151,59 @@ The timer spends 35 fJ more a read at tt than the release, and the read energy r
 ## Not run
 
 The offset, offset_second, model, noise, sensitivity and hold benches were not run on this timer, nor `signoff run` on the whole configuration, nor the read, checkerboard, bias_startup and control_block benches at the crossings. The planted faults were not run. `patch -p1 --dry-run` applies saeb_early_tap, robust_tap_tied_to_fast and robust_tap_open to commit 3d25675, the last two with a fuzz of 1, because their trailing context holds the comment of the old skew stages.
+
+## Attempt 7: both taps in the enable gate
+
+The timer of commit c7c9d1a fires sae four gates after sense_go in the fast setting, through two NAND2 tap selects, the NAND3 that makes sae_n and the driver, and the fast split was 111.9 mV at sf_1p08V_m40C against the 75 mV target. The design tried here makes sae_n in one complex gate of sense_go, end_n and the robust choice (robust_n or the robust tap), so the fast setting fires two gates after sense_go, with the robust chain behind a NAND2 on robust. saeb became a NAND2 of skew_tap and end_n, without sense_go.
+
+read at sf_1p08V_m40C on the extracted core, worktree netlist not committed (run folder build/a1_read_sf): split_fast 0.017 mV and split_robust 61.2 mV. sae crossed vdd/2 377 ps after clk and the selected wordline 337 ps after it, so the fast setting fired as the wordline started. sense_go and wlen rise together and the wordline is two gates after wlen, so the fast path needs a delay of its own (doc/failures.rst).
+
+## Attempt 8: a starved fast tap, and the skew started at sae
+
+The fast tap became a stage that discharges through a long NMOS (fast_length 1u) with its restoring inverter, and the robust tap a second such stage (0.8u) behind a series NMOS on robust, held idle by a PMOS on robust. The skew chain started at sae.
+
+read, extracted core, worktree netlists not committed (build/a2_read_sf, build/a2_read_tt): split_fast 68.5 mV and split_robust 184.9 mV at sf_1p08V_m40C, 105.9 and 251.1 mV at tt. The timer took 0.599 pJ of the fast read at tt. sae rose three times in the first high phase at tt, because the end of the pulse reset the skew chain and the chain then raised end_n again.
+
+## Attempt 9: the first skew stage held until the fast tap falls
+
+The first skew stage resets from the fast tap, not from its input, and a 0.15u by 0.5u NMOS on its own output keeps it set after sae falls. robust_length 0.45u.
+
+| Run | Corner | split_fast_mv | split_robust_mv | robust_extra_split_mv | energy_fast_pj | energy_robust_pj | timer, fast |
+|---|---|---|---|---|---|---|---|
+| build/a3_read_sf | sf_1p08V_m40C | 72.81 | 170.14 | 97.34 | 0.8669 | 0.8173 | 0.1712 |
+| build/a3_read_tt | tt_1p20V_27C | 111.73 | 223.90 | 112.17 | 1.0809 | 1.0377 | 0.2169 |
+
+Both from read on the extracted core with the worktree netlist, not committed. The robust stage added 212 ps at sf_1p08V_m40C at 0.45u and about 265 ps at 0.8u, most of it in its switch, enable device and restoring inverter. The read deck of build/a3_read_sf, rerun by hand with only robust_length changed, gave split_robust 157.2 mV (extra 84.4 mV) at 0.2u and 154.4 mV (extra 81.6 mV) at 0.13u.
+
+## Attempt 10: robust_length 0.13u, fast_length 1.05u
+
+Commit b76830e. read, extracted core:
+
+| Corner | split_fast_mv | split_robust_mv | robust_extra_split_mv | access_fast_ns | energy_fast_pj | energy_robust_pj |
+|---|---|---|---|---|---|---|
+| sf_1p08V_m40C (build/a5_read_sf) | 77.26 | 157.35 | 80.09 | 1.6028 | 0.8648 | 0.8175 |
+| tt_1p20V_27C (build/a5_read_tt) | 118.00 | 203.75 | 85.75 | 1.3752 | 1.0815 | 1.0358 |
+
+The same design with control's sense_go pull-ups narrowed from 0.55u to 0.3u (build/a4_read_tt, worktree netlist) fired sae 62 ps later at tt and gave a fast split of 159.3 mV, and was not kept.
+
+## Design with the taps in the enable gate
+
+Commit 4ffcde2, which also narrows the wordline drivers' wlen inputs (`runs/read-energy-attempts.md`, attempt 8), with fast_length 1.2u because the wordline then rises about 20 ps later. The commit after it changes comments, the planted faults and the records only.
+
+sense_go starts the fast stage, whose output fast_tap enters the enable gate that makes sae_n. In the fast setting sae rises as fast_tap rises. In the robust setting the gated stage after fast_tap raises robust_tap, and the enable gate waits for it. The skew chain starts at sae, and its first stage resets only when fast_tap falls. saeb is a NAND2 of skew_tap and end_n.
+
+read, extracted core, commit 4ffcde2, run folders build/a6_read_CORNER:
+
+| Figure | tt_1p20V_27C | ss_1p08V_105C | ff_1p32V_m40C | sf_1p08V_m40C | fs_1p32V_105C |
+|---|---|---|---|---|---|
+| split_fast_mv | 118.83 | 109.12 | 127.16 | 79.885 | 160.55 |
+| split_robust_mv | 203.47 | 188.61 | 225.67 | 154.77 | 249.89 |
+| robust_extra_split_mv | 84.646 | 79.492 | 98.509 | 74.881 | 89.346 |
+| access_fast_ns | 1.3937 | 2.2811 | 0.89854 | 1.6277 | 1.3012 |
+| access_robust_ns | 1.5495 | 2.531 | 0.98707 | 1.8282 | 1.4311 |
+| energy_fast_pj | 1.0631 | 0.85585 | 1.3141 | 0.85218 | 1.3467 |
+| energy_robust_pj | 1.0193 | 0.81261 | 1.2753 | 0.80236 | 1.2969 |
+| wordline_off_ns | 0.21458 | 0.34208 | 0.14327 | 0.27231 | 0.19139 |
+| errors | 0 | 0 | 0 | 0 | 0 |
+
+The fast split is least at sf_1p08V_m40C, 79.9 mV against the 75 mV target, and the robust split there is 154.8 mV against 150 mV. The fast split is greatest at fs_1p32V_105C, 160.6 mV, as in commit c7c9d1a (160.3 mV): the starved stage does not follow the cell current between sf and fs any better than the gates it replaced. Clock to valid data at ss_1p08V_105C is 2.281 ns fast and 2.531 ns robust, 0.72 ns inside the 3.0 ns limit. The selected wordline falls below 0.35 V 0.342 ns after sae at ss_1p08V_105C, against 0.337 ns at commit c7c9d1a and the plan's 0.3 ns. Each read at 1.0 V in the same runs had no errors.
