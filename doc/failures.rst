@@ -467,6 +467,14 @@ Narrower sense_go pull-ups delayed the fast tap
    fast stage starts from the sense_go edge, so that edge was kept at its
    old speed.
 
+saeb rose after sae fell when clk ended the pulse
+   With saeb made from skew_tap and end_n alone, sense_timer_block at
+   ss_1p08V_105C, where sense_go falls before the pulse has ended, raised
+   saeb 143 ps after sae fell in the fast setting and 328 ps after it in
+   the robust one. The skew stages reset only after the fast tap has
+   fallen, and sae falls two gates after it. sense_go is back in the saeb
+   gate, at the foot of its stack where its device carries no timed edge.
+
 Weaker read stop latch slowed the wordline stop
    Narrowing the read stop latch's set device from 2u to 0.6u and its
    wlen pull-down from 1u to 0.5u saved 5 fJ a read at tt but moved the

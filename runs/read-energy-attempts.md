@@ -45,6 +45,42 @@ A shared foot has to be charged through the selected stack when the wordline sto
 
 The same probes showed that each of the three unselected columns' bitlines falls by about 0.5 V at tt while the wordline is on, and takes about 16 fJ from its precharge device afterwards, so each 100 ps of wordline time after sae costs about 15 fJ. The read energy therefore does not favour any decoder that delays the stop, and none of these was kept.
 
+## Attempt 7: the sense timer's taps in the enable gate
+
+The timer was rebuilt to move sae to the split targets (`runs/sense-timer-attempts.md`, attempts 7 to 11). Its two NAND2 tap selects are gone, the fast tap is one starved stage on sense_go and the robust tap one gated stage after it, and one complex gate makes sae_n. sense_go now drives only the fast stage's input and the foot of the saeb gate, against about 9.6 um of gates before. The figures are from read at tt_1p20V_27C on the extracted core.
+
+| Design | Run | energy_fast_pj | energy_robust_pj | Timer, fast | Control, fast |
+|---|---|---|---|---|---|
+| commit c7c9d1a | /work/scratch/r/read_tt | 1.1197 | 1.0887 | 0.2461 | 0.3387 |
+| attempt 9 of the timer, worktree netlist | build/a3_read_tt | 1.0809 | 1.0377 | 0.2169 | 0.3229 |
+| commit b76830e | build/a5_read_tt | 1.0815 | 1.0358 | 0.2163 | 0.3236 |
+
+A source of 0 V on each pull-up of control and the timer, in a copy of the deck of build/a3_read_tt (the metering script of the previous probes, rerun by hand), gave the first fast read these shares: the sae driver 67.0 fJ, the saeb gate's timed pull-up 40.1 fJ against 56.7 fJ in commit c7c9d1a, the enable gate's timed pull-up 28.2 fJ against 31.9 fJ for the NAND3 it replaced, end_n's inverter 21.8 fJ against 26.8 fJ, and control's sense_go pull-up 8.4 fJ against 23.4 fJ. The tap selects' 19.4 fJ are gone. The first skew stage's reset took 13.1 fJ against 8.2 fJ, because its keeper holds against the reset until its output falls.
+
+## Attempt 8: the wordline drivers' wlen inputs and control's wlen pull-ups
+
+In the same probe, control's wlen pull-up took 78.8 fJ of the first read. Of that, 66.0 fJ flowed before sae rose, 2.2 fJ in the 300 ps after it, while the read stop device fights the pull-up until done rises, and 9.0 fJ later, when done clears in the precharge and the pull-up stack's inner node recharges. The fight at the read stop is therefore about 2 fJ, and wlen's own load is what costs. It is sixteen drivers' wlen PMOS (0.5u) and NMOS (0.8u) gates.
+
+The deck of build/a5_read_tt was rerun by hand with these changes:
+
+| Variant | Run | energy_fast_pj | energy_robust_pj | Control, fast | split_fast_mv | wordline_off_ns |
+|---|---|---|---|---|---|---|
+| commit b76830e | build/a5_read_tt | 1.0815 | 1.0358 | 0.3236 | 118.00 | 0.2168 |
+| driver wlen NMOS 0.5u, PMOS 0.35u | build/h2_tt_d1 | 1.0677 | 1.0248 | 0.3119 | 123.11 | 0.2358 |
+| driver wlen NMOS 0.5u | build/h2_tt_d2 | 1.0752 | 1.0280 | 0.3162 | 113.38 | 0.2054 |
+| NMOS 0.5u, PMOS 0.35u, control's wlen pull-ups 2.4u | build/h3_tt_t1 | 1.0643 | 1.0166 | 0.3048 | 105.06 | 0.2316 |
+| NMOS 0.5u, PMOS 0.4u, control's wlen pull-ups 2.4u | build/h3_tt_t2 | 1.0669 | 1.0183 | 0.3066 | 102.73 | 0.2201 |
+
+The last was kept, since it keeps the wordline stop within 4 ps of commit b76830e. The lighter wlen rises sooner, but the narrower stacks pull the driver's gate down later, and the selected wordline reaches vdd/2 about 20 ps later, so the fast tap was moved later to match.
+
+## Attempt 9: the read stop latch narrowed
+
+The deck of commit 4ffcde2 at tt (build/a6_read_tt) was rerun by hand with the read stop latch's set device at 0.6u against 2u, its driving inverter's NMOS at 0.4u against 0.8u and the wlen pull-down on done at 0.5u against 1u (build/h4_tt_d). The read took 1.0585 and 1.0171 pJ against 1.0631 and 1.0193 pJ, but the wordline stop moved from 0.2146 to 0.2283 ns after sae, and it was not kept.
+
+## Attempt 10: sense_go's pull-ups narrowed
+
+With control's sense_go pull-ups at 0.3u against 0.55u (build/a4_read_tt, worktree netlist), the read took 1.0740 and 1.0389 pJ, but sae came 62 ps later and the fast split was 159.3 mV at tt. It was not kept.
+
 ## Where it stands
 
 The rows are missed by 0.07 and 0.04 pJ and stand in `signoff/pending`. The extraction adds about 0.08 pJ in the amplifier's own wires, 0.08 pJ in the column address and select lines and 0.03 pJ in pre_n (`runs/core-layout.md`), and each precharge restores the data lines against the clamped input gates, which draws the coupling capacitors' charge. A first stage that finishes its decision early in the pulse, and clamps that close only once the data lines are back at vdd, are the next steps.
