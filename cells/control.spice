@@ -55,7 +55,7 @@ xp_wlen_late wlen late2 top_wlen vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_contr
 xn_wlen_access wlen access_n mid_wlen vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ end of access
 xn_wlen_late mid_wlen late2 vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ end of access
 xn_wlen_done wlen done vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_control} $ holds the read stop after sae falls
-xn_wlen_sae wlen sae vss vss sg13_lv_nmos w=2.5u l=0.13u mm_ok={mm_control} $ read stop straight from sae, two gates ahead of the latch, 35 fF against the pull-up until done rises
+xn_wlen_sae wlen sae vss vss sg13_lv_nmos w=2.5u l=0.13u mm_ok={mm_control} $ read stop straight from sae, two gates ahead of the latch
 
 * read stop latch
 * done is set by sae and cleared only while pre_n is low. Clearing it at the falling clock edge

@@ -76,7 +76,7 @@ xcsae sae vss cparasitic c=5f
 * The skew starts at sae, and its first stage holds its state until the fast tap falls, so that the
 * end of the pulse does not start it again. The second stage restores through a longer PMOS. skew_tap
 * carries only the small hold device of saeb, and the weaker pull-up keeps the skew from sae to saeb at
-* about 1.1 ns at tt.
+* about 0.9 ns at tt.
 xskew1 sae fast_tap skew1 vdd vss sense_timer_slow_held mm_timer={mm_timer} length={skew_length}
 xskew2 skew1 skew_tap vdd vss sense_timer_slow mm_timer={mm_timer} length={skew_length} restore_length=0.23u
 xend1 skew_tap end1 vdd vss sense_timer_slow mm_timer={mm_timer} length={end_length}

@@ -448,8 +448,8 @@ Fast tap fired sae as the wordline started
    at 337 ps, and the fast split was 0.02 mV. sense_go and wlen rise
    together, and the wordline is two gates after wlen, so the fast path
    needs a delay of its own. The fast tap is now a stage that discharges
-   through a long NMOS, 1.2 um at the release, and places sae at about
-   80 mV of split at that corner.
+   through a long NMOS, and places sae at about 80 mV of split at that
+   corner.
 
 Skew started at sae restarted itself
    With the skew chain driven from sae, the end of the pulse pulled sae

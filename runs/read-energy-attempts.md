@@ -83,4 +83,18 @@ With control's sense_go pull-ups at 0.3u against 0.55u (build/a4_read_tt, worktr
 
 ## Where it stands
 
-The rows are missed by 0.07 and 0.04 pJ and stand in `signoff/pending`. The extraction adds about 0.08 pJ in the amplifier's own wires, 0.08 pJ in the column address and select lines and 0.03 pJ in pre_n (`runs/core-layout.md`), and each precharge restores the data lines against the clamped input gates, which draws the coupling capacitors' charge. A first stage that finishes its decision early in the pulse, and clamps that close only once the data lines are back at vdd, are the next steps.
+Commit 0e822b9 holds the timer of `runs/sense-timer-attempts.md` (design with the taps in the enable gate) and the wordline drivers and wlen pull-ups of attempt 8. read at tt_1p20V_27C on the extracted core (build/f_read_tt) and the same commit at c7c9d1a's run (/work/scratch/r/read_tt):
+
+| Block | Fast, c7c9d1a | Fast, 0e822b9 | Robust, 0e822b9 | Budget of the plan |
+|---|---|---|---|---|
+| Control | 0.3387 | 0.3100 | 0.3112 | 0.15 |
+| Row decoder and wordline | 0.0428 | 0.0420 | 0.0270 | 0.05 |
+| Sense timer | 0.2461 | 0.2156 | 0.2255 | 0.20 |
+| Core columns | 0.1858 | 0.1795 | 0.1424 | 0.10 |
+| Sense amplifier and output latch | 0.3249 | 0.3330 | 0.3163 | 0.20 |
+| Total | 1.1197 | 1.0654 | 1.0224 | 0.70 |
+
+Control, timer and decoder take 0.568 pJ of the fast read against 0.631 pJ, and the read is 1.065 and 1.022 pJ against the 0.95 pJ design target and the 1.0 pJ limit. read_slow at tt_1p20V_27C (build/f_slow_tt) gave 1.0776 and 1.0353 pJ, 1.1 % and 1.3 % above the 12.5 ns read.
+
+In the probe of attempt 7, before the drivers were narrowed, most of what control took was charge on lines it drives into other blocks: wlen 66 fJ, pre_n 62 fJ into the core, col_en 38 to 44 fJ and its own access_n 35 fJ. The timer's largest shares are the sae and saeb loads in the sense amplifier, 67 and 40 fJ. Cutting these further means lighter loads in the core and the sense amplifier, or the wlen gating that attempts 5 and 6 found no better, and the earlier stop of the wordline that an earlier sae gives is already taken.
+

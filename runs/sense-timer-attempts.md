@@ -186,11 +186,9 @@ Commit b76830e. read, extracted core:
 
 The same design with control's sense_go pull-ups narrowed from 0.55u to 0.3u (build/a4_read_tt, worktree netlist) fired sae 62 ps later at tt and gave a fast split of 159.3 mV, and was not kept.
 
-## Design with the taps in the enable gate
+## Attempt 11: the taps with the lighter wordline drivers
 
-Commit 4ffcde2, which also narrows the wordline drivers' wlen inputs (`runs/read-energy-attempts.md`, attempt 8), with fast_length 1.2u because the wordline then rises about 20 ps later. The commit after it changes comments, the planted faults and the records only.
-
-sense_go starts the fast stage, whose output fast_tap enters the enable gate that makes sae_n. In the fast setting sae rises as fast_tap rises. In the robust setting the gated stage after fast_tap raises robust_tap, and the enable gate waits for it. The skew chain starts at sae, and its first stage resets only when fast_tap falls. saeb is a NAND2 of skew_tap and end_n.
+Commit 4ffcde2, which also narrows the wordline drivers' wlen inputs (`runs/read-energy-attempts.md`, attempt 8), with fast_length 1.2u because the wordline then rises about 20 ps later. saeb was a NAND2 of skew_tap and end_n.
 
 read, extracted core, commit 4ffcde2, run folders build/a6_read_CORNER:
 
@@ -207,3 +205,57 @@ read, extracted core, commit 4ffcde2, run folders build/a6_read_CORNER:
 | errors | 0 | 0 | 0 | 0 | 0 |
 
 The fast split is least at sf_1p08V_m40C, 79.9 mV against the 75 mV target, and the robust split there is 154.8 mV against 150 mV. The fast split is greatest at fs_1p32V_105C, 160.6 mV, as in commit c7c9d1a (160.3 mV): the starved stage does not follow the cell current between sf and fs any better than the gates it replaced. Clock to valid data at ss_1p08V_105C is 2.281 ns fast and 2.531 ns robust, 0.72 ns inside the 3.0 ns limit. The selected wordline falls below 0.35 V 0.342 ns after sae at ss_1p08V_105C, against 0.337 ns at commit c7c9d1a and the plan's 0.3 ns. Each read at 1.0 V in the same runs had no errors.
+
+sense_timer_block on commit 4ffcde2 (build/a6_sense_timer_block) gave saeb_rise_before_sae_fall of 92.3 ps at tt_1p20V_27C but -142.7 ps fast and -328.4 ps robust at ss_1p08V_105C. The bench lowers sense_go 2.45 ns after raising it, before the pulse at ss_1p08V_105C has ended. The fast tap then falls and sae with it, but the skew stages reset only after the fast tap has fallen, so saeb rose last. In the read, where clk stays high for 6.25 ns, saeb rose 100 to 150 ps before sae fell at ss_1p08V_105C. The skew from sae to saeb was also 1.06 ns at tt and 1.79 ns at ss_1p08V_105C in that bench, against 0.94 and 1.45 ns for commit 3d25675 in the table above, because the skew now starts at sae and not two gates before it.
+
+## Attempt 12: sense_go back in the saeb gate, and the old skew
+
+saeb is a NAND3 of skew_tap, end_n and sense_go, with sense_go's 1.2u device at the foot of the stack, and skew_length is 2u. sense_timer_block (build/a8_stb, worktree netlist of commit fd395dc):
+
+| Corner | sae_fast_ps | sae_robust_ps | skew_ps | skew_robust_ps | saeb_rise_before_sae_fall_ps | robust |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 360.7 | 481.4 | 901.5 | 893.6 | 90.6 | 92.3 |
+| ss_1p08V_105C | 595.8 | 800.3 | 1511.8 | 1489.2 | 91.7 | 127.0 |
+
+The 1.5 um of gate that sense_go gained slowed its edge, and the read of commit fd395dc gave a fast split of 101.7 mV at sf_1p08V_m40C and 145.4 mV at tt (build/a9_read_sf, build/a9_read_tt). fast_length 0.95u gave 85.6 and 118.8 mV (build/a10_read_sf, build/a10_read_tt, worktree netlist), and 0.85u gave 79.3 mV at sf_1p08V_m40C, which was kept.
+
+## Design with the taps in the enable gate
+
+Commit 0e822b9. sense_go starts the fast stage, 0.85u long, whose output fast_tap enters the gate that makes sae_n. In the fast setting sae rises as fast_tap rises. In the robust setting a second stage after fast_tap, gated by robust and at the least length, raises robust_tap, and the same gate waits for it. The skew chain starts at sae, with stages 2u long, and its first stage resets only when fast_tap falls. saeb is a NAND3 of skew_tap, end_n and sense_go.
+
+read, extracted core, commit 0e822b9. The runs at sf_1p08V_m40C and ss_1p08V_105C are build/a11_read_sf and build/a11_read_ss, the others build/f_read_tt, build/f_read_ff and build/f_read_fs, and the crossing build/f_cross_read (`signoff/crossings/howlatch_crossings.toml`).
+
+| Figure | tt_1p20V_27C | ss_1p08V_105C | ff_1p32V_m40C | sf_1p08V_m40C | fs_1p32V_105C | ss_1p08V_m40C |
+|---|---|---|---|---|---|---|
+| split_fast_mv | 110.20 | 98.431 | 117.83 | 79.307 | 140.28 | 86.948 |
+| split_robust_mv | 195.63 | 180.01 | 216.49 | 153.92 | 230.96 | 171.85 |
+| robust_extra_split_mv | 85.424 | 81.583 | 98.65 | 74.613 | 90.678 | 84.901 |
+| access_fast_ns | 1.3836 | 2.2497 | 0.89413 | 1.6256 | 1.2869 | 2.1145 |
+| access_robust_ns | 1.5359 | 2.4983 | 0.98341 | 1.8262 | 1.4233 | 2.3745 |
+| energy_fast_pj | 1.0654 | 0.8555 | 1.3193 | 0.85018 | 1.3493 | 0.82908 |
+| energy_robust_pj | 1.0224 | 0.81317 | 1.2807 | 0.80381 | 1.299 | 0.79412 |
+| wordline_off_ns | 0.22175 | 0.34373 | 0.14679 | 0.27247 | 0.19427 | 0.34508 |
+| errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The fast split is least at sf_1p08V_m40C, 79.3 mV against the 75 mV target, and the robust split there is 153.9 mV against 150 mV. The robust setting adds at least 74.6 mV at every corner and 84.9 mV at ss_1p08V_m40C. Clock to valid data at ss_1p08V_105C is 2.250 ns fast and 2.498 ns robust, 0.75 ns inside the 3.0 ns limit. The fast split is greatest at fs_1p32V_105C, 140.3 mV: the starved stage follows the cell current between sf and fs no better than the gates it replaced (160.3 mV at commit c7c9d1a). The selected wordline falls below 0.35 V 0.344 ns after sae at ss_1p08V_105C, against 0.337 ns at commit c7c9d1a and the plan's 0.3 ns. The reads at 1.0 V in the same runs had no errors.
+
+sense_timer_block, commit 0e822b9 (build/f_sense_timer_block):
+
+| Corner | sae_fast_ps | sae_robust_ps | skew_ps | sae_width_ps | saeb_rise_before_sae_fall_ps | robust | stage_ps | robust_idle_swing_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 306.3 | 427.8 | 901.8 | 1479.1 | 90.6 | 92.3 | 470.3 | 6.98 |
+| ss_1p08V_105C | 503.0 | 708.9 | 1512.3 | 2402.5 | 99.4 | 71.3 | 777.7 | 3.43 |
+
+robust_idle_swing_mv is now taken on robust_tap, the gated stage's output, which the bench probes in place of the old chain's first node.
+
+control_block, commit 0e822b9 (build/f_control_block): end_order_ok 1, wlen_reopen 0 and col_en_reopen 0 at tt_1p20V_27C and ss_1p08V_105C. The column select was released 141 ps after saeb fell at tt and 233 ps after it at ss_1p08V_105C.
+
+sense_amp_block at ss_1p08V_105C, commit 0e822b9 (build/f_sab_ss): gain_first 107.4, decision_errors 0, decision_ps 2380.9, energy_fj 435.5.
+
+checkerboard, commit 0e822b9 (build/f_checker_tt, build/f_checker_ss): no errors in either setting at tt_1p20V_27C and ss_1p08V_105C, and gate_residue_mv 0.208 and 0.425.
+
+Commit 0e822b9 and the commit after it, which changes comments and records only, are simulated alike.
+
+## Not run with this design
+
+The read at ff_1p08V_105C and tt_passives_wcs, the checkerboard outside tt_1p20V_27C and ss_1p08V_105C, the hold, offset, offset_second, model, noise, sensitivity and bias_startup benches, sense_timer_block and control_block at ff, sf and fs and at the crossings, sense_amp_block outside ss_1p08V_105C, read_slow outside tt_1p20V_27C, and `signoff run` on the whole configuration were not run. The planted faults were not run. Their patches were rewritten for the new gates and apply with `patch -p1 --dry-run` to commit 0e822b9's timer.
