@@ -503,3 +503,121 @@ measured on the extracted core where the last column says so.
      - minor
      - Corrected in this release, and this table added.
      - This document.
+
+Review of the drawn core
+------------------------
+
+The release with the capacitive input, the core drawn and extracted, the
+model and the datasheet was reviewed by a clean-clone run of ``.ci/run``,
+by the waveforms of sense_amp_block and the sensitivity bench at
+ff_1p32V_m40C, by a read at tt_1p20V_27C with control's pull-ups on meters,
+and by reading the netlists, the layout script and the documents. The
+findings below were fixed in this release, or stand in ``signoff/pending``
+where the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV14
+     - The skew stages were starved by devices with their gates on vdd, so
+       the skew was 0.55 ns at ff_1p32V_m40C and 1.4 ns at ss_1p08V_105C,
+       while the first stage, biased from a level that does not move with
+       the supply, is no faster at 1.32 V. The gain at saeb was 19.6 to
+       35.2 over the corners.
+     - blocking
+     - The second stage is started by the first. A detector on di and dib
+       opens a PMOS beside the saeb tail once one of them has fallen below
+       about half the supply while the other has not, and saeb, still made
+       by stages starved from vdd, is the latest start for inputs that
+       leave the first stage unresolved. A replica-starved skew was built
+       and simulated first and not kept, because a skew that tracks the
+       first stage left no access margin (``runs/sense-timer-attempts.md``).
+       The NMOS latch, PMOS latch and reset pair were lightened on di and
+       dib, and the tail is 6u.
+     - The row first_stage_gain at every corner, and the planted fault
+       saeb_early_tap (exist).
+   * - RV15
+     - The NMOS load latch dominated the offset at the 1.32 V corners, and
+       only about 0.76 of the split reached the gates. The offset sigma was
+       7.64 mV at ff_1p32V_m40C and 7.16 mV at fs_1p32V_105C.
+     - blocking
+     - The input pair is 7u by 0.6u in halves of 3.5u, the NMOS gate
+       equalizers and clamps were removed from the gates, and the load
+       latch was resized with the sensitivity bench's weights
+       (``runs/sense-amplifier-offset-attempts.md``, attempts 14 to 19).
+     - The rows offset_sigma and offset_share_input at every corner, and
+       the model bench's group shares (exist).
+   * - RV16
+     - Control took 0.374 pJ of the 1.08 pJ read, nearly all capacitive:
+       wlen drove all sixteen wordline drivers, pre_n 16 um of the
+       amplifier's switch gates, and col_en its select gates.
+     - major
+     - The amplifier's reset switches hang on a local release buffer, the
+       wordline drivers' wlen inputs and control's pull-ups are narrowed,
+       and the timer's tap selects were folded into the gate that makes
+       sae. Gating wlen at the predecoders was built twice and saved
+       nothing (``runs/read-energy-attempts.md``).
+     - The rows energy_fast and energy_robust at tt, the read bench's
+       energy by block, and read_slow outside CI (exist).
+   * - RV17
+     - The core was 27.2 um wide against the 12.6 um of its four columns,
+       so slices could not abut.
+     - major
+     - The core is 12.60 um wide, its coupling capacitors split into halves
+       in common centroid on the axis, the shared lines crossing from edge
+       to edge on one track each.
+     - DRC and LVS of core_pair, two abutted cores, in
+       ``signoff/core.toml`` (exists).
+   * - RV18
+     - Clock to valid data in the fast setting was 2.979 ns at
+       ss_1p08V_105C against 3.0 ns, while the fast split at sae was
+       100.8 mV at its worst corner against a 75 mV target.
+     - major
+     - The early start of RV14 takes the read's second stage off the skew,
+       and the fast tap is a starved stage placed for the 75 mV target at
+       sf_1p08V_m40C, the robust tap a gated stage after it.
+     - The rows access_fast, access_robust, split_fast, split_robust and
+       robust_extra_split (exist).
+   * - RV19
+     - The release of pre_n left about -1 mV between the input gates, so
+       1 mV decisions missed at sf_1p08V_m40C.
+     - major
+     - The gates are switched by PMOS alone, the gate equalizer is two
+       mirrored halves on a buffered signal, and two small capacitors from
+       the release buffer's output take back the charge that the switches
+       release onto the gates.
+     - The rows sense_decisions and offset_mean at every corner, and
+       offset_systematic of ``signoff/core.toml`` (exist).
+   * - RV20
+     - At ss_1p08V_105C the inverted column address inside the mux fell
+       after col_en rose, so a write with zero setup also selected the
+       previous column.
+     - major
+     - col_en rises two gates after the access starts, and the mux's
+       address inverters were doubled.
+     - The hold bench at ss_1p08V_105C and ff_1p32V_m40C, outside CI
+       (``runs/setup-and-hold.md``).
+   * - RV21
+     - Documents disagreed with the run: the di and dib balance in the
+       failures note, the energy in DR1, the run time of ``make main``,
+       the layout picture without scale or run, the datasheet's pin table
+       without vdd_sense, the noise table without its run.
+     - minor
+     - Corrected from the final run, each figure naming its run.
+     - This document, the README and the datasheet.
+   * - RV22
+     - At the crossings the extracted core missed rows that the five
+       corners met: the gate residue, two decisions and the highest
+       bitline at ss_1p08V_m40C, and the gain and one decision at
+       ff_1p08V_105C.
+     - major
+     - The release of the gates and the early start were sized with the
+       crossings among the corners.
+     - ``make crossings`` on the extracted core, outside CI
+       (``runs/crossings.md``).

@@ -596,12 +596,14 @@ di and dib loaded unequally
    ABBA row the outer devices' net ran on the longer Metal2 track, and the
    tracks of di and dib had different neighbours. The two tracks are now
    drawn to the same length, and the track order in the three first-stage
-   rows was chosen from the extraction, which leaves 0.05 fF.
+   rows was chosen from the extraction. The later drawings were balanced
+   by the same means, and the record of the layout gives their figures.
 
 sp and sn loaded unequally
    sp extracted 0.69 fF heavier than sn, because the saeb gate track of
    the second stage ran beside the sp track only. saeb now runs between the
-   sp and sn tracks, which leaves 0.05 fF.
+   sp and sn tracks. The record of the layout gives the figures of the
+   later drawings.
 
 Benches lost the core after the split
    sense_amp_block stopped with "unknown subckt" once its input network
