@@ -736,4 +736,5 @@ Offset of the drawing after the latches were lightened
    the input pair's halves 0.3 um apart to cut their coupling, sn was put
    beside sae in the PMOS latch's gate channel, and the eight twist
    choices were searched again on the extracted core. di, dib and dib on
-   the upper left track gave -0.025 mV.
+   the upper left track gave -0.025 mV, and +0.10 mV with the sense timer
+   that fires sae from a starved fast tap.

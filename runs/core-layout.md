@@ -247,10 +247,12 @@ Drawing 18 took 0.22 fF more off the coupling between di and dib than drawing 17
 
 | Command | Result |
 |---|---|
-| `signoff run signoff/core.toml -j 2` on commit e19eb7c, folder build/signoff/core | SIGNOFF PASS in 47.4 s of wall time and 77.6 s of user CPU: DRC and LVS of core and core_pair, pex, offset without mismatch -0.025 mV at tt_1p20V_27C, planted fault caught |
+| `signoff run signoff/core.toml -j 2` on commit e19eb7c | SIGNOFF PASS in 47.4 s of wall time and 77.6 s of user CPU: DRC and LVS of core and core_pair, pex, offset without mismatch -0.025 mV at tt_1p20V_27C, planted fault caught |
 | `python3 layout/rules.py build/gds/core.gds core` | 0 violations |
 | `python3 layout/groups.py` in `make extracted` | 151 transistors grouped, 6 dummies left at the kit's default |
 | `git apply --check tests/faults/latch_gate_crossed.patch` | applies, after its hunk was moved to the line where the di and dib risers now stand |
+| `signoff run signoff/core.toml -j 2` on commit 108eaca, with the moved hunk | SIGNOFF PASS, offset without mismatch -0.025 mV, planted fault caught |
+| `signoff run signoff/core.toml -j 2` on the merge with main, commit 3753948, folder build/signoff/core | SIGNOFF PASS, offset without mismatch +0.10 mV, planted fault caught |
 | `python3 -m pytest -q tests` | 162 passed |
 | `make picture` | `doc/core.png` redrawn |
 
@@ -298,18 +300,25 @@ The switched nets moved little: pre_n 14.28 fF, reset 13.92 fF, bias 14.09 fF, t
 
 ### Simulations on the extracted core
 
-Each ran from the worktree on commit e19eb7c with the extraction above. The two runs marked start ran on the script of commit 114751a, that is drawing 9, for comparison.
+Main's sense timer and control changed while this drawing was made: sae now fires from a starved fast tap and a gated robust stage in the enable gate. The drawing was merged with main at commit 716ccf8, which leaves `layout/core.py` as it is in commit e19eb7c, and every run was repeated on the merge, commit 3753948. The runs on e19eb7c alone, with the timer of commit 114751a, are kept below it, beside two runs on drawing 9 with the same timer, which compare the two drawings.
 
-| Run | Figures |
-|---|---|
-| `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C --out build/sab_ff -j 1`, 53 s | gain_first 40.27, decision_errors 0, decision_ps 977.4, energy_fj 652.9 |
-| `signoff sim signoff/crossings/howlatch_crossings.toml sense_amp_block --corner ff_1p08V_105C --out build/sab_ffh -j 1`, 46 s | gain_first 41.00, decision_errors 0, decision_ps 1694.7, energy_fj 444.7 |
-| `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_tt -j 1`, 117 s | energy_fast_pj 1.1073, energy_robust_pj 1.0858, bitline_over_vdd_mv 25.89, access_fast_ns 1.637, split_fast_mv 113.7, no errors |
-| `signoff sim signoff/howlatch.toml offset --corner ff_1p32V_m40C --samples 8 --out build/off_ff -j 1`, 186 s | sigma 3.13 mV, mean +1.26 mV, widest undecided window 0.141 mV |
-| start: `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C --out build/base_sab_ff -j 1` | gain_first 36.57, decision_errors 2, energy_fj 638.1 |
-| start: `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/base_read_tt -j 1` | energy_fast_pj 1.1089, energy_robust_pj 1.0877, bitline_over_vdd_mv 25.89 |
+| Commit | Run | Figures |
+|---|---|---|
+| 3753948 | `signoff run signoff/core.toml -j 2`, folder build/signoff/core | SIGNOFF PASS, offset without mismatch +0.10 mV at tt_1p20V_27C, planted fault caught |
+| 3753948 | `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C --out build/sab_ff -j 1`, 40 s | gain_first 39.89, decision_errors 0, decision_ps 982.3, energy_fj 636.6 |
+| 3753948 | `signoff sim signoff/crossings/howlatch_crossings.toml sense_amp_block --corner ff_1p08V_105C --out build/sab_ffh -j 1`, 35 s | gain_first 34.57, decision_errors 0, decision_ps 1657.9, energy_fj 428.5 |
+| 3753948 | `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/read_tt -j 1`, 101 s | energy_fast_pj 1.0540, energy_robust_pj 1.0198, bitline_over_vdd_mv 28.16, access_fast_ns 1.607, split_fast_mv 85.7, no errors |
+| 3753948 | `signoff sim signoff/howlatch.toml offset --corner ff_1p32V_m40C --samples 8 --out build/off_ff -j 1`, 169 s | sigma 2.09 mV, mean +0.07 mV, widest undecided window 0.20 mV |
+| e19eb7c | the same sense_amp_block at ff_1p32V_m40C, folder build/pre_merge/sab_ff, 53 s | gain_first 40.27, decision_errors 0, decision_ps 977.4, energy_fj 652.9 |
+| e19eb7c | the same sense_amp_block at ff_1p08V_105C, folder build/pre_merge/sab_ffh, 46 s | gain_first 41.00, decision_errors 0, decision_ps 1694.7, energy_fj 444.7 |
+| e19eb7c | the same read, folder build/pre_merge/read_tt, 117 s | energy_fast_pj 1.1073, energy_robust_pj 1.0858, bitline_over_vdd_mv 25.89, access_fast_ns 1.637, split_fast_mv 113.7, no errors |
+| e19eb7c | the same offset, folder build/pre_merge/off_ff, 186 s | sigma 3.13 mV, mean +1.26 mV, widest undecided window 0.141 mV |
+| 114751a, drawing 9 | `signoff sim signoff/howlatch.toml sense_amp_block --corner ff_1p32V_m40C --out build/base_sab_ff -j 1` | gain_first 36.57, decision_errors 2, energy_fj 638.1 |
+| 114751a, drawing 9 | `signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C --out build/base_read_tt -j 1` | energy_fast_pj 1.1089, energy_robust_pj 1.0877, bitline_over_vdd_mv 25.89 |
 
-By block the fast read took 0.328 pJ in control, 0.043 pJ in the row decoder, 0.253 pJ in the timer, 0.171 pJ in the columns and 0.327 pJ in the sense amplifier, against 0.330 pJ in the sense amplifier on drawing 9. The 1.07 and 0.88 fF taken off di and dib saved 2.8 fJ of the sense amplifier's share and 1.6 fJ of the whole fast read, which stays 0.107 pJ over its limit of 1 pJ. The first stage's gain at ff_1p32V_m40C rose from 36.57 to 40.27. Drawing 9, with +1.475 mV of offset without mismatch at tt_1p20V_27C, missed two decisions at ff_1p32V_m40C, and the kept drawing none. Which two missed was not read. The offset bench was run with `-j 1` to hold two cores with the read beside it, and eight samples give the sigma and mean only roughly.
+On the merge, the fast read took 0.299 pJ in control, 0.042 pJ in the row decoder, 0.226 pJ in the timer, 0.165 pJ in the columns and 0.339 pJ in the sense amplifier, and stays 0.054 pJ over its limit of 1 pJ. The first stage's gain is 39.9 at ff_1p32V_m40C and 34.6 at ff_1p08V_105C, above the limit of 30 at both.
+
+With the timer of commit 114751a, the fast read took 0.327 pJ in the sense amplifier on the kept drawing and 0.330 pJ on drawing 9. The 1.07 and 0.88 fF taken off di and dib saved 2.8 fJ of the sense amplifier's share and 1.6 fJ of the whole fast read. The first stage's gain at ff_1p32V_m40C rose from 36.57 to 40.27. Drawing 9, with +1.475 mV of offset without mismatch at tt_1p20V_27C, missed two decisions at ff_1p32V_m40C, and the kept drawing none. Which two missed was not read. The offset bench was run with `-j 1` to hold two cores with the read beside it, and eight samples give the sigma and mean only roughly.
 
 ### Not run
 
