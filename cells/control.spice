@@ -16,15 +16,15 @@ xp_access_late access_late access_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={m
 xn_access_late access_late access_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ column select delay, one gate
 xp_access_late_n access_late_n access_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_control} $ recovers before the next access
 xn_access_late_n access_late_n access_late vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ column select delay, drives the 3u pull-up
-xp_col_late top_late access_late_n vdd vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
-xp_col_access top_col access_n top_late vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
-xp_col_released col_en released top_col vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
+xp_col_late top_late access_late_n vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
+xp_col_access top_col access_n top_late vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
+xp_col_released col_en released top_col vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
 xn_col_access col_en access_n vss vss sg13_lv_nmos w=0.4u l=0.13u mm_ok={mm_control} $ fall releases the mux early
 xn_col_released col_en released vss vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm_control} $ release at saeb, timed against the fall of sae
 xp_we_n we_n we vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ settles during precharge
 xn_we_n we_n we vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ settles during precharge
-xp_wen_we top_wen we_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u mm_ok={mm_control} $ series pull-up, tracks col_en
-xp_wen_access wen access_n top_wen vdd sg13_lv_pmos w=1.5u l=0.13u mm_ok={mm_control} $ series pull-up, tracks col_en
+xp_wen_we top_wen we_n vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_control} $ series pull-up, tracks col_en
+xp_wen_access wen access_n top_wen vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_control} $ series pull-up, tracks col_en
 xn_wen_we wen we_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ idle hold
 xn_wen_access wen access_n vss vss sg13_lv_nmos w=0.4u l=0.13u mm_ok={mm_control} $ fall releases the write driver early
 
@@ -62,7 +62,7 @@ xn_wlen_sae wlen sae vss vss sg13_lv_nmos w=2.5u l=0.13u mm_ok={mm_control} $ re
 * would let wlen pulse high again before the delayed end of the access.
 xp_sae_n sae_n sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
 xn_sae_n sae_n sae vss vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm_control} $ fall sets the latch and starts the wordline stop
-xp_done_set done sae_n vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_control} $ wlen stop path
+xp_done_set done sae_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u mm_ok={mm_control} $ wlen stop path
 xp_done_keep done keep vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ holds the set state
 xn_done_set done sae_n mid_done vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ clear, not timed
 xn_done_keep mid_done keep vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ clear, not timed
@@ -73,7 +73,7 @@ xn_keep_pre mid_keep pre_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control
 
 * column release latch
 * released is set by the fall of saeb and cleared only while pre_n is low, as done is.
-xp_released_set released saeb vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_control} $ column release path
+xp_released_set released saeb vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_control} $ column release path
 xp_released_keep released keep_released vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ holds the set state
 xn_released_set released saeb mid_released vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ clear, not timed
 xn_released_keep mid_released keep_released vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ clear, not timed
@@ -85,7 +85,7 @@ xn_keep_released_pre mid_keep_released pre_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 * precharge enable
 xp_pre_access pre_n access_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u mm_ok={mm_control} $ fifteen precharge gates, a slow rise so that their channel charge returns to vdd and not onto the floating bitlines
 xp_pre_late pre_n late4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ never the rising path
-xn_pre_late pre_n late4 mid_pre vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_control} $ precharge turn-on
-xn_pre_access mid_pre access_n vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_control} $ precharge turn-on
+xn_pre_late pre_n late4 mid_pre vss sg13_lv_nmos w=0.7u l=0.13u mm_ok={mm_control} $ precharge turn-on
+xn_pre_access mid_pre access_n vss vss sg13_lv_nmos w=0.7u l=0.13u mm_ok={mm_control} $ precharge turn-on
 
 .ends control

@@ -53,7 +53,7 @@ xbiasswitch diode_source reset vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_inp
 xbiascap bias vss cap_cmim w=8u l=8u $ holds the bias while the gates take their reset charge
 
 * first stage
-xtail tail sae vss vss sg13_lv_nmos w=6u l=0.13u mm_ok={mm_input} $ stiff, holds the tail near 25 mV so that the NMOS latch keeps its gate drive
+xtail tail sae vss vss sg13_lv_nmos w=4u l=0.13u mm_ok={mm_input} $ stiff, holds the tail near 25 mV so that the NMOS latch keeps its gate drive, 4u for the read energy at about a tenth less gain than 6u
 xinp di gatep tail vss sg13_lv_nmos w=7u l=0.6u mm_ok={mm_input} $ halves of 3.5u, 2.1 um2 each for the 3.5 mV input share
 xinn dib gaten tail vss sg13_lv_nmos w=7u l=0.6u mm_ok={mm_input} $ halves of 3.5u, 2.1 um2 each for the 3.5 mV input share
 xprep di sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_input} $ resets di within the precharge phase, light on di
@@ -67,10 +67,10 @@ xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ halves of 2u,
 
 * second stage
 xtail2 top saeb vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ sets the second-stage regeneration speed
-xsetp sp sn top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
-xsetn sn sp top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
-xholdp sp sn vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
-xholdn sn sp vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
+xsetp sp sn top vdd sg13_lv_pmos w=1.5u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xsetn sn sp top vdd sg13_lv_pmos w=1.5u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xholdp sp sn vss vss sg13_lv_nmos w=0.7u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.35 um2, its offset divided by the first-stage gain
+xholdn sn sp vss vss sg13_lv_nmos w=0.7u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.35 um2, its offset divided by the first-stage gain
 xresetp sp di vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.5 um2, light on di
 xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.5 um2, light on dib
 
@@ -119,7 +119,7 @@ xstackqb mid_qb sn_n vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ stack
 xpullqb qb q mid_qb vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ stacked pair, twice the minimum width
 
 * output driver
-xdoutn dout qb vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_second} $ drives a flip-flop D input and wire
-xdoutp dout qb vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ drives a flip-flop D input and wire
+xdoutn dout qb vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_second} $ drives a flip-flop D input and wire
+xdoutp dout qb vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_second} $ drives a flip-flop D input and wire
 
 .ends sense_amp

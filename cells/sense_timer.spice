@@ -27,10 +27,10 @@ xrestorep out slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_timer} $ restor
 
 .subckt sense_timer_inverter a y vdd vss mm_timer=1
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u mm_ok={mm_timer} $ minimum logic inverter
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_timer} $ balanced edges
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_timer} $ its rise is never timed, end_n rises in the reset and robust_n is static
 .ends sense_timer_inverter
 
-.subckt sense_timer_nand3 late rise early y vdd vss mm_timer=1 wn=2.4u wearly=1.2u wp=2u whold=0.3u
+.subckt sense_timer_nand3 late rise early y vdd vss mm_timer=1 wn=1.5u wearly=0.6u wp=1.2u whold=0.3u
 xnlate y late mid1 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three high, the timed fall
 xnrise mid1 rise mid2 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three high, the timed fall
 xnearly mid2 early vss vss sg13_lv_nmos w={wearly} l=0.13u mm_ok={mm_timer} $ on long before the timed fall, so it carries mid2's charge only
@@ -39,7 +39,7 @@ xprise y rise vdd vdd sg13_lv_pmos w={wp} l=0.13u mm_ok={mm_timer} $ the timed r
 xpearly y early vdd vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $ raises y at once if the access ends before the pulse
 .ends sense_timer_nand3
 
-.subckt sense_timer_enable go robust_n tap end_n y vdd vss mm_timer=1 wn=1.5u wp=1u whold=0.3u
+.subckt sense_timer_enable go robust_n tap end_n y vdd vss mm_timer=1 wn=1.2u wp=0.8u whold=0.3u
 xngo y go mid1 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three high, go nearest y because it arrives last in the fast setting
 xnend mid1 end_n mid2 vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ three high
 xnfast mid2 robust_n vss vss sg13_lv_nmos w={wn} l=0.13u mm_ok={mm_timer} $ fast setting, static through the access
@@ -50,13 +50,14 @@ xpfast y robust_n mid_hold vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $
 xptap mid_hold tap vdd vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $ holds y in the robust setting until the tap
 .ends sense_timer_enable
 
-.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 fast_length=0.85u robust_length=0.13u skew_length=2u end_length=1u
+.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 fast_length=1.3u robust_length=0.5u skew_length=2u end_length=1u
 
 * taps
 * Both taps discharge through an NMOS whose gate is tied to vdd, so that they follow the cell current
-* that forms the split. fast_length places the fast tap at about 80 mV of split at sf_1p08V_m40C. The
-* robust stage's device is at the least length, because its switch and its restoring inverter alone
-* add about 0.17 ns there. The robust stage is gated by robust, so it stays idle in the fast setting.
+* that forms the split. On the drawn core, fast_length places the fast tap at about 76 mV of split at
+* sf_1p08V_m40C and robust_length the robust one at about 151 mV. A later tap costs no read energy at
+* tt, because the amplifier saves about as much on a larger split as the bitlines spend. The robust stage is
+* gated by robust, so it stays idle in the fast setting.
 xrobustn robust robust_n vdd vss sense_timer_inverter mm_timer={mm_timer}
 xfast sense_go fast_tap vdd vss sense_timer_slow mm_timer={mm_timer} length={fast_length}
 xrobust fast_tap robust robust_tap vdd vss sense_timer_slow_gated mm_timer={mm_timer} length={robust_length}
@@ -65,8 +66,8 @@ xrobust fast_tap robust robust_tap vdd vss sense_timer_slow_gated mm_timer={mm_t
 * The robust setting waits for its tap in the same gate as the fast one, so no change of robust after
 * the falling edge can fire sae again.
 xsaen fast_tap robust_n robust_tap end_n sae_n vdd vss sense_timer_enable mm_timer={mm_timer}
-xsaedn sae sae_n vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_timer} $ sense amplifier tail and precharge gates with wire
-xsaedp sae sae_n vdd vdd sg13_lv_pmos w=4u l=0.13u mm_ok={mm_timer} $ sense amplifier tail and precharge gates with wire
+xsaedn sae sae_n vss vss sg13_lv_nmos w=1.5u l=0.13u mm_ok={mm_timer} $ sense amplifier tail and precharge gates with wire
+xsaedp sae sae_n vdd vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_timer} $ sense amplifier tail and precharge gates with wire
 xcsae sae vss cparasitic c=5f
 
 * skew and pulse end

@@ -509,6 +509,38 @@ Weaker read stop latch slowed the wordline stop
    the sae device in pulling wlen down. The stop already exceeds 0.3 ns
    at ss_1p08V_105C, so the latch was left as it was.
 
+Narrower column select decode delayed the split
+   On the extracted core, the column mux's select stacks cut from 1.2u to
+   0.8u saved about 5 fJ a read at tt_1p20V_27C, but the selected
+   bitlines reached the data lines about 50 ps later and the fast split
+   fell from 84.6 to 72.9 mV. At tt the split starts when the select
+   opens, not when the wordline rises, so the stacks stay at 1.2u.
+
+Lighter wlen slowed the wordline
+   Narrowing the wordline drivers' wlen PMOS from 0.4u to 0.3u and
+   control's wlen pull-ups from 2.4u to 2u, with the first-stage tail at
+   5u, took 10 fJ off the read at tt_1p20V_27C on the extracted core, but
+   the fast split fell from 84.6 to 76.6 mV and the wordline stop moved
+   from 0.225 to 0.249 ns after sae. Both would have to be bought back
+   with a later sae at the slow corners, so wlen was left as it was.
+
+Split below its targets on the drawn core
+   On the extraction of the drawn core, the taps that placed sae at
+   79.3 mV of fast split at sf_1p08V_m40C on the trial netlist gave 58.6
+   mV fast and 120.1 mV robust there, against the 75 and 150 mV targets.
+   The cause was not isolated. The taps were moved later, fast_length from
+   0.85u to 1.3u and robust_length from 0.13u to 0.5u, which gave 76.2 and
+   151.0 mV there and cost no read energy at tt_1p20V_27C.
+
+Charge left between the input gates at ss_1p08V_105C
+   With the sizes of the read energy work on the extracted core, the
+   checkerboard at ss_1p08V_105C read without errors but left 0.787 mV
+   between the input gates at the release, over the 0.5 mV row. Taking the
+   release buffer's pull-up back from 0.22u/0.25u to 0.3u/0.13u and
+   xequaloffp from 2u to 3u left 0.690 mV. The cause was not found, and
+   commit 118f41a was not run on the same extraction at that corner, so
+   the row stays missed on this design.
+
 Benches
 -------
 

@@ -160,3 +160,94 @@ The 4u PMOS latch, the 0.7u NMOS latch and the 1u reset pair of attempt 12 are i
 | Read errors, five corners and 1.0 V | 0 | 0 |
 
 The amplifier's read at tt fell by 52 fJ, and the read stays above 1.0 pJ by 0.068 and 0.037 pJ. Of the amplifier's remaining 0.27 pJ, about 100 fJ is the precharge of the low one of di and dib, 43 fJ the early start charging the second stage, 30 fJ the release buffer and 19 fJ equalize_p, as metered with the 1u NMOS latch of attempt 8 (build/trials/meter_B).
+
+## The drawn core
+
+The attempts below run on the real extraction of the drawn core (12.60 um by 119.62 um, `build/extracted/core_groups.spice` of the layout then being rebalanced), not on the trial netlist. For trial sizes of the drawn cells the extracted devices were edited with the schematic, with each edited device's drain and source area and perimeter scaled to its new width. Figures marked by hand come from the run folder's deck rerun by ngspice with only the named devices changed (`build/trials/NAME` in the worktree) and `python3 -m howlatch.post read` on its waveforms. The others come from `signoff sim signoff/howlatch.toml`.
+
+### Commit 118f41a on the drawn core
+
+read at tt_1p20V_27C (build/E0_read_tt) gave 1.0541 pJ fast and 1.0213 pJ robust: control 0.2990, sense timer 0.2239, row decoder 0.0421, core columns 0.1644 and sense amplifier 0.3408 pJ of the fast read. read at sf_1p08V_m40C (build/E0_read_sf) gave a fast split of 58.6 mV and a robust one of 120.1 mV, against the 75 and 150 mV targets. The same cells in the deck of ss_1p08V_105C, by hand (build/trials/E0ss), gave clock to valid data of 2.629 ns fast and 2.886 ns robust. sense_amp_block at tt_1p20V_27C on a copy of the commit with the same extraction (build/mainref/build/E0_sab_tt) gave a gain of 53.62 and missed both 1 mV decisions, as the drawing's offset does.
+
+The read bench takes the worst of two reads in each setting. The second fast read is 23 fJ above the first, because the column address falls inside its cycle and the complement col0_n, about 22 fF with its wire, takes 31.7 fJ from the core's supply. A meter on every pull-up of control, the timer, the decoder and the core (the metering scripts of attempt 7, build/meter) put the largest shares of that read on the sae driver (77.1 fJ), control's wlen pull-up (66.2 fJ), its pre_n pull-up (55.7 fJ), the saeb gate (38.8 fJ), the column select pull-up (35.5 fJ), access_n (34.7 fJ), the enable gate's pull-up on sae_n (28.1 fJ), the precharge of di (101.6 fJ), the release buffer's reset (39.4 fJ) and the early start (45.6 fJ).
+
+The waveforms of the same read show what the amplifier spends. From 0.9 to 1.7 ns after clk its supply carries 100 to 170 uA. That is the PMOS latch restoring the high one of di and dib from its dip to 0.72 V, and then the second stage, whose output on the side that the first stage set low rises over about 0.3 ns while the other side's reset device, its gate on the high first-stage node, holds its output low against the set latch. The high side's input gate sits at 0.32 V through the decision, so little current flows through the input pair.
+
+### Attempt 14: control and the timer sized to their loads
+
+Control's three series pull-ups of col_en went from 3u to 2u, the sae driver from 4u and 2u to 3u and 1.5u, the saeb gate's stacks from 2.4u to 1.8u and its timed pull-up from 2u to 1.2u, and the enable gate's timed pull-up from 1u to 0.8u. By hand (build/trials/T1): 1.0389 and 1.0047 pJ, control 0.2895 and timer 0.2176 pJ of the fast read, fast split 84.6 mV.
+
+### Attempt 15: the second stage and the output driver
+
+The sizes of attempt 13 (set latch 1.5u/0.25u, hold latch 0.7u/0.5u, dout driver 1u and 0.5u), with the release buffer's pull-up at 0.22u/0.25u. By hand (build/trials/T2): 1.0486 and 1.0156 pJ, amplifier 0.3354 pJ of the fast read. The release buffer's reset still took 39.2 fJ in the later meter, so that node's charge is capacitive.
+
+### Attempt 16: the column select decode and the precharge
+
+On top of attempts 14 and 15, the mux's select stacks at 0.8u, the precharge pull-ups at 0.3u, control's wen pull-ups at 1u and its pre_n pull-downs at 0.7u, and the timer inverter's PMOS at 0.6u. By hand (build/trials/T3): 1.0186 and 0.9887 pJ, but the fast split fell to 72.9 mV at tt, because the select stacks open the mux later (doc/failures.rst). Without the select stacks (build/trials/T4a): 1.0239 and 0.9921 pJ, split 84.6 mV.
+
+### Attempt 17: a lighter wlen
+
+The drivers' wlen PMOS at 0.3u and control's wlen pull-ups at 2u, with the first-stage tail at 5u, on top of build/trials/T4a. By hand (build/trials/T4b): 1.0137 and 0.9812 pJ, but the fast split fell to 76.6 mV and the wordline stop moved from 0.2246 to 0.2489 ns after sae. Not kept.
+
+### Attempt 18: the taps moved to the split targets
+
+With commit 118f41a's taps the split at sf_1p08V_m40C was 58.6 and 120.1 mV on the drawn core. Moving the taps later costs no energy at tt: the amplifier spends less on a larger split (the high node dips less and the second stage's contest is shorter) about as fast as the bitlines spend more. On top of build/trials/T4a, by hand:
+
+| fast_length, robust_length | Run | Corner | split_fast_mv | split_robust_mv | energy_fast_pj | energy_robust_pj |
+|---|---|---|---|---|---|---|
+| 0.85u, 0.13u | build/trials/T4a | tt_1p20V_27C | 84.64 | 158.53 | 1.0239 | 0.9921 |
+| 1.1u, 0.35u | build/trials/T5tt | tt_1p20V_27C | 106.68 | 192.26 | 1.0201 | 0.9949 |
+| 1.1u, 0.35u | build/trials/T5sf | sf_1p08V_m40C | 70.58 | 143.20 | | |
+| 1.2u, 0.45u | build/trials/T6sf | sf_1p08V_m40C | 76.57 | 152.46 | | |
+
+The same sizes at 1.2u and 0.45u in the worktree (`signoff sim`, build/E1_read_tt and build/E1_read_ss) gave 1.0088 and 0.9868 pJ at tt, with split 117.6 mV, and clock to valid data 2.737 and 3.064 ns at ss_1p08V_105C. sense_amp_block gave a gain of 50.57 at tt_1p20V_27C and 80.24 at ss_1p08V_105C (build/E1_sab_tt, build/E1_sab_ss) and missed both 1 mV decisions at each, as commit 118f41a does on this extraction.
+
+At ss_1p08V_105C the early start hardly shortens the read: the detector on the low first-stage node passes half the supply only when that node is near 0.15 V, about 0.7 ns after sae, the second stage's output then rises slowly against the other side's reset device, and dout follows saeb by 0.3 ns (build/trials/P1, the deck of build/E1_read_ss with the amplifier's nodes saved).
+
+### Attempt 19: the read stop latch, the release latch and the timer's gates
+
+On the deck of build/E1_read_tt, by hand: the saeb gate's stacks at 1.5u and its sense_go device at 0.6u, the enable gate's stacks at 1.2u, the column release latch's set device at 0.6u and the read stop latch's at 1.6u gave 1.0075 and 0.9837 pJ (build/trials/T8a), wordline stop 0.2276 ns after sae. With fast_length at 1.35u as well, 1.0061 and 0.9848 pJ (build/trials/T8b).
+
+### Attempt 20: the first-stage tail, the equalizer's release and the address pull-ups
+
+On build/trials/T8b, by hand: the first-stage tail at 5u gave 1.0017 and 0.9808 pJ (build/trials/T9) and a gain of 48.94 at tt_1p20V_27C (build/trials/T9sab, the deck of build/E1_sab_tt). The tail at 4u, the equalizer's release pull-up xequaloffp at 2u and the select decode's address pull-ups at 0.22u gave 0.9922 and 0.9732 pJ at tt (build/trials/T10tt) and clock to valid data 2.815 ns fast at ss_1p08V_105C (build/trials/T10ss). The address pull-ups only hold an unselected select_n during the access, and col_en's pull-up still opens and releases the select.
+
+### The design kept on the drawn core
+
+The sizes of attempts 14 to 16 without the select stacks, attempt 19, and attempt 20's tail at 4u and address pull-ups at 0.22u, with the taps at fast_length 1.3u and robust_length 0.5u. The release buffer's pull-up and xequaloffp stay at 0.3u/0.13u and 3u. With 0.22u/0.25u and 2u the checkerboard at ss_1p08V_105C read without errors but left 0.787 mV between the input gates against the 0.5 mV gate_residue row (build/G_cb_ss). With them taken back it left 0.690 mV (build/H_cb_ss), so the row is still missed on this design, and the cause was not found (doc/failures.rst). The checkerboard at sf_1p08V_m40C, run before they were taken back (build/G_cb_sf), read without errors with 0.122 mV left. The drawn cells' new sizes are in `cells/` and in the edited extraction, and the layout has not been redrawn to them.
+
+read on the edited extraction, `signoff sim`. The column at tt_1p20V_27C is the kept design (build/H_read_tt). The other four corners were run before the two devices above were taken back (build/G_read_a for sf and fs, build/G_read_b for ss and ff), and its tt run gave 0.9870 and 0.9656 pJ, split 117.06 and 208.94 mV.
+
+| Figure | tt_1p20V_27C | ss_1p08V_105C | ff_1p32V_m40C | sf_1p08V_m40C | fs_1p32V_105C |
+|---|---|---|---|---|---|
+| energy_fast_pj | 0.9885 | 0.7945 | 1.2139 | 0.7921 | 1.2420 |
+| energy_robust_pj | 0.9667 | 0.7702 | 1.1986 | 0.7625 | 1.2196 |
+| split_fast_mv | 118.31 | 105.05 | 126.99 | 76.16 | 155.44 |
+| split_robust_mv | 210.24 | 189.25 | 229.76 | 151.01 | 262.38 |
+| robust_extra_split_mv | 91.93 | 84.20 | 102.76 | 74.85 | 106.93 |
+| access_fast_ns | 1.6975 | 2.7851 | 1.0964 | 1.9747 | 1.5891 |
+| access_robust_ns | 1.9106 | 3.1065 | 1.2452 | 2.2064 | 1.7782 |
+| wordline_off_ns | 0.2264 | 0.3521 | 0.1464 | 0.2794 | 0.1926 |
+| bitline_over_vdd_mv | 24.62 | 22.17 | 28.08 | 25.78 | 24.05 |
+| errors | 0 | 0 | 0 | 0 | 0 |
+
+The reads at 1.0 V in the same runs had no errors. The energy row holds at the typical corner only. The read bench prints, for each block, the largest share over the reads of a setting, so its block figures do not add up to the total. Integrated over each read's own cycle from the runs' waveforms, the worst fast read at tt_1p20V_27C, the one whose cycle holds the column address change, took:
+
+| Block | Commit 118f41a (build/E0_read_tt) | Kept (build/H_read_tt) | Budget of the plan |
+|---|---|---|---|
+| Control | 0.2969 | 0.2799 | 0.15 |
+| Row decoder and wordline | 0.0271 | 0.0273 | 0.05 |
+| Sense timer | 0.2239 | 0.1957 | 0.20 |
+| Core columns | 0.1644 | 0.1691 | 0.10 |
+| Sense amplifier and output latch | 0.3408 | 0.3155 | 0.20 |
+| Total | 1.0534 | 0.9877 | 0.70 |
+
+sense_amp_block, before the two devices were taken back (build/G_sab_tt, build/G_sab_ss): gain_first 44.95 at tt_1p20V_27C and 70.25 at ss_1p08V_105C, against 53.62 for commit 118f41a at tt on the same extraction, and both 1 mV decisions missed at each corner, as they are for commit 118f41a. The 10 mV decisions took 1351 and 2140 ps.
+
+control_block at tt_1p20V_27C and ss_1p08V_105C (build/G_ctl): end_order_ok 1, wlen_reopen 0 and col_en_reopen 0 at both, and the column select released 157 ps after saeb fell at tt.
+
+sense_timer_block at tt_1p20V_27C and ss_1p08V_105C (build/H_tim): saeb rose 72.7 and 74.9 ps before sae fell at tt in the fast and robust settings, and 97.8 and 217.3 ps before it at ss. The skew from sae to saeb was 888 ps at tt and 1491 ps at ss.
+
+offset_second at fs_1p32V_105C with 8 samples (build/H_off2_fs) gave a sigma of 0.750 mV against the 1.0 mV row and the plan's 0.5 mV target. Every sample's offset lay between +0.09 and +2.42 mV, and the undecided window was 0.40 to 0.58 mV wide. The same bench was not run on commit 118f41a in this work. With the input pair and load latch matched, the samples therefore share an offset of about +1.2 mV. The lower first-stage gain of the 4u tail at fs, the hardest corner for the gain, is the likely cause, but it was not run apart, and the second stage's sizes, the tail and the timer changed together.
+
+read_slow at tt_1p20V_27C (build/H_slow_tt) gave 1.0012 and 0.9789 pJ, 1.3 % above the 12.5 ns read in both settings, with no errors. The read at a 25 ns clock is therefore still 1.2 fJ above 1.0 pJ in the fast setting.
