@@ -92,13 +92,19 @@ Read
 
 While clk is low, the bitlines and data lines are held at vdd, and the sense
 amplifier's input gates are clamped to the bias. On an enabled read, control
-raises pre_n, the wordline enable and the column select when clk rises. The
+raises pre_n and the wordline enable when clk rises, and the column select
+two gates later, once the column address has settled inside the mux. The
 clamps open one gate delay after pre_n, ahead of the wordline, so the split
-that the cell draws reaches the floating gates. The timer fires sae four gates
-after sense_go in the fast setting and two stages later in the robust one.
-sae starts the first stage and turns the wordline off. Two starved stages
-later saeb falls, the second stage decides, the column select is released and
-the output latch sets dout. The pulse then ends, saeb first and sae after it.
+that the cell draws reaches the floating gates. The timer's fast tap is a
+stage on sense_go that discharges through a long NMOS, placed for about
+80 mV of split at sf_1p08V_m40C, and the robust tap a second such stage
+after it. sae starts the first stage and turns the wordline off. As soon as
+one of di and dib has fallen below about half the supply while the other
+has not, the amplifier opens its second stage itself, and the output latch
+sets dout. saeb falls two starved stages after sae. It is the latest start
+of the second stage, for inputs near the offset whose first stage is still
+resolving, and it releases the column select. The pulse then ends, saeb
+first and sae after it.
 
 Write
 ~~~~~

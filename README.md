@@ -41,7 +41,7 @@ The inputs are not registered. Each must be stable from the setup time before th
 
 ## Operation
 
-While clk is low, pre_n holds the bitlines and data lines at vdd, and the sense amplifier clamps its input gates to its bias and shorts them together. When clk rises on an enabled access, control raises pre_n, wlen and col_en. The clamps open a gate after pre_n rises, ahead of the wordline, so the split that the cell then draws reaches the floating gates through the coupling capacitors. The predecoders are static, so the address has settled during precharge, and wlen gates the sixteen wordline drivers. On a read, control raises sense_go, and the timer fires sae four gates later in the fast setting, or after two more stages in the robust one. sae starts the first stage of the sense amplifier and, through a device in control, pulls wlen down at once, so the selected wordline is off within 0.3 ns at ss_1p08V_105C. The read stop latch keeps wlen low until precharge. After two starved stages the timer lowers saeb, which starts the second stage, and control releases the column select, so that the later fall of sae kicks only the data lines. The output latch takes the second stage's decision and holds dout. Two more starved stages end the pulse, saeb first and then sae.
+While clk is low, pre_n holds the bitlines and data lines at vdd, and the sense amplifier clamps its input gates to its bias and shorts them together. When clk rises on an enabled access, control raises pre_n and wlen, and col_en two gates later, once the column address has settled inside the mux. The clamps open a gate after pre_n rises, ahead of the wordline, so the split that the cell then draws reaches the floating gates through the coupling capacitors. The predecoders are static, so the address has settled during precharge, and wlen gates the sixteen wordline drivers. On a read, control raises sense_go, and the timer fires sae after one stage that discharges through a long NMOS in the fast setting, or after a second such stage in the robust one. sae starts the first stage of the sense amplifier and, through a device in control, pulls wlen down at once. The read stop latch keeps wlen low until precharge. As soon as one of di and dib has fallen below about half the supply while the other has not, a detector in the amplifier opens the second stage, and the output latch takes its decision and holds dout. Two stages after sae the timer lowers saeb, which starts the second stage for inputs near the offset that the first stage has not yet resolved, and control releases the column select, so that the later fall of sae kicks only the data lines. Two more stages end the pulse, saeb first and then sae.
 
 On a write, sense_go stays low, the write driver pulls dl or dlb down through the selected column, and its cross-coupled pair holds the other data line high. The pair is opened by a series device on reads, where it would latch the kicked data lines. When clk falls, control releases the write driver and the column select, then wlen, and lowers pre_n only once the wordline is off.
 
