@@ -1,7 +1,7 @@
 .subckt column_mux_select col_en upper lower select select_n vdd vss mm_periphery=1
 xpull_enable select_n col_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u mm_ok={mm_periphery} $ parallel pull-up
-xpull_upper select_n upper vdd vdd sg13_lv_pmos w=0.22u l=0.13u mm_ok={mm_periphery} $ parallel pull-up, holds an unselected select_n against leakage only, light on the address lines
-xpull_lower select_n lower vdd vdd sg13_lv_pmos w=0.22u l=0.13u mm_ok={mm_periphery} $ parallel pull-up, holds an unselected select_n against leakage only, light on the address lines
+xpull_upper select_n upper vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_periphery} $ parallel pull-up, holds an unselected select_n against leakage only, light on the address lines
+xpull_lower select_n lower vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_periphery} $ parallel pull-up, holds an unselected select_n against leakage only, light on the address lines
 xstack_enable select_n col_en stack_top vss sg13_lv_nmos w=1.2u l=0.13u mm_ok={mm_periphery} $ three high with col_en nearest the output because it arrives last
 xstack_upper stack_top upper stack_bottom vss sg13_lv_nmos w=1.2u l=0.13u mm_ok={mm_periphery} $ three high stack
 xstack_lower stack_bottom lower vss vss sg13_lv_nmos w=1.2u l=0.13u mm_ok={mm_periphery} $ three high stack

@@ -67,10 +67,10 @@ xlatchpn dib di vdd vdd sg13_lv_pmos w=4u l=0.5u mm_ok={mm_load} $ halves of 2u,
 
 * second stage
 xtail2 top saeb vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_second} $ sets the second-stage regeneration speed
-xsetp sp sn top vdd sg13_lv_pmos w=1.5u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
-xsetn sn sp top vdd sg13_lv_pmos w=1.5u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
-xholdp sp sn vss vss sg13_lv_nmos w=0.7u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.35 um2, its offset divided by the first-stage gain
-xholdn sn sp vss vss sg13_lv_nmos w=0.7u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.35 um2, its offset divided by the first-stage gain
+xsetp sp sn top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xsetn sn sp top vdd sg13_lv_pmos w=2u l=0.25u mm_ok={mm_second} $ second-stage latch, offset divided by the first-stage gain
+xholdp sp sn vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
+xholdn sn sp vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ second-stage latch, 0.5 um2 against its threshold mismatch
 xresetp sp di vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.5 um2, light on di
 xresetn sn dib vss vss sg13_lv_nmos w=1u l=0.5u mm_ok={mm_second} $ holds the output low in reset, 0.5 um2, light on dib
 
