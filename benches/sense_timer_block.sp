@@ -2,6 +2,9 @@ sense_timer_block: sense-enable timer driving a sense amplifier
 
 vdd vdd 0 {vdd}
 
+* The operating point at ss_1p08V_m40C found no solution without a shunt on every node, as in the checkerboard.
+.option rshunt=1e10
+
 * drivers
 vgo go_source 0 pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0 6n 0 6.05n {vdd} 8.5n {vdd} 8.55n 0)
 vrobust robust_source 0 pwl(0 0 5n 0 5.05n {vdd})
