@@ -251,3 +251,19 @@ sense_timer_block at tt_1p20V_27C and ss_1p08V_105C (build/H_tim): saeb rose 72.
 offset_second at fs_1p32V_105C with 8 samples (build/H_off2_fs) gave a sigma of 0.750 mV against the 1.0 mV row and the plan's 0.5 mV target. Every sample's offset lay between +0.09 and +2.42 mV, and the undecided window was 0.40 to 0.58 mV wide. The same bench was not run on commit 118f41a in this work. With the input pair and load latch matched, the samples therefore share an offset of about +1.2 mV. The lower first-stage gain of the 4u tail at fs, the hardest corner for the gain, is the likely cause, but it was not run apart, and the second stage's sizes, the tail and the timer changed together.
 
 read_slow at tt_1p20V_27C (build/H_slow_tt) gave 1.0012 and 0.9789 pJ, 1.3 % above the 12.5 ns read in both settings, with no errors. The read at a 25 ns clock is therefore still 1.2 fJ above 1.0 pJ in the fast setting.
+
+## Gate residue after the cuts
+
+The checkerboard at ss_1p08V_105C on commit 14ebac5, which holds the cuts of attempts 14 to 20 with the second stage's latch at its earlier size and the skew stages at 2.4u, read without error but left 0.689 mV of the last access between the input gates as pre_n rose (`signoff sim signoff/howlatch.toml checkerboard --corner ss_1p08V_105C`, drawn core), against 0.5 mV for the row gate_residue. At ss_1p08V_m40C it left 0.400 mV. Six variants were rerun by hand from that run's deck, with the named devices of the extracted netlist and of control changed and nothing else.
+
+| Variant | gate_residue_mv |
+|---|---|
+| commit 14ebac5 | 0.689 |
+| the data-line precharge pull-ups at 0.4u | 0.549 |
+| every precharge pull-up at 0.4u | 0.568 |
+| control's pre_n pull-downs at 1u | 0.641 |
+| every precharge pull-up at 0.4u and the pre_n pull-downs at 1u | 0.526 |
+| the first-stage tail at 6u | 0.689 |
+| the first-stage tail at 6u and the data-line precharge pull-ups at 0.4u | 0.549 |
+
+The tail plays no part. The restore of the data lines does: a write leaves one data line near ground, and what is left of the data lines' difference when the gates float reaches them through the coupling capacitors. None of the variants reached 0.5 mV, and each would take back part of the 5 fJ by which the fast read stays under 1.0 pJ, so the design keeps the cuts and the row stands in `signoff/pending`. A wider data-line equalizer in the amplifier, which clears the difference without restoring both lines, was not run.
