@@ -539,7 +539,9 @@ where the last column says so.
        and simulated first and not kept, because a skew that tracks the
        first stage left no access margin (``runs/sense-timer-attempts.md``).
        The NMOS latch, PMOS latch and reset pair were lightened on di and
-       dib, and the tail is 6u.
+       dib, and the skew stages are 2.4 um long. sense_amp_block gave a gain
+       of at least 50.9 at every corner and crossing on the drawn core of
+       commit 14ebac5, with every decision in its cycle.
      - The row first_stage_gain at every corner, and the planted fault
        saeb_early_tap (exist).
    * - RV15
@@ -551,6 +553,9 @@ where the last column says so.
        equalizers and clamps were removed from the gates, and the load
        latch was resized with the sensitivity bench's weights
        (``runs/sense-amplifier-offset-attempts.md``, attempts 14 to 19).
+       The drawn gates carry about 14 fF of wire against the 8 fF budget,
+       and the model's input share stays 0.06 to 0.15 mV over its 3.5 mV
+       limit, which ``signoff/pending`` lists.
      - The rows offset_sigma and offset_share_input at every corner, and
        the model bench's group shares (exist).
    * - RV16
@@ -561,8 +566,12 @@ where the last column says so.
      - The amplifier's reset switches hang on a local release buffer, the
        wordline drivers' wlen inputs and control's pull-ups are narrowed,
        and the timer's tap selects were folded into the gate that makes
-       sae. Gating wlen at the predecoders was built twice and saved
-       nothing (``runs/read-energy-attempts.md``).
+       sae. Control, the timer and the drawn cells were then sized to
+       their loads. Gating wlen at the predecoders was built twice and
+       saved nothing (``runs/read-energy-attempts.md``). The read at
+       tt_1p20V_27C takes 0.995 pJ fast and 0.970 pJ robust on the drawn
+       core of commit 14ebac5, under the limit but above the 0.95 pJ
+       design target.
      - The rows energy_fast and energy_robust at tt, the read bench's
        energy by block, and read_slow outside CI (exist).
    * - RV17
@@ -581,7 +590,10 @@ where the last column says so.
      - major
      - The early start of RV14 takes the read's second stage off the skew,
        and the fast tap is a starved stage placed for the 75 mV target at
-       sf_1p08V_m40C, the robust tap a gated stage after it.
+       sf_1p08V_m40C, the robust tap a gated stage after it. On the drawn
+       core of commit 14ebac5 the splits at sf_1p08V_m40C are 76.6 and
+       151.6 mV, and clock to valid data at ss_1p08V_105C is 2.766 ns fast
+       and 3.070 ns robust.
      - The rows access_fast, access_robust, split_fast, split_robust and
        robust_extra_split (exist).
    * - RV19
@@ -591,7 +603,9 @@ where the last column says so.
      - The gates are switched by PMOS alone, the gate equalizer is two
        mirrored halves on a buffered signal, and two small capacitors from
        the release buffer's output take back the charge that the switches
-       release onto the gates.
+       release onto the gates. The checkerboard's gate residue at
+       ss_1p08V_105C, 0.689 mV against 0.5 mV after the read energy cuts,
+       stands in ``signoff/pending``.
      - The rows sense_decisions and offset_mean at every corner, and
        offset_systematic of ``signoff/core.toml`` (exist).
    * - RV20
@@ -600,7 +614,8 @@ where the last column says so.
        previous column.
      - major
      - col_en rises two gates after the access starts, and the mux's
-       address inverters were doubled.
+       address inverters were doubled. The hold bench on commit 14ebac5
+       ran without error from a setup of 0 ns at both corners.
      - The hold bench at ss_1p08V_105C and ff_1p32V_m40C, outside CI
        (``runs/setup-and-hold.md``).
    * - RV21

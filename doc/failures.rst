@@ -544,6 +544,13 @@ Charge left between the input gates at ss_1p08V_105C
 Benches
 -------
 
+Sense timer bench without an operating point at the cold crossing
+   sense_timer_block found no operating point at ss_1p08V_m40C on commit
+   14ebac5: gmin and source stepping both failed, and the run printed no
+   figure. Which node kept the solver from converging was not found. The deck now shunts every
+   node by 1e10 ohm, as the checkerboard's does, and the run at that
+   crossing gave its figures.
+
 Deck benches named the amplifier's nets as on the schematic
    The read could not start on the extracted core, because its .ic lines
    named the output latch xsa.q, which does not exist in the flat extracted

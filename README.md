@@ -1,10 +1,10 @@
 # howlatch
 
-howlatch is the read and write periphery of one four-column slice of a packet-buffer SRAM in IHP SG13G2, built from sg13_lv devices at 1.2 V. It holds a static CMOS 4-to-16 row decoder, PMOS precharge and equalize, a 4:1 transmission-gate column mux, a cross-coupled write driver, a double-tail latch-type sense amplifier with a latched load in its first stage, and the inverter-chain timer that makes the amplifier's two clocks. It works on a 16 by 4 array of 6T cells drawn under the kit's ordinary logic rules. One access reads or writes one bit. A pin selects a fast or a robust sense timing. The main figure is the sense amplifier's untrimmed input-referred offset.
+howlatch is the read and write periphery of one four-column slice of a packet-buffer SRAM in IHP SG13G2, built from sg13_lv devices at 1.2 V. It holds a static CMOS 4-to-16 row decoder, PMOS precharge and equalize, a 4:1 transmission-gate column mux, a cross-coupled write driver, a double-tail latch-type sense amplifier with a latched load in its first stage, and the timer that makes the amplifier's two clocks. It works on a 16 by 4 array of 6T cells drawn under the kit's ordinary logic rules. One access reads or writes one bit. A pin selects a fast or a robust sense timing. The main figure is the sense amplifier's untrimmed input-referred offset.
 
-Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The core, that is the precharge, column mux, write driver and sense amplifier, is drawn in `layout/core.py`, passes DRC and LVS, and every bench of the slice simulates its extracted netlist. The row decoder, array, control and sense timer stay schematic.
+Every block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. The array netlist is typed out by `cells/array.py`, and the stimuli of the slice benches by `howlatch/stimulus.py`. Both generators are committed beside their output. The core, that is the precharge, column mux, write driver and sense amplifier, is drawn in `layout/core.py` as a cell 12.60 um wide, the width of its four columns, so that slices abut under an array. It passes DRC and LVS alone and as two abutted cores, and every bench of the slice simulates its extracted netlist. The row decoder, array, control and sense timer stay schematic. `doc/datasheet.rst` is the reference manual: timing, setup and hold, electrical characteristics, the offset model and noise estimate, read energy and the layout.
 
-The sense amplifier's first stage sees the data lines through a capacitive level shift. Each data line is coupled to its input gate by a MIM capacitor of 218 fF, drawn as two halves in common centroid, and the gates are reset to a bias about 0.15 V above an NMOS threshold and shorted together while pre_n is low. They float during the access, so the input pair works in saturation near 0.6 V while the split forms, and the load latch regenerates beside it in the parallel connection. Thirteen designs of the amplifier are recorded in `runs/sense-amplifier-offset-attempts.md`, the last two on the extracted core.
+The sense amplifier's first stage sees the data lines through a capacitive level shift. Each data line is coupled to its input gate by a MIM capacitor of 218 fF, drawn as two halves in common centroid, and the gates are reset to a bias about 0.15 V above an NMOS threshold and shorted together while pre_n is low. They float during the access, so the input pair works in saturation near 0.6 V while the split forms, and the load latch regenerates beside it in the parallel connection. The second stage starts as soon as the first has split, through a detector on the first stage's outputs, and the timer's saeb is only its latest start. Nineteen designs of the amplifier are recorded in `runs/sense-amplifier-offset-attempts.md`, and the timer's in `runs/sense-timer-attempts.md`.
 
 ## Block diagram
 

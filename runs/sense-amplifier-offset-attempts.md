@@ -386,9 +386,9 @@ A capacitive level shift passes the split without a bias current during the sens
 
 With the wires of the redrawn core the gain at saeb comes back without a new topology, and the larger NMOS latch that the offset needs costs about a fifth of it, which a 6u tail, a 6u PMOS latch and lighter loads on di and dib return. The systematic split that the release left came from the drawing: with mirrored parasitics it is below 0.03 mV on the lines and 0.01 mV between the gates, and the redrawn core has to match pre_n against dl and dlb, sae against di and dib, and the other neighbours of di and dib. The reset switches cannot be small. A write's charge across the coupling capacitors has to leave through both equalizers within the precharge, and at ss_1p08V_m40C only a PMOS conducts at the gates' level, so the switches are PMOS, the equalizer 8u, and a small capacitor from reset cancels their release charge on the bitlines. The amplifier's read energy went up, not down: the larger latch and input pair and the stiffer tail put more charge on di and dib and more current into the regeneration.
 
-## Design in this release
+## The release before the redrawn core
 
-The release of commit c83848f keeps the capacitive input of attempt 11, with the gate equalizer of the review (8u PMOS and 8u NMOS), the bias feed and diode switched with pre_n, and skew stages 2.2 um long, which keep clock to valid data at ss_1p08V_105C under 3.0 ns on the extracted core. The figures of the extracted core at every corner are in the signoff run that the README names. On this branch `cells/sense_amp.spice` holds attempt 18, which has not been drawn.
+The release of commit c83848f keeps the capacitive input of attempt 11, with the gate equalizer of the review (8u PMOS and 8u NMOS), the bias feed and diode switched with pre_n, and skew stages 2.2 um long, which keep clock to valid data at ss_1p08V_105C under 3.0 ns on the extracted core. The figures of the extracted core at every corner are in the signoff run that the README names. Attempt 18 was then drawn in the core at the four-column width, with the early start of the second stage and the lighter latches of attempt 19 (`runs/core-layout.md`).
 
 ## Sizes for the redrawn core
 
@@ -420,7 +420,7 @@ The skew from sae to saeb must grow to about 0.58 ns at ff_1p32V_m40C, 0.85 ns a
 
 ## Attempt 19: lighter latches for the read energy
 
-The amplifier of commit c7c9d1a, with the early start, was lightened on di and dib to cut the read energy (attempts 7 to 9 of the read energy record). Three pairs changed, and no device was added or removed.
+The amplifier of commit c7c9d1a, with the early start, was lightened on di and dib to cut the read energy (attempts 11 to 13 of the read energy record). Three pairs changed, and no device was added or removed.
 
 | Device | c7c9d1a | Attempt 19 |
 |---|---|---|
@@ -454,7 +454,7 @@ The sensitivity bench and the model's equation, with gain_first of the same desi
 
 Each NMOS latch finger weighs 0.73 mV at ff and each PMOS latch half 0.16 mV. The load share was 2.25 mV in attempt 18 (build/F2_sens_ff), where the fixture's gain at ff was 38.86 against 64.55 here, so the lighter nodes took more off the latch's weight than the smaller area added to it. The offset bench at ff_1p32V_m40C gave a sigma of 2.74 mV and a mean of -0.82 mV over 8 samples, with the widest undecided window 0.078 mV (build/K1_off_ff). Its draws differ from those of attempt 18, whose netlist had other devices, so the two sets of eight are not paired.
 
-With the 4u, 1u and 1u sizes of attempt 8 of the read record (build/G1_*), the load share was 1.61 and 1.70 mV and the model's sigma 3.78 and 3.90 mV at ff and fs, and gain_first 58.06 at ff and 62.50 at ff_1p08V_105C.
+With the 4u, 1u and 1u sizes of attempt 12 of the read energy record (build/G1_*), the load share was 1.61 and 1.70 mV and the model's sigma 3.78 and 3.90 mV at ff and fs, and gain_first 58.06 at ff and 62.50 at ff_1p08V_105C.
 
 - The high node at the fall of sae, in the 1 mV cycles at ff_1p32V_m40C, is 0.55 V below vdd, against 0.47 V for c7c9d1a. The first stage has not finished its decision within the pulse there, and the second stage decides from the 55 to 60 mV that it holds at saeb.
 - offset_second at fs_1p32V_105C gave a sigma of 0.351 mV over 8 samples (build/K1_off2_fs), against 0.459 mV for attempt 18 on draws that are not paired with these.
