@@ -459,3 +459,17 @@ With the 4u, 1u and 1u sizes of attempt 12 of the read energy record (build/G1_*
 - The high node at the fall of sae, in the 1 mV cycles at ff_1p32V_m40C, is 0.55 V below vdd, against 0.47 V for c7c9d1a. The first stage has not finished its decision within the pulse there, and the second stage decides from the 55 to 60 mV that it holds at saeb.
 - offset_second at fs_1p32V_105C gave a sigma of 0.351 mV over 8 samples (build/K1_off2_fs), against 0.459 mV for attempt 18 on draws that are not paired with these.
 - The 50-sample offset rows, and the offset and offset_second benches at the other corners, were not run on this design.
+
+## Drawn core, and attempt 20: a longer input pair
+
+With the lighter latches of attempt 19, the 4u tail of attempt 19 of the read energy record and the skew stages at 2.4 um, the drawn core of commit 14ebac5 gave the following in the sensitivity bench (`signoff sim signoff/howlatch.toml sensitivity --corner ff_1p32V_m40C,fs_1p32V_105C,tt_1p20V_27C`, drawn core, outside CI). The gates of the drawing carry about 14 fF of wire each, against the 8 fF of the trial netlists.
+
+| Figure | ff_1p32V_m40C | fs_1p32V_105C | tt_1p20V_27C | fs_1p32V_105C, attempt 20 |
+|---|---|---|---|---|
+| input pair and level shift | 3.56 mV | 3.65 mV | 3.57 mV | 3.42 mV |
+| load latch | 1.52 mV | 1.65 mV | 1.32 mV | 2.00 mV |
+| second stage at di and dib | 20.08 mV | 28.64 mV | 30.98 mV | 27.15 mV |
+| gain of the fixture | 51.6 | 67.0 | 83.4 | 56.0 |
+| offset without mismatch | -0.52 mV | -0.52 mV | -0.30 mV | +0.29 mV |
+
+The input share misses its 3.5 mV by 0.06 to 0.15 mV on the drawing, because the extra wire on the gates takes part of the split that the trial netlists put on them. Attempt 20 lengthened the input pair to 7u by 0.7u, with every other size of commit 14ebac5, drew it with `make layout extracted` in a separate checkout and ran the sensitivity bench at fs_1p32V_105C alone. The input share fell to 3.42 mV, but the load latch's rose to 2.00 mV and the gain fell by a sixth, so the model's whole sigma stayed at 4.0 mV. Attempt 20 was run after the release's sign-off run had started. Its DRC, LVS and offset without mismatch, its gain at the other corners, its read energy and its gate residue were not run, and it is not in the release.
