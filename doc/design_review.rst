@@ -25,8 +25,9 @@ whether that test exists in this release.
      - sae is a pulse that ends a fixed delay after saeb falls. The PMOS latch
        holds the high node near vdd. The energy budget includes the current.
      - The read bench prints energy_fast_pj and energy_robust_pj (exists).
-       The read at a 25 ns clock (read_slow, make read_slow, outside CI) gave
-       0.926 pJ against 0.923 pJ at tt.
+       On the drawn core of commit 14ebac5 the read at a 25 ns clock
+       (read_slow, ``make read_slow``, outside CI) gave 1.007 pJ fast and
+       0.983 pJ robust at tt, 1.2 and 1.3 % above the 12.5 ns read.
    * - DR2
      - dout holds the last read, so a checkerboard that reads each address
        fast and then robust expects the held value in 19 of 32 reads. A

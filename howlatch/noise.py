@@ -293,6 +293,9 @@ def access_deck(header, netlist, couple_lines):
 
 vdd vdd 0 {{vdd}}
 
+* At ff_1p32V_m40C the operating point found no solution without a shunt on every node, as in the checkerboard.
+.option rshunt=1e10
+
 * input reset and coupling, with the first stage off
 vpre pre_source 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + 50e-12:g} {{vdd}})
 xdrivepre pre_n pre_source vdd 0 sg13g2_buf_2
