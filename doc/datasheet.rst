@@ -10,12 +10,24 @@ clocks. One access reads or writes one bit. A pin selects a fast or a robust
 sense timing. The slice's main figure is the sense amplifier's untrimmed
 input-referred offset.
 
-Each figure below says where it comes from. *Extracted* figures were
+Each table says where its figures come from. *Extracted* figures were
 simulated with the drawn core (precharge, column mux, write driver and sense
 amplifier) as extracted from its layout, and the row decoder, array, control
 and sense timer as schematics. *Schematic* figures come from schematics alone.
-*Model* figures come from the Python model in ``model/``. Unless a table names
-another run, the figures are those of the signoff run made by ``.ci/run`` on a clean clone of commit 320530a on 2026-12-26 (``runs/signoff-extracted.md``).
+*Model* figures come from the Python model in ``model/``.
+
+The text describes the design of commit 1db4f11. The signoff run made by
+``.ci/run`` on a clean clone of that commit drew and extracted the core and
+ran the model's block benches, but it stopped before the sign-off
+configurations, because the noise bench found no operating point at
+ff_1p32V_m40C and the model's parameters were therefore not written. No row
+of the slice was simulated in it. Its figures are given under Figures of the
+design of commit 1db4f11 below, and the core's size under Layout. The tables
+of the sections Timing, Electrical characteristics, Offset, Read-failure
+probability and Read energy still give the signoff run of commit 320530a
+(``runs/signoff-extracted.md``), an older design with one 12 um capacitor a
+side, a 27.2 um core and another sense timer. They are not figures of the
+present design. Other figures name the record in ``runs/`` that gave them.
 
 Block diagram
 -------------
@@ -35,12 +47,14 @@ Block diagram
          |                                             | sense_amp + output latch --+--> dout
          +---------------------------------------------+----------------------------+
 
-The sense amplifier couples each data line to its input gate through a
-12 um by 12 um MIM capacitor. The gates are reset to a diode bias and shorted
-together while pre_n is low, and float during the access, so the input pair
-works in saturation near 0.6 V while the split forms. The NMOS pair of the
-first stage's load latch shares the tail with the input pair. The second
-stage starts when saeb falls, and an output latch holds dout.
+The sense amplifier couples each data line to its input gate through a MIM
+capacitor of 218 fF, drawn as two halves in common centroid. The gates are
+reset to a diode bias and shorted together while pre_n is low, and float
+during the access, so the input pair works in saturation near 0.6 V while the
+split forms. The NMOS pair of the first stage's load latch shares the tail
+with the input pair. The second stage starts as soon as a detector on di and
+dib sees one of them fall well below the other, and at the latest when saeb
+falls. An output latch holds dout.
 
 Pins
 ----
@@ -81,6 +95,32 @@ Pins
      - supply
      - 1.08 to 1.32 V.
 
+The subcircuit ``howlatch_supplies`` in ``cells/howlatch.spice`` is the same
+slice with a supply pin for each block in place of vdd. ``howlatch`` is that
+variant with all six tied to vdd. Only the benches read and read_slow use
+the variant, to take each block's share of the read energy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Pin of howlatch_supplies
+     - Supplies
+   * - vdd_control
+     - control
+   * - vdd_decoder
+     - row decoder and wordline drivers
+   * - vdd_array
+     - the 16 by 4 array
+   * - vdd_timer
+     - sense timer
+   * - vdd_core
+     - precharge, column mux and write driver (core_columns)
+   * - vdd_sense
+     - sense amplifier and output latch, the pin vdd_sense of core
+   * - vss
+     - ground of every block
+
 The inputs are not registered. Each must be stable from the setup time
 before the rising edge of clk until the hold time after its falling edge.
 
@@ -96,8 +136,8 @@ raises pre_n and the wordline enable when clk rises, and the column select
 two gates later, once the column address has settled inside the mux. The
 clamps open one gate delay after pre_n, ahead of the wordline, so the split
 that the cell draws reaches the floating gates. The timer's fast tap is a
-stage on sense_go that discharges through a long NMOS, placed for about
-80 mV of split at sf_1p08V_m40C, and the robust tap a second such stage
+stage on sense_go that discharges through a long NMOS, placed for the
+plan's 75 mV of split at sf_1p08V_m40C, and the robust tap a second such stage
 after it. sae starts the first stage and turns the wordline off. As soon as
 one of di and dib has fallen below about half the supply while the other
 has not, the amplifier opens its second stage itself, and the output latch
@@ -119,8 +159,9 @@ Idle and power-up
 
 With en low no wordline rises and the timer stays idle. The only state at
 power-up is the array, the output latch and a latch in control. The
-amplifier's input bias settles within 616 ns of the start of a
-100 ns supply ramp at the slowest corner (extracted, bench bias_startup).
+amplifier's input bias settled within 616 ns of the start of a
+100 ns supply ramp at the slowest corner in the signoff run of commit 320530a
+(extracted, bench bias_startup), an older design.
 
 Timing
 ------
@@ -136,7 +177,7 @@ Timing
                  |  t_wl  |          |    |
                  0       t_sae     t_saeb t_dout
 
-.. list-table:: Events of a fast read after the rise of clk (extracted)
+.. list-table:: Events of a fast read after the rise of clk (extracted, signoff run of commit 320530a, older design)
    :header-rows: 1
 
    * - Event
@@ -165,12 +206,14 @@ Timing
      - 3.30 ns
 
 The figures are the later of the two fast reads of the read bench at each
-corner. The column select is released 0.1 to 0.2 ns after saeb falls.
+corner, in the signoff run of commit 320530a. That design had no early start
+of the second stage, so dout followed the fall of saeb. The column select was
+released 0.1 to 0.2 ns after saeb fell, and the robust setting took 3.18 ns
+from clk to valid data at ss_1p08V_105C.
 
-The benches of the run clock the slice at 12.5 ns with a 50 % duty cycle.
-The robust setting takes 3.18 ns from clk to valid data at ss_1p08V_105C.
-control_block also holds clk high for 2 us, in which neither the wordline
-nor the column select rises again.
+The benches clock the slice at 12.5 ns with a 50 % duty cycle. control_block
+also holds clk high for 2 us, in which neither the wordline nor the column
+select may rise again.
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -189,13 +232,11 @@ The hold bench (``howlatch/hold.py``) runs one sequence of eight writes and eigh
    * - end_order_ok
      - 1 when, in every cycle of each clean run, the selected wordline is below 0.35 V before pre_n falls through vdd/2, and in a write wen and col_en fall before the wordline
 
-The hold bench runs eight writes and eight reads on the whole slice once for
-each value of a setup list and a hold list, with every input moved the given
-time from the clock edge. Setup is counted before the rising edge of clk and
-hold after its falling edge (extracted, ``runs/setup-and-hold.md``, commit
-f12e1d1, whose circuits are those of commit 320530a).
+The times below are a record of an older design, taken with the extracted
+core of commit f12e1d1, whose circuits are those of commit 320530a
+(``runs/setup-and-hold.md``). The hold bench was not run on commit 1db4f11.
 
-.. list-table::
+.. list-table:: Setup and hold (extracted, record of commit f12e1d1, older design)
    :header-rows: 1
 
    * - Corner
@@ -208,9 +249,126 @@ f12e1d1, whose circuits are those of commit 320530a).
      - 0 ns
      - 0.2 ns
 
-At ss_1p08V_105C a setup of 0 ns wrote a neighbouring cell, because the
-column mux's inverted address falls 0.32 ns after the column enable. The
-slice benches move every input 1.0 ns from the edges.
+In that run a setup of 0 ns at ss_1p08V_105C wrote a neighbouring cell,
+because the column mux's inverted address fell 0.32 ns after the column
+enable. The slice benches move every input 1.0 ns from the edges.
+
+Figures of the design of commit 1db4f11
+---------------------------------------
+
+The signoff run of commit 1db4f11 ran sense_amp_block, the sensitivity bench
+and the noise bench at the five corners in ``make model``. The first two
+simulate the extracted core and the noise bench the schematic of the sense
+amplifier. The first-stage gain is measured at saeb for 1 mV on the data
+lines, through the slice's input network. Its row, at least 30 at every
+corner, and the row of the decisions were met in that run. sense_amp_block also reads four decisions of +10, -10, +1 and -1 mV,
+and none missed dout within its cycle at any corner. The group sigmas are the
+root sums of the devices' weights, referred to the data lines, as described
+under Offset model.
+
+.. list-table:: Sense amplifier by corner (extracted, signoff run of commit 1db4f11)
+   :header-rows: 1
+
+   * - Corner
+     - Gain at saeb
+     - sae to dout, slowest decision (ps)
+     - Input pair and level shift (mV)
+     - Load latch (mV)
+     - Second stage at di and dib (mV)
+     - Periphery (mV)
+     - Fixture's offset without mismatch (mV)
+   * - tt_1p20V_27C
+     - 87.3
+     - 1623
+     - 3.57
+     - 1.32
+     - 31.0
+     - 0.028
+     - -0.30
+   * - ss_1p08V_105C
+     - 156.2
+     - 2636
+     - 3.52
+     - 1.26
+     - 47.2
+     - 0.031
+     - -0.19
+   * - ff_1p32V_m40C
+     - 54.6
+     - 1086
+     - 3.56
+     - 1.52
+     - 20.1
+     - 0.032
+     - -0.52
+   * - sf_1p08V_m40C
+     - 183.3
+     - 1892
+     - 3.48
+     - 1.07
+     - 49.1
+     - 0.029
+     - 0.03
+   * - fs_1p32V_105C
+     - 69.9
+     - 1573
+     - 3.65
+     - 1.65
+     - 28.6
+     - 0.029
+     - -0.52
+
+The input pair and its level shift take most of the variance at every
+corner, and their group sigma lies above the 3.5 mV of the row
+offset_share_input at every corner but sf_1p08V_m40C. The gain at saeb
+divides the second stage's sigma to well under 1 mV at the input.
+
+.. list-table:: Input-referred noise at the data lines, estimate (schematic, signoff run of commit 1db4f11)
+   :header-rows: 1
+
+   * - Corner
+     - Total (uV rms)
+     - First stage (uV rms)
+     - Gate reset (uV rms)
+     - Window (ps)
+     - Coupling ratio
+   * - tt_1p20V_27C
+     - 438
+     - 388
+     - 204
+     - 1019
+     - 0.910
+   * - ss_1p08V_105C
+     - 483
+     - 431
+     - 218
+     - 1726
+     - 0.916
+   * - ff_1p32V_m40C
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - sf_1p08V_m40C
+     - 362
+     - 314
+     - 180
+     - 1103
+     - 0.910
+   * - fs_1p32V_105C
+     - 515
+     - 461
+     - 229
+     - 1048
+     - 0.910
+
+At ff_1p32V_m40C the noise bench's first deck, which measures the bias level,
+the coupling and the window, found no operating point for its ``.ac``
+measurement of the coupling capacitor after the transient had run. ngspice
+named the node sp of the amplifier whose gates are reset there, with its sae
+tied low and its saeb high, so that its second stage is off. The bench printed no figure at that corner, and the
+model's parameters, which need the noise at every corner, were not written.
 
 Electrical characteristics
 --------------------------
@@ -220,7 +378,7 @@ ss_1p08V_105C, ff_1p32V_m40C, sf_1p08V_m40C and fs_1p32V_105C. Where a row
 holds at one corner only, that corner is named. Offset rows are taken over
 50 mismatch samples at each corner.
 
-.. list-table::
+.. list-table:: Electrical characteristics (signoff run of commit 320530a, older design)
    :header-rows: 1
    :widths: 34 16 16 12 10 12
 
@@ -384,7 +542,7 @@ variance made from the same sample's draws. The two benches draw the same
 values on every device, so the comparison carries no sampling noise between
 them.
 
-.. list-table:: Offset at each corner
+.. list-table:: Offset at each corner (signoff run of commit 320530a, older design)
    :header-rows: 1
 
    * - Corner
@@ -466,42 +624,10 @@ The noise of the sense amplifier is an estimate, because ngspice has no
 periodic noise analysis. It is taken from .noise on the schematic of the
 first stage at the balance point of its latch, with KLU off, weighted over
 the time from sae to saeb, with the sampled reset noise of the two input
-gates added (``runs/noise-estimate.md``). At 0.32 to 0.48 mV rms it adds
-less than 1 % to the offset's variance.
-
-.. list-table:: Input-referred noise at the data lines, estimate (schematic)
-   :header-rows: 1
-
-   * - Corner
-     - Total (uV rms)
-     - First stage (uV rms)
-     - Gate reset (uV rms)
-     - Window (ps)
-   * - tt_1p20V_27C
-     - 396
-     - 338
-     - 206
-     - 862
-   * - ss_1p08V_105C
-     - 457
-     - 401
-     - 220
-     - 1462
-   * - ff_1p32V_m40C
-     - 325
-     - 262
-     - 192
-     - 543
-   * - sf_1p08V_m40C
-     - 322
-     - 266
-     - 182
-     - 909
-   * - fs_1p32V_105C
-     - 478
-     - 419
-     - 231
-     - 891
+gates added. The figures of the present design are given under Figures of
+the design of commit 1db4f11. At 0.36 to 0.51 mV rms over the four corners
+where the bench ran, the noise is small against the input pair's group sigma
+alone.
 
 Offset model
 ~~~~~~~~~~~~
@@ -565,7 +691,7 @@ A second sweep takes v(di) alone, in which the tail's noise, which cancels in th
    * - input_pair_share, load_pmos_share, load_nmos_share
      - shares of the first stage's window integral
 
-The figures at the five corners are recorded in ``runs/noise-estimate.md``.
+The figures of the signoff run of commit 1db4f11 are given under Figures of the design of commit 1db4f11. ``runs/noise-estimate.md`` records all five corners on commit 82951f2.
 
 Read-failure probability
 ------------------------
@@ -583,7 +709,7 @@ from the extracted mean and sigma and the noise estimate).
 
 ``python3 -m model.failure build/signoff/howlatch`` takes the mean and sigma of the extracted core from the run's offset rows and the noise from its model bench, and tabulates the split at which the buffer fails with a probability of 1e-6 and 1e-9 at each corner. The model bench prints the same splits from the model's own sigma and the fixture's offset without mismatch.
 
-.. list-table::
+.. list-table:: Read failure of a 64 kb buffer (model, signoff run of commit 320530a, older design)
    :header-rows: 1
 
    * - Corner
@@ -626,9 +752,11 @@ Read energy
 -----------
 
 The energy of one read at a 12.5 ns clock at tt_1p20V_27C, each block from
-its own supply (extracted).
+its own supply (extracted). The read bench gives each block its largest share
+over the reads of a setting, so the blocks add up to more than the total,
+which is the sum of the read that took the most.
 
-.. list-table::
+.. list-table:: Read energy by block at tt_1p20V_27C (extracted, signoff run of commit 320530a, older design)
    :header-rows: 1
 
    * - Block
@@ -662,10 +790,13 @@ Access time against supply
 .. image:: access_supply.png
 
 The read bench was run at 1.0, 1.08, 1.2 and 1.32 V at ss_1p08V_105C and
-tt_1p20V_27C (extracted, ``runs/access-supply.md``, commit d5e8f12, whose
-circuits are those of commit 320530a). Every read returned the right data,
-1.0 V included, where the fast setting took 3.545 ns at ss_1p08V_105C.
-1.0 V lies below the specified supply range and is not a limit.
+tt_1p20V_27C with the extracted core of commit d5e8f12, whose circuits are
+those of commit 320530a (``runs/access-supply.md``). This is a record of an
+older design, whose sense amplifier and sense timer differ from those of
+commit 1db4f11, and the sweep was not run again on the present design. Every
+read of that sweep returned the right data, 1.0 V included, where the fast
+setting took 3.545 ns at ss_1p08V_105C. 1.0 V lies below the specified
+supply range and is not a limit.
 
 Layout
 ------
@@ -674,7 +805,7 @@ The core is drawn as the cell ``core`` by ``layout/core.py``, which places the k
 
 .. image:: core.png
 
-The cell measures 12.60 um by 118.85 um inside its prBoundary, from x = 0 to 12.60 um and from its top edge at y = 0 down to -118.85 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The places below are from the record of the drawing (``runs/core-layout.md``).
+The cell measures 12.60 um by 117.85 um inside its prBoundary, as the layout step of the signoff run printed, from x = 0 to 12.60 um and from its top edge at y = 0 down to -117.85 um. The wells and the pSD of the column rows reach 0.24 um past the boundary, as in the kit's standard cells, and merge with those of the next core. The places below are from the record of the drawing of commit e19eb7c (``runs/core-layout.md``), which was 118.85 um tall. The script draws the output rows of commit 1db4f11 1.00 um higher, because the dout driver is half as wide, and its row plan for that commit puts the last track at -117.25 um. Every other row stands where the record gives it.
 
 .. list-table::
    :header-rows: 1
@@ -702,7 +833,7 @@ The cell measures 12.60 um by 118.85 um inside its prBoundary, from x = 0 to 12.
      - y -94.7 to -101.9
    * - output latch, sp and sn buffers and dout driver
      - sense_amp
-     - y -102.7 to -118.3
+     - y -102.7 to -117.3
    * - coupling capacitors, four halves over the bias, level shift and first stage
      - sense_amp
      - x 0.72 to 5.22 and 7.38 to 11.88, y -77.61 to -40.55
@@ -933,38 +1064,49 @@ The N+ area, the well and the substrate tie are derived as in the kit's KLayout 
 Open items
 ----------
 
-The slice does not yet meet every limit of the specification. The rows
-below are missed in the run named above and stand in ``signoff/pending``
-with their figures and the records of the attempts made on them.
+The slice does not yet meet every limit of the specification. The items
+below stand in ``signoff/pending`` for the design of commit 1db4f11, with the
+records of the attempts made on them. The signoff run of that commit stopped
+before the sign-off configurations, so it neither confirms nor clears them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 22 78
 
-   * - Row
+   * - Item
      - State
-   * - Offset sigma
-     - 7.64 mV at ff_1p32V_m40C and 7.16 mV at fs_1p32V_105C against 7 mV.
-       The load latch and the input pair take nearly all of it.
-   * - Input pair's share
-     - 4.24 to 4.36 mV against 3.5 mV (model). The coupling capacitors pass
-       about 0.9 of the split to the gates.
-   * - First-stage gain
-     - 19.6 to 26.6 at four corners against 30. The drawn di and dib carry
-       12 fF each.
-   * - Sense decisions
-     - The 1 mV decisions at sf_1p08V_m40C and one at fs_1p32V_105C miss
-       their cycle.
-   * - Read energy
-     - 1.08 and 1.05 pJ against 1.0 pJ at tt_1p20V_27C.
-   * - Bitline above vdd
-     - 60.2 mV at sf_1p08V_m40C, 52.7 mV at ff_1p32V_m40C and 50.5 mV at
-       ss_1p08V_105C against 50 mV.
-   * - Planted fault of the model
-     - The early saeb tap takes gain_first at ss_1p08V_105C from 35.2 to
-       3.8, but signoff counts a caught fault only on a row that passes
-       without it, and the gain row is missed at four corners.
+   * - gate_residue
+     - Missed at ss_1p08V_105C on the drawn core. The checkerboard leaves
+       0.689 mV of the last access between the input gates as pre_n rises,
+       against 0.5 mV, at commit 14ebac5, and 0.400 mV at ss_1p08V_m40C. A
+       write leaves the data lines apart, and at the slow corner part of that
+       difference is still on the gates when they float. Six variants of the
+       precharge pull-ups, the pre_n drivers and the first-stage tail gave
+       0.526 to 0.689 mV
+       (``runs/read-energy-attempts.md``, Gate residue after the cuts), and
+       each costs read energy, which stands 5 fJ under its limit.
+   * - offset_share_input
+     - Missed on the drawn core by the model. The input pair and its level
+       shift give 3.56 mV at ff_1p32V_m40C, 3.65 mV at fs_1p32V_105C and
+       3.57 mV at tt_1p20V_27C against 3.5 mV (sensitivity bench on commit
+       14ebac5, outside CI), with the model's whole sigma about 4.0 mV against
+       7 mV. The pair was sized for this share with gates that carried the
+       8 fF wire budget, and the drawn gates carry about 14 fF. A longer input
+       pair is the next step, since a wider one adds to di and dib.
+   * - wire_budget
+     - The drawn core misses the plan's wire budget on the matched nets. di
+       and dib carry 12.85 and 12.89 fF against 6 fF, gatep and gaten 14.13
+       and 13.88 fF against 8 fF, in the extraction of commit e19eb7c
+       (``runs/core-layout.md``). Shared-diffusion latch devices, the next
+       step, were not drawn.
+   * - offset_precision
+     - The offset search runs at a relative tolerance of 1e-3 to fit the CI
+       budget. Against 1e-4, eight samples of the offset bench at
+       ff_1p32V_m40C on the drawn core moved by 0.01 to 0.21 mV, within the
+       undecided band, and their sigma from 1.93 to 1.97 mV
+       (``runs/offset-tolerance.md``). offset_second and the other corners
+       were not compared on this design.
 
-The crossings of the ranges have been run on the schematic of this
-amplifier only, and the offset search's tolerance against a tighter one on
-the first cut only.
+The block benches were run at the crossings of the specification's ranges
+on the drawn core of commit 14ebac5, whose circuits are those of commit
+1db4f11, and met every row that they feed there (``runs/crossings.md``).
