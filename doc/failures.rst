@@ -551,6 +551,14 @@ Sense timer bench without an operating point at the cold crossing
    node by 1e10 ohm, as the checkerboard's does, and the run at that
    crossing gave its figures.
 
+Noise bench without an operating point at ff
+   The first run of ``.ci/run`` on the final design stopped in ``make
+   model``: the noise bench's first deck finished its transient at
+   ff_1p32V_m40C but found no operating point for its ``.ac`` line,
+   with ngspice naming the second stage of the amplifier copy whose sae
+   is tied low. That deck now shunts every node by 1e10 ohm, and the bench
+   ran at all five corners.
+
 Deck benches named the amplifier's nets as on the schematic
    The read could not start on the extracted core, because its .ic lines
    named the output latch xsa.q, which does not exist in the flat extracted
