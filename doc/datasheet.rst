@@ -232,26 +232,28 @@ The hold bench (``howlatch/hold.py``) runs one sequence of eight writes and eigh
    * - end_order_ok
      - 1 when, in every cycle of each clean run, the selected wordline is below 0.35 V before pre_n falls through vdd/2, and in a write wen and col_en fall before the wordline
 
-The times below are a record of an older design, taken with the extracted
-core of commit f12e1d1, whose circuits are those of commit 320530a
-(``runs/setup-and-hold.md``). The hold bench was not run on commit 1db4f11.
+The times below were taken with the extracted core of commit 14ebac5, whose
+circuits are those of the release apart from a shunt in two benches
+(``runs/setup-and-hold.md``). A setup or hold of 0 ns means that the inputs
+may move at the clock edge itself, ahead of each input's kit buffer.
 
-.. list-table:: Setup and hold (extracted, record of commit f12e1d1, older design)
+.. list-table:: Setup and hold (extracted, commit 14ebac5)
    :header-rows: 1
 
    * - Corner
      - Setup
      - Hold
    * - ss_1p08V_105C
-     - 0.1 ns
-     - 0.5 ns
+     - 0 ns
+     - 0.3 ns
    * - ff_1p32V_m40C
      - 0 ns
      - 0.2 ns
 
-In that run a setup of 0 ns at ss_1p08V_105C wrote a neighbouring cell,
-because the column mux's inverted address fell 0.32 ns after the column
-enable. The slice benches move every input 1.0 ns from the edges.
+At ss_1p08V_105C the bench ran without error from a setup of -0.2 ns, and
+the datasheet gives 0 ns. The column select rises two gates after the
+access starts, once the mux's inverted address has settled. The slice
+benches move every input 1.0 ns from the edges.
 
 Figures of the design of commit 1db4f11
 ---------------------------------------

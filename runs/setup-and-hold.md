@@ -64,3 +64,28 @@ With a setup of 0.1 ns, col0_n falls through vdd/2 at 78.56 ns, again 0.47 ns af
 The setup time at the slow corner is therefore set by the delay of col0_n, made by the column address inverter inside the column mux, against the rise of col_en. The schematic run was not repeated, so how much of the delay of col0_n the drawn wiring adds was not measured. No circuit was changed.
 
 Nothing else was run. The bench was not run at tt_1p20V_27C or at the other corners, and the failing runs at a setup of -0.1 ns and below, and the hold runs, were not looked into on their waveforms.
+
+## The drawn core at four-column width
+
+The hold bench was run again on commit 14ebac5, whose control raises the column select two gates after the access starts and whose column mux has its address inverters doubled, with the extraction of that commit's drawn core, by `signoff sim signoff/howlatch.toml hold --corner ss_1p08V_105C,ff_1p32V_m40C -j 2` (the command of `make hold`) into a run folder of its own. The machine ran other benches at the same time, so the CPU times are longer than a quiet run's.
+
+| Corner | setup_ns | hold_ns | end_order_ok | CPU time |
+|---|---|---|---|---|
+| ss_1p08V_105C | -0.2 | 0.3 | 1 | 2011 s |
+| ff_1p32V_m40C | 0 | 0.2 | 1 | 2478 s |
+
+Read errors plus wrong cells at each value:
+
+| Value (ns) | setup, ss_1p08V_105C | setup, ff_1p32V_m40C | hold, ss_1p08V_105C | hold, ff_1p32V_m40C |
+|---|---|---|---|---|
+| -0.4 | 6 + 0 | 6 + 8 | 5 + 8 | 5 + 8 |
+| -0.2 | 0 + 0 | 7 + 4 | 5 + 8 | 5 + 9 |
+| -0.1 | 0 + 0 | 4 + 0 | | |
+| 0 | 0 + 0 | 0 + 0 | 5 + 9 | 6 + 10 |
+| 0.1 | 0 + 0 | 0 + 0 | 6 + 8 | 2 + 3 |
+| 0.2 | 0 + 0 | 0 + 0 | 6 + 8 | 0 + 0 |
+| 0.3 | | | 0 + 0 | 0 + 0 |
+| 0.5 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
+| 1.0 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
+
+A setup of 0 ns now runs without error at both corners, where the release of commit f12e1d1 wrote the previous column at ss_1p08V_105C. The hold time fell from 0.5 to 0.3 ns at ss_1p08V_105C and stayed at 0.2 ns at ff_1p32V_m40C. The hold runs were not looked into on their waveforms.
