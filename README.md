@@ -48,14 +48,14 @@ On a write, sense_go stays low, the write driver pulls dl or dlb down through th
 | Event, fast read | tt_1p20V_27C | ss_1p08V_105C |
 |---|---|---|
 | clk rises | 0 | 0 |
-| Selected wordline at vdd/2 | 0.27 ns | 0.43 ns |
-| sae rises | 0.53 ns | 0.86 ns |
-| Selected wordline below 0.35 V | 0.70 ns | 1.13 ns |
-| saeb falls | 1.37 ns | 2.27 ns |
-| dout at vdd/2 | 1.80 ns | 2.98 ns |
-| sae falls | 2.00 ns | 3.30 ns |
+| Selected wordline at vdd/2 | 0.29 ns | 0.47 ns |
+| sae rises | 0.56 ns | 0.92 ns |
+| Selected wordline below 0.35 V | 0.78 ns | 1.27 ns |
+| saeb falls | 1.63 ns | 2.72 ns |
+| dout at vdd/2 | 1.68 ns | 2.73 ns |
+| sae falls | 2.12 ns | 3.53 ns |
 
-The figures are the later of the two fast reads in the read bench of the signoff run named under Results, with the extracted core. control releases the column select 0.1 to 0.2 ns after saeb falls.
+The figures are the later of the two fast reads in the read bench at each corner, on the extracted core of commit 14ebac5. In these reads the detector starts the second stage only shortly before saeb falls, because its first inverters pass half the supply only once the low side of the first stage is near 0.15 V. A faster detector, tried on the read deck at ss_1p08V_105C, took 0.36 ns off the access for 6 fJ and was not taken, because the read energy stands 5 fJ under its limit.
 
 ## Results
 
