@@ -55,7 +55,7 @@ On a write, sense_go stays low, the write driver pulls dl or dlb down through th
 | dout at vdd/2 | 1.68 ns | 2.73 ns |
 | sae falls | 2.12 ns | 3.53 ns |
 
-The figures are the later of the two fast reads in the read bench at each corner, on the extracted core of commit 14ebac5. In these reads the detector starts the second stage only shortly before saeb falls, because its first inverters pass half the supply only once the low side of the first stage is near 0.15 V. A faster detector, tried on the read deck at ss_1p08V_105C, took 0.36 ns off the access for 6 fJ and was not taken, because the read energy stands 5 fJ under its limit.
+The figures are the later of the two fast reads in the read bench at each corner, on the extracted core of commit 14ebac5. In these reads the detector starts the second stage only shortly before saeb falls, because its first inverters pass half the supply only once the low side of the first stage is near 0.15 V. A faster detector, tried on the read deck at ss_1p08V_105C, took 0.36 ns off the access there for 6 fJ and was not taken (`runs/sense-timer-attempts.md`), because the read energy stands 5 fJ under its limit.
 
 ## Results
 
