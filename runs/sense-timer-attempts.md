@@ -291,4 +291,4 @@ The read at ff_1p08V_105C and tt_passives_wcs, the checkerboard outside tt_1p20V
 
 ## The early start on the drawn core
 
-On the extracted core of the drawing for the lighter latches, the read deck at ss_1p08V_105C was rerun by hand with the skew stages at 2.4 um and the detector's devices changed in the netlist. With the detector as drawn, clock to valid data was 2.631 ns fast and the read 0.856 pJ. With its first inverters' PMOS at 0.8u and the ready gate's NMOS at 1u it was 2.274 ns and 0.862 pJ, with the first inverters at 0.6u and 0.3u 2.335 ns and 0.862 pJ, and with the early-start tail doubled as well 2.242 ns. At tt_1p20V_27C the 0.8u variant read in 1.403 ns for 1.067 pJ. The drawn detector was kept, because the read energy at tt has no room for the faster one.
+On the extracted core of the drawing for the lighter latches, the read deck at ss_1p08V_105C was rerun by hand with the skew stages at 2.4 um and the detector's devices changed in the netlist. With the detector as drawn, clock to valid data was 2.631 ns fast and the read 0.856 pJ. With its first inverters' PMOS at 0.8u and the ready gate's NMOS at 1u it was 2.274 ns and 0.862 pJ, with the first inverters at 0.6u and 0.3u 2.335 ns and 0.862 pJ, and with the early-start tail doubled as well 2.242 ns. The drawn detector was kept, because the read energy at tt has no room for the faster one.
