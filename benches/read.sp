@@ -1,4 +1,4 @@
-howlatch read of row 15, a 0 and a 1 in each setting, against leaking cells
+howlatch read of a 0 and a 1 in each setting, with column and row address changes, against leaking cells
 .include ../cells/howlatch.spice
 .include read.inc
 .include read_slice.inc

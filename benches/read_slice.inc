@@ -22,11 +22,11 @@ xcapture q qn low dout high vdrive 0 sg13g2_dfrbp_1
 .control
 set wr_singlescale
 set wr_vecnames
-save clk dout xslice.sae xslice.saeb xslice.xcore.dl xslice.xcore.dlb xslice.xcore.xsa_di xslice.xcore.xsa_dib xslice.wl15
+save clk dout xslice.sae xslice.saeb xslice.xcore.dl xslice.xcore.dlb xslice.xcore.xsa_di xslice.xcore.xsa_dib xslice.wl0 xslice.wl15
 + xslice.bl0 xslice.blb0 xslice.bl1 xslice.blb1 xslice.bl2 xslice.blb2 xslice.bl3 xslice.blb3
 + vcontrol#branch vdecoder#branch varray#branch vtimer#branch vcore#branch vsense#branch
 run
-wrdata read.txt v(clk) v(dout) v(xslice.sae) v(xslice.saeb) v(xslice.xcore.dl) v(xslice.xcore.dlb) v(xslice.xcore.xsa_di) v(xslice.xcore.xsa_dib) v(xslice.wl15)
+wrdata read.txt v(clk) v(dout) v(xslice.sae) v(xslice.saeb) v(xslice.xcore.dl) v(xslice.xcore.dlb) v(xslice.xcore.xsa_di) v(xslice.xcore.xsa_dib) v(xslice.wl0) v(xslice.wl15)
 + v(xslice.bl0) v(xslice.blb0) v(xslice.bl1) v(xslice.blb1) v(xslice.bl2) v(xslice.blb2) v(xslice.bl3) v(xslice.blb3)
 + i(vcontrol) i(vdecoder) i(varray) i(vtimer) i(vcore) i(vsense)
 .endc

@@ -46,13 +46,18 @@ BITLINES = tuple(f"{line}{column}" for column in range(4) for line in ("bl", "bl
 WORDLINE_OFF = 0.35
 
 
-def read_names():
-    return ["clk", "dout", "sae", "saeb", "dl", "dlb", "di", "dib", "wl", *BITLINES, *(f"supply_{block}" for block in BLOCKS)]
+def wordlines(cycles):
+    return [f"wl{row}" for row in sorted({cycle.row for cycle in cycles if not cycle.write})]
+
+
+def read_names(cycles):
+    return ["clk", "dout", "sae", "saeb", "dl", "dlb", "di", "dib", *wordlines(cycles), *BITLINES, *(f"supply_{block}" for block in BLOCKS)]
 
 
 def read_figures(table, cycles, vdd, period=stimulus.PERIOD):
     """Access time, split at sense enable, energy and its share by block, high-node drop and wordline-off delay
-    of each read, the worst of each setting, and the highest bitline of the run.
+    of each read, the worst of each setting, and the highest bitline of the run. The energy of a read runs
+    from its own input change to the next one.
 
     A setting in which dout misses a read gets no access time, so that its row fails instead of passing on
     the reads that worked.
@@ -64,11 +69,12 @@ def read_figures(table, cycles, vdd, period=stimulus.PERIOD):
         edge = crossing(table["time"], table["clk"], half, rising=True, after=stimulus.rising_edge(index, period) - 0.5e-9)
         sense = crossing(table["time"], table["sae"], half, rising=True, after=edge)
         release = crossing(table["time"], table["sae"], half, rising=False, after=sense)
-        wordline_off = crossing(table["time"], table["wl"], WORDLINE_OFF, rising=False, after=edge)
+        wordline_off = crossing(table["time"], table[f"wl{cycles[index].row}"], WORDLINE_OFF, rising=False, after=edge)
         sign = 1.0 if expected else -1.0
         split = sign * (value_at(table["time"], table["dl"], sense) - value_at(table["time"], table["dlb"], sense))
         high = max(value_at(table["time"], table["di"], release), value_at(table["time"], table["dib"], release))
-        window = (table["time"] >= edge) & (table["time"] <= edge + period)
+        start, stop = stimulus.read_window(index, period)
+        window = (table["time"] >= start) & (table["time"] <= stop)
         shares = {block: -numpy.trapezoid(table[f"supply_{block}"][window], table["time"][window]) * vdd for block in BLOCKS}
         figures = {f"split_{setting}_mv": split * 1e3, f"energy_{setting}_pj": sum(shares.values()) * 1e12,
                    "high_node_drop_mv": (vdd - high) * 1e3, "wordline_off_ns": (wordline_off - sense) * 1e9}
@@ -105,8 +111,8 @@ def main(argv=None):
             figures = read_errors(table["time"], table["dout"], stimulus.reads(cycles), vdd)
         else:
             period = stimulus.SLOW_PERIOD if options.bench == "read_slow" else stimulus.PERIOD
-            table = read_table(folder / "read.txt", read_names())
             cycles = stimulus.read_cycles()
+            table = read_table(folder / "read.txt", read_names(cycles))
             figures = read_figures(table, cycles, vdd, period)
             figures |= read_errors(table["time"], table["dout"], stimulus.reads(cycles, period), vdd, period)
     except (KeyError, MeasureError) as error:

@@ -12,6 +12,7 @@ RAMP = 100e-12
 SAMPLE_BEFORE_EDGE = 0.2e-9
 ROWS, COLUMNS = 16, 4
 CHECKER_ROWS = (0, 5, 10, 15)
+READ_EDGE = "setup"
 INPUTS = ("en", "we", "row0", "row1", "row2", "row3", "col0", "col1", "din", "robust")
 
 
@@ -49,6 +50,13 @@ def change_time(index, period=PERIOD, setup=SETUP, hold=HOLD, edge=None):
     return rising_edge(index, period) - setup
 
 
+def read_window(index, period=PERIOD, setup=SETUP):
+    """The read benches move every input at the setup time, so each read's energy is taken over one period from
+    its own input change to the next one, and holds its address decode, its access and its precharge."""
+    start = rising_edge(index, period) - setup
+    return start, start + period
+
+
 def sample_time(index, period=PERIOD):
     return rising_edge(index, period) + period - SAMPLE_BEFORE_EDGE
 
@@ -74,8 +82,13 @@ def checkerboard_cycles():
 
 
 def read_cycles():
-    """Row 15 of columns 0 and 1 holds 0 and 1; every other row of those columns holds the opposite."""
-    return [Cycle(False, 15, 0, 0, 0), Cycle(False, 15, 1, 1, 0), Cycle(False, 15, 0, 0, 1), Cycle(False, 15, 1, 1, 1)]
+    """Row 15 of columns 0 and 1 holds 0 and 1; every other row of those columns holds the opposite.
+
+    The first four reads move only the column. The last four swap row 15 with row 0, so all four row bits
+    and both column bits change on each of them, in both settings and for both values.
+    """
+    return [Cycle(False, 15, 0, 0, 0), Cycle(False, 15, 1, 1, 0), Cycle(False, 15, 0, 0, 1), Cycle(False, 15, 1, 1, 1),
+            Cycle(False, 0, 2, 0, 0), Cycle(False, 15, 1, 1, 0), Cycle(False, 0, 2, 0, 1), Cycle(False, 15, 1, 1, 1)]
 
 
 def read_array():
@@ -195,8 +208,9 @@ def main(argv=None):
     # the step only bounds the largest internal step; edges are still resolved by the step control
     # the checkerboard runs the product top, whose body is xtop.xslice, and the reads the slice with a supply for each block
     Path(options.folder, "checkerboard.inc").write_text(include_text(checkerboard_cycles(), checkerboard_array(), generator, 100e-12, "xtop.xslice"))
-    Path(options.folder, "read.inc").write_text(include_text(read_cycles(), read_array(), generator, 50e-12, "xslice"))
-    Path(options.folder, "read_slow.inc").write_text(include_text(read_cycles(), read_array(), generator, 50e-12, "xslice", SLOW_PERIOD))
+    Path(options.folder, "read.inc").write_text(include_text(read_cycles(), read_array(), generator, 50e-12, "xslice", edge=READ_EDGE))
+    Path(options.folder, "read_slow.inc").write_text(include_text(read_cycles(), read_array(), generator, 50e-12, "xslice", SLOW_PERIOD,
+                                                                  edge=READ_EDGE))
     return 0
 
 
