@@ -49,13 +49,13 @@ xp_late4 late4 slow3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ mi
 xn_late4 late4 slow3 vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum
 
 * wordline enable
-xp_wlen_done top_wlen done vdd vdd sg13_lv_pmos w=2.4u l=0.13u mm_ok={mm_control} $ series pull-up, sixteen wordline driver inputs at 0.9u
-xp_wlen_access wlen access_n top_wlen vdd sg13_lv_pmos w=2.4u l=0.13u mm_ok={mm_control} $ series pull-up, sixteen wordline driver inputs at 0.9u
+xp_wlen_done top_wlen done vdd vdd sg13_lv_pmos w=2.4u l=0.13u mm_ok={mm_control} $ series pull-up, sixteen wordline driver inputs at 0.4u
+xp_wlen_access wlen access_n top_wlen vdd sg13_lv_pmos w=2.4u l=0.13u mm_ok={mm_control} $ series pull-up, sixteen wordline driver inputs at 0.4u
 xp_wlen_late wlen late2 top_wlen vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ never the rising path
 xn_wlen_access wlen access_n mid_wlen vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ end of access
 xn_wlen_late mid_wlen late2 vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ end of access
-xn_wlen_done wlen done vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_control} $ holds the read stop after sae falls
-xn_wlen_sae wlen sae vss vss sg13_lv_nmos w=2.5u l=0.13u mm_ok={mm_control} $ read stop straight from sae, two gates ahead of the latch
+xn_wlen_done wlen done vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ holds the read stop after sae falls
+xn_wlen_sae wlen sae vss vss sg13_lv_nmos w=2u l=0.13u mm_ok={mm_control} $ read stop straight from sae, two gates ahead of the latch
 
 * read stop latch
 * done is set by sae and cleared only while pre_n is low. Clearing it at the falling clock edge
