@@ -3,7 +3,7 @@ xpull_upper gate_n upper vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, takes t
 xpull_lower gate_n lower vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, takes the old line down within the precharge
 xstack_upper gate_n upper stack vss sg13_lv_nmos w=0.3u l=0.13u $ two high stack on one small line inverter, settles during precharge
 xstack_lower stack lower vss vss sg13_lv_nmos w=0.3u l=0.13u $ two high stack
-xline_up line gate_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ four driver gates and the line wire, about 10 fF, settles during precharge
+xline_up line gate_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ four driver gates and the line wire, about 10 fF, near wlen when the address moves at the clock edge
 xline_down line gate_n vss vss sg13_lv_nmos w=0.2u l=0.13u $ settles during precharge
 xwire line vss cparasitic c=6f $ predecode line along sixteen cell heights
 .ends row_decoder_predecode
@@ -23,14 +23,15 @@ xwl_down wl gate_n vss vss sg13_lv_nmos w=0.5u l=0.13u $ wordline fall stops the
 
 * address complements
 * The complements fall faster than they rise. From row 0 to row 15 the true bits rise first, and lines 1
-* and 2 see both inputs high until the complement has fallen. A late rise only delays the new line.
-xrow0_up row0_n row0 vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ two predecode inputs, a late rise is harmless
+* and 2 see both inputs high until the complement has fallen. The rise only opens the new line, which has
+* to come near wlen when the address moves at the clock edge.
+xrow0_up row0_n row0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ two predecode inputs, opens the new line
 xrow0_down row0_n row0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ two predecode inputs, fall races the true bit
-xrow1_up row1_n row1 vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ two predecode inputs, a late rise is harmless
+xrow1_up row1_n row1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ two predecode inputs, opens the new line
 xrow1_down row1_n row1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ two predecode inputs, fall races the true bit
-xrow2_up row2_n row2 vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ two predecode inputs, a late rise is harmless
+xrow2_up row2_n row2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ two predecode inputs, opens the new line
 xrow2_down row2_n row2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ two predecode inputs, fall races the true bit
-xrow3_up row3_n row3 vdd vdd sg13_lv_pmos w=0.2u l=0.13u $ two predecode inputs, a late rise is harmless
+xrow3_up row3_n row3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ two predecode inputs, opens the new line
 xrow3_down row3_n row3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ two predecode inputs, fall races the true bit
 
 * predecode of row1 and row0
