@@ -3,24 +3,24 @@
 * access request
 xp_access_clk access_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_control} $ rise only ends the access, not timed
 xp_access_en access_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ idle only, not timed
-xn_access_clk access_n clk mid_access vss sg13_lv_nmos w=3u l=0.13u mm_ok={mm_control} $ series pair, fall starts every access
-xn_access_en mid_access en vss vss sg13_lv_nmos w=3u l=0.13u mm_ok={mm_control} $ series pair, fall starts every access
+xn_access_clk access_n clk mid_access vss sg13_lv_nmos w=2.6u l=0.13u mm_ok={mm_control} $ series pair, fall starts every access
+xn_access_en mid_access en vss vss sg13_lv_nmos w=2.6u l=0.13u mm_ok={mm_control} $ series pair, fall starts every access
 
 * column select and write enable
 * On a read the select is released when saeb falls, so the bitlines stay on the data lines while the
 * first stage regenerates and are off before sae falls and kicks the data lines up.
 * The select rises two gates after the access starts, so that the column address complements inside
-* the mux have settled first and a setup time of zero selects no other column. The delayed device sits
-* in series with the undelayed one, so the select still falls at once at the end of a write.
+* the mux have settled first and a setup time of zero selects no other column. At the end of a write it
+* falls with the same delayed complement, three gates after clk and still well ahead of wlen. A third
+* series device on access_n would drop it two gates sooner but costs about 10 fJ on every read.
 xp_access_late access_late access_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_control} $ column select delay, one gate
 xn_access_late access_late access_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ column select delay, one gate
-xp_access_late_n access_late_n access_late vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_control} $ recovers before the next access
-xn_access_late_n access_late_n access_late vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ column select delay, drives the 3u pull-up
-xp_col_late top_late access_late_n vdd vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
-xp_col_access top_col access_n top_late vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
-xp_col_released col_en released top_col vdd sg13_lv_pmos w=2u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
-xn_col_access col_en access_n vss vss sg13_lv_nmos w=0.4u l=0.13u mm_ok={mm_control} $ fall releases the mux early
-xn_col_released col_en released vss vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm_control} $ release at saeb, timed against the fall of sae
+xp_access_late_n access_late_n access_late vdd vdd sg13_lv_pmos w=0.45u l=0.13u mm_ok={mm_control} $ ends a write's column select, not timed against the access
+xn_access_late_n access_late_n access_late vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ column select delay, drives the pull-up
+xp_col_late top_col access_late_n vdd vdd sg13_lv_pmos w=1.1u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
+xp_col_released col_en released top_col vdd sg13_lv_pmos w=1.1u l=0.13u mm_ok={mm_control} $ series pull-up, four select gates and wire
+xn_col_late col_en access_late_n vss vss sg13_lv_nmos w=0.4u l=0.13u mm_ok={mm_control} $ end of a write
+xn_col_released col_en released vss vss sg13_lv_nmos w=0.6u l=0.13u mm_ok={mm_control} $ release at saeb, timed against the fall of sae
 xp_we_n we_n we vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ settles during precharge
 xn_we_n we_n we vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ settles during precharge
 xp_wen_we top_wen we_n vdd vdd sg13_lv_pmos w=1u l=0.13u mm_ok={mm_control} $ series pull-up, tracks col_en
@@ -62,28 +62,28 @@ xn_wlen_sae wlen sae vss vss sg13_lv_nmos w=2.5u l=0.13u mm_ok={mm_control} $ re
 * would let wlen pulse high again before the delayed end of the access.
 xp_sae_n sae_n sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
 xn_sae_n sae_n sae vss vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm_control} $ fall sets the latch and starts the wordline stop
-xp_done_set done sae_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u mm_ok={mm_control} $ wlen stop path
-xp_done_keep done keep vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ holds the set state
-xn_done_set done sae_n mid_done vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ clear, not timed
-xn_done_keep mid_done keep vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ clear, not timed
-xp_keep_done keep done vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
-xp_keep_pre keep pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
-xn_keep_done keep done mid_keep vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
-xn_keep_pre mid_keep pre_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
+xp_done_set done sae_n vdd vdd sg13_lv_pmos w=1.4u l=0.13u mm_ok={mm_control} $ wlen stop path, ends the fight of the read stop device
+xp_done_keep done keep vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_control} $ holds the set state
+xn_done_set done sae_n mid_done vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ clear, not timed
+xn_done_keep mid_done keep vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ clear, not timed
+xp_keep_done keep done vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum, light on done
+xp_keep_pre keep pre_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum, light on pre_n
+xn_keep_done keep done mid_keep vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum
+xn_keep_pre mid_keep pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum, light on pre_n
 
 * column release latch
 * released is set by the fall of saeb and cleared only while pre_n is low, as done is.
-xp_released_set released saeb vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_control} $ column release path
-xp_released_keep released keep_released vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ holds the set state
-xn_released_set released saeb mid_released vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ clear, not timed
-xn_released_keep mid_released keep_released vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ clear, not timed
-xp_keep_released keep_released released vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
-xp_keep_released_pre keep_released pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
-xn_keep_released keep_released released mid_keep_released vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
-xn_keep_released_pre mid_keep_released pre_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
+xp_released_set released saeb vdd vdd sg13_lv_pmos w=0.45u l=0.13u mm_ok={mm_control} $ column release path, about 170 ps after saeb at tt
+xp_released_keep released keep_released vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_control} $ holds the set state
+xn_released_set released saeb mid_released vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ clear, not timed
+xn_released_keep mid_released keep_released vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ clear, not timed
+xp_keep_released keep_released released vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum
+xp_keep_released_pre keep_released pre_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum, light on pre_n
+xn_keep_released keep_released released mid_keep_released vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum
+xn_keep_released_pre mid_keep_released pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ minimum, light on pre_n
 
 * precharge enable
-xp_pre_access pre_n access_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u mm_ok={mm_control} $ fifteen precharge gates, a slow rise so that their channel charge returns to vdd and not onto the floating bitlines
+xp_pre_access pre_n access_n vdd vdd sg13_lv_pmos w=0.77u l=0.13u mm_ok={mm_control} $ fifteen precharge gates, a slow rise so that their channel charge returns to vdd and not onto the floating bitlines, 20 to 80 % in about 210 ps at tt
 xp_pre_late pre_n late4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ never the rising path
 xn_pre_late pre_n late4 mid_pre vss sg13_lv_nmos w=0.7u l=0.13u mm_ok={mm_control} $ precharge turn-on
 xn_pre_access mid_pre access_n vss vss sg13_lv_nmos w=0.7u l=0.13u mm_ok={mm_control} $ precharge turn-on
