@@ -67,8 +67,8 @@ xrobust fast_tap robust robust_tap vdd vss sense_timer_slow_gated mm_timer={mm_t
 * The robust setting waits for its tap in the same gate as the fast one, so no change of robust after
 * the falling edge can fire sae again.
 xsaen fast_tap robust_n robust_tap end_n sae_n vdd vss sense_timer_enable mm_timer={mm_timer}
-xsaedn sae sae_n vss vss sg13_lv_nmos w=1u l=0.13u mm_ok={mm_timer} $ fall at the end of the pulse only, small so that it fights the timed rise less
-xsaedp sae sae_n vdd vdd sg13_lv_pmos w=2.65u l=0.13u mm_ok={mm_timer} $ sense amplifier tail and precharge gates with wire
+xsaedn sae sae_n vss vss sg13_lv_nmos w=1.5u l=0.13u mm_ok={mm_timer} $ sense amplifier tail and precharge gates with wire
+xsaedp sae sae_n vdd vdd sg13_lv_pmos w=3u l=0.13u mm_ok={mm_timer} $ sense amplifier tail and precharge gates with wire
 xcsae sae vss cparasitic c=5f
 
 * skew and pulse end
@@ -89,7 +89,7 @@ xendn end_tap end_n vdd vss sense_timer_inverter mm_timer={mm_timer} wp=0.3u $ f
 * saeb comes straight from its gate and sae through one more inverter, so saeb rises before sae falls.
 * sense_go in the gate keeps that order when clk falls before the pulse has ended, since the skew
 * stages reset only after the fast tap has fallen.
-xsaeb skew_tap end_n sense_go saeb vdd vss sense_timer_nand3 mm_timer={mm_timer} wp=0.9u $ rise about 80 ps ahead of the fall of sae at tt
+xsaeb skew_tap end_n sense_go saeb vdd vss sense_timer_nand3 mm_timer={mm_timer}
 xcsaeb saeb vss cparasitic c=5f
 
 .ends sense_timer
