@@ -61,8 +61,8 @@ xn_wlen_sae wlen sae vss vss sg13_lv_nmos w=2.5u l=0.13u mm_ok={mm_control} $ re
 * done is set by sae and cleared only while pre_n is low. Clearing it at the falling clock edge
 * would let wlen pulse high again before the delayed end of the access.
 xp_sae_n sae_n sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u mm_ok={mm_control} $ minimum
-xn_sae_n sae_n sae vss vss sg13_lv_nmos w=0.8u l=0.13u mm_ok={mm_control} $ fall sets the latch and starts the wordline stop
-xp_done_set done sae_n vdd vdd sg13_lv_pmos w=1.4u l=0.13u mm_ok={mm_control} $ wlen stop path, ends the fight of the read stop device
+xn_sae_n sae_n sae vss vss sg13_lv_nmos w=1.1u l=0.13u mm_ok={mm_control} $ fall sets the latch and starts the wordline stop
+xp_done_set done sae_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u mm_ok={mm_control} $ wlen stop path, ends the fight of the read stop device
 xp_done_keep done keep vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_control} $ holds the set state
 xn_done_set done sae_n mid_done vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ clear, not timed
 xn_done_keep mid_done keep vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ clear, not timed
