@@ -51,7 +51,7 @@ xpfast y robust_n mid_hold vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $
 xptap mid_hold tap vdd vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $ holds y in the robust setting until the tap
 .ends sense_timer_enable
 
-.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 fast_length=1.3u robust_length=0.5u skew_length=2.4u end_length=2.1u
+.subckt sense_timer sense_go robust sae saeb vdd vss mm_timer=1 fast_length=1.3u robust_length=0.5u skew_length=2.4u end_length=2.3u
 
 * taps
 * Both taps discharge through an NMOS whose gate is tied to vdd, so that they follow the cell current
