@@ -11,8 +11,9 @@ xn_access_en mid_access en vss vss sg13_lv_nmos w=2.6u l=0.13u mm_ok={mm_control
 * first stage regenerates and are off before sae falls and kicks the data lines up.
 * The select rises two gates after the access starts, so that the column address complements inside
 * the mux have settled first and a setup time of zero selects no other column. At the end of a write it
-* falls with the same delayed complement, three gates after clk and still well ahead of wlen. A third
-* series device on access_n would drop it two gates sooner but costs about 10 fJ on every read.
+* falls with the same delayed complement, three gates after the access ends and still well ahead of
+* wlen. A third series device on access_n would drop it two gates sooner, but it cost about 8 fJ on
+* every read in its gate load and the stack's inner node.
 xp_access_late access_late access_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u mm_ok={mm_control} $ column select delay, one gate
 xn_access_late access_late access_n vss vss sg13_lv_nmos w=0.3u l=0.13u mm_ok={mm_control} $ column select delay, one gate
 xp_access_late_n access_late_n access_late vdd vdd sg13_lv_pmos w=0.45u l=0.13u mm_ok={mm_control} $ ends a write's column select, not timed against the access
@@ -73,7 +74,7 @@ xn_keep_pre mid_keep pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_contro
 
 * column release latch
 * released is set by the fall of saeb and cleared only while pre_n is low, as done is.
-xp_released_set released saeb vdd vdd sg13_lv_pmos w=0.45u l=0.13u mm_ok={mm_control} $ column release path, about 170 ps after saeb at tt
+xp_released_set released saeb vdd vdd sg13_lv_pmos w=0.45u l=0.13u mm_ok={mm_control} $ column release path
 xp_released_keep released keep_released vdd vdd sg13_lv_pmos w=0.15u l=0.13u mm_ok={mm_control} $ holds the set state
 xn_released_set released saeb mid_released vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ clear, not timed
 xn_released_keep mid_released keep_released vss vss sg13_lv_nmos w=0.15u l=0.13u mm_ok={mm_control} $ clear, not timed

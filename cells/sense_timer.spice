@@ -59,7 +59,7 @@ xptap mid_hold tap vdd vdd sg13_lv_pmos w={whold} l=0.13u mm_ok={mm_timer} $ hol
 * sf_1p08V_m40C and robust_length the robust one at about 151 mV. A later tap costs no read energy at
 * tt, because the amplifier saves about as much on a larger split as the bitlines spend. The robust stage is
 * gated by robust, so it stays idle in the fast setting.
-xrobustn robust robust_n vdd vss sense_timer_inverter mm_timer={mm_timer} wn=0.15u wp=0.3u $ minimum, settles during precharge
+xrobustn robust robust_n vdd vss sense_timer_inverter mm_timer={mm_timer} wn=0.15u wp=0.3u $ minimum, settles before the access
 xfast sense_go fast_tap vdd vss sense_timer_slow mm_timer={mm_timer} length={fast_length}
 xrobust fast_tap robust robust_tap vdd vss sense_timer_slow_gated mm_timer={mm_timer} length={robust_length}
 
