@@ -37,7 +37,7 @@ xtimer sense_go robust sae saeb vdd 0 sense_timer
 
 * loads
 xload_pre pre_n 0 cparasitic c=16f $ fifteen precharge gates of 0.22 to 0.4 um, 8 fF of wire
-xload_wlen wlen 0 cparasitic c=48f $ sixteen wordline driver inputs at 2.6 fF, 6 fF of wire
+xload_wlen wlen 0 cparasitic c=25f $ sixteen wordline driver inputs at 1.2 fF, 6 fF of wire
 xload_col col_en 0 cparasitic c=14f $ four select gates, 4 fF of wire
 xload_wen wen 0 cparasitic c=10f $ two write driver enables, 3 fF of wire
 xload_go sense_go 0 cparasitic c=3f $ wire, the timer adds its own input

@@ -66,7 +66,7 @@ xdut pre_n col0 col1 col_en wen din sae saeb bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3
 
 * loads of the outputs that the core does not take
 xcpre pre_n 0 cparasitic c=6f $ wire, as in the slice
-xcwlen wlen 0 cparasitic c=48f
+xcwlen wlen 0 cparasitic c=25f $ sixteen wordline driver inputs and the spine, as in control_block
 
 * output load
 xff q qn low dout high vdrive 0 sg13g2_dfrbp_1
