@@ -90,7 +90,9 @@ Pins
      - Sense timing, 0 fast and 1 robust.
    * - dout
      - output
-     - Read data, held through precharge, idle and write cycles.
+     - Read data, held through precharge, idle and write cycles. The
+       clock-to-data figures hold into one sg13g2_dfrbp_1 D input with no
+       added wire, and a longer dout wire adds to the access time.
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V.
@@ -177,7 +179,7 @@ Timing
                  |  t_wl  |          |    |
                  0       t_sae     t_saeb t_dout
 
-.. list-table:: Events of a fast read after the rise of clk (extracted, signoff run of commit 320530a, older design)
+.. list-table:: Events of a fast read after the rise of clk (extracted, read bench with the circuits of commit f0faa8c)
    :header-rows: 1
 
    * - Event
@@ -190,26 +192,28 @@ Timing
      - 0.27 ns
      - 0.43 ns
    * - sae rises
-     - 0.53 ns
-     - 0.86 ns
+     - 0.56 ns
+     - 0.92 ns
    * - Selected wordline below 0.35 V
-     - 0.70 ns
-     - 1.13 ns
+     - 0.75 ns
+     - 1.23 ns
    * - saeb falls
-     - 1.37 ns
-     - 2.27 ns
+     - 1.63 ns
+     - 2.73 ns
    * - dout at vdd/2
-     - 1.80 ns
-     - 2.98 ns
+     - 1.69 ns
+     - 2.76 ns
    * - sae falls
-     - 2.00 ns
-     - 3.30 ns
+     - 2.14 ns
+     - 3.57 ns
 
-The figures are the later of the two fast reads of the read bench at each
-corner, in the signoff run of commit 320530a. That design had no early start
-of the second stage, so dout followed the fall of saeb. The column select was
-released 0.1 to 0.2 ns after saeb fell, and the robust setting took 3.18 ns
-from clk to valid data at ss_1p08V_105C.
+The figures are those of the slowest of the four fast reads of the read
+bench at each corner, from ``signoff sim signoff/howlatch.toml read`` with
+the circuits of commit f0faa8c and the drawn core. dout drives one
+sg13g2_dfrbp_1 D input with no added wire, and a longer dout wire adds to
+the access time. The detector starts the second stage shortly before saeb
+falls in these reads. The column select is released 0.15 ns after saeb
+falls at tt_1p20V_27C and 0.25 ns after it at ss_1p08V_105C (control_block).
 
 The benches clock the slice at 12.5 ns with a 50 % duty cycle. control_block
 also holds clk high for 2 us, in which neither the wordline nor the column
@@ -753,38 +757,54 @@ enable over the corners, and the robust setting 156.9 mV.
 Read energy
 -----------
 
-The energy of one read at a 12.5 ns clock at tt_1p20V_27C, each block from
-its own supply (extracted). The read bench gives each block its largest share
-over the reads of a setting, so the blocks add up to more than the total,
-which is the sum of the read that took the most.
+The read bench reads eight times on a 12.5 ns clock with 50 % duty: four
+reads on row 15 that move only the column, and four that swap row 15 with
+row 0, so that all four row bits change, and column 1 with column 2, a 0
+and a 1 in each setting. Every input moves 1 ns before the rising edge,
+and the energy of a read is the charge of the six slice supplies times vdd
+from its own input change to the next. It therefore holds the read's
+address decode, its access and its precharge. The drivers of the bench's
+inputs sit on a supply of their own and are not counted.
 
-.. list-table:: Read energy by block at tt_1p20V_27C (extracted, signoff run of commit 320530a, older design)
+The worst read is a fast read from row 15 to row 0. The table gives its
+energy at tt_1p20V_27C by block, each from its own supply over the same
+window (extracted, ``signoff sim signoff/howlatch.toml read`` with the
+circuits of commit f0faa8c).
+
+.. list-table:: Energy of the worst read by block at tt_1p20V_27C and a 12.5 ns clock (extracted)
    :header-rows: 1
 
    * - Block
-     - Fast setting (pJ)
-     - Robust setting (pJ)
+     - Fast read, row 15 to row 0 (pJ)
+     - Robust read, row 15 to row 0 (pJ)
    * - Control, clock and wordline enable
-     - 0.374
-     - 0.372
+     - 0.236
+     - 0.237
    * - Sense timer
-     - 0.243
-     - 0.259
+     - 0.189
+     - 0.193
    * - Row decoder and wordline
-     - 0.042
-     - 0.026
+     - 0.072
+     - 0.071
    * - Array
      - 0.000
      - 0.000
    * - Precharge, column mux and write driver, with bitlines and data lines
-     - 0.183
-     - 0.146
+     - 0.165
+     - 0.179
    * - Sense amplifier and output latch
-     - 0.260
-     - 0.254
+     - 0.317
+     - 0.298
    * - Total
-     - 1.082
-     - 1.054
+     - 0.980
+     - 0.978
+
+A read that keeps the row takes 0.890 to 0.922 pJ, and one from row 0 to
+row 15 0.956 pJ fast and 0.965 pJ robust. The row decoder spends 59 to
+72 fJ on a read that changes all four row bits and 13 to 19 fJ on one that
+keeps the row. A slower clock costs more a read: on a 25 ns clock the same reads took
+0.993 pJ fast and 0.991 pJ robust at tt_1p20V_27C (bench read_slow), 1.3 %
+above the 12.5 ns read.
 
 Access time against supply
 --------------------------
@@ -1086,7 +1106,9 @@ before the sign-off configurations, so it neither confirms nor clears them.
        precharge pull-ups, the pre_n drivers and the first-stage tail gave
        0.526 to 0.689 mV
        (``runs/read-energy-attempts.md``, Gate residue after the cuts), and
-       each costs read energy, which stands 5 fJ under its limit.
+       each costs read energy. With the circuits of commit f0faa8c the
+       checkerboard leaves 0.681 mV there, and the worst read stands 20 fJ
+       under its limit.
    * - offset_share_input
      - Missed on the drawn core by the model. The input pair and its level
        shift give 3.56 mV at ff_1p32V_m40C, 3.65 mV at fs_1p32V_105C and

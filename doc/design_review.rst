@@ -25,9 +25,9 @@ whether that test exists in this release.
      - sae is a pulse that ends a fixed delay after saeb falls. The PMOS latch
        holds the high node near vdd. The energy budget includes the current.
      - The read bench prints energy_fast_pj and energy_robust_pj (exists).
-       On the drawn core of commit 14ebac5 the read at a 25 ns clock
-       (read_slow, ``make read_slow``, outside CI) gave 1.007 pJ fast and
-       0.983 pJ robust at tt, 1.2 and 1.3 % above the 12.5 ns read.
+       With the circuits of commit f0faa8c the read at a 25 ns clock
+       (read_slow, ``make read_slow``, outside CI) gave 0.993 pJ fast and
+       0.991 pJ robust at tt, 1.3 % above the 12.5 ns read.
    * - DR2
      - dout holds the last read, so a checkerboard that reads each address
        fast and then robust expects the held value in 19 of 32 reads. A
@@ -568,11 +568,12 @@ where the last column says so.
        wordline drivers' wlen inputs and control's pull-ups are narrowed,
        and the timer's tap selects were folded into the gate that makes
        sae. Control, the timer and the drawn cells were then sized to
-       their loads. Gating wlen at the predecoders was built twice and
-       saved nothing (``runs/read-energy-attempts.md``). The read at
-       tt_1p20V_27C takes 0.995 pJ fast and 0.970 pJ robust on the drawn
-       core of commit 14ebac5, under the limit but above the 0.95 pJ
-       design target.
+       their loads. Gating wlen at the predecoders was built three times
+       and saved less than sizing the decoder to its loads
+       (``runs/read-energy-attempts.md``). The worst read at tt_1p20V_27C,
+       one that changes the row, takes 0.980 pJ fast and 0.978 pJ robust
+       on the drawn core with the circuits of commit f0faa8c, under the
+       limit but above the 0.95 pJ design target.
      - The rows energy_fast and energy_robust at tt, the read bench's
        energy by block, and read_slow outside CI (exist).
    * - RV17
@@ -637,3 +638,10 @@ where the last column says so.
        crossings among the corners.
      - ``make crossings`` on the extracted core, outside CI
        (``runs/crossings.md``).
+   * - RV23
+     - The read bench never changed the row, and reads that do took up to
+       1.117 pJ at tt_1p20V_27C.
+     - major
+     - Rows 15 and 0 swapped in both settings, the decoder sized to its
+       loads.
+     - energy_fast and energy_robust (exist).

@@ -541,8 +541,55 @@ Charge left between the input gates at ss_1p08V_105C
    commit 118f41a was not run on the same extraction at that corner, so
    the row stays missed on this design.
 
+Reads that change the row cost more than 1.0 pJ
+   Once the read bench changed the row between reads, the worst read at
+   tt_1p20V_27C took 1.117 pJ fast and 1.112 pJ robust, against 0.962 to
+   0.992 pJ for reads that keep the row. A change from row 15 to row 0
+   spent 154 fJ in the row decoder against 27 fJ with the row held: 46 fJ
+   in the four address complements, 25 fJ in the predecoders' NAND outputs
+   and 52 fJ in the two predecode lines that rise. The decoder had been
+   sized for speed that a decode settling in the precharge does not need.
+   Its complements, predecoders and driver inputs are now near the least
+   width, the wordline driver is 0.5u and 0.5u, and control and the timer
+   were lightened, so the worst read takes 0.980 and 0.978 pJ.
+
+Smaller address complements glitched the predecode lines
+   With the complements cut to 0.3u and 0.15u, the read from row 0 to row
+   15 took about 22 fJ more than before. The true bits rise first, and
+   lines 1 and 2 see both of their inputs high until the slow complement
+   has fallen, so they rise to 0.39 to 0.46 V and fall again. The
+   complements now fall faster than they rise.
+
+New predecode line came after wlen at a setup of zero
+   With the predecoders at the least width, a read whose address moved at
+   the clock edge itself opened its new predecode line about 70 ps after
+   wlen at sf_1p08V_m40C, and the fast split of that read fell to 49.1
+   mV. The line inverter's pull-up at 1u and the complements' at 0.4u
+   bring it to 65.3 mV, for about 5 fJ a read.
+
+wlen in the predecoders lost split and stop time
+   Gating wlen in the predecoders, or in a block select of wlen and each
+   upper line, adds two gates to the wordline's rise and to its stop. The
+   fast split at tt_1p20V_27C fell by 17 to 79 mV and the wordline stopped
+   52 to 122 ps later, and no such variant saved more than 18 fJ. wlen
+   stays on the wordline drivers.
+
+Narrower sae driver stopped the wordline later
+   A sae driver of 2.7u and 1u and a saeb pull-up of 0.9u saved about
+   5 fJ a read, but the wordline stopped later after sae at
+   ss_1p08V_105C, 0.359 against 0.355 ns, and saeb rose about 20 ps less
+   ahead of the fall of sae. Both were kept at their widths.
+
 Benches
 -------
+
+Read bench never changed the row
+   The read bench read row 15 in all four of its reads, so its energy
+   never held a row decode, and the figure of 0.995 pJ hid reads that
+   change the row at up to 1.117 pJ. The bench now adds four reads that
+   swap row 15 with row 0 and column 1 with column 2 in both settings,
+   moves every input at the setup time, and takes each read's energy from
+   its own input change to the next.
 
 Sense timer bench without an operating point at the cold crossing
    sense_timer_block found no operating point at ss_1p08V_m40C on commit

@@ -34,28 +34,28 @@ clk --+--> control --wlen--> row_decoder --wl[15:0]--> array 16 x 4 (6T)    |
 | col0, col1 | input | Column address. |
 | din | input | Write data. |
 | robust | input | Sense timing, 0 fast and 1 robust. |
-| dout | output | Read data. It holds the last read value through precharge, idle and write cycles. |
+| dout | output | Read data. It holds the last read value through precharge, idle and write cycles. The clock-to-data figures hold into one sg13g2_dfrbp_1 D input with no added wire, and a longer dout wire adds to the access time. |
 | vdd, vss | supply | 1.08 to 1.32 V. |
 
 The inputs are not registered. Each must be stable from the setup time before the rising clock edge until the hold time after the falling edge. The hold bench measured a setup of 0 ns and a hold of 0.3 ns over ss_1p08V_105C and ff_1p32V_m40C (`runs/setup-and-hold.md`, drawn core, commit 14ebac5), and the slice benches move the inputs 1.0 ns from the edges. The datasheet gives both corners.
 
 ## Operation
 
-While clk is low, pre_n holds the bitlines and data lines at vdd, and the sense amplifier clamps its input gates to its bias and shorts them together. When clk rises on an enabled access, control raises pre_n and wlen, and col_en two gates later, once the column address has settled inside the mux. The clamps open a gate after pre_n rises, ahead of the wordline, so the split that the cell then draws reaches the floating gates through the coupling capacitors. The predecoders are static, so the address has settled during precharge, and wlen gates the sixteen wordline drivers. On a read, control raises sense_go, and the timer fires sae after one stage that discharges through a long NMOS in the fast setting, or after a second such stage in the robust one. sae starts the first stage of the sense amplifier and, through a device in control, pulls wlen down at once. The read stop latch keeps wlen low until precharge. As soon as one of di and dib has fallen below about half the supply while the other has not, a detector in the amplifier opens the second stage, and the output latch takes its decision and holds dout. Two stages after sae the timer lowers saeb, which starts the second stage for inputs near the offset that the first stage has not yet resolved, and control releases the column select, so that the later fall of sae kicks only the data lines. Two more stages end the pulse, saeb first and then sae.
+While clk is low, pre_n holds the bitlines and data lines at vdd, and the sense amplifier clamps its input gates to its bias and shorts them together. When clk rises on an enabled access, control raises pre_n and wlen, and col_en two gates later, once the column address has settled inside the mux. The clamps open a gate after pre_n rises, ahead of the wordline, so the split that the cell then draws reaches the floating gates through the coupling capacitors. The predecoders are static, so the address has settled during precharge, and wlen gates the sixteen wordline drivers. On a read, control raises sense_go, and the timer fires sae after one stage that discharges through a long NMOS in the fast setting, or after a second such stage in the robust one. sae starts the first stage of the sense amplifier and, through a device in control, pulls wlen down at once. The read stop latch keeps wlen low until precharge. As soon as one of di and dib has fallen below about half the supply while the other has not, a detector in the amplifier opens the second stage, and the output latch takes its decision and holds dout. Two stages after sae the timer lowers saeb, which starts the second stage for inputs near the offset that the first stage has not yet resolved, and control releases the column select, so that the later fall of sae kicks only the data lines. One more stage ends the pulse, saeb first and then sae.
 
 On a write, sense_go stays low, the write driver pulls dl or dlb down through the selected column, and its cross-coupled pair holds the other data line high. The pair is opened by a series device on reads, where it would latch the kicked data lines. When clk falls, control releases the write driver and the column select, then wlen, and lowers pre_n only once the wordline is off.
 
 | Event, fast read | tt_1p20V_27C | ss_1p08V_105C |
 |---|---|---|
 | clk rises | 0 | 0 |
-| Selected wordline at vdd/2 | 0.29 ns | 0.47 ns |
+| Selected wordline at vdd/2 | 0.27 ns | 0.43 ns |
 | sae rises | 0.56 ns | 0.92 ns |
-| Selected wordline below 0.35 V | 0.78 ns | 1.27 ns |
-| saeb falls | 1.63 ns | 2.72 ns |
-| dout at vdd/2 | 1.68 ns | 2.73 ns |
-| sae falls | 2.12 ns | 3.53 ns |
+| Selected wordline below 0.35 V | 0.75 ns | 1.23 ns |
+| saeb falls | 1.63 ns | 2.73 ns |
+| dout at vdd/2 | 1.69 ns | 2.76 ns |
+| sae falls | 2.14 ns | 3.57 ns |
 
-The figures are the later of the two fast reads in the read bench at each corner, on the extracted core of commit 14ebac5. In these reads the detector starts the second stage only shortly before saeb falls, because its first inverters pass half the supply only once the low side of the first stage is near 0.15 V. A faster detector, tried on the read deck at ss_1p08V_105C, took 0.36 ns off the access there for 6 fJ and was not taken (`runs/sense-timer-attempts.md`), because the read energy stands 5 fJ under its limit.
+The figures are those of the slowest of the four fast reads in the read bench at each corner, with dout driving one sg13g2_dfrbp_1 D input and no added wire, from `signoff sim signoff/howlatch.toml read` with the circuits of commit f0faa8c and the drawn core. In these reads the detector starts the second stage only shortly before saeb falls, because its first inverters pass half the supply only once the low side of the first stage is near 0.15 V. A faster detector, tried on the read deck at ss_1p08V_105C of commit 14ebac5, took 0.36 ns off the access there for 6 fJ a read (`runs/sense-timer-attempts.md`). It is not in this design.
 
 ## Results
 
@@ -82,17 +82,17 @@ The gate residue, the model's input share, the plan's wire budget on the matched
 
 ### Read energy by block
 
-Fast read at tt_1p20V_27C on the extracted core, commit 14ebac5. The read bench prints each block's largest share over the reads of a setting, so the shares add up to slightly more than the total.
+The worst read of the read bench at tt_1p20V_27C, on a 12.5 ns clock with 50 % duty, is a fast read that moves from row 15 to row 0 (all four row bits) and from column 1 to column 2. Its energy runs from its own input change to the next one and holds its address decode, its access and its precharge. The shares below come from each block's supply over that window, from the waveforms of `signoff sim signoff/howlatch.toml read` with the circuits of commit f0faa8c and the drawn core. The robust read of the same addresses takes 0.978 pJ, and the reads that keep the row 0.890 to 0.922 pJ. A slower clock costs more a read: on a 25 ns clock the same reads take 0.993 and 0.991 pJ (read_slow at tt_1p20V_27C).
 
 | Block | Energy (pJ) | Budget of the plan (pJ) |
 |---|---|---|
-| Control | 0.281 | 0.15 |
-| Row decoder and wordline | 0.043 | 0.05 |
-| Sense timer | 0.198 | 0.20 |
-| Core columns: precharge, mux and write driver, with the bitlines and data lines | 0.169 | 0.10 |
-| Sense amplifier and output latch | 0.319 | 0.20 |
-| Array | 0.0004 | |
-| Total | 0.995 | 0.70 |
+| Control | 0.236 | 0.15 |
+| Row decoder and wordline | 0.072 | 0.05 |
+| Sense timer | 0.189 | 0.20 |
+| Core columns: precharge, mux and write driver, with the bitlines and data lines | 0.165 | 0.10 |
+| Sense amplifier and output latch | 0.317 | 0.20 |
+| Array | 0.0003 | |
+| Total | 0.980 | 0.70 |
 
 `runs/read-energy-attempts.md` records what was tried against the excess.
 
@@ -156,7 +156,7 @@ Every bench of the slice simulates the extracted core (`build/extracted/core_gro
 | sensitivity | the offset fixture without mismatch, one draw of one device altered a transient, run by `make model` | the fixture's own offset, its gain, the window from sae to saeb and each group's sigma, with every device's weights in sensitivity.json |
 | sense_amp_block | the same network without mismatch, four cycles of +10, -10, +1 and -1 mV | gain_first at saeb, taken between the +1 and -1 mV cycles, decision_errors, decision_ps, energy_fj of the amplifier |
 | checkerboard | the whole slice, 96 cycles at 12.5 ns | errors_fast, errors_robust, errors, and gate_residue_mv, half the spread over the cycles of the input gates' difference as pre_n rises |
-| read | the whole slice with a supply for each block, array set by initial conditions | access, split at sense enable and energy in each setting, the energy of each block, wordline_off_ns after sae, bitline_over_vdd_mv, errors |
+| read | the whole slice with a supply for each block, array set by initial conditions, eight reads on a 12.5 ns clock with every input moving 1 ns before the rising edge: four on row 15 that move only the column, and four that swap row 15 with row 0 and column 1 with column 2, a 0 and a 1 in each setting | the worst read of each setting for access, split at sense enable and energy, the energy of a read taken from its own input change to the next, the energy of each block, wordline_off_ns after sae, bitline_over_vdd_mv, errors |
 | read_slow | the read on a 25 ns clock | the same figures |
 | bias_startup | the whole slice idle while the supply rises from 0 in 100 ns | bias_ready_ns, the time until the amplifier's bias stays within 10 mV of its level, and bias_mv |
 | control_block | control with estimated loads and the real sense timer, including a read with a 2 us high phase | the end-of-access order, wlen_reopen and col_en_reopen |

@@ -267,3 +267,77 @@ The checkerboard at ss_1p08V_105C on commit 14ebac5, which holds the cuts of att
 | the first-stage tail at 6u and the data-line precharge pull-ups at 0.4u | 0.549 |
 
 The tail plays no part. The restore of the data lines does: a write leaves one data line near ground, and what is left of the data lines' difference when the gates float reaches them through the coupling capacitors. None of the variants reached 0.5 mV, and each would take back part of the 5 fJ by which the fast read stays under 1.0 pJ, so the design keeps the cuts and the row stands in `signoff/pending`. A wider data-line equalizer in the amplifier, which clears the difference without restoring both lines, was not run.
+
+## Reads that change the row
+
+The read bench of commit 7995830 reads eight times: four reads on row 15 that move only the column, and four that swap row 15 with row 0 (all four row bits) and column 1 with column 2, in both settings. Every input moves 1 ns before the rising edge, and each read's energy is taken from its own input change to the next. On that commit the worst read took 1.1165 pJ fast and 1.1120 pJ robust at tt_1p20V_27C, against 0.962 to 0.992 pJ for the reads that keep the row (`signoff sim signoff/howlatch.toml read --corner tt_1p20V_27C`). A meter on every vdd terminal of the same deck put the excess in the row decoder, which took 154 fJ in the read from row 15 to row 0 and 123 fJ in the read back, against 27 fJ with the row held.
+
+| Part of the decoder, read 4 (row 15 to 0) | Energy |
+|---|---|
+| four address complements | 46 fJ |
+| predecoders' NAND outputs | 25 fJ |
+| the two predecode lines that rise | 52 fJ |
+| wordline driver, every read | 27 fJ |
+
+In control, wlen's pull-up took 66 fJ of every read, pre_n's 54 fJ, col_en's 33 fJ and access_n's 31 fJ, and in the timer the sae driver 70 fJ. The three attempts below were built side by side from commit 7995830, each in a worktree of its own, and run on the read deck with the cells changed, by hand or by `signoff sim`. Each run folder named below lies in the build folder of its worktree and was not kept in the repository.
+
+### Attempt 21: the decoder sized to its loads
+
+The topology stays: address complements, two 2-to-4 predecoders of a NAND2 and an inverter, and a NAND3 of wlen, lower and upper with an inverting driver for each wordline. About fifty variants were run at tt_1p20V_27C (build/var), each of them also at sf_1p08V_m40C where it moved the wordline.
+
+| Variant | energy_fast_pj | energy_robust_pj | Decoder, worst read | split_fast_mv, tt | wordline_off_ns, tt |
+|---|---|---|---|---|---|
+| commit 7995830 | 1.1165 | 1.1120 | 151.9 fJ | 118.3 | 0.2265 |
+| complements 0.3u and 0.15u | 1.1044 | 1.1116 | 149.3 fJ | 118.3 | 0.2265 |
+| predecoder NAND 0.3u and 0.5u, line inverter 1u and 0.5u | 1.0906 | 1.0861 | 125.8 fJ | 118.4 | 0.2265 |
+| driver line inputs 0.6u | 1.1029 | 1.0960 | 136.4 fJ | 105.1 | 0.2237 |
+| lines 0 as a NOR2 of the true bits | 1.1148 | 1.1103 | 150.5 fJ | 118.3 | 0.2265 |
+| wordline driver PMOS 1.2u | 1.1119 | 1.1052 | 145.9 fJ | 118.0 | 0.1958 |
+| all of these but the NOR2, driver wlen inputs 0.3u and 0.4u | 1.0570 | 1.0517 | 96.1 fJ | 113.9 | 0.2036 |
+| the same with wlen's pull-ups at 1.8u | 1.0534 | 1.0436 | 96.0 fJ | 95.5 | 0.2005 |
+| driver at 0.5u and 0.5u, line inputs 0.4u, wlen inputs 0.2u, fast tap 1.25u (commit 052f1ca) | 1.0138 | 1.0068 | 66.4 fJ | 115.1 | 0.1947 |
+| line inverter PMOS 1u, complement PMOS 0.4u, fast tap 1.3u (commit 1604517) | 1.0187 | 1.0131 | 71.7 fJ | 120.5 | 0.1936 |
+
+Smaller complements alone made the read back from row 0 worse: the true bits rise first, and lines 1 and 2 glitch until the complement falls, about 22 fJ. The complements are therefore skewed to fall faster than they rise. The wordline driver at 2.5u and 1.2u was the bottleneck: at 0.5u and 0.5u its input is light, so the selected wordline both rises and stops sooner, and that slack paid for lighter wlen inputs and a narrower read stop device on wlen. With the address moving at the clock edge itself, commit 052f1ca gave only 49.1 mV of fast split at sf_1p08V_m40C, because the new predecode line came about 70 ps after wlen. The stronger line pull-up and complement pull-ups of commit 1604517 bring that to 65.3 mV for about 5 fJ (against 73.3 mV on commit 7995830).
+
+### Attempt 22: wlen in the predecoders
+
+The plan's decoder gates wlen in the predecoders, so that every access raises and lowers one line of each and a row change costs no more in lines. Built with wlen in both predecoders, in the lower ones only, and as a block select of wlen and each upper line, each arrangement adds two gates to the wordline's rise and to its stop. The fast split at tt fell by 17 to 79 mV and the wordline stopped 52 to 122 ps later, and none saved more than 18 fJ. A transmission gate from wlen to four block enables, with a hold device on each, saved most (commit aa86bfb, 1.0862 and 1.0827 pJ), but its access at ss_1p08V_105C grew from 2.766 to 2.807 ns, and it is pass-gate logic, not the static CMOS gates of the specification's decoder. It was not kept. Of its 30 fJ, about 17 fJ came from the complement and predecoder sizes that attempt 21 also takes.
+
+### Attempt 23: control and the timer beyond wlen
+
+Control's column select became a two-input NOR of the delayed access and the release latch, which drops the access_n pull-up and pull-down from its stack (about 10 fJ) and lets the select fall three gates after the end of a write, still well ahead of wlen. The read stop and column release latches went to the least width, the access pull-down pair from 3u to 2.6u, and in the timer the first skew stage's keeper got a foot device that opens during the reset, the two end stages became one of 2.3u, and the robust and end inverters were narrowed (commit e672307). The worst read took 1.0785 and 1.0771 pJ. A narrower sae driver and saeb pull-up saved another 5 fJ but stopped the wordline later at ss_1p08V_105C and cut saeb's lead over the fall of sae, and merging the two skew stages saved 7 fJ but moved saeb by 75 ps at ss_1p08V_105C. Neither was kept.
+
+### The design kept
+
+Attempts 21 (commit 1604517) and 23 (commit e672307) together, merged as commit f0faa8c, with the fixed wlen load of control_block and the offset fixture cut from 48 to 25 fF for the lighter driver inputs. `signoff sim signoff/howlatch.toml read` at the five corners (build/f_read):
+
+| Figure | tt_1p20V_27C | ss_1p08V_105C | ff_1p32V_m40C | sf_1p08V_m40C | fs_1p32V_105C |
+|---|---|---|---|---|---|
+| energy_fast_pj | 0.9799 | 0.7978 | 1.2088 | 0.7915 | 1.2366 |
+| energy_robust_pj | 0.9780 | 0.7888 | 1.2069 | 0.7772 | 1.2387 |
+| split_fast_mv | 124.81 | 106.99 | 135.44 | 82.89 | 162.52 |
+| split_robust_mv | 214.04 | 186.21 | 231.00 | 157.41 | 268.88 |
+| robust_extra_split_mv | 89.23 | 79.22 | 95.56 | 74.51 | 106.36 |
+| access_fast_ns | 1.6880 | 2.7632 | 1.0866 | 1.9595 | 1.5849 |
+| access_robust_ns | 1.8982 | 3.0867 | 1.2261 | 2.2002 | 1.7750 |
+| wordline_off_ns | 0.1921 | 0.3157 | 0.1238 | 0.2433 | 0.1656 |
+| bitline_over_vdd_mv | 25.05 | 22.49 | 27.95 | 25.25 | 23.66 |
+| errors, and at 1.0 V | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+
+Each read at tt_1p20V_27C, integrated over its own window from the same waveforms:
+
+| Read | Row, column, setting | Total (fJ) | Control | Decoder | Timer | Core columns | Sense amplifier |
+|---|---|---|---|---|---|---|---|
+| 0 | 15, 0, fast | 889.8 | 235.4 | 19.2 | 181.5 | 135.8 | 317.5 |
+| 1 | 15, 1, fast | 892.6 | 236.8 | 13.4 | 185.1 | 135.1 | 321.7 |
+| 2 | 15, 0, robust | 922.3 | 237.9 | 13.6 | 193.3 | 178.3 | 298.9 |
+| 3 | 15, 1, robust | 900.8 | 238.2 | 13.6 | 196.4 | 149.6 | 302.6 |
+| 4 | 0, 2, fast | 979.9 | 236.2 | 71.6 | 189.3 | 165.4 | 317.0 |
+| 5 | 15, 1, fast | 956.0 | 236.0 | 59.2 | 185.1 | 155.8 | 319.4 |
+| 6 | 0, 2, robust | 978.0 | 237.1 | 71.2 | 192.7 | 178.6 | 298.0 |
+| 7 | 15, 1, robust | 965.0 | 236.8 | 59.2 | 195.8 | 170.1 | 302.7 |
+
+The array takes 0.3 fJ a read. The worst read meets the 1.0 pJ limit by 20 fJ and misses the 0.95 pJ design target by 30 fJ. read_slow at tt_1p20V_27C (build/f_slow) gave 0.9925 and 0.9907 pJ, 1.3 % above the 12.5 ns read, with no errors.
+
+On the same design: sense_amp_block at the five corners (build/f_sab) gave gain_first 85.26, 152.53, 53.12, 178.89 and 68.37 in the order of the table above, against 87.34, 156.2, 54.63, 183.3 and 69.86 on commit 7995830, with no decision missing its cycle. sae now rises 3 to 5 ps later, which shortens its window to saeb. control_block at tt_1p20V_27C and ss_1p08V_105C (build/f_ctl) gave end_order_ok 1 and no wlen or col_en edge after sae and saeb. The checkerboard at ss_1p08V_105C (build/f_cb) read without error and left 0.681 mV between the input gates, against 0.689 mV on commit 14ebac5.
