@@ -236,12 +236,12 @@ The hold bench (``howlatch/hold.py``) runs one sequence of eight writes and eigh
    * - end_order_ok
      - 1 when, in every cycle of each clean run, the selected wordline is below 0.35 V before pre_n falls through vdd/2, and in a write wen and col_en fall before the wordline
 
-The times below were taken with the extracted core of commit 14ebac5, whose
-circuits are those of the release apart from a shunt in two benches
-(``runs/setup-and-hold.md``). A setup or hold of 0 ns means that the inputs
-may move at the clock edge itself, ahead of each input's kit buffer.
+The times below were taken with the circuits of commit f0faa8c and the
+extracted drawn core (``runs/setup-and-hold.md``). A setup or hold of 0 ns
+means that the inputs may move at the clock edge itself, ahead of each
+input's kit buffer.
 
-.. list-table:: Setup and hold (extracted, commit 14ebac5)
+.. list-table:: Setup and hold (extracted, circuits of commit f0faa8c)
    :header-rows: 1
 
    * - Corner
@@ -249,10 +249,10 @@ may move at the clock edge itself, ahead of each input's kit buffer.
      - Hold
    * - ss_1p08V_105C
      - 0 ns
-     - 0.3 ns
+     - 0.2 ns
    * - ff_1p32V_m40C
      - 0 ns
-     - 0.2 ns
+     - 0.1 ns
 
 At ss_1p08V_105C the bench ran without error from a setup of -0.2 ns, and
 the datasheet gives 0 ns. The column select rises two gates after the

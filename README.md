@@ -37,7 +37,7 @@ clk --+--> control --wlen--> row_decoder --wl[15:0]--> array 16 x 4 (6T)    |
 | dout | output | Read data. It holds the last read value through precharge, idle and write cycles. The clock-to-data figures hold into one sg13g2_dfrbp_1 D input with no added wire, and a longer dout wire adds to the access time. |
 | vdd, vss | supply | 1.08 to 1.32 V. |
 
-The inputs are not registered. Each must be stable from the setup time before the rising clock edge until the hold time after the falling edge. The hold bench measured a setup of 0 ns and a hold of 0.3 ns over ss_1p08V_105C and ff_1p32V_m40C (`runs/setup-and-hold.md`, drawn core, commit 14ebac5), and the slice benches move the inputs 1.0 ns from the edges. The datasheet gives both corners.
+The inputs are not registered. Each must be stable from the setup time before the rising clock edge until the hold time after the falling edge. The hold bench measured a setup of 0 ns and a hold of 0.2 ns over ss_1p08V_105C and ff_1p32V_m40C (`runs/setup-and-hold.md`, drawn core, circuits of commit f0faa8c), and the slice benches move the inputs 1.0 ns from the edges. The datasheet gives both corners.
 
 ## Operation
 

@@ -89,3 +89,28 @@ Read errors plus wrong cells at each value:
 | 1.0 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
 
 A setup of 0 ns now runs without error at both corners, where the release of commit f12e1d1 wrote the previous column at ss_1p08V_105C. The hold time fell from 0.5 to 0.3 ns at ss_1p08V_105C and stayed at 0.2 ns at ff_1p32V_m40C. The hold runs were not looked into on their waveforms.
+
+## The lighter decoder, control and timer
+
+The hold bench was run on the circuits of commit f0faa8c, whose row decoder is sized to its loads and whose control and sense timer were lightened for the read energy (`runs/read-energy-attempts.md`, attempts 21 and 23), with the extraction of the unchanged drawn core, by `make hold` on the working tree of commit 266bea6, which differs from f0faa8c in the fixed wlen load of two other benches and in documents. The machine ran no other bench at the same time.
+
+| Corner | setup_ns | hold_ns | end_order_ok | CPU time |
+|---|---|---|---|---|
+| ss_1p08V_105C | -0.2 | 0.2 | 1 | 1200 s |
+| ff_1p32V_m40C | 0 | 0.1 | 1 | 1585 s |
+
+Read errors plus wrong cells at each value:
+
+| Value (ns) | setup, ss_1p08V_105C | setup, ff_1p32V_m40C | hold, ss_1p08V_105C | hold, ff_1p32V_m40C |
+|---|---|---|---|---|
+| -0.4 | 6 + 0 | 6 + 8 | 5 + 8 | 5 + 8 |
+| -0.2 | 0 + 0 | 7 + 4 | 5 + 8 | 5 + 8 |
+| -0.1 | 0 + 0 | 4 + 0 | | |
+| 0 | 0 + 0 | 0 + 0 | 5 + 8 | 5 + 8 |
+| 0.1 | 0 + 0 | 0 + 0 | 6 + 8 | 0 + 0 |
+| 0.2 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
+| 0.3 | | | 0 + 0 | 0 + 0 |
+| 0.5 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
+| 1.0 | 0 + 0 | 0 + 0 | 0 + 0 | 0 + 0 |
+
+The setup times are those of commit 14ebac5. The hold time fell from 0.3 to 0.2 ns at ss_1p08V_105C and from 0.2 to 0.1 ns at ff_1p32V_m40C. The hold runs were not looked into on their waveforms, so which path sets the shorter hold was not found.
