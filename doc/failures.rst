@@ -63,8 +63,7 @@ Output latch started from the wrong state
 Slow transient runs
    With the transient step at 5 ps, ngspice limits its largest internal step
    to that value, and a 53 ns read took 3.6 minutes. The benches now give a
-   step of 50 ps (100 ps for the checkerboard), and the step control still
-   resolves every edge.
+   step of 50 ps, and the step control still resolves every edge.
 
 Offset search stopped at unresolved trials
    A slow amplifier does not resolve within its sense pulse when the input
@@ -582,6 +581,17 @@ Narrower sae driver stopped the wordline later
 
 Benches
 -------
+
+Checkerboard stopped at ff_1p32V_m40C
+   The first ``.ci/run`` with the lighter control and timer ended in
+   SIGNOFF FAIL, because the checkerboard at ff_1p32V_m40C printed no
+   figure. ngspice stopped at 897.7 ns with a time step too small, naming
+   the inner node of the clk driver, on the step after one of 100 ps that
+   took pre_n from 1.13 to 0.71 V as the 72nd precharge began. The same
+   deck ran through with its largest step bounded at 50 ps, as in the
+   reads, and also without the node shunt or with trapezoidal
+   integration, but without the shunt the operating point failed at the
+   ss_1p08V_m40C crossing. The checkerboard's step is now bounded at 50 ps.
 
 Read bench never changed the row
    The read bench read row 15 in all four of its reads, so its energy

@@ -206,8 +206,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
     generator = "howlatch/stimulus.py"
     # the step only bounds the largest internal step; edges are still resolved by the step control
+    # The checkerboard's bound is 50 ps as in the reads. At 100 ps one step took pre_n a third of its way down at
+    # ff_1p32V_m40C, and the solver found no next point.
     # the checkerboard runs the product top, whose body is xtop.xslice, and the reads the slice with a supply for each block
-    Path(options.folder, "checkerboard.inc").write_text(include_text(checkerboard_cycles(), checkerboard_array(), generator, 100e-12, "xtop.xslice"))
+    Path(options.folder, "checkerboard.inc").write_text(include_text(checkerboard_cycles(), checkerboard_array(), generator, 50e-12, "xtop.xslice"))
     Path(options.folder, "read.inc").write_text(include_text(read_cycles(), read_array(), generator, 50e-12, "xslice", edge=READ_EDGE))
     Path(options.folder, "read_slow.inc").write_text(include_text(read_cycles(), read_array(), generator, 50e-12, "xslice", SLOW_PERIOD,
                                                                   edge=READ_EDGE))
