@@ -16,18 +16,13 @@ amplifier) as extracted from its layout, and the row decoder, array, control
 and sense timer as schematics. *Schematic* figures come from schematics alone.
 *Model* figures come from the Python model in ``model/``.
 
-The text describes the design of commit 1db4f11. The signoff run made by
-``.ci/run`` on a clean clone of that commit drew and extracted the core and
-ran the model's block benches, but it stopped before the sign-off
-configurations, because the noise bench found no operating point at
-ff_1p32V_m40C and the model's parameters were therefore not written. No row
-of the slice was simulated in it. Its figures are given under Figures of the
-design of commit 1db4f11 below, and the core's size under Layout. The tables
-of the sections Timing, Electrical characteristics, Offset, Read-failure
-probability and Read energy still give the signoff run of commit 320530a
-(``runs/signoff-extracted.md``), an older design with one 12 um capacitor a
-side, a 27.2 um core and another sense timer. They are not figures of the
-present design. Other figures name the record in ``runs/`` that gave them.
+The text and the tables describe the design of commit 477778c. Its
+``.ci/run`` on a clean clone drew and extracted the core, ran the model's
+block benches and both sign-off configurations, and ended the slice's in
+SIGNOFF OPEN with every failure on the pending list. Unless a table names
+another run, its figures come from that run, recorded in
+``runs/signoff-extracted.md``. Other figures name the record in ``runs/``
+that gave them.
 
 Block diagram
 -------------
@@ -161,9 +156,9 @@ Idle and power-up
 
 With en low no wordline rises and the timer stays idle. The only state at
 power-up is the array, the output latch and a latch in control. The
-amplifier's input bias settled within 616 ns of the start of a
-100 ns supply ramp at the slowest corner in the signoff run of commit 320530a
-(extracted, bench bias_startup), an older design.
+amplifier's input bias settled within 613 ns of the start of a
+100 ns supply ramp at the slowest corner, ss_1p08V_105C, in the signoff run
+of commit 477778c (extracted, bench bias_startup).
 
 Timing
 ------
@@ -259,20 +254,20 @@ the datasheet gives 0 ns. The column select rises two gates after the
 access starts, once the mux's inverted address has settled. The slice
 benches move every input 1.0 ns from the edges.
 
-Figures of the design of commit 1db4f11
----------------------------------------
+Sense amplifier by corner
+-------------------------
 
-The signoff run of commit 1db4f11 ran sense_amp_block, the sensitivity bench
-and the noise bench at the five corners in ``make model``. The first two
+``make model`` in the signoff run of commit 477778c ran sense_amp_block,
+the sensitivity bench and the noise bench at the five corners. The first two
 simulate the extracted core and the noise bench the schematic of the sense
 amplifier. The first-stage gain is measured at saeb for 1 mV on the data
-lines, through the slice's input network. Its row, at least 30 at every
-corner, and the row of the decisions were met in that run. sense_amp_block also reads four decisions of +10, -10, +1 and -1 mV,
-and none missed dout within its cycle at any corner. The group sigmas are the
-root sums of the devices' weights, referred to the data lines, as described
-under Offset model.
+lines, through the slice's input network, and is at least 30 at every
+corner. sense_amp_block also reads four decisions of +10, -10, +1 and
+-1 mV, and none missed dout within its cycle at any corner. The group sigmas
+are the root sums of the devices' weights, referred to the data lines, as
+described under Offset model.
 
-.. list-table:: Sense amplifier by corner (extracted, signoff run of commit 1db4f11)
+.. list-table:: Sense amplifier by corner (extracted, signoff run of commit 477778c)
    :header-rows: 1
 
    * - Corner
@@ -284,52 +279,52 @@ under Offset model.
      - Periphery (mV)
      - Fixture's offset without mismatch (mV)
    * - tt_1p20V_27C
-     - 87.3
-     - 1623
-     - 3.57
-     - 1.32
-     - 31.0
-     - 0.028
-     - -0.30
+     - 85.3
+     - 1614
+     - 3.58
+     - 1.34
+     - 30.7
+     - 0.030
+     - -0.24
    * - ss_1p08V_105C
-     - 156.2
-     - 2636
+     - 152.5
+     - 2626
      - 3.52
      - 1.26
-     - 47.2
-     - 0.031
+     - 47.6
+     - 0.030
      - -0.19
    * - ff_1p32V_m40C
-     - 54.6
-     - 1086
-     - 3.56
-     - 1.52
-     - 20.1
-     - 0.032
-     - -0.52
+     - 53.1
+     - 1085
+     - 3.58
+     - 1.51
+     - 19.8
+     - 0.031
+     - -0.51
    * - sf_1p08V_m40C
-     - 183.3
-     - 1892
-     - 3.48
-     - 1.07
-     - 49.1
+     - 178.9
+     - 1896
+     - 3.50
+     - 1.09
+     - 48.1
      - 0.029
-     - 0.03
+     - 0.05
    * - fs_1p32V_105C
-     - 69.9
-     - 1573
-     - 3.65
-     - 1.65
-     - 28.6
-     - 0.029
-     - -0.52
+     - 68.4
+     - 1566
+     - 3.67
+     - 1.66
+     - 28.7
+     - 0.030
+     - -0.49
 
 The input pair and its level shift take most of the variance at every
 corner, and their group sigma lies above the 3.5 mV of the row
 offset_share_input at every corner but sf_1p08V_m40C. The gain at saeb
-divides the second stage's sigma to well under 1 mV at the input.
+divides the second stage's sigma to under 0.5 mV at the input.
 
-.. list-table:: Input-referred noise at the data lines, estimate (schematic, signoff run of commit 1db4f11)
+.. list-table:: Input-referred noise at the data lines, estimate (schematic, signoff run of commit 477778c)
    :header-rows: 1
 
    * - Corner
@@ -339,42 +334,35 @@ divides the second stage's sigma to well under 1 mV at the input.
      - Window (ps)
      - Coupling ratio
    * - tt_1p20V_27C
-     - 438
+     - 439
      - 388
      - 204
-     - 1019
+     - 1014
      - 0.910
    * - ss_1p08V_105C
-     - 483
-     - 431
+     - 484
+     - 432
      - 218
-     - 1726
+     - 1720
      - 0.916
    * - ff_1p32V_m40C
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 376
+     - 324
+     - 191
+     - 643
+     - 0.903
    * - sf_1p08V_m40C
      - 362
      - 314
      - 180
-     - 1103
-     - 0.910
+     - 1097
+     - 0.909
    * - fs_1p32V_105C
      - 515
      - 461
      - 229
-     - 1048
+     - 1045
      - 0.910
-
-At ff_1p32V_m40C the noise bench's first deck, which measures the bias level,
-the coupling and the window, found no operating point for its ``.ac``
-measurement of the coupling capacitor after the transient had run. ngspice
-named the node sp of the amplifier whose gates are reset there, with its sae
-tied low and its saeb high, so that its second stage is off. The bench printed no figure at that corner, and the
-model's parameters, which need the noise at every corner, were not written.
 
 Electrical characteristics
 --------------------------
@@ -384,7 +372,7 @@ ss_1p08V_105C, ff_1p32V_m40C, sf_1p08V_m40C and fs_1p32V_105C. Where a row
 holds at one corner only, that corner is named. Offset rows are taken over
 50 mismatch samples at each corner.
 
-.. list-table:: Electrical characteristics (signoff run of commit 320530a, older design)
+.. list-table:: Electrical characteristics (signoff run of commit 477778c)
    :header-rows: 1
    :widths: 34 16 16 12 10 12
 
@@ -395,80 +383,80 @@ holds at one corner only, that corner is named. Offset rows are taken over
      - Source
      - Status
    * - Offset sigma, untrimmed
-     - 7.64 mV at ff_1p32V_m40C
-     - 5.81 to 7.64 mV
+     - 4.27 mV at fs_1p32V_105C
+     - 4.08 to 4.27 mV
      - at most 7 mV
      - extracted
-     - missed at ff and fs
+     - met
    * - Offset sigma, second stage alone
-     - 0.92 mV at fs_1p32V_105C
-     - 0.65 to 0.92 mV
+     - 0.41 mV at fs_1p32V_105C
+     - 0.24 to 0.41 mV
      - at most 1 mV
      - extracted
      - met
    * - Mean offset
-     - -1.50 mV at fs_1p32V_105C
-     - -1.50 to -0.29 mV
+     - 0.42 mV at sf_1p08V_m40C
+     - -0.14 to 0.42 mV
      - within 3 mV
      - extracted
      - met
    * - Undecided band of the decision, every sample
-     - 0.28 mV at sf_1p08V_m40C
-     - 0.03 to 0.28 mV
+     - 0.35 mV at tt_1p20V_27C
+     - 0.09 to 0.35 mV
      - at most 0.5 mV
      - extracted
      - met
    * - Offset sigma from the model
-     - 7.56 mV at ff_1p32V_m40C
-     - 5.90 to 7.56 mV
+     - 4.29 mV at fs_1p32V_105C
+     - 4.06 to 4.29 mV
      - within 25 % of the extracted
      - model
-     - met, 1.1 % apart
+     - met, 0.7 % apart
    * - Input pair's share of the offset sigma
-     - 4.36 mV at fs_1p32V_105C
-     - 4.24 to 4.36 mV
+     - 3.67 mV at fs_1p32V_105C
+     - 3.50 to 3.67 mV
      - at most 3.5 mV
      - model
-     - missed
+     - missed at four corners
    * - First-stage gain at saeb, 1 mV on the data lines
-     - 19.6 at ff_1p32V_m40C
-     - 19.6 to 35.2
+     - 53.1 at ff_1p32V_m40C
+     - 53.1 to 178.9
      - at least 30
      - extracted
-     - missed at four corners
+     - met
    * - Decisions of 10 and 1 mV of either sign missing their cycle
-     - 2 at sf_1p08V_m40C
-     - 0 to 2
+     - 0
+     - 0
      - 0
      - extracted
-     - missed at sf and fs
-   * - Clock to valid data, fast setting
-     - 2.979 ns at ss_1p08V_105C
+     - met
+   * - Clock to valid data, fast setting, dout into one sg13g2_dfrbp_1 D input with no added wire
+     - 2.763 ns at ss_1p08V_105C
      - 
      - at most 3.0 ns
      - extracted
      - met
-   * - Clock to valid data, robust setting
-     - 3.180 ns at ss_1p08V_105C
+   * - Clock to valid data, robust setting, the same load
+     - 3.087 ns at ss_1p08V_105C
      - 
      - at most 6.0 ns
      - extracted
      - met
    * - Bitline split at sense enable, fast setting
-     - 100.8 mV at sf_1p08V_m40C
-     - 100.8 to 135.4 mV
+     - 82.9 mV at sf_1p08V_m40C
+     - 82.9 to 162.5 mV
      - at least 50 mV
      - extracted
      - met
    * - Bitline split at sense enable, robust setting
-     - 156.9 mV at sf_1p08V_m40C
-     - 156.9 to 206.8 mV
+     - 157.4 mV at sf_1p08V_m40C
+     - 157.4 to 268.9 mV
      - at least 100 mV
      - extracted
      - met
    * - Split that the robust setting adds
-     - 51.8 mV at ss_1p08V_105C
-     - 51.8 to 71.4 mV
+     - 74.5 mV at sf_1p08V_m40C
+     - 74.5 to 106.4 mV
      - at least 50 mV
      - extracted
      - met
@@ -484,33 +472,33 @@ holds at one corner only, that corner is named. Offset rows are taken over
      - 0 (stretch)
      - extracted
      - met
-   * - Read energy, fast setting
-     - 1.082 pJ at tt_1p20V_27C
+   * - Read energy, fast setting, 12.5 ns clock, worst read of the read bench
+     - 0.980 pJ at tt_1p20V_27C
      - 
      - at most 1.0 pJ
-     - extracted
-     - missed
-   * - Read energy, robust setting
-     - 1.054 pJ at tt_1p20V_27C
-     - 
-     - at most 1.0 pJ
-     - extracted
-     - missed
-   * - Highest bitline above vdd in a read
-     - 60.2 mV at sf_1p08V_m40C
-     - 41.2 to 60.2 mV
-     - at most 50 mV
-     - extracted
-     - missed at sf, ff and ss
-   * - Input gates' difference left from the last access
-     - 0.37 mV at ss_1p08V_105C
-     - 0.17 to 0.37 mV
-     - at most 0.5 mV
      - extracted
      - met
+   * - Read energy, robust setting, the same clock and reads
+     - 0.978 pJ at tt_1p20V_27C
+     - 
+     - at most 1.0 pJ
+     - extracted
+     - met
+   * - Highest bitline above vdd in a read
+     - 28.0 mV at ff_1p32V_m40C
+     - 22.5 to 28.0 mV
+     - at most 50 mV
+     - extracted
+     - met
+   * - Input gates' difference left from the last access
+     - 0.668 mV at ss_1p08V_105C
+     - 0.128 to 0.668 mV
+     - at most 0.5 mV
+     - extracted
+     - missed at ss
    * - Input bias settled after a supply ramp
-     - 616 ns at ss_1p08V_105C
-     - 254 to 616 ns
+     - 613 ns at ss_1p08V_105C
+     - 251 to 613 ns
      - at most 1000 ns
      - extracted
      - met
@@ -520,12 +508,24 @@ holds at one corner only, that corner is named. Offset rows are taken over
      - 0
      - schematic
      - met
+   * - Write driver and column select off, then wordline, then precharge
+     - in order
+     - in order
+     - in order
+     - schematic
+     - met
    * - Layout rules LU.b and wide-line spaces
      - 0 violations
      - 
      - 0
      - drawn layout
      - met
+
+The read energy holds the address decode, access and precharge of one read,
+from its own input change to the next, on a 12.5 ns clock with 50 % duty. The
+read bench's reads swap row 15 with row 0 and move the column. A slower clock
+costs more a read, 1.3 % at 25 ns (read_slow at tt_1p20V_27C). A longer dout
+wire than the one flip-flop input adds to the clock-to-data time.
 
 Offset, mismatch and noise
 --------------------------
@@ -548,7 +548,7 @@ variance made from the same sample's draws. The two benches draw the same
 values on every device, so the comparison carries no sampling noise between
 them.
 
-.. list-table:: Offset at each corner (signoff run of commit 320530a, older design)
+.. list-table:: Offset at each corner (signoff run of commit 477778c)
    :header-rows: 1
 
    * - Corner
@@ -562,65 +562,64 @@ them.
      - Second stage alone, extracted (mV)
      - Gain at saeb, extracted
    * - tt_1p20V_27C
-     - 6.46
-     - 6.47
-     - -0.58
-     - 4.32
-     - 4.13
-     - 0.72
-     - 0.23
-     - 0.76
-     - 24.4
+     - 4.17
+     - 4.19
+     - 0.10
+     - 3.58
+     - 1.34
+     - 0.36
+     - 0.03
+     - 0.34
+     - 85.3
    * - ss_1p08V_105C
-     - 5.92
-     - 5.93
-     - -0.37
-     - 4.28
-     - 3.47
-     - 0.56
-     - 0.16
-     - 0.65
-     - 35.2
+     - 4.08
+     - 4.09
+     - 0.21
+     - 3.52
+     - 1.26
+     - 0.31
+     - 0.03
+     - 0.32
+     - 152.5
    * - ff_1p32V_m40C
-     - 7.64
-     - 7.56
-     - -1.24
-     - 4.30
-     - 5.38
-     - 0.85
-     - 0.35
-     - 0.91
-     - 19.6
-   * - sf_1p08V_m40C
-     - 5.81
-     - 5.90
-     - -0.29
+     - 4.22
      - 4.24
-     - 3.33
-     - 0.70
-     - 0.19
-     - 0.78
-     - 26.6
+     - -0.14
+     - 3.58
+     - 1.51
+     - 0.37
+     - 0.03
+     - 0.34
+     - 53.1
+   * - sf_1p08V_m40C
+     - 4.09
+     - 4.06
+     - 0.42
+     - 3.50
+     - 1.09
+     - 0.27
+     - 0.03
+     - 0.24
+     - 178.9
    * - fs_1p32V_105C
-     - 7.16
-     - 7.10
-     - -1.50
-     - 4.36
-     - 4.86
-     - 0.82
-     - 0.30
-     - 0.92
-     - 25.5
+     - 4.27
+     - 4.29
+     - -0.09
+     - 3.67
+     - 1.66
+     - 0.42
+     - 0.03
+     - 0.41
+     - 68.4
 
-The input pair with its level shift and the load latch take nearly all of
-the variance, the load latch the larger part at ff_1p32V_m40C and
-fs_1p32V_105C. The second stage's own sigma at di and dib is 16.6 to
-21.0 mV, which the first-stage gain divides to under 1 mV at the input. The
-model's column is the sigma of the 50 offsets that the model bench printed
-for the same samples, and the shares are the terms of its equation. Over
-all draws the equation gives 6.02, 5.54, 6.95, 5.44 and 6.59 mV at the five
-corners in the order of the table. The 50 fixed samples lie 7 to 9 % above
-it at every corner, in the model as in the transistors.
+The input pair with its level shift takes most of the variance at every
+corner, and the load latch the next part. The second stage's own sigma at di
+and dib is 19.8 to 48.1 mV, which the first-stage gain divides to under
+0.5 mV at the input. The model's column is the sigma of the 50 offsets that
+the model bench printed for the same samples, and the shares are the terms
+of its equation. Over all draws the equation gives 3.84, 3.75, 3.90, 3.67
+and 4.05 mV at the five corners in the order of the table. The 50 fixed
+samples lie 6 to 11 % above it, in the model as in the transistors.
 
 .. image:: offset_histogram.png
 
@@ -630,10 +629,9 @@ The noise of the sense amplifier is an estimate, because ngspice has no
 periodic noise analysis. It is taken from .noise on the schematic of the
 first stage at the balance point of its latch, with KLU off, weighted over
 the time from sae to saeb, with the sampled reset noise of the two input
-gates added. The figures of the present design are given under Figures of
-the design of commit 1db4f11. At 0.36 to 0.51 mV rms over the four corners
-where the bench ran, the noise is small against the input pair's group sigma
-alone.
+gates added. Its figures are given under Sense amplifier by corner. At 0.36
+to 0.52 mV rms over the five corners, the noise is small against the input
+pair's group sigma alone.
 
 Offset model
 ~~~~~~~~~~~~
@@ -697,7 +695,7 @@ A second sweep takes v(di) alone, in which the tail's noise, which cancels in th
    * - input_pair_share, load_pmos_share, load_nmos_share
      - shares of the first stage's window integral
 
-The figures of the signoff run of commit 1db4f11 are given under Figures of the design of commit 1db4f11. ``runs/noise-estimate.md`` records all five corners on commit 82951f2.
+The figures of the signoff run of commit 477778c are given under Sense amplifier by corner. ``runs/noise-estimate.md`` records all five corners on commit 82951f2.
 
 Read-failure probability
 ------------------------
@@ -715,7 +713,7 @@ from the extracted mean and sigma and the noise estimate).
 
 ``python3 -m model.failure build/signoff/howlatch`` takes the mean and sigma of the extracted core from the run's offset rows and the noise from its model bench, and tabulates the split at which the buffer fails with a probability of 1e-6 and 1e-9 at each corner. The model bench prints the same splits from the model's own sigma and the fixture's offset without mismatch.
 
-.. list-table:: Read failure of a 64 kb buffer (model, signoff run of commit 320530a, older design)
+.. list-table:: Read failure of a 64 kb buffer (model, signoff run of commit 477778c)
    :header-rows: 1
 
    * - Corner
@@ -724,33 +722,34 @@ from the extracted mean and sigma and the noise estimate).
      - Split for 1e-6 (mV)
      - Split for 1e-9 (mV)
    * - tt_1p20V_27C
-     - 1.1e-06
-     - 2.7e-06
-     - 39.7
-     - 46.3
+     - 4.8e-13
+     - 3.4e-13
+     - 25.6
+     - 29.9
    * - ss_1p08V_105C
-     - 1.5e-07
-     - 3.0e-07
-     - 36.3
-     - 42.4
+     - 2.2e-13
+     - 1.0e-13
+     - 25.2
+     - 29.4
    * - ff_1p32V_m40C
-     - 2.2e-05
-     - 8.4e-05
-     - 47.3
-     - 55.1
+     - 5.7e-13
+     - 9.1e-13
+     - 25.9
+     - 30.2
    * - sf_1p08V_m40C
-     - 9.6e-08
-     - 1.6e-07
-     - 35.6
-     - 41.5
+     - 3.0e-13
+     - 6.5e-14
+     - 25.2
+     - 29.4
    * - fs_1p32V_105C
-     - 5.7e-06
-     - 3.6e-05
-     - 44.6
-     - 52.1
+     - 1.3e-12
+     - 1.8e-12
+     - 26.3
+     - 30.7
 
-The fast setting gives at least 100.8 mV of split at sense
-enable over the corners, and the robust setting 156.9 mV.
+The fast setting gives at least 82.9 mV of split at sense enable over the
+corners, and the robust setting 157.4 mV, both in the read bench of the same
+run.
 
 .. image:: failure_split.png
 
@@ -814,8 +813,9 @@ Access time against supply
 The read bench was run at 1.0, 1.08, 1.2 and 1.32 V at ss_1p08V_105C and
 tt_1p20V_27C with the extracted core of commit d5e8f12, whose circuits are
 those of commit 320530a (``runs/access-supply.md``). This is a record of an
-older design, whose sense amplifier and sense timer differ from those of
-commit 1db4f11, and the sweep was not run again on the present design. Every
+older design, whose sense amplifier, sense timer, control and row decoder
+differ from those of commit 477778c, and the sweep was not run again on the
+present design. Every
 read of that sweep returned the right data, 1.0 V included, where the fast
 setting took 3.545 ns at ss_1p08V_105C. 1.0 V lies below the specified
 supply range and is not a limit.
@@ -1087,9 +1087,10 @@ Open items
 ----------
 
 The slice does not yet meet every limit of the specification. The items
-below stand in ``signoff/pending`` for the design of commit 1db4f11, with the
-records of the attempts made on them. The signoff run of that commit stopped
-before the sign-off configurations, so it neither confirms nor clears them.
+below stand in ``signoff/pending`` for the design of commit 477778c, with the
+records of the attempts made on them. Its signoff run missed the rows
+gate_residue and offset_share_input and met every other row. The other
+items are not rows of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -1099,24 +1100,22 @@ before the sign-off configurations, so it neither confirms nor clears them.
      - State
    * - gate_residue
      - Missed at ss_1p08V_105C on the drawn core. The checkerboard leaves
-       0.689 mV of the last access between the input gates as pre_n rises,
-       against 0.5 mV, at commit 14ebac5, and 0.400 mV at ss_1p08V_m40C. A
-       write leaves the data lines apart, and at the slow corner part of that
+       0.668 mV of the last access between the input gates as pre_n rises,
+       against 0.5 mV, and 0.129 to 0.260 mV at the other corners. A write
+       leaves the data lines apart, and at the slow corner part of that
        difference is still on the gates when they float. Six variants of the
-       precharge pull-ups, the pre_n drivers and the first-stage tail gave
-       0.526 to 0.689 mV
+       precharge pull-ups, the pre_n drivers and the first-stage tail, run on
+       commit 14ebac5, gave 0.526 to 0.689 mV
        (``runs/read-energy-attempts.md``, Gate residue after the cuts), and
-       each costs read energy. With the circuits of commit f0faa8c the
-       checkerboard leaves 0.681 mV there, and the worst read stands 20 fJ
-       under its limit.
+       each costs read energy, whose worst read stands 20 fJ under its limit.
    * - offset_share_input
      - Missed on the drawn core by the model. The input pair and its level
-       shift give 3.56 mV at ff_1p32V_m40C, 3.65 mV at fs_1p32V_105C and
-       3.57 mV at tt_1p20V_27C against 3.5 mV (sensitivity bench on commit
-       14ebac5, outside CI), with the model's whole sigma about 4.0 mV against
-       7 mV. The pair was sized for this share with gates that carried the
-       8 fF wire budget, and the drawn gates carry about 14 fF. A longer input
-       pair is the next step, since a wider one adds to di and dib.
+       shift give 3.52 to 3.67 mV at four corners against 3.5 mV, the most at
+       fs_1p32V_105C, and 3.50 mV at sf_1p08V_m40C, with the model's whole
+       sigma 4.06 to 4.29 mV against 7 mV. The pair was sized for this share
+       with gates that carried the 8 fF wire budget, and the drawn gates
+       carry about 14 fF. A longer input pair is the next step, since a wider
+       one adds to di and dib.
    * - wire_budget
      - The drawn core misses the plan's wire budget on the matched nets. di
        and dib carry 12.85 and 12.89 fF against 6 fF, gatep and gaten 14.13
@@ -1130,7 +1129,12 @@ before the sign-off configurations, so it neither confirms nor clears them.
        undecided band, and their sigma from 1.93 to 1.97 mV
        (``runs/offset-tolerance.md``). offset_second and the other corners
        were not compared on this design.
+   * - ci_budget
+     - The whole ``.ci/run`` of commit 477778c took 252.3 CPU-minutes, in
+       39.0 minutes of wall time on 8 cores, against 180 CPU-minutes. The
+       offset benches took 98.0 of them and the sensitivity bench 24.8.
 
 The block benches were run at the crossings of the specification's ranges
-on the drawn core of commit 14ebac5, whose circuits are those of commit
-1db4f11, and met every row that they feed there (``runs/crossings.md``).
+on the drawn core of commit 14ebac5 and met every row that they feed there
+(``runs/crossings.md``). They were not run there again with the lighter row
+decoder, control and sense timer of commit f0faa8c.

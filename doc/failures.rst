@@ -591,7 +591,8 @@ Checkerboard stopped at ff_1p32V_m40C
    deck ran through with its largest step bounded at 50 ps, as in the
    reads, and also without the node shunt or with trapezoidal
    integration, but without the shunt the operating point failed at the
-   ss_1p08V_m40C crossing. The checkerboard's step is now bounded at 50 ps.
+   ss_1p08V_m40C crossing. The checkerboard's step is now bounded at 50 ps,
+   which costs 29 % more CPU time, 733 s against 569 s at tt_1p20V_27C.
 
 Read bench never changed the row
    The read bench read row 15 in all four of its reads, so its energy

@@ -59,26 +59,28 @@ The figures are those of the slowest of the four fast reads in the read bench at
 
 ## Results
 
-The final design is commit 8d7eafc. Its `.ci/run` on a clean clone, with `../shared` beside it and an empty HOME, passed the tests, drew and extracted the core, made the model's figures and ended `signoff run signoff/core.toml` in SIGNOFF PASS, but it had not finished `signoff run signoff/howlatch.toml` when this page was written, so no table of that run is given here and `runs/signoff-extracted.md` still records the run of commit 320530a. The figures below come from the runs named beside them, all on the extracted core. The Margin column is the distance from the worst figure to the limit.
+The design is commit 477778c. Its `.ci/run` on a clean clone, with `../shared` beside it and an empty HOME, passed the 165 tests, drew and extracted the core, made the model's figures, ended `signoff run signoff/core.toml` in SIGNOFF PASS and `signoff run signoff/howlatch.toml` in SIGNOFF OPEN, with every failure on the pending list, and exited 0. The figures below are that run's, from its `spec/values.csv`, and `runs/signoff-extracted.md` records it in full. Every row was simulated on the extracted core, with the row decoder, array, control and sense timer as schematics, except the two rows that the model gives. The Margin column is the distance from the worst figure to the limit.
 
-| Row | Limit | Worst | Margin | Where | Run |
-|---|---|---|---|---|---|
-| Offset sigma, untrimmed | at most 7 mV | 4.64 mV | 2.36 mV | fs_1p32V_105C, 50 samples | offset samples of the run of commit 8d7eafc |
-| Offset sigma, every corner | at most 7 mV | 4.26 to 4.64 mV | | 50 samples a corner | the same |
-| Energy per one-bit read, fast | at most 1 pJ | 0.995 pJ | 0.005 pJ | tt_1p20V_27C | read, commit 14ebac5 |
-| Energy per one-bit read, robust | at most 1 pJ | 0.970 pJ | 0.030 pJ | tt_1p20V_27C | read, commit 14ebac5 |
-| Clock to valid data, fast | at most 3 ns | 2.766 ns | 0.234 ns | ss_1p08V_105C | read, commit 14ebac5 |
-| Clock to valid data, robust | at most 6 ns | 3.070 ns | 2.930 ns | ss_1p08V_105C | read, commit 14ebac5 |
-| Split at sense enable, fast | at least 50 mV | 76.6 mV | 26.6 mV | sf_1p08V_m40C | read, commit 14ebac5 |
-| Split at sense enable, robust | at least 100 mV | 151.6 mV | 51.6 mV | sf_1p08V_m40C | read, commit 14ebac5 |
-| First-stage gain at saeb | at least 30 | 50.9 | 20.9 | ff_1p08V_105C crossing, 54.6 at ff_1p32V_m40C | sense_amp_block, commit 14ebac5 |
-| Decisions missing their cycle | at most 0 | 0 | 0 | every corner and crossing | sense_amp_block, commit 14ebac5 |
-| Highest bitline above vdd | at most 50 mV | 28.8 mV | 21.2 mV | ff_1p32V_m40C | read, commit 14ebac5 |
-| Gate residue | at most 0.5 mV | 0.689 mV | -0.189 mV | ss_1p08V_105C | checkerboard, commit 14ebac5 |
-| Input pair's share, model | at most 3.5 mV | 3.65 mV | -0.15 mV | fs_1p32V_105C | sensitivity, commit 14ebac5 |
-| Offset sigma, second stage alone | at most 1 mV | 0.535 mV | 0.465 mV | fs_1p32V_105C, 8 samples | offset_second, commit 14ebac5 |
+| Row | Limit | Worst | Margin | Where |
+|---|---|---|---|---|
+| Offset sigma, untrimmed | at most 7 mV | 4.27 mV | 2.73 mV | fs_1p32V_105C, 50 samples, 4.08 to 4.27 mV over the corners |
+| Offset sigma, second stage alone | at most 1 mV | 0.41 mV | 0.59 mV | fs_1p32V_105C, 50 samples |
+| Mean offset | within 3 mV | 0.42 mV | 2.58 mV | sf_1p08V_m40C, 50 samples |
+| Offset sigma from the model | within 25 % of the extracted | 4.29 mV | 0.7 % apart | fs_1p32V_105C, the same 50 draws |
+| Input pair's share, model | at most 3.5 mV | 3.67 mV | -0.17 mV | fs_1p32V_105C, 3.50 to 3.67 mV over the corners |
+| Energy per one-bit read, fast | at most 1 pJ | 0.980 pJ | 0.020 pJ | tt_1p20V_27C, 12.5 ns clock, worst of four reads of which two change the row |
+| Energy per one-bit read, robust | at most 1 pJ | 0.978 pJ | 0.022 pJ | tt_1p20V_27C, 12.5 ns clock, worst of four reads of which two change the row |
+| Clock to valid data, fast | at most 3 ns | 2.763 ns | 0.237 ns | ss_1p08V_105C, dout into one sg13g2_dfrbp_1 D input with no added wire |
+| Clock to valid data, robust | at most 6 ns | 3.087 ns | 2.913 ns | ss_1p08V_105C, dout into one sg13g2_dfrbp_1 D input with no added wire |
+| Split at sense enable, fast | at least 50 mV | 82.9 mV | 32.9 mV | sf_1p08V_m40C |
+| Split at sense enable, robust | at least 100 mV | 157.4 mV | 57.4 mV | sf_1p08V_m40C |
+| First-stage gain at saeb | at least 30 | 53.1 | 23.1 | ff_1p32V_m40C |
+| Decisions missing their cycle | at most 0 | 0 | 0 | every corner |
+| Highest bitline above vdd | at most 50 mV | 28.0 mV | 22.0 mV | ff_1p32V_m40C |
+| Gate residue | at most 0.5 mV | 0.668 mV | -0.168 mV | ss_1p08V_105C |
+| Checkerboard and inverse, bit errors | 0 | 0 | 0 | every corner, both settings |
 
-The gate residue, the model's input share, the plan's wire budget on the matched nets and the CI run's time stand in `signoff/pending` with their attempts. The read energy meets its limit but not the design target of 0.95 pJ.
+The energy of a read runs from its own input change to the next one, so that it holds its address decode, its access and its precharge. A slower clock costs more a read: on a 25 ns clock the same reads take 1.3 % more (read_slow at tt_1p20V_27C). A longer dout wire than the one flip-flop input adds to the clock-to-data time. The gate residue, the model's input share, the plan's wire budget on the matched nets and the CI run's time stand in `signoff/pending` with their attempts. The read energy meets its limit but not the design target of 0.95 pJ.
 
 ### Read energy by block
 
@@ -189,24 +191,22 @@ The extracted core is flat, so the deck benches name the amplifier's nets as Mag
 
 ## Run time
 
-The figures below were measured on the chip machine of this workplace, which had 8 cores. The offset and whole-run figures are those of the signoff run named under Results, with the extracted core. The hold figures are those of the run on the extracted core in `runs/setup-and-hold.md`. The checkerboard figure is older, on the schematic.
+The figures below were measured on the chip machine of this workplace, which had 8 cores. The offset, model and whole-run figures are those of the signoff run named under Results, with the extracted core. The hold figures are those of the run on the extracted core in `runs/setup-and-hold.md`.
 
 | Run | CPU time | How it was measured |
 |---|---|---|
-| offset, one mismatch sample | 5.7 to 7.2 s median over the corners, 13.8 s at most | cpu_s printed by the bench, 250 samples of the CI run |
-| offset_second, one mismatch sample | 6.8 to 8.7 s median over the corners, 16.4 s at most | cpu_s printed by the bench, 250 samples of the CI run |
-| model, one mismatch sample | 0.84 s median | cpu_s printed by the bench, 250 samples of the CI run |
-| sensitivity, one corner | 138 to 163 s | cpu_s printed by the bench in `make model` of the CI run |
-| checkerboard at tt_1p20V_27C | 351 s | `signoff sim` under /usr/bin/time on commit 7be5581, on the schematic |
-| hold at ss_1p08V_105C, 16 runs | 948 s | cpu_s printed by the bench, run of `runs/setup-and-hold.md` on commit f12e1d1 |
-| hold at ff_1p32V_m40C, 16 runs | 1076 s | cpu_s printed by the bench, same run |
+| offset, one mismatch sample | 9.4 to 11.6 s median over the corners, 24.8 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| offset_second, one mismatch sample | 10.7 to 13.7 s median over the corners, 20.7 s at most | cpu_s printed by the bench, 250 samples of the CI run |
+| model, one mismatch sample | 1.02 s median | cpu_s printed by the bench, 250 samples of the CI run |
+| sensitivity, one corner | 275 to 317 s | cpu_s printed by the bench in `make model` of the CI run |
+| checkerboard at tt_1p20V_27C | 733 s | `signoff sim` under /usr/bin/time on commit 477778c |
+| hold at ss_1p08V_105C, 16 runs | 1200 s | cpu_s printed by the bench, the last run of `runs/setup-and-hold.md`, on the circuits of commit f0faa8c |
+| hold at ff_1p32V_m40C, 16 runs | 1585 s | cpu_s printed by the bench, same run |
 | read at four supplies at ss_1p08V_105C and tt_1p20V_27C, 8 runs | 294 s | /usr/bin/time around `make access_supply` on commit d5e8f12, extracted core |
-| whole `.ci/run` | 146.8 min, in 21.5 min of wall time | /usr/bin/time around the CI run of commit 320530a |
-| whole `.ci/run`, nothing beside the clone | 164.0 min, in 24.1 min of wall time | /usr/bin/time around the CI run of commit 3a03e97, which differs from 320530a in documents and one local name of the sensitivity bench |
-| whole `.ci/run`, last run | 167.4 min, in 24.3 min of wall time | /usr/bin/time around the CI run of commit 912d54f |
+| whole `.ci/run` | 252.3 min, in 39.0 min of wall time | /usr/bin/time around the CI run of commit 477778c |
 | `signoff run signoff/core.toml`, core and core_pair | 62.8 s of user CPU, in 39.5 s of wall time | /usr/bin/time around the run of commit 62fa356, `runs/core-layout.md` |
 
-The whole run stays within the 180 CPU-minutes that CI allows, so a 2-core machine would finish it in about 75 to 85 minutes. The three whole runs of the same design took 146.8 to 167.4 CPU-minutes, most of the spread in the offset benches' CPU time a sample. The first whole run with the model, of commit 8006b5a, took 192.9 CPU-minutes. In it the sensitivity bench altered every finger and every periphery device on the data lines, and each offset sample loaded its deck twice and solved its operating point from zero. Both were cut (`doc/failures.rst`). The offset search takes 6 to 8 trials a sample at the median from the model's start, and offset_second 8 to 10 from 0.
+The whole run is over the 180 CPU-minutes that CI allows, and a 2-core machine would need about two hours for it. The offset benches take 98.0 CPU-minutes of it and the sensitivity bench 24.8. The checkerboard took 733 s of CPU at tt_1p20V_27C and would take about an hour over its five corners, which were not timed one by one. The item stands in `signoff/pending` as ci_budget. The offset search takes 7 to 10 trials a sample at the median from the model's start, and offset_second 9 to 11 from 0.
 
 ## Open items
 
